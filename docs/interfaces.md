@@ -1,0 +1,44 @@
+# dill-phasor: block interfaces
+
+What each block of `cells/` gives and expects at its ports: levels, loads and timing. Sizes are the
+blocks' own; this page fixes only what crosses a port. Budgets and the plan are in the architecture
+(blocks, conventions, budgets); the limits are `signoff/dill_phasor.limits.toml`.
+
+## Supplies and conventions
+
+- VDD 1.14 to 1.26 V (corners tt 1.2, ss 1.14, ff 1.26), VSS = 0. Temperature -40 to 85 C.
+- sg13_lv_nmos / sg13_lv_pmos only (bulk of every NMOS at VSS, of every PMOS at VDD), rppd resistors
+  (bulk terminal to VSS), MOS capacitors. Wire loads on long nets: the kit's `cparasitic`
+  (`xw a b cparasitic c=10f`), which follows the capacitance corner.
+- Multi-finger devices give `ng` (the kit then computes junction areas). Unit devices that must
+  mismatch independently are separate instances, never `m=`.
+- Every device carries a short comment with the table row that sized it, for instance
+  `* gm/ID 15, tables/mos_tt.csv n L=0.13: 5.5 uA/um -> 180 um for 1 mA`.
+
+## Phase and signs
+
+- The carrier is 2.5 GHz (period 400 ps). I and Q are the divider's outputs; Q lags I by 90 degrees.
+- Phase is the lag of OP-ON against the divider's direct I output (lo_gen's internal nets `dip`/`din`).
+- Code c sends bit k of the DAC to the cos side (IC) when DS[k] = 1; a = c/255.
+- SGI = 1 inverts the I carrier (LOIP and LOIN exchanged), SGQ = 1 inverts Q. Carrier quadrant
+  q = 0..3 is (SGI, SGQ) = (0,0), (1,0), (1,1), (0,1). ROT = 1 takes both carriers from the delayed
+  (rotated) path, which lags the direct one by theta_rot (45 degrees, 50 ps, at tt).
+
+## Ports
+
+| port | from → to | level | notes |
+|---|---|---|---|
+| CKP CKN | bench → lo_gen | 5 GHz, 0.3 V p-p per side, common mode 0.75 V, 25 ps edges, 50 ohm a side | clock pair of the divider's latches |
+| RSTB | bench → lo_gen | CMOS 0..VDD, active low | retimed to CK inside lo_gen; after release the divider starts in one defined state (R11) |
+| ROTL ROTLB SGIL SGILB SGQL SGQLB | sample_ff → lo_gen | CMOS 0..VDD, complementary | change on SCLK falling |
+| LOIP LOIN LOQP LOQN | lo_gen → quad | CML: high ≈ VDD, low ≈ VDD − 0.30 V, crossing ≥ VDD − 0.15 V; edges with ≈ 50 ps time constant | each line drives one quad switch gate plus wire |
+| VBN | bias → lo_gen, limiter | gate of the CML tail mirror | reference device sg13_lv_nmos w=4u l=0.5u ng=2 carries 100 uA at tt; a tail of n·100 uA is n such devices (own instances or ng) |
+| VB | bias → dac_array | gate of the unit sinks | RC filtered (corner ≤ 200 kHz); range set by RANGE |
+| VSW | bias → sample_ff | rail of the steering-gate drivers (high level of DS/DSB) | source follower off a replica; ≈ VGS(steering) + VDS(sink) |
+| RANGE | bench → bias | CMOS; 1 = high range (2.0 mA full scale), 0 = low (1.0 mA) | benches set it from the parameter range_hi |
+| SCLK | mapper clock → sample_ff | CMOS, 200 MHz, through a kit buffer | one clock tree inside sample_ff |
+| D7..D0 ROT SGI SGQ | mapper → sample_ff | CMOS through kit buffers | change on SCLK rising |
+| DS7..DS0 DSB7..DSB0 | sample_ff → dac_array | 0..VSW, DS and DSB cross high (make before break) | DS[k] drives 2^k steering gates on the cos side |
+| IC IS | dac_array → quad | current into the quad's sources, ≥ VDSAT(steer) + VDSAT(sink) + 0.05 V at the LO crossing (R6) | ≤ 0.8 pF each (R9) |
+| XP XN | quad → limiter | limiter input; common mode ≈ VDD − I_FS·R_L/2 | the quad holds both interpolation poles (R1) |
+| OP ON | limiter → PA driver | CML | loaded in every whole-circuit bench by the PA-driver input: sg13_lv_nmos pair W 10 um L 0.13 um, 1 mA tail, 200 ohm rppd loads, and 20 fF of wire a side |
