@@ -25,11 +25,18 @@ def pdk_root():
     return Path(root)
 
 
+def options():
+    """The simulator options of the project's configuration ([spice] options), as signoff sets them."""
+    config = tomllib.loads((ROOT / "signoff" / "dill_phasor.toml").read_text())
+    return config.get("spice", {}).get("options", "")
+
+
 def header(corner):
-    """Model lines for one corner (the same sections that signoff loads)."""
+    """Model lines for one corner (the same sections that signoff loads) and the project's options."""
     models = pdk_root() / "ihp-sg13g2/libs.tech/ngspice/models"
     c = corners()[corner]
     return "\n".join([
+        f".option {options()}",
         f".lib {models}/cornerMOSlv.lib mos_{c['process']}",
         f".lib {models}/cornerRES.lib res_{c.get('res', 'typ')}",
         f".lib {models}/cornerCAP.lib cap_{c.get('cap', 'typ')}",
@@ -71,6 +78,42 @@ def run(deck_text, folder, name="deck", timeout=600):
     return log
 
 
+LEAF_CELLS = ("lo_gen", "bias", "dac_array", "sample_ff", "quad", "limiter")
+
+
+def command_bench(name, corner):
+    """Where a command bench works and what it includes: (folder, header lines, supply volts).
+
+    Under signoff: its run folder, $SIGNOFF_HEADER (models, corner, seed, options) and
+    $SIGNOFF_NETLIST (the cells as signoff simulates them). By hand: build/runs/<name>_<corner>,
+    this module's header, the kit's standard cells and the schematics in cells/.
+    """
+    if "SIGNOFF_DIR" in os.environ:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        lines = f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+        return folder, lines, float(os.environ["SIGNOFF_VDD"])
+    folder = ROOT / "build" / "runs" / f"{name}_{corner}"
+    os.environ.update(init_folder(folder))
+    lines = header(corner) + f".include {stdcells()}\n"
+    lines += "".join(f".include {ROOT}/cells/{cell}.sp\n" for cell in LEAF_CELLS)
+    return folder, lines, corners()[corner]["vdd"]
+
+
+def simulate(folder, name, text, timeout=7200):
+    """Run one deck written by a command bench in its folder; raise on any error or fallback op."""
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(text)
+    proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                          timeout=timeout)
+    log = proc.stdout + proc.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [l for l in log.splitlines() if l.lower().startswith(("error", "fatal")) or "aborted" in l
+           or "Timestep too small" in l or "Transient op" in l]
+    if proc.returncode != 0 or bad:
+        raise RuntimeError(f"ngspice {name}: " + " | ".join(bad[:3] or log.splitlines()[-3:]))
+    return log
+
+
 def main(argv=None):
     """Run a block bench by hand at one corner: python3 -m phasor.kit tb/blocks/quad_tb.sp --corner tt
 
@@ -93,7 +136,11 @@ def main(argv=None):
     if args.stdcells:
         extra += f".include {stdcells()}\n"
     out = Path(args.out or ROOT / "build" / "runs" / f"{deck.stem}_{args.corner}")
-    log = run(f"{title}\n{header(args.corner)}{extra}{body}", out, deck.stem, timeout=7200)
+    # The corner's lines go first; --param and --stdcells go last, so that they win over the deck's defaults.
+    body = body.rstrip()
+    if body.lower().endswith(".end"):
+        body = body[:-4]
+    log = run(f"{title}\n{header(args.corner)}{body}\n{extra}.end\n", out, deck.stem, timeout=7200)
     print("\n".join(l for l in log.split("\n") if "=" in l and not l.startswith(("Warning", "Note"))))
     print(f"run folder: {out}")
     return 0

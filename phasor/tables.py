@@ -9,7 +9,9 @@ generator; `make tables` remakes them). Every device in cells/ cites the row tha
 
 MOS rows: one device, W = 5 um in 5 fingers (so the junction areas are the kit's own for ng = 5),
 source and bulk at ground (pmos: at the supply), |VDS| = 0.4 V (the stacks here sit at 0.15 to
-0.6 V), VGS swept from 0.2 V to 1.2 V in 25 mV steps. fT = gm / (2 pi Cgg), Cgg from the PSP model.
+0.6 V), VGS swept from 0.2 V to 1.2 V in 25 mV steps. fT = gm / (2 pi Cgg), Cgg from the PSP model: its
+intrinsic cgg plus the overlap and fringe capacitances cgsol and cgdol (the intrinsic cgg alone is
+about a quarter of the gate's load at L = 0.13 um; an AC measurement of the gate agrees with the sum).
 
 Inverter rows: sg13_lv, L = 0.13 um, Wp = 2 Wn, driven by two inverters of its own size (a real
 edge), loaded by FO copies of itself; delays at 50 % of the corner's supply, 800 ps period.
@@ -33,7 +35,7 @@ FANOUTS = (1, 2, 4)
 def mos_deck(corner, device, length):
     sign = 1 if device == "n" else -1
     dev = f"n.x1.nsg13_lv_{device}mos"
-    vars_ = ["ids", "gm", "gds", "cgg", "vdss", "vth"]
+    vars_ = ["ids", "gm", "gds", "cgg", "vdss", "vth", "cgsol", "cgdol"]
     saves = " ".join(f"@{dev}[{v}]" for v in vars_)
     if device == "n":
         body = f"vg g 0 0\nvd d 0 {VDS}\nx1 d g 0 0 sg13_lv_nmos w=5u l={length}u ng=5\n"
@@ -79,8 +81,10 @@ def mos_rows(corner, device, length, work):
     folder = Path(work, f"{corner}_{device}_{length}")
     kit.run(mos_deck(corner, device, length), folder)
     out = []
-    for r in read_columns(folder / "mos.dat", 6):
-        vgs, ids, gm, gds, cgg, vdss, vth = r[0], abs(r[1]), abs(r[3]), abs(r[5]), abs(r[7]), abs(r[9]), r[11]
+    for r in read_columns(folder / "mos.dat", 8):
+        # Cgg: PSP's intrinsic cgg plus the gate's overlap and fringe to source and drain.
+        vgs, ids, gm, gds, vdss, vth = r[0], abs(r[1]), abs(r[3]), abs(r[5]), abs(r[9]), r[11]
+        cgg = abs(r[7]) + abs(r[13]) + abs(r[15])
         if ids <= 0 or gm <= 0:
             raise RuntimeError(f"{corner} {device} L={length}: no current at VGS={vgs}")
         out.append({

@@ -1,0 +1,47 @@
+# dill-phasor: build, simulate, test.
+#   make build    compile the mapper for ngspice's d_cosim (Icarus) and the LUT builder
+#   make sim      the function bench at typical (signoff sim, schematic)
+#   make test     pytest, then signoff run on every configuration in signoff/
+#   make tables   regenerate the sizing tables (ngspice, four corners)
+#   make r1       static phase per code on transistors over a segment's codes, at typical (R1)
+PYTHON ?= python3
+IVERILOG ?= iverilog
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+RTL := rtl/phase_mapper.sv
+SEQ := tb/cosim/mapper_seq.sv
+COSIM := $(patsubst tb/cosim/%.svh,build/cosim/%.vvp,$(wildcard tb/cosim/*.svh))
+
+.PHONY: all build sim test pytest signoff tables r1 clean
+all: build
+
+build: $(COSIM) build/model/lut_build.vvp
+
+build/cosim/%.vvp: tb/cosim/%.svh $(RTL) $(SEQ)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -I tb/cosim -DSEQ_FILE='"$*.svh"' -o $@ $(RTL) $(SEQ)
+
+build/model/lut_build.vvp: model/lut_build.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -o $@ $<
+
+sim: build
+	$(SIGNOFF) sim signoff/dill_phasor.toml function --corner tt --samples 0
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
+
+test: pytest signoff
+
+tables:
+	$(PYTHON) -m phasor.tables --jobs 4
+
+r1: build
+	$(PYTHON) tb/r1_sweep.py --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,181 @@
+"""Phase, largest step and settling of dill-phasor's output, from waveforms.
+
+The phase of a signal is its lag against a reference in degrees of the reference's period, read at
+rising crossings of the differential signal through zero (linear interpolation between samples).
+Each signal crossing is paired with the latest reference crossing at or before it; lags are averaged
+on the circle. A settling time is read from the settled edge: the time, after a trigger, of the
+first crossing from which every later crossing lies within a tolerance of the final phase.
+
+Every function raises MeasureError rather than return a figure it cannot stand behind: a missing,
+truncated or garbled waveform, too few crossings, or an undecided result gives no number.
+"""
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A waveform or a measurement that gives no figure."""
+
+
+def read_wrdata(path, names):
+    """Read an ngspice `wrdata` file of len(names) vectors: columns (time, value) per vector.
+
+    Returns (t, {name: values}). Fails on a missing or empty file, a row of another width, a
+    non-numeric or non-finite value, time that does not rise, or columns whose times disagree.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such waveform file")
+    rows = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != 2 * len(names):
+            raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {2 * len(names)}")
+        try:
+            rows.append([float(w) for w in words])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: a value is not a number: {line[:80]!r}") from None
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: {len(rows)} rows, too few for a waveform")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    t = data[:, 0]
+    if np.any(np.abs(data[:, 0::2] - t[:, None]) > 1e-15 + 1e-9 * np.abs(t[:, None])):
+        raise MeasureError(f"{path}: the vectors' time columns disagree")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError(f"{path}: time does not rise")
+    return t, {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
+
+
+def crossings(t, v, rising=True):
+    """Times at which v crosses zero upwards (or downwards), by linear interpolation."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float) * (1 if rising else -1)
+    if t.shape != v.shape or t.ndim != 1:
+        raise MeasureError("time and values differ in shape")
+    if not np.all(np.isfinite(v)) or not np.all(np.isfinite(t)):
+        raise MeasureError("a value is not finite")
+    i = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def period(ref_crossings):
+    """Mean period of a reference from its crossings; fails on fewer than two or on a spread > 5 %."""
+    ref = np.asarray(ref_crossings, float)
+    if len(ref) < 2:
+        raise MeasureError(f"{len(ref)} reference crossings: a period needs two")
+    d = np.diff(ref)
+    p = float(np.mean(d))
+    if p <= 0 or np.max(np.abs(d - p)) > 0.05 * p:
+        raise MeasureError(f"reference period spreads from {d.min():.4g} to {d.max():.4g} s")
+    return p
+
+
+def lags(sig_crossings, ref_crossings):
+    """Lag in degrees (0 to 360) of each signal crossing after the latest reference crossing before it.
+
+    Returns (times, lags) for the signal crossings that have a reference crossing before and after.
+    """
+    ref = np.asarray(ref_crossings, float)
+    p = period(ref)
+    times, out = [], []
+    for ts in np.asarray(sig_crossings, float):
+        k = np.searchsorted(ref, ts, side="right") - 1
+        if k < 0 or k + 1 >= len(ref):
+            continue
+        local = ref[k + 1] - ref[k]
+        if abs(local - p) > 0.05 * p:
+            raise MeasureError(f"reference period {local:.4g} s at {ref[k]:.4g} s is off the mean {p:.4g} s")
+        times.append(ts)
+        out.append(360.0 * (ts - ref[k]) / local)
+    return np.array(times), np.array(out)
+
+
+def circular_mean(deg):
+    """Mean of angles in degrees, on the circle, in [0, 360); fails on none or a spread over 20 degrees."""
+    deg = np.asarray(deg, float)
+    if len(deg) == 0:
+        raise MeasureError("no angles to average")
+    z = np.mean(np.exp(1j * np.radians(deg)))
+    if abs(z) < math.cos(math.radians(20)):
+        raise MeasureError(f"angles spread too far to average: {np.round(deg, 2).tolist()}")
+    return float(np.degrees(np.angle(z)) % 360.0)
+
+
+def wrap(deg):
+    """An angle difference folded into (-180, 180]."""
+    d = (np.asarray(deg, float) + 180.0) % 360.0 - 180.0
+    return np.where(d == -180.0, 180.0, d) if np.ndim(d) else (180.0 if d == -180.0 else float(d))
+
+
+def phase(t, sig, ref, t0, t1, min_crossings=2):
+    """Phase (lag, degrees) of sig against ref, from rising zero crossings of sig in [t0, t1).
+
+    sig and ref are differential waveforms sampled at t. At least min_crossings signal crossings
+    must fall in the window, else MeasureError (a truncated or stuck waveform).
+    """
+    t = np.asarray(t, float)
+    if t1 <= t0:
+        raise MeasureError("empty window")
+    if t[0] > t0 or t[-1] < t1:
+        raise MeasureError(f"the waveform ({t[0]:.4g} to {t[-1]:.4g} s) does not span the window {t0:.4g} to {t1:.4g} s")
+    rc = crossings(t, ref)
+    sc = crossings(t, sig)
+    sc = sc[(sc >= t0) & (sc < t1)]
+    times, lag = lags(sc, rc)
+    if len(lag) < min_crossings:
+        raise MeasureError(f"{len(lag)} signal crossings in {t0:.4g} to {t1:.4g} s, need {min_crossings}")
+    return circular_mean(lag)
+
+
+def largest_step(phases):
+    """The largest step between consecutive phases (degrees, folded into +-180), and its index.
+
+    Returns (abs step, i) where the step is phases[i+1] - phases[i]. Fails on fewer than two values.
+    """
+    p = np.asarray(phases, float)
+    if len(p) < 2 or not np.all(np.isfinite(p)):
+        raise MeasureError("a largest step needs two or more finite phases")
+    steps = np.abs(wrap(np.diff(p)))
+    i = int(np.argmax(steps))
+    return float(steps[i]), i
+
+
+def settling(times, lag, t_edge, final, before=None, tol=1.0):
+    """Settling time after t_edge of a phase given at crossing times, to within tol of final.
+
+    The settled edge is the first crossing after t_edge from which every later crossing is within
+    tol of final; the result is its time minus t_edge. With `before` (the old phase), every
+    crossing before t_edge must lie within tol of it (the output must not move before its edge).
+    Fails if no crossing follows t_edge, if the last crossing is not settled, or if the output
+    moved early.
+    """
+    times = np.asarray(times, float)
+    lag = np.asarray(lag, float)
+    if len(times) != len(lag) or len(times) == 0:
+        raise MeasureError("no crossings to judge settling")
+    err = np.abs(wrap(lag - final))
+    if before is not None:
+        early = times < t_edge
+        if not np.any(early):
+            raise MeasureError("no crossing before the edge: the old phase is not seen")
+        moved = np.abs(wrap(lag[early] - before))
+        if np.max(moved) > tol:
+            k = int(np.argmax(moved))
+            raise MeasureError(f"the output moved {moved[k]:.3g} deg at {times[early][k]:.4g} s, before its edge at {t_edge:.4g} s")
+    after = times >= t_edge
+    if not np.any(after):
+        raise MeasureError("no crossing after the edge")
+    ta, ea = times[after], err[after]
+    if ea[-1] > tol:
+        raise MeasureError(f"not settled: the last crossing is {ea[-1]:.3g} deg from the final phase")
+    outside = np.nonzero(ea > tol)[0]
+    first_settled = 0 if len(outside) == 0 else outside[-1] + 1
+    if len(ta) - first_settled < 2:
+        raise MeasureError("fewer than two settled crossings after the edge: the window is too short to decide")
+    return float(ta[first_settled] - t_edge)

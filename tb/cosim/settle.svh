@@ -1,0 +1,29 @@
+// Sequence of the settle bench (tb/settle.sp): three nominal entries, then two 180-degree steps,
+// each word held for two SCLK periods. Times in ps; SCLK rises first at SCLK_START_PS.
+//   word 128 -> 640: keeps the code and ROT; SGI and SGQ both flip.
+//   word 191 -> 704: the junction below 90 degrees, J - 1 -> J + 512 (J = 192 nominally): all
+//   eight code bits, ROT and both polarities change together (R4).
+localparam int RESET_PS = 500;
+localparam int SCLK_START_PS = 3000;
+localparam int N_ENTRIES = 3;
+localparam int N_WORDS = 8;
+
+// {address, ROT, QOFF, CODE}, nominal (theta_rot = 45 degrees, ideal curves): index 128, 45 deg,
+// direct a = 0.5; index 191, 67.15 deg, direct a = 1/(1 + tan 67.15) = 0.296 -> 75;
+// index 192, 67.5 deg, rotated a = 1/(1 + tan 22.5) = 0.707 -> 180.
+function automatic logic [17:0] entry(input int i);
+  case (i)
+    0: return {8'd128, 1'b0, 1'b0, 8'd128};
+    1: return {8'd191, 1'b0, 1'b0, 8'd75};
+    default: return {8'd192, 1'b1, 1'b0, 8'd180};
+  endcase
+endfunction
+
+function automatic logic [9:0] word(input int k);
+  case (k)
+    0, 1: return 10'd128;
+    2, 3: return 10'd640;
+    4, 5: return 10'd191;
+    default: return 10'd704;
+  endcase
+endfunction

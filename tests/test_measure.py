@@ -1,0 +1,135 @@
+"""Tests of phasor/measure.py: signals with known answers, worst-picks in both orders, bad inputs."""
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from phasor.measure import (MeasureError, crossings, largest_step, lags, phase, read_wrdata,
+                            settling, wrap)
+
+CASES = Path(__file__).parent / "cases"
+F = 2.5e9
+T = 1 / F
+
+
+def carrier(lag_deg, t_end=4e-9, dt=2e-12, amp=0.3):
+    t = np.arange(0, t_end + dt / 2, dt)
+    ref = np.sin(2 * np.pi * F * t)
+    sig = amp * np.sin(2 * np.pi * F * t - np.radians(lag_deg))
+    return t, sig, ref
+
+
+@pytest.mark.parametrize("lag", [17.3, 101.9, 200.4, 289.7])
+def test_phase_of_known_lag_in_each_quadrant(lag):
+    t, sig, ref = carrier(lag)
+    got = phase(t, sig, ref, 1e-9, 3.5e-9)
+    # 0.05 deg: a factor of 2 (lag/2 or 2*lag), a falling edge (+180) or a sign (360 - lag) all miss.
+    assert abs(wrap(got - lag)) < 0.05
+    assert abs(wrap(got - 2 * lag)) > 10 and abs(wrap(got - lag / 2)) > 5
+    assert abs(wrap(got - (360 - lag))) > 10 and abs(wrap(got - (lag + 180))) > 10
+
+
+def test_falling_crossings_read_half_a_turn_away():
+    t, sig, ref = carrier(40.0)
+    rising = crossings(t, sig)
+    falling = crossings(t, sig, rising=False)
+    # Falling crossings of a sinusoid lagging 40 deg lie 180 deg after its rising ones.
+    _, lag_r = lags(rising, crossings(t, ref))
+    _, lag_f = lags(falling, crossings(t, ref))
+    assert abs(wrap(np.mean(lag_r) - 40.0)) < 0.05
+    assert abs(wrap(np.mean(lag_f) - 220.0)) < 0.05
+
+
+def test_crossing_times_are_interpolated():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([-1.0, -0.5, 1.5, 2.0])
+    assert crossings(t, v) == pytest.approx([1.25])
+
+
+def test_largest_step_unequal_both_orders():
+    small_then_big = [10.0, 10.3, 11.2, 11.5]
+    big_then_small = [10.0, 10.9, 11.2, 11.5]
+    assert largest_step(small_then_big) == (pytest.approx(0.9), 1)
+    assert largest_step(big_then_small) == (pytest.approx(0.9), 0)
+    # Across 0/360 the step is folded: 359.8 -> 0.4 is 0.6, not 359.4.
+    assert largest_step([359.5, 359.8, 0.4]) == (pytest.approx(0.6), 1)
+    # A negative step counts by its size.
+    assert largest_step([20.0, 19.9, 18.6]) == (pytest.approx(1.3), 1)
+
+
+def step_record(before, after, t_edge, tau, t_end=8e-9):
+    """Crossing times once a period, the phase moving from before to after with time constant tau."""
+    times = np.arange(0.2e-9, t_end, T)
+    delta = wrap(after - before)
+    lag = np.where(times < t_edge, before, after - delta * np.exp(-(times - t_edge) / tau))
+    return times, lag % 360
+
+
+def test_settling_of_a_rising_step():
+    times, lag = step_record(10.0, 190.0, 2.0e-9, 0.2e-9)
+    got = settling(times, lag, 2.0e-9, 190.0, before=10.0)
+    # 180 deg decaying with tau 0.2 ns is within 1 deg after 0.2*ln(180) = 1.04 ns; crossings are
+    # 0.4 ns apart, so the settled edge is the first crossing after 1.04 ns.
+    expected = times[times >= 2.0e-9 + 0.2e-9 * math.log(180.0)][0] - 2.0e-9
+    assert got == pytest.approx(expected)
+
+
+def test_settling_of_a_sign_flipped_step():
+    times, lag = step_record(190.0, 10.0, 2.0e-9, 0.2e-9)
+    got = settling(times, lag, 2.0e-9, 10.0, before=190.0)
+    expected = times[times >= 2.0e-9 + 0.2e-9 * math.log(180.0)][0] - 2.0e-9
+    assert got == pytest.approx(expected)
+    # The same record judged against the wrong final phase never settles.
+    with pytest.raises(MeasureError):
+        settling(times, lag, 2.0e-9, 190.0, before=190.0)
+
+
+def test_settling_fails_when_the_output_moves_before_its_edge():
+    times, lag = step_record(10.0, 190.0, 2.0e-9, 0.2e-9)
+    with pytest.raises(MeasureError, match="before its edge"):
+        settling(times, lag, 2.4e-9, 190.0, before=10.0)
+
+
+def test_settling_fails_when_not_settled_at_the_end():
+    times, lag = step_record(10.0, 190.0, 2.0e-9, 2e-9, t_end=4e-9)
+    with pytest.raises(MeasureError, match="not settled"):
+        settling(times, lag, 2.0e-9, 190.0)
+
+
+def test_good_case_file_reads_its_phase():
+    t, v = read_wrdata(CASES / "wave_good.dat", ["sig", "ref"])
+    assert abs(wrap(phase(t, v["sig"], v["ref"], 1e-9, 3.5e-9) - 100.0)) < 0.05
+
+
+def test_truncated_file_fails():
+    with pytest.raises(MeasureError, match="columns"):
+        read_wrdata(CASES / "wave_truncated.dat", ["sig", "ref"])
+
+
+def test_record_too_short_for_its_window_fails():
+    t, v = read_wrdata(CASES / "wave_good.dat", ["sig", "ref"])
+    keep = t < 0.6e-9
+    with pytest.raises(MeasureError, match="does not span"):
+        phase(t[keep], v["sig"][keep], v["ref"][keep], 1e-9, 3.5e-9)
+
+
+def test_garbled_file_fails():
+    with pytest.raises(MeasureError, match="not a number"):
+        read_wrdata(CASES / "wave_garbled.dat", ["sig", "ref"])
+
+
+def test_missing_file_fails():
+    with pytest.raises(MeasureError, match="no such"):
+        read_wrdata(CASES / "wave_absent.dat", ["sig", "ref"])
+
+
+def test_stuck_signal_gives_no_phase():
+    t, sig, ref = carrier(30.0)
+    with pytest.raises(MeasureError, match="crossings"):
+        phase(t, np.full_like(sig, 0.2), ref, 1e-9, 3.5e-9)
+
+
+def test_wrong_column_count_fails():
+    with pytest.raises(MeasureError, match="columns"):
+        read_wrdata(CASES / "wave_good.dat", ["sig", "ref", "extra"])
