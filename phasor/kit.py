@@ -128,6 +128,7 @@ def main(argv=None):
     ap.add_argument("--out")
     ap.add_argument("--param", action="append", default=[], help="NAME=VALUE, appended as .param")
     ap.add_argument("--stdcells", action="store_true", help="include the kit's standard-cell netlist")
+    ap.add_argument("--cells", action="store_true", help="include the leaf blocks' schematics (cells/*.sp)")
     args = ap.parse_args(argv)
     deck = Path(args.deck)
     text = deck.read_text().replace("${ROOT}", str(ROOT)).replace("$ROOT", str(ROOT))
@@ -135,12 +136,15 @@ def main(argv=None):
     extra = "".join(f".param {p}\n" for p in args.param)
     if args.stdcells:
         extra += f".include {stdcells()}\n"
+    if args.cells:
+        extra += "".join(f".include {ROOT}/cells/{cell}.sp\n" for cell in LEAF_CELLS)
     out = Path(args.out or ROOT / "build" / "runs" / f"{deck.stem}_{args.corner}")
     # The corner's lines go first; --param and --stdcells go last, so that they win over the deck's defaults.
     body = body.rstrip()
     if body.lower().endswith(".end"):
         body = body[:-4]
-    log = run(f"{title}\n{header(args.corner)}{body}\n{extra}.end\n", out, deck.stem, timeout=7200)
+    # Written as <deck>_run.sp, so that a deck kept in the run folder is never overwritten.
+    log = run(f"{title}\n{header(args.corner)}{body}\n{extra}.end\n", out, f"{deck.stem}_run", timeout=7200)
     print("\n".join(l for l in log.split("\n") if "=" in l and not l.startswith(("Warning", "Note"))))
     print(f"run folder: {out}")
     return 0

@@ -124,7 +124,12 @@ def phase(t, sig, ref, t0, t1, min_crossings=2):
         raise MeasureError("empty window")
     if t[0] > t0 or t[-1] < t1:
         raise MeasureError(f"the waveform ({t[0]:.4g} to {t[-1]:.4g} s) does not span the window {t0:.4g} to {t1:.4g} s")
+    # Reference crossings about the window only: one before it and one after, so that the period is
+    # judged where the phase is read, not where the reference had not yet started.
     rc = crossings(t, ref)
+    lo = max(int(np.searchsorted(rc, t0)) - 1, 0)
+    hi = int(np.searchsorted(rc, t1)) + 1
+    rc = rc[lo:hi]
     sc = crossings(t, sig)
     sc = sc[(sc >= t0) & (sc < t1)]
     times, lag = lags(sc, rc)

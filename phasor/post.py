@@ -99,8 +99,8 @@ def settle(folder):
     falls = sclk_falls(t, w["sclk"], supply)
     times, lag = lags(crossings(t, w["vout"]), crossings(t, w["vi"]))
     figures = []
-    # Words are held two periods: the steps are at words 2 (128 -> 640) and 6 (191 -> 704).
-    for k in (2, 6):
+    # The steps are at words 1 (128 -> 640) and 4 (191 -> 704); each new word is held a second period.
+    for k in (1, 4):
         e = k + MAPPER_LATENCY
         if e + 2 >= len(falls):
             raise MeasureError(f"the run ends before word {k} is read")
@@ -110,7 +110,7 @@ def settle(folder):
         near = (times >= falls[e - 1] + READ_AFTER_EDGE) & (times < falls[e + 1])
         figures.append(settling(times[near], lag[near], edge, final, before=old))
     # R2 probe at the second step: DS7 and SGIL move after SCLK falls at sample_ff, never before.
-    e = 6 + MAPPER_LATENCY
+    e = 4 + MAPPER_LATENCY
     delays = {}
     for name, level in (("ds7", np.median(w["vsw"]) / 2), ("sgil", supply / 2)):
         moves = np.concatenate([crossings(t, w[name] - level), crossings(t, w[name] - level, rising=False)])
@@ -127,27 +127,35 @@ def settle(folder):
     print(f"sgil_delay_ps = {delays['sgil']:.2f}")
 
 
+# Codes of the mismatch bench (tb/mismatch.sp), in the order clocked in, and the bit weights from them.
+MISMATCH_CODES = [64, 192, 128, 129, 130, 132, 136, 144, 160]
+
+
 def mismatch(folder):
     supply = vdd()
-    t, w = read_wrdata(folder / "mismatch.dat", ["iic", "sclk"])
+    t, w = read_wrdata(folder / "mismatch.dat", ["iic", "iis", "sclk"])
     falls = sclk_falls(t, w["sclk"], supply)
-    if len(falls) < 9:
-        raise MeasureError(f"{len(falls)} SCLK falling edges, nine codes need nine")
-    current = []
-    for j in range(9):
-        keep = (t >= falls[j] + 5e-9) & (t <= falls[j] + 9.5e-9)
+    if len(falls) < len(MISMATCH_CODES):
+        raise MeasureError(f"{len(falls)} SCLK falling edges, {len(MISMATCH_CODES)} codes need as many")
+    a, full = {}, {}
+    for j, code in enumerate(MISMATCH_CODES):
+        keep = (t >= falls[j] + 4.0e-9) & (t <= falls[j] + 4.9e-9)
         if np.count_nonzero(keep) < 2:
-            raise MeasureError(f"code {j}: no samples in its window")
-        current.append(float(np.trapezoid(w["iic"][keep], t[keep]) / (t[keep][-1] - t[keep][0])))
-    bits = np.array(current[1:]) - current[0]
-    if np.any(bits <= 0):
-        raise MeasureError(f"a bit adds no current to IC: {bits.tolist()}")
-    total = float(np.sum(bits))
-    unit = total / 255.0
-    print(f"ifs_ma = {total * 1e3:.5f}")
-    print(f"unit_dev_pct = {100.0 * (bits[0] / unit - 1.0):.5f}")
-    for k, b in enumerate(bits):
-        print(f"dnl_bit{k}_pct = {100.0 * (b / (2 ** k * unit) - 1.0):.5f}")
+            raise MeasureError(f"code {code}: no samples in its window")
+        span = t[keep][-1] - t[keep][0]
+        ic = float(np.trapezoid(w["iic"][keep], t[keep]) / span)
+        is_ = float(np.trapezoid(w["iis"][keep], t[keep]) / span)
+        if ic <= 0 or is_ <= 0:
+            raise MeasureError(f"code {code}: I(IC) = {ic:.4g} A, I(IS) = {is_:.4g} A")
+        a[code], full[code] = ic / (ic + is_), ic + is_
+    weights = [a[128 + 2 ** k] - a[128] for k in range(6)] + [a[192] - a[128], a[192] - a[64]]
+    if any(x <= 0 for x in weights):
+        raise MeasureError(f"a bit does not move a up: {weights}")
+    unit = sum(weights) / 255.0
+    print(f"ifs_ma = {full[128] * 1e3:.5f}")
+    print(f"unit_dev_pct = {100.0 * (weights[0] / unit - 1.0):.5f}")
+    for k, x in enumerate(weights):
+        print(f"dnl_bit{k}_pct = {100.0 * (x / (2 ** k * unit) - 1.0):.5f}")
 
 
 def main(argv=None):
