@@ -99,8 +99,9 @@ def command_bench(name, corner):
     return folder, lines, corners()[corner]["vdd"]
 
 
-def simulate(folder, name, text, timeout=7200):
-    """Run one deck written by a command bench in its folder; raise on any error or fallback op."""
+def simulate(folder, name, text, timeout=7200, optran=False):
+    """Run one deck written by a command bench in its folder; raise on any error, or on an operating
+    point found by ngspice's transient fallback unless the deck asked for it (optran=True)."""
     folder = Path(folder)
     (folder / f"{name}.sp").write_text(text)
     proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
@@ -108,7 +109,9 @@ def simulate(folder, name, text, timeout=7200):
     log = proc.stdout + proc.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [l for l in log.splitlines() if l.lower().startswith(("error", "fatal")) or "aborted" in l
-           or "Timestep too small" in l or "Transient op" in l]
+           or "Timestep too small" in l or ("Transient op" in l and not optran)]
+    if optran and "Transient op finished successfully" not in log:
+        bad.append("the transient operating point did not finish")
     if proc.returncode != 0 or bad:
         raise RuntimeError(f"ngspice {name}: " + " | ".join(bad[:3] or log.splitlines()[-3:]))
     return log

@@ -113,26 +113,29 @@ def wrap(deg):
     return np.where(d == -180.0, 180.0, d) if np.ndim(d) else (180.0 if d == -180.0 else float(d))
 
 
+def lags_in(t, sig, ref, t0, t1):
+    """Lags of sig's rising crossings in [t0, t1) against ref, judged with the reference's crossings
+    about the window only (one before it and one after), so that the period is checked where the
+    phase is read, not where the reference had not yet started."""
+    t = np.asarray(t, float)
+    if t1 <= t0:
+        raise MeasureError("empty window")
+    if t[0] > t0 or t[-1] < t1:
+        raise MeasureError(f"the waveform ({t[0]:.4g} to {t[-1]:.4g} s) does not span the window {t0:.4g} to {t1:.4g} s")
+    rc = crossings(t, ref)
+    lo = max(int(np.searchsorted(rc, t0)) - 1, 0)
+    hi = int(np.searchsorted(rc, t1)) + 1
+    sc = crossings(t, sig)
+    return lags(sc[(sc >= t0) & (sc < t1)], rc[lo:hi])
+
+
 def phase(t, sig, ref, t0, t1, min_crossings=2):
     """Phase (lag, degrees) of sig against ref, from rising zero crossings of sig in [t0, t1).
 
     sig and ref are differential waveforms sampled at t. At least min_crossings signal crossings
     must fall in the window, else MeasureError (a truncated or stuck waveform).
     """
-    t = np.asarray(t, float)
-    if t1 <= t0:
-        raise MeasureError("empty window")
-    if t[0] > t0 or t[-1] < t1:
-        raise MeasureError(f"the waveform ({t[0]:.4g} to {t[-1]:.4g} s) does not span the window {t0:.4g} to {t1:.4g} s")
-    # Reference crossings about the window only: one before it and one after, so that the period is
-    # judged where the phase is read, not where the reference had not yet started.
-    rc = crossings(t, ref)
-    lo = max(int(np.searchsorted(rc, t0)) - 1, 0)
-    hi = int(np.searchsorted(rc, t1)) + 1
-    rc = rc[lo:hi]
-    sc = crossings(t, sig)
-    sc = sc[(sc >= t0) & (sc < t1)]
-    times, lag = lags(sc, rc)
+    times, lag = lags_in(t, sig, ref, t0, t1)
     if len(lag) < min_crossings:
         raise MeasureError(f"{len(lag)} signal crossings in {t0:.4g} to {t1:.4g} s, need {min_crossings}")
     return circular_mean(lag)

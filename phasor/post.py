@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from phasor.measure import MeasureError, crossings, lags, phase, read_wrdata, settling, wrap
+from phasor.measure import MeasureError, crossings, lags_in, phase, read_wrdata, settling, wrap
 
 # The mapper registers word k on SCLK's rising edge k and its outputs on rising edge k+1, so word k
 # leaves sample_ff on SCLK's falling edge k + MAPPER_LATENCY, counting from 0 after SCLK starts
@@ -97,7 +97,6 @@ def settle(folder):
     supply = vdd()
     t, w = read_wrdata(folder / "settle.dat", ["vout", "vi", "sclk", "ds7", "sgil", "vsw"])
     falls = sclk_falls(t, w["sclk"], supply)
-    times, lag = lags(crossings(t, w["vout"]), crossings(t, w["vi"]))
     figures = []
     # The steps are at words 1 (128 -> 640) and 4 (191 -> 704); each new word is held a second period.
     for k in (1, 4):
@@ -107,14 +106,15 @@ def settle(folder):
         edge = falls[e]
         old = phase(t, w["vout"], w["vi"], falls[e - 1] + READ_AFTER_EDGE, edge)
         final = phase(t, w["vout"], w["vi"], falls[e + 1] + READ_AFTER_EDGE, falls[e + 2])
-        near = (times >= falls[e - 1] + READ_AFTER_EDGE) & (times < falls[e + 1])
-        figures.append(settling(times[near], lag[near], edge, final, before=old))
-    # R2 probe at the second step: DS7 and SGIL move after SCLK falls at sample_ff, never before.
+        times, lag = lags_in(t, w["vout"], w["vi"], falls[e - 1] + READ_AFTER_EDGE, falls[e + 1])
+        figures.append(settling(times, lag, edge, final, before=old))
+    # R2 probe at the second step: DS7 and SGIL move after SCLK falls at sample_ff, and not in the
+    # half period before it, when SCLK rises and the mapper's outputs change.
     e = 4 + MAPPER_LATENCY
     delays = {}
     for name, level in (("ds7", np.median(w["vsw"]) / 2), ("sgil", supply / 2)):
         moves = np.concatenate([crossings(t, w[name] - level), crossings(t, w[name] - level, rising=False)])
-        early = moves[(moves > falls[e - 1]) & (moves < falls[e])]
+        early = moves[(moves > falls[e] - 0.5 * (falls[e] - falls[e - 1])) & (moves < falls[e])]
         late = np.sort(moves[(moves >= falls[e]) & (moves < falls[e + 1])])
         if len(early):
             raise MeasureError(f"{name} moved at {early[0]:.4g} s, before SCLK fell at {falls[e]:.4g} s (R2)")

@@ -1,9 +1,9 @@
 * dill-phasor settle bench: two 180-degree steps, high range, timed from SCLK falling at sample_ff
 *
-* Sequence (tb/cosim/settle.svh): words 128, 128, 640, 640, 191, 191, 704, 704, one an SCLK period;
-* word k reaches sample_ff's outputs on SCLK's falling edge k + 1 (SCLK starts at 3 ns). The steps are 128 -> 640
-* (code kept, both polarities flip) and 191 -> 704 (J - 1 -> J + 512: code, ROT and both polarities
-* change, R4). settle_ns is read from SCLK's falling edge at sample_ff's clock pin to the first
+* Sequence (tb/cosim/settle.svh): words 128, 640, 640, 191, 704, 704, one an SCLK period; word k
+* reaches sample_ff's outputs on SCLK's falling edge k + 1 (SCLK starts at 3 ns). The steps are
+* 128 -> 640 (code kept, both polarities flip) and 191 -> 704 (J - 1 -> J + 512: code, ROT and both
+* polarities change, R4). settle_ns is read from SCLK's falling edge at sample_ff's clock pin to the first
 * output crossing from which every later one is within 1 degree of the new word's phase (read in
 * the word's second period); the bench prints no figure if the output moves before that edge (R2).
 * Prints (post: phasor/post.py settle): settle_ns twice, and the delays from SCLK falling to DS7 and
@@ -14,7 +14,7 @@
 
 .control
 save v(op) v(on) v(xdut.xlo.dip) v(xdut.xlo.din) v(sclk) v(xdut.ds7) v(xdut.sgil) v(xdut.vsw)
-tran 1p 50.6n 0 4p
+tran 1p 40.9n 0 4p
 let vout = v(op) - v(on)
 let vi = v(xdut.xlo.dip) - v(xdut.xlo.din)
 wrdata settle.dat vout vi v(sclk) v(xdut.ds7) v(xdut.sgil) v(xdut.vsw)

@@ -1,12 +1,14 @@
-// Sequence of the settle bench (tb/settle.sp): three nominal entries, then two 180-degree steps,
-// each word held for two SCLK periods. Times in ps; SCLK rises first at SCLK_START_PS.
-//   word 128 -> 640: keeps the code and ROT; SGI and SGQ both flip.
-//   word 191 -> 704: the junction below 90 degrees, J - 1 -> J + 512 (J = 192 nominally): all
+// Sequence of the settle bench (tb/settle.sp): three nominal entries, then two 180-degree steps.
+// Times in ps; SCLK rises first at SCLK_START_PS. Words, one an SCLK period:
+//   128, 640, 640, 191, 704, 704
+//   word 1, 128 -> 640: keeps the code and ROT; SGI and SGQ both flip.
+//   word 4, 191 -> 704: the junction below 90 degrees, J - 1 -> J + 512 (J = 192 nominally): all
 //   eight code bits, ROT and both polarities change together (R4).
+// Each new word is held a second period (words 2 and 5), where its settled phase is read.
 localparam int RESET_PS = 500;
 localparam int SCLK_START_PS = 3000;
 localparam int N_ENTRIES = 3;
-localparam int N_WORDS = 8;
+localparam int N_WORDS = 6;
 
 // {address, ROT, QOFF, CODE}, nominal (theta_rot = 45 degrees, ideal curves): index 128, 45 deg,
 // direct a = 0.5; index 191, 67.15 deg, direct a = 1/(1 + tan 67.15) = 0.296 -> 75;
@@ -21,9 +23,9 @@ endfunction
 
 function automatic logic [9:0] word(input int k);
   case (k)
-    0, 1: return 10'd128;
-    2, 3: return 10'd640;
-    4, 5: return 10'd191;
+    0: return 10'd128;
+    1, 2: return 10'd640;
+    3: return 10'd191;
     default: return 10'd704;
   endcase
 endfunction
