@@ -27,6 +27,18 @@ READ_AFTER_EDGE = 2.5e-9
 DIVIDER_FIRST_EDGE = 4
 
 
+def operating_point(folder):
+    """The run's operating point must be ngspice's own (Newton, with gmin stepping at most). When
+    Newton, gmin and source stepping all fail, ngspice falls back silently to a transient operating
+    point, which leaves the 6.6 us VB filter (cells/bias.sp) wherever the ramp left it: a mismatch
+    sample at tt once read 13 mA of full scale so (notes/failures.md). No figure then."""
+    log = folder / "run.log"
+    if not log.is_file():
+        raise MeasureError(f"{log}: no ngspice log to check the operating point in")
+    if "Transient op started" in log.read_text(errors="replace"):
+        raise MeasureError("the operating point failed and ngspice fell back to a transient one")
+
+
 def vdd():
     try:
         return float(os.environ["SIGNOFF_VDD"])
@@ -69,6 +81,7 @@ def divider_start(t, vi, vck, rstb, supply):
 
 
 def function(folder):
+    operating_point(folder)
     supply = vdd()
     names = ["vout", "vi", "vck", "rstb", "sclk", "idd", "ic", "is"]
     t, w = read_wrdata(folder / "function.dat", names)
@@ -94,6 +107,7 @@ def function(folder):
 
 
 def settle(folder):
+    operating_point(folder)
     supply = vdd()
     t, w = read_wrdata(folder / "settle.dat", ["vout", "vi", "sclk", "ds7", "sgil", "vsw"])
     falls = sclk_falls(t, w["sclk"], supply)
@@ -127,11 +141,12 @@ def settle(folder):
     print(f"sgil_delay_ps = {delays['sgil']:.2f}")
 
 
-# Codes of the mismatch bench (tb/mismatch.sp), in the order clocked in, and the bit weights from them.
-MISMATCH_CODES = [64, 192, 128, 129, 130, 132, 136, 144, 160]
+# Codes of the mismatch bench (tb/mismatch.sp), in the order clocked in.
+MISMATCH_CODES = [128, 129]
 
 
 def mismatch(folder):
+    operating_point(folder)
     supply = vdd()
     t, w = read_wrdata(folder / "mismatch.dat", ["iic", "iis", "sclk"])
     falls = sclk_falls(t, w["sclk"], supply)
@@ -148,14 +163,12 @@ def mismatch(folder):
         if ic <= 0 or is_ <= 0:
             raise MeasureError(f"code {code}: I(IC) = {ic:.4g} A, I(IS) = {is_:.4g} A")
         a[code], full[code] = ic / (ic + is_), ic + is_
-    weights = [a[128 + 2 ** k] - a[128] for k in range(6)] + [a[192] - a[128], a[192] - a[64]]
-    if any(x <= 0 for x in weights):
-        raise MeasureError(f"a bit does not move a up: {weights}")
-    unit = sum(weights) / 255.0
+    # All 255 units conduct into IC or IS, so the mean unit is 1/255 of a's span.
+    bit0 = a[129] - a[128]
+    if not bit0 > 0:
+        raise MeasureError(f"bit 0 does not move a up: a(129) - a(128) = {bit0:.4g}")
     print(f"ifs_ma = {full[128] * 1e3:.5f}")
-    print(f"unit_dev_pct = {100.0 * (weights[0] / unit - 1.0):.5f}")
-    for k, x in enumerate(weights):
-        print(f"dnl_bit{k}_pct = {100.0 * (x / (2 ** k * unit) - 1.0):.5f}")
+    print(f"unit_dev_pct = {100.0 * (255.0 * bit0 - 1.0):.5f}")
 
 
 def main(argv=None):

@@ -51,6 +51,10 @@ xbsgq sgq a_sgq vddd 0 sg13g2_buf_1
 
 * The analog core
 xdut vdd 0 ckp ckn rstb sclk range d7 d6 d5 d4 d3 d2 d1 d0 rot sgi sgq op on dill_phasor
+* A first guess for the unit-current reference (VB: 0.22 V low range, 0.3 V high, at tt): with
+* mismatch, Newton and gmin stepping can miss the operating point without it (phasor/post.py
+* operating_point).
+.nodeset v(xdut.vb)=0.27 v(xdut.xbias.vbx)=0.27
 
 * Its load: the PA driver's input pair, with 20 fF of wire a side
 xpa op on vddpa 0 pa_load

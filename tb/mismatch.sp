@@ -3,17 +3,19 @@
 * bias + sample_ff + dac_array + quad + lo_gen, as in the top, with a 0 V ammeter in each of IC and
 * IS between dac_array and quad. The 5 GHz clock is held (CKP low, CKN high), so the divider is
 * still and one switch of each quad pair conducts: the circuit is quiet and the run takes long
-* steps. Nine codes are clocked in through sample_ff (SCLK 200 MHz, inputs from the kit's buffers):
-* 64, 192, 128, 129, 130, 132, 136, 144, 160, so that IC and IS both carry a quarter of full scale
-* or more at every code (a side carrying a unit or two takes tens of ns to settle). Code j is
-* captured on SCLK's falling edge j; I(IC) and I(IS) are averaged from 4.0 ns to 4.9 ns after it
-* (a is within 1e-4 LSB of its final value by 4 ns at tt, build/runs/int_mismatch_tt), and
-* a = I(IC) / (I(IC) + I(IS)) is taken for each code, so that a slow common drift of the full scale
-* (VB, VSW) cancels. Bit weights: W7 = a(192) - a(64), W6 = a(192) - a(128), Wk = a(128 + 2^k) -
-* a(128) for k = 0..5 (phasor/post.py mismatch). Each run is one mismatch sample (signoff draws the
-* seed); range_hi selects the range.
-* Prints (post): unit_dev_pct = 100 (W0 / (sum of W / 255) - 1); dnl_bit<k>_pct = 100 (Wk /
-* (2^k sum of W / 255) - 1) for each bit; ifs_ma, the full-scale current at code 128.
+* steps. Two codes are clocked in through sample_ff (SCLK 200 MHz, inputs from the kit's buffers):
+* 128, then 129, which moves the bit-0 unit from IS to IC while both sides carry half of full scale
+* (a side carrying a unit or two takes tens of ns to settle). Code j is captured on SCLK's falling
+* edge j; I(IC) and I(IS) are averaged from 4.0 ns to 4.9 ns after it (a is within 1e-4 LSB of its
+* final value by 4 ns at tt, build/runs/int_mismatch_tt), and a = I(IC) / (I(IC) + I(IS)) is taken
+* for each code, so that a slow common drift of the full scale (VB, VSW) cancels. All 255 units
+* conduct into IC or IS at every code, so the mean unit is 1/255 of a's span: the bit-0 unit's
+* weight against it is 255 (a(129) - a(128)). Each run is one mismatch sample (signoff draws the
+* seed); range_hi selects the range. Two codes rather than nine (each bit's weight): 12.6 ns instead
+* of 47.6 ns of transient a sample, for the 80 seeded runs of the row (R5); the bit weights for the
+* model come from its own unseeded run.
+* Prints (post): unit_dev_pct = 100 (I(bit 0) / (I(all) / 255) - 1) = 100 (255 (a(129) - a(128)) - 1);
+* ifs_ma, the full-scale current I(IC) + I(IS) at code 128.
 .include tb/pa_load.sp
 .param range_hi=1
 
@@ -40,15 +42,15 @@ xbsgq sgq low_s vddd 0 sg13g2_buf_1
 * (code 0 from the start) and captured on falling edge j.
 vsclk sclk_s 0 pulse(0 {vdd} 0 100p 100p 2.4n 5n)
 xbsclk sclk sclk_s vddd 0 sg13g2_buf_4
-* codes j = 0..8: 64, 192, 128, 129, 130, 132, 136, 144, 160
-vd7 d7_s 0 pwl(0 0 5n 0 5.1n {vdd})
-vd6 d6_s 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
-vd0 d0_s 0 pulse(0 {vdd} 15n 100p 100p 4.9n 1)
-vd1 d1_s 0 pulse(0 {vdd} 20n 100p 100p 4.9n 1)
-vd2 d2_s 0 pulse(0 {vdd} 25n 100p 100p 4.9n 1)
-vd3 d3_s 0 pulse(0 {vdd} 30n 100p 100p 4.9n 1)
-vd4 d4_s 0 pulse(0 {vdd} 35n 100p 100p 4.9n 1)
-vd5 d5_s 0 pulse(0 {vdd} 40n 100p 100p 4.9n 1)
+* codes j = 0, 1: 128, 129
+vd7 d7_s 0 {vdd}
+vd6 d6_s 0 0
+vd0 d0_s 0 pwl(0 0 5n 0 5.1n {vdd})
+vd1 d1_s 0 0
+vd2 d2_s 0 0
+vd3 d3_s 0 0
+vd4 d4_s 0 0
+vd5 d5_s 0 0
 xbd0 d0 d0_s vddd 0 sg13g2_buf_1
 xbd1 d1 d1_s vddd 0 sg13g2_buf_1
 xbd2 d2 d2_s vddd 0 sg13g2_buf_1
@@ -59,6 +61,10 @@ xbd6 d6 d6_s vddd 0 sg13g2_buf_1
 xbd7 d7 d7_s vddd 0 sg13g2_buf_1
 
 xbias range vb vsw vbn vdd 0 bias
+* A first guess for the unit-current reference (VB: 0.22 V low range, 0.3 V high, at tt): one
+* mismatch sample (seed 30, low range) missed the operating point without it, and ngspice's transient
+* fallback left VB at 0.6 V (13 mA of full scale); the post gives no figure on such a fallback.
+.nodeset v(vb)=0.27 v(xbias.vbx)=0.27
 xsff sclk d7 d6 d5 d4 d3 d2 d1 d0 rot sgi sgq ds7 ds6 ds5 ds4 ds3 ds2 ds1 ds0
 + dsb7 dsb6 dsb5 dsb4 dsb3 dsb2 dsb1 dsb0 rotl rotlb sgil sgilb sgql sgqlb vsw vdd 0 sample_ff
 xlo ckp ckn rstb rotl rotlb sgil sgilb sgql sgqlb vbn loip loin loqp loqn vdd 0 lo_gen
@@ -71,6 +77,6 @@ xpa xp xn vdd 0 pa_load
 
 .control
 save i(vic) i(vis) v(sclk)
-tran 20p 47.6n 0 200p
+tran 20p 12.6n 0 200p
 wrdata mismatch.dat i(vic) i(vis) v(sclk)
 .endc

@@ -7,17 +7,19 @@ estimate: the clocked circuit is frozen in the state it has at a zero crossing o
 .noise, and it is referred to the carrier measured in a transient of the same circuit running.
 
 1. Transient (carrier A): the blocks as in the top, with ammeters in IC and IS; the code 128
-   (a = 0.502: I(IC) - I(IS) is one unit) and the selects (direct carrier, SGI = 1: carrier
-   quadrant 1) from DC sources through the kit's buffers, captured by one SCLK pulse; the 5 GHz
+   (a = 0.502: I(IC) - I(IS) is one unit) and the selects (direct carrier, SGI = SGQ = 0: carrier
+   quadrant 0) from DC sources through the kit's buffers, captured by one SCLK pulse; the 5 GHz
    clock runs, RSTB rises. A is the fundamental of V(XP) - V(XN), from a Fourier sum over eight
    whole carrier periods once settled.
-2. Noise: the same circuit with the clock held (CKP low, CKN high), RSTB held low and SCLK low.
-   .nodeset gives every latch its intended state (sample_ff holding the code, the divider and
-   reset chain in reset); the operating point is found by ngspice's transient method (optran,
-   40 us, five time constants of VB's filter), because a plain .op needs gmin stepping here and
-   that drops the nodesets. With SGI = 1 the divider's held state puts the I current on XP and the
-   Q current on XN, the zero-crossing state. Then .noise of V(XP, XN) at 20 MHz (.options sparse:
-   KLU breaks .noise). The state reached is checked, not assumed:
+2. Freeze: the same circuit run for 5 ns with RSTB low: the clock runs 2 ns, so the reset chain and
+   the divider settle into reset, and stops (CKP low, CKN high); SCLK captures the code. Every node
+   voltage at the end is written out.
+3. Noise: the same circuit with every source at that final, DC value; .nodeset puts every node at
+   the freeze run's final voltage, so that the operating point's first Newton iteration starts at
+   the solution with every latch where the run left it (a run that needs gmin or source stepping,
+   which drops nodesets, gives no figure); .op, then .noise of V(XP, XN) at 20 MHz (.options sparse:
+   KLU breaks .noise). With SGI = SGQ = 0 the divider's reset state (LOIN and LOQN high, build/runs/
+   noise_r1_tt) puts the I current on XP and the Q current on XN, the zero-crossing state. The state reached is checked, not assumed:
    valid only if every node of sample_ff's flip-flops is within 10 % of a rail, every CML latch of
    the divider and reset is resolved (|QP - QN| > 0.15 V), I(IC) - I(IS) is one unit within 25 %,
    |V(XP) - V(XN)| < 10 mV and V(XP) < V(XN) (the larger current on XP). Otherwise no figure.
@@ -43,22 +45,24 @@ F_CARRIER = 2.5e9
 F_NOISE = 20e6
 FF = ["xf7", "xf6", "xf5", "xf4", "xf3", "xf2", "xf1", "xf0", "xfr", "xfi", "xfq"]
 CML_LATCHES = [("xm", "dip", "din"), ("xs", "dqp", "dqn"), ("xrb", "rbp", "rbn"), ("xrd", "rdp", "rdn")]
-# Bias nodes, taken from the carrier run's operating point (bias has no bistable state) and set as
-# nodesets of the frozen run, so that its transient operating point starts with the bias settled
-# (VB is filtered with a time constant of microseconds).
-BIAS_NODES = ["vb", "vbn", "vsw", "xbias.vbx", "xbias.xr1", "xbias.xr2", "xbias.vsw2", "xbias.vbp",
-              "xbias.vswr", "xbias.xrl", "xbias.vg"]
 
 
-def circuit(range_hi, running):
-    """The bench circuit; running: the clock toggles and RSTB rises, else both are held."""
+def circuit(range_hi, mode):
+    """The bench circuit. mode "carrier": the clock runs and RSTB rises; "freeze": the clock runs
+    for 2 ns with RSTB low (the divider and its reset chain settle into reset) and stops, CKP low;
+    "frozen": every source at the freeze run's final, DC value."""
     bits = [(CODE >> k) & 1 for k in range(8)]
     lines = [f".include {ROOT}/tb/pa_load.sp", f".param range_hi={range_hi}",
              "vdd vdd 0 {vdd}", "vddd vddd 0 {vdd}", "vddpa vddpa 0 {vdd}"]
-    if running:
+    if mode == "carrier":
         lines += ["vckp ckp_s 0 pulse(0.6 0.9 0.2n 25p 25p 75p 200p)",
                   "vckn ckn_s 0 pulse(0.9 0.6 0.2n 25p 25p 75p 200p)",
                   "vrstb rstb_s 0 pwl(0 0 0.5n 0 0.55n {vdd})",
+                  "vsclk sclk_s 0 pwl(0 0 0.3n 0 0.4n {vdd} 0.9n {vdd} 1n 0)"]
+    elif mode == "freeze":
+        lines += ["vckp ckp_s 0 pulse(0.6 0.9 0.2n 25p 25p 75p 200p 10)",
+                  "vckn ckn_s 0 pulse(0.9 0.6 0.2n 25p 25p 75p 200p 10)",
+                  "vrstb rstb_s 0 0",
                   "vsclk sclk_s 0 pwl(0 0 0.3n 0 0.4n {vdd} 0.9n {vdd} 1n 0)"]
     else:
         lines += ["vckp ckp_s 0 0.6", "vckn ckn_s 0 0.9", "vrstb rstb_s 0 0", "vsclk sclk_s 0 0"]
@@ -66,9 +70,13 @@ def circuit(range_hi, running):
               "vrange range_s 0 {range_hi * vdd}",
               "xbrstb rstb rstb_s vddd 0 sg13g2_buf_1", "xbrange range range_s vddd 0 sg13g2_buf_1",
               "xbsclk sclk sclk_s vddd 0 sg13g2_buf_4",
-              "xbrot rot lo_s vddd 0 sg13g2_buf_1", "xbsgi sgi hi_s vddd 0 sg13g2_buf_1",
+              "xbrot rot lo_s vddd 0 sg13g2_buf_1", "xbsgi sgi lo_s vddd 0 sg13g2_buf_1",
               "xbsgq sgq lo_s vddd 0 sg13g2_buf_1"]
     lines += [f"xbd{k} d{k} {'hi_s' if b else 'lo_s'} vddd 0 sg13g2_buf_1" for k, b in enumerate(bits)]
+    if mode != "frozen":
+        # a first guess for the unit-current reference (as in tb/harness.sp); the frozen run sets
+        # every node from the freeze run instead
+        lines.append(".nodeset v(vb)=0.27 v(xbias.vbx)=0.27")
     lines += ["xbias range vb vsw vbn vdd 0 bias",
               "xsff sclk d7 d6 d5 d4 d3 d2 d1 d0 rot sgi sgq ds7 ds6 ds5 ds4 ds3 ds2 ds1 ds0",
               "+ dsb7 dsb6 dsb5 dsb4 dsb3 dsb2 dsb1 dsb0 rotl rotlb sgil sgilb sgql sgqlb vsw vdd 0 sample_ff",
@@ -81,21 +89,36 @@ def circuit(range_hi, running):
     return "\n".join(lines) + "\n"
 
 
-def nodesets(supply, bias):
-    """The frozen state: sample_ff holding the code, the divider and reset chain in reset, the bias
-    at its operating point."""
-    bits = [(CODE >> k) & 1 for k in range(7, -1, -1)] + [0, 1, 0]
-    out = []
-    for ff, d in zip(FF, bits):
-        hi, lo = (supply, 0.0) if d else (0.0, supply)
-        out.append(f".nodeset v(xsff.{ff}.m1)={hi} v(xsff.{ff}.m2)={lo} v(xsff.{ff}.s1)={lo} v(xsff.{ff}.s2)={hi}")
-    cml_lo = supply - 0.4
-    # In reset: I = 1 (dip high), Q = 0 (dqp low), the retimed reset asserted (rbp, rdp low).
-    state = {"dip": supply, "din": cml_lo, "dqp": cml_lo, "dqn": supply,
-             "rbp": cml_lo, "rbn": supply, "rdp": cml_lo, "rdn": supply}
-    out.append(".nodeset " + " ".join(f"v(xlo.{n})={v}" for n, v in state.items()))
-    out.append(".nodeset " + " ".join(f"v({n})={v:.6g}" for n, v in bias.items()))
-    return "\n".join(out) + "\n"
+def final_state(path):
+    """Node voltages at the last point of an ngspice ASCII raw file: {node: volts}."""
+    text = Path(path).read_text(errors="replace")
+    head, sep, body = text.partition("Values:")
+    if not sep:
+        raise MeasureError(f"{path}: no Values section")
+    names = []
+    in_vars = False
+    for line in head.splitlines():
+        if line.startswith("Variables:"):
+            in_vars = True
+            continue
+        if in_vars:
+            words = line.split()
+            if len(words) >= 3:
+                names.append((words[1], words[2]))
+    numbers = body.split()
+    width = len(names) + 1  # each point: its index, then one value a variable
+    if not names or len(numbers) < width or len(numbers) % width:
+        raise MeasureError(f"{path}: {len(numbers)} numbers do not make points of {width}")
+    last = numbers[-width + 1:]
+    state = {}
+    for (name, kind), value in zip(names, last):
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        if kind == "voltage" and "#" not in name:
+            state[name] = float(value)
+    if len(state) < 100:
+        raise MeasureError(f"{path}: only {len(state)} node voltages")
+    return state
 
 
 def printed(log):
@@ -113,15 +136,10 @@ def printed(log):
 
 def carrier(folder, header, range_hi):
     t_end = 9.2e-9
-    text = (f"* dill-phasor noise bench: carrier at XP-XN, code {CODE}\n{header}{circuit(range_hi, True)}"
-            f".control\nop\nprint {' '.join(f'v({n})' for n in BIAS_NODES)}\n"
-            f"save v(xp) v(xn) i(vic) i(vis)\ntran 1p {t_end:.4g} 0 4p\n"
+    text = (f"* dill-phasor noise bench: carrier at XP-XN, code {CODE}\n{header}{circuit(range_hi, 'carrier')}"
+            f".control\nsave v(xp) v(xn)\ntran 1p {t_end:.4g} 0 4p\n"
             "let vx = v(xp) - v(xn)\nwrdata carrier.dat vx\n.endc\n.end\n")
-    values = printed(kit.simulate(folder, "carrier", text))
-    missing = [n for n in BIAS_NODES if f"v({n})" not in values]
-    if missing:
-        raise MeasureError(f"the carrier run printed no bias node {', '.join(missing[:3])}")
-    bias = {n: values[f"v({n})"] for n in BIAS_NODES}
+    kit.simulate(folder, "carrier", text)
     t, w = read_wrdata(folder / "carrier.dat", ["vx"])
     t0 = t_end - 8 / F_CARRIER
     grid = np.linspace(t0, t_end, 8 * 64, endpoint=False)
@@ -129,23 +147,34 @@ def carrier(folder, header, range_hi):
     amp = 2 * abs(np.mean(v * np.exp(-2j * math.pi * F_CARRIER * grid)))
     if not amp > 1e-3:
         raise MeasureError(f"no carrier at XP-XN ({amp:.3g} V)")
-    return amp, bias
+    return amp
 
 
-def frozen_noise(folder, header, range_hi, supply, bias):
+def freeze(folder, header, range_hi):
+    """The frozen state, reached by running: every node's voltage at the end of a 5 ns transient in
+    which the clock runs 2 ns with RSTB low, SCLK captures the code, and the clock stops."""
+    text = (f"* dill-phasor noise bench: run into the frozen state\n{header}{circuit(range_hi, 'freeze')}"
+            ".control\nsave all\ntran 1p 5n 4.98n 4p\nset filetype=ascii\nwrite freeze.raw\n.endc\n.end\n")
+    kit.simulate(folder, "freeze", text)
+    return final_state(folder / "freeze.raw")
+
+
+def frozen_noise(folder, header, range_hi, supply, state):
     ff_nodes = [f"v(xsff.{ff}.{n})" for ff in FF for n in ("m1", "m2", "s1", "s2")]
     cml = [f"v(xlo.{p}) v(xlo.{n})" for _, p, n in CML_LATCHES]
-    text = (f"* dill-phasor noise bench: frozen state, .noise at 20 MHz\n{header}{circuit(range_hi, False)}"
-            f"{nodesets(supply, bias)}vnin nin 0 dc 0 ac 1\nxrnin nin 0 0 rppd w=1u l=1u\n"
-            # The operating point by ngspice's transient method (optran, no Newton or stepping
-            # first), 40 us in 10 ns steps: five time constants of VB's filter. A plain .op needs
-            # gmin stepping here, which drops the nodesets and lands every flip-flop of sample_ff
-            # at 0 (code 0).
-            ".options sparse\n.control\noptran 0 0 0 10n 40u 0\nop\n"
+    # Every node starts the operating point at the freeze run's final voltage, so that Newton's
+    # first iteration starts at the solution with every latch where the run left it.
+    sets = [f"v({n})={v:.9g}" for n, v in sorted(state.items())]
+    nodeset = "".join(".nodeset " + " ".join(sets[i:i + 8]) + "\n" for i in range(0, len(sets), 8))
+    text = (f"* dill-phasor noise bench: frozen state, .noise at 20 MHz\n{header}{circuit(range_hi, 'frozen')}"
+            f"{nodeset}vnin nin 0 dc 0 ac 1\nxrnin nin 0 0 rppd w=1u l=1u\n"
+            ".options sparse\n.control\nop\n"
             f"print v(xp)-v(xn) i(vic) i(vis) {' '.join(ff_nodes)} {' '.join(cml)}\n"
             f"noise v(xp,xn) vnin dec 1 {F_NOISE:.4g} {F_NOISE:.4g}\nsetplot noise1\nprint onoise_spectrum\n"
             ".endc\n.end\n")
-    log = kit.simulate(folder, "noise", text, optran=True)
+    log = kit.simulate(folder, "noise", text)
+    if "gmin stepping" in log or "source stepping" in log:
+        raise MeasureError("the frozen operating point needed stepping, which drops the nodesets: its state is not the run's")
     values = printed(log)
     need = ["v(xp)-v(xn)", "i(vic)", "i(vis)"] + [n.lower() for n in ff_nodes]
     missing = [n for n in need if n not in values]
@@ -178,8 +207,9 @@ def main(argv=None):
     range_hi = int(float(os.environ.get("SIGNOFF_RANGE_HI", args.range_hi if args.range_hi is not None else 1)))
     folder, header, supply = kit.command_bench(f"noise_r{range_hi}", args.corner)
     folder.mkdir(parents=True, exist_ok=True)
-    amp, bias = carrier(folder, header, range_hi)
-    rthz, vxx, units = frozen_noise(folder, header, range_hi, supply, bias)
+    amp = carrier(folder, header, range_hi)
+    state = freeze(folder, header, range_hi)
+    rthz, vxx, units = frozen_noise(folder, header, range_hi, supply, state)
     dbc = 10 * math.log10(rthz ** 2 / (amp ** 2 / 2))
     print(f"carrier_mv = {amp * 1e3:.3f}")
     print(f"s_nv_rthz = {rthz * 1e9:.4f}")

@@ -78,3 +78,60 @@ tb/blocks/ at tt unless a corner is named.
 - **The bench's windows overlapped the next select change at slow corners** (theta_rot read 19 deg).
   Fix: earlier windows, steps measured against the mean of the direct windows on either side.
 - **The LO wire was counted twice** (30 fF in lo_gen and in quad). Fix: kept in quad only.
+
+## Whole-circuit benches (integration)
+
+- **A phase read failed on the reference's start.** The divider's I output is held until RSTB, so
+  its first period after release spans 1.8 ns and the period check over the whole record refused
+  every window. Fix: the reference's period is judged only about the window read
+  (phasor/measure.py lags_in).
+- **The unit current could not be read alone on IC** in the mismatch bench (bit 0 read -76 %): a
+  side carrying a unit or two slews its source node for tens of ns. Fix: codes about midscale
+  (64, 192, 128 and 128 + 2^k), and bit weights from a = I(IC)/(I(IC) + I(IS)), which also cancels a
+  slow common drift of the full scale.
+- **The first mismatch sequence was one code late**: code 0 was presented before SCLK's first
+  falling edge had captured anything. Fix: SCLK falls first at 2.55 ns, with code 0 on the inputs
+  from the start.
+- **The noise bench's operating point lost the code.** A plain .op of the frozen circuit needs gmin
+  stepping, which drops .nodeset, and every flip-flop of sample_ff landed at 0 (I(IC) = 0, V(XP) -
+  V(XN) = 0.24 V); an .op after a transient that ended in the frozen state went the same way. The
+  validity checks refused the figure. Fix: the operating point by ngspice's transient method
+  (optran, 40 us, long enough for VB's filter), whose state the same checks then accept.
+- **The divider held in reset puts I and Q on the same side**, not the zero-crossing state. Fix:
+  SGI = 1 (carrier quadrant 1, same amplitude at a = 0.5), checked by V(XP) - V(XN) < 10 mV and its
+  sign.
+- **The junction trim missed its codes.** Codes predicted from the ideal curves (atan((1-a)/a),
+  theta_rot = 45) were 13 degrees (30 codes) off on the rotated curve, because the filtered and
+  limited carrier sum bends the static curve (0.25 deg a code near a = 0.3, 0.45 near a = 0.7), so
+  all five entries fell on the edge of the measured window and repeated one code: a step of zero
+  that would have passed the row. Fix: a coarse transient (curve ends and two codes of each curve)
+  predicts the codes by interpolation, the fine transient measures +-3 codes round them, and the
+  bench gives no figure unless every pick lies within 0.6 degrees of its target.
+- **The R2 probe counted DS7's answer to the previous edge as an early move.** Fix: the probe looks
+  only in the half period before the capturing edge, where SCLK rises and the mapper's outputs move.
+- **The transient operating point of the noise bench was fragile**: the optran run above failed
+  ("timestep too small" or an unresolved latch) at tt, ss_cold and ss_hot in the first whole run.
+  Fix: a 5 ns transient with RSTB low and the clock stopping after 2 ns runs the circuit into the
+  frozen state; every node's final voltage becomes a .nodeset of the noise deck, whose plain .op
+  then converges at once (10 s at tt) with no stepping. Its first try read no node: the raw file
+  names nodes v(NODE), which the reader skipped; it now unwraps them.
+- **With the divider held in reset by RSTB, SGI = 1 put both carriers on XN** (V(XP) - V(XN) =
+  +0.24 V, LOIN and LOQN high; build/runs/noise_r1_tt). Fix: SGI = SGQ = 0 (quadrant 0, the same
+  amplitude at a = 0.5); the checks then read V(XP) - V(XN) = -0.94 mV and I(IC) - I(IS) = 0.998
+  unit at tt, and noise_dbc = -147.47 (high range), -142.17 at ss_cold (low range).
+- **One mismatch sample missed its operating point** (seed 30, low range, tt): Newton, gmin and
+  source stepping failed, ngspice fell back silently to a transient operating point, and that left
+  VB at 0.60 V against 0.22 V at DC (VB's 6.6 us filter had not moved), so the full scale read
+  13 mA and the unit deviation -11 %, which made the row's sigma 1.8 %. Fix: a .nodeset of VB and
+  the reference's gate at 0.27 V in the whole-circuit decks (tb/harness.sp, tb/mismatch.sp,
+  tb/noise.py), after which the sample converges with gmin stepping and reads -0.07 %; and every
+  deck bench now gives no figure when its log shows the transient fallback (phasor/post.py
+  operating_point; the command benches already refused it in phasor/kit.py simulate).
+- **The mismatch bench took 1.5 CPU-min a sample**, 120 CPU-min for the row's 80 seeded runs (R5).
+  Fix: two codes (128, 129) instead of nine: the bit-0 unit against the mean unit, which is 1/255
+  of a's span since every unit conducts into IC or IS; 12.6 ns a sample, 51 CPU-min for all 80.
+- **Settling misses at the slow corners** (first cut): 2.90 ns at ss_hot and 2.74 ns at ss_cold
+  against 2.0 ns (1.57 ns at tt), the worse of the two steps. Cause not isolated yet: the DAC block
+  bench alone settles in 1.6 ns at tt, which points at the IC/IS nodes (about 1 pF) and the
+  steering-gate drivers on VSW rather than the quad's second pole. No fix attempted yet; the row
+  stands in signoff/pending.
