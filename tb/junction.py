@@ -2,11 +2,14 @@
 below 180 degrees, with entries trimmed at the same junction of quadrant 0 (R3).
 
 1. Coarse: one transient of the whole circuit, mapper co-simulated, measures the static phase of
-   the direct carrier of quadrant 0 at codes 0, 48, 96 and of the rotated one at 159, 207, 255
+   the direct carrier of quadrant 0 at codes 0, 64, 128 and of the rotated one at 127, 191, 255
    (each curve's end at the junction below 90 degrees, where its gap is, and two codes towards
    its middle). The junction phase is midway between the two ends' phases (the gaps); the table's
    target line is anchored so that word J = 192 (nominally 67.5 degrees) aims at it. The codes of
-   words J-2, J-1 (direct) and J .. J+2 (rotated) are predicted by interpolating each coarse curve.
+   words J-2, J-1 (direct) and J .. J+2 (rotated) are predicted by a quadratic through each
+   curve's three points. The span follows the junction with theta_rot: direct code 48 at ss_hot,
+   88 at tt and about 119 at ff_cold, where theta_rot is 34 degrees (an earlier span, 0-96 and
+   159-255 with straight lines, could not reach it there).
    (Predictions from the ideal curves miss by up to 30 codes: the filtered, limited carrier sum
    bends the static curve, 0.25 deg a code near a = 0.3 and 0.45 near a = 0.7 at tt.)
 2. Fine: a second transient measures +-3 codes round each prediction on each curve (14 words).
@@ -39,20 +42,20 @@ WORDS = range(J_NOMINAL - 2, J_NOMINAL + 3)
 QUADRANT = 1  # steps are taken one quadrant on from the calibration
 
 
-COARSE = [(0, 0), (0, 48), (0, 96), (1, 159), (1, 207), (1, 255)]
+COARSE = [(0, 0), (0, 64), (0, 128), (1, 127), (1, 191), (1, 255)]
 FINE_HALF = 3
 PICK_TOLERANCE = 0.6
 
 
 def predict(points, phases, target, rotated):
-    """The code whose phase on one coarse curve is target, by linear interpolation in phase."""
+    """The code whose phase on one coarse curve is target: a quadratic of code in (unwrapped) phase
+    through the curve's three coarse points."""
     pts = sorted((c, p) for (r, c), p in zip(points, phases) if r == rotated)
     codes = np.array([c for c, _ in pts], float)
-    ph = np.unwrap(np.radians([p for _, p in pts]))
-    ph = np.degrees(ph)
+    ph = np.degrees(np.unwrap(np.radians([p for _, p in pts])))
     t = ph[0] + ((target - ph[0] + 180.0) % 360.0 - 180.0)
-    order = np.argsort(ph)
-    return int(round(float(np.interp(t, ph[order], codes[order]))))
+    code = float(np.polyval(np.polyfit(ph, codes, 2), t))
+    return int(round(min(max(code, 0.0), 255.0)))
 
 
 def timing(n_entries):

@@ -12,8 +12,10 @@ estimate: the clocked circuit is frozen in the state it has at a zero crossing o
    clock runs, RSTB rises. A is the fundamental of V(XP) - V(XN), from a Fourier sum over eight
    whole carrier periods once settled.
 2. Freeze: the same circuit run for 5 ns with RSTB low: the clock runs 2 ns, so the reset chain and
-   the divider settle into reset, and stops (CKP low, CKN high); SCLK captures the code. Every node
-   voltage at the end is written out.
+   the divider settle into reset, and stops with CKP high and CKN low, so that the divider's master
+   is transparent and its slave holds Q = 0 (with the slave transparent instead, the reset branch
+   and the master's I = 1 fight in it: 0.066 V apart at ss_hot, unresolved); SCLK captures the
+   code. Every node's voltage at the end is written out.
 3. Noise: the same circuit with every source at that final, DC value; .nodeset puts every node at
    the freeze run's final voltage, so that the operating point's first Newton iteration starts at
    the solution with every latch where the run left it (a run that needs gmin or source stepping,
@@ -49,7 +51,7 @@ CML_LATCHES = [("xm", "dip", "din"), ("xs", "dqp", "dqn"), ("xrb", "rbp", "rbn")
 
 def circuit(range_hi, mode):
     """The bench circuit. mode "carrier": the clock runs and RSTB rises; "freeze": the clock runs
-    for 2 ns with RSTB low (the divider and its reset chain settle into reset) and stops, CKP low;
+    for 2 ns with RSTB low (the divider and its reset chain settle into reset) and stops, CKP high;
     "frozen": every source at the freeze run's final, DC value."""
     bits = [(CODE >> k) & 1 for k in range(8)]
     lines = [f".include {ROOT}/tb/pa_load.sp", f".param range_hi={range_hi}",
@@ -60,12 +62,13 @@ def circuit(range_hi, mode):
                   "vrstb rstb_s 0 pwl(0 0 0.5n 0 0.55n {vdd})",
                   "vsclk sclk_s 0 pwl(0 0 0.3n 0 0.4n {vdd} 0.9n {vdd} 1n 0)"]
     elif mode == "freeze":
-        lines += ["vckp ckp_s 0 pulse(0.6 0.9 0.2n 25p 25p 75p 200p 10)",
-                  "vckn ckn_s 0 pulse(0.9 0.6 0.2n 25p 25p 75p 200p 10)",
+        # ten low-going CKP pulses, 100 ps each, then CKP stays high
+        lines += ["vckp ckp_s 0 pulse(0.9 0.6 0.2n 25p 25p 75p 200p 10)",
+                  "vckn ckn_s 0 pulse(0.6 0.9 0.2n 25p 25p 75p 200p 10)",
                   "vrstb rstb_s 0 0",
                   "vsclk sclk_s 0 pwl(0 0 0.3n 0 0.4n {vdd} 0.9n {vdd} 1n 0)"]
     else:
-        lines += ["vckp ckp_s 0 0.6", "vckn ckn_s 0 0.9", "vrstb rstb_s 0 0", "vsclk sclk_s 0 0"]
+        lines += ["vckp ckp_s 0 0.9", "vckn ckn_s 0 0.6", "vrstb rstb_s 0 0", "vsclk sclk_s 0 0"]
     lines += ["rckp ckp_s ckp 50", "rckn ckn_s ckn 50", "vhi hi_s 0 {vdd}", "vlo lo_s 0 0",
               "vrange range_s 0 {range_hi * vdd}",
               "xbrstb rstb rstb_s vddd 0 sg13g2_buf_1", "xbrange range range_s vddd 0 sg13g2_buf_1",

@@ -135,3 +135,13 @@ tb/blocks/ at tt unless a corner is named.
   bench alone settles in 1.6 ns at tt, which points at the IC/IS nodes (about 1 pF) and the
   steering-gate drivers on VSW rather than the quad's second pole. No fix attempted yet; the row
   stands in signoff/pending.
+- **The junction bench found no codes at ff_cold** in the first whole run: theta_rot is 34 degrees
+  there, so the junction lies at direct code 119, beyond the coarse span (0, 48, 96), and straight
+  lines clamped the prediction to 96; the pick check refused the figure (6.5 degrees from target).
+  Fix: coarse codes 0, 64, 128 and 127, 191, 255, and a quadratic through each curve's three
+  points (on the first run's tt points it predicts 88.3 and 214.2, where the trim picked 88-89
+  and 214-215; extrapolated at ff_cold it gives 119).
+- **The noise bench's divider slave was unresolved at ss_hot** (0.066 V apart): the clock was
+  stopped with the slave transparent, where its input (I = 1) and the reset branch (Q = 0) fight.
+  Fix: the clock stops with CKP high, so the slave holds and the master follows it; ss_hot then
+  reads -145.09 dBc/Hz (high range).
