@@ -54,4 +54,62 @@ CI (`.ci/run`) installs what it uses, builds and runs `make test`.
 
 ## Results
 
-RESULTS_TABLE
+Every figure here is from the **schematic** (no layout is drawn yet), at reltol 1e-3 unless a line
+says otherwise. "CI run" is `signoff run signoff/dill_phasor.toml` in a fresh clone, as `.ci/run`
+runs it (2026-12-21, commit eba827a, verdict SIGNOFF OPEN; its table is
+build/signoff/dill_phasor/spec/table.md). "CI run 1" is the run before it (2026-12-20, a04cb85),
+before the junction and noise benches' last fixes (notes/failures.md); where both measured a
+figure they agree, except the junction's steps, whose trim picked other codes.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | run | status |
+|---|---|---|---|---|---|---|---|
+| function_typical, quarter_err_deg | ≤ 5 (tt) | 0.110 | | | | CI run | met |
+| function, quarter_err_deg | ≤ 10 | 0.110 | 1.154 | 0.800 | 0.095 | CI run | met |
+| power, power_mw (high range) | ≤ 24 (tt) | 17.50 | 13.24 | 12.76 | 22.71 | CI run (function bench) | met |
+| rotation, rotation_deg (4 values) | 20–70 | 49.10–49.16 | 65.41–66.25 | 61.79–62.20 | 34.32–34.37 | CI run | met |
+| edge_step, step_deg | ≤ 1.0 | 0.537 | 0.562 | 0.481 | 0.517 | CI run | met (schematic DAC array; the row asks for the extracted one) |
+| settling, settle_ns (worse step) | ≤ 2.0 (ss) | 1.57 | 2.90 | 2.74 | | CI run; tt by `signoff sim settle --corner tt`, reltol 1e-4 | **missed** (pending) |
+| noise_high, noise_dbc | ≤ −145 | −147.47 | −145.09 | −145.61 | −149.93 | CI run | met |
+| noise_low, noise_dbc | ≤ −139 | −143.85 | −141.50 | −142.17 | −146.29 | CI run | met |
+| unit_mismatch, sigma of unit_dev_pct, 40 samples | ≤ 0.5 | 0.347 (high), 0.420 (low) | | | | CI run | met |
+| phase_per_code (project row, S1), max_deg_per_code | ≤ 0.55 (tt) | 0.475 | | | | CI run (quad + limiter block bench) | met |
+| noise_stretch (stretch) | ≤ −150 | −147.47 | −145.09 | −145.61 | −149.93 | CI run | missed; a stretch row gates nothing |
+| edge_step_model, model_agreement, logic_bench, logic_reset, flow_* , logic_power, evm_stretch | | | | | | | not built (pending) |
+
+**R1, phase per code on transistors** (`make r1`, tb/r1_sweep.py: whole circuit, mapper
+co-simulated, one word a code, tt, high range): 0.448° a code at most (codes 178–179) over codes
+75–85, 123–133 and 170–180 (about 0.25–0.27° at 75–85, 0.30–0.35° mid-curve, 0.42–0.45° at the top);
+target 0.55°. The whole span 75–180 has not been run yet (pending). The quad + limiter block bench
+reads 0.475° (row phase_per_code).
+
+**R5, cost.** The whole circuit costs about 23 CPU-s a simulated ns at tt with reltol 1e-3 (18 alone
+on a core, 38 at reltol 1e-4 with the machine loaded); a function run (50.6 ns) about 19 CPU-min.
+CI run 1 took 406 CPU-min, 55.9 min of wall time on 8 cores; the CI run 421 CPU-min and 68.2 min
+(`time` of `.ci/run`, user time). Both exceed the
+240 CPU-min budget: the junction bench alone is about 55 CPU-min a corner. The mismatch bench was
+cut from nine codes to two (120 to 51 CPU-min for its 80 samples); the junction's coarse transient
+is to give way to codes predicted by the model (pending, ci_budget).
+
+**R6, headroom at the LO crossing** (function bench, min over the eight words after the first,
+CI run): V(IC), V(IS) ≥ 0.581, 0.579 V at tt; 0.479, 0.479 V at ss_cold (0.546 at ss_hot, 0.617
+at ff_cold). The line VDSAT(steering) + VDSAT(sink) + 0.05 V is 0.34 V at tt (0.137 + 0.149 from
+tables/mos_tt.csv at the unit's 7.8 µA) and 0.27 V at ss_cold (0.110 + 0.114, tables/mos_ss_cold.csv).
+
+**R7, supply current per block at tt, high range** (transients of the block benches; the sum,
+14.7 mA, is 17.7 mW against 17.50 mW of the whole circuit in the function bench):
+
+| block | mA | budget | run |
+|---|---|---|---|
+| lo_gen | 8.66 | 9 | tb/blocks/lo_gen_tb.sp, quad as load (build/runs/lo_gen_tt) |
+| quad (DAC full scale) | 2.00 | 2 | tb/blocks/quad_phase_tb.sp (signoff sim quad_phase) |
+| limiter | 3.49 | 3.5 | tb/blocks/quad_phase_tb.sp |
+| bias | 0.287 | 0.3 | tb/blocks/dac_tb.sp (build/runs/dac_tb_tt_hi) |
+| sample_ff | 0.289 | 0.5 | tb/blocks/dac_tb.sp, at 200 MS/s of codes |
+
+**R9**: C(IC) = C(IS) = 0.71 pF at code 128, tt (tb/blocks/dac_cap_tb.sp: bias + dac_array, with
+the wire estimate of 0.18 pF a bus); the extracted value waits for the layout.
+
+What is not met or not built stands in `signoff/pending`, which CI prints: each row of the
+specification not yet met or built (keys `dill_phasor:spec:ROW`, `dill_phasor:goals:...`) and each
+part of the project not built yet (keys without a colon: model, logic bench, flow, the DAC array's
+layout, the faults, the datasheet, the whole R1 sweep, the CI budget).
