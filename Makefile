@@ -4,6 +4,7 @@
 #   make test     pytest, then signoff run on every configuration in signoff/
 #   make tables   regenerate the sizing tables (ngspice, four corners)
 #   make r1       static phase per code on transistors over a segment's codes, at typical (R1)
+#   make function-seeds  the function bench under four mismatch seeds at typical, with a summary
 PYTHON ?= python3
 IVERILOG ?= iverilog
 SIGNOFF ?= signoff
@@ -13,7 +14,7 @@ RTL := rtl/phase_mapper.sv
 SEQ := tb/cosim/mapper_seq.sv
 COSIM := $(patsubst tb/cosim/%.svh,build/cosim/%.vvp,$(wildcard tb/cosim/*.svh))
 
-.PHONY: all build sim test pytest signoff tables r1 clean
+.PHONY: all build sim test pytest signoff tables r1 function-seeds clean
 all: build
 
 build: $(COSIM) build/model/lut_build.vvp
@@ -42,6 +43,10 @@ tables:
 
 r1: build
 	$(PYTHON) tb/r1_sweep.py --corner tt
+
+function-seeds: build
+	$(SIGNOFF) sim signoff/dill_phasor.toml function --corner tt --samples 4
+	$(PYTHON) tb/function_seeds.py --samples 4
 
 clean:
 	rm -rf build

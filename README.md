@@ -35,8 +35,8 @@ Every whole-circuit bench runs the mapper's RTL inside ngspice (d_cosim, Icarus)
 | limiter | cells/limiter.sp | two CML stages into the PA driver's input |
 | top | cells/dill_phasor.sp | the blocks and the wires between them |
 
-Port levels and loads: `docs/interfaces.md`. Findings of the plan's reviews and what answers them:
-`docs/review.md`. Design failures met and their fixes: `notes/failures.md`.
+Port levels and loads: `doc/interfaces.md`. Findings of the plan's reviews and what answers them:
+`doc/design_review.rst`. Design failures met and their fixes: `notes/failures.md`.
 
 ## Sign-off
 
