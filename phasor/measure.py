@@ -52,6 +52,53 @@ def read_wrdata(path, names):
     return t, {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
 
 
+def read_raw(path):
+    """Read an ngspice binary raw file of one real-valued plot (`set filetype=binary`, `write`).
+
+    Returns (names, kinds, data): the variables' names and kinds (time, voltage, current) as the
+    header lists them, and data[point, variable]. Fails on a missing file, a header without its
+    counts or variables, complex data, a body whose length is not points x variables x 8 bytes
+    (a truncated or padded file), or a value that is not finite.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such raw file")
+    blob = path.read_bytes()
+    mark = blob.find(b"Binary:\n")
+    if mark < 0:
+        raise MeasureError(f"{path}: no Binary section (not a binary raw file)")
+    head = blob[:mark].decode("ascii", errors="replace").splitlines()
+    fields, names, kinds, listing = {}, [], [], False
+    for line in head:
+        if listing:
+            words = line.split()
+            if len(words) >= 3 and words[0].isdigit():
+                names.append(words[1])
+                kinds.append(words[2])
+                continue
+            listing = False
+        key, sep, value = line.partition(":")
+        if key == "Variables":
+            listing = True
+        elif sep:
+            fields[key.strip()] = value.strip()
+    try:
+        n_vars, n_points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: the header gives no variable or point count") from None
+    if fields.get("Flags", "").split()[:1] != ["real"]:
+        raise MeasureError(f"{path}: flags {fields.get('Flags')!r}: only real data is read")
+    if len(names) != n_vars or n_vars < 2 or n_points < 1:
+        raise MeasureError(f"{path}: {len(names)} variables listed, {n_vars} counted, {n_points} points")
+    body = blob[mark + len(b"Binary:\n"):]
+    if len(body) != 8 * n_vars * n_points:
+        raise MeasureError(f"{path}: {len(body)} bytes of data, {n_points} points of {n_vars} need {8 * n_vars * n_points}")
+    data = np.frombuffer(body, dtype="<f8").reshape(n_points, n_vars)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return names, kinds, data
+
+
 def crossings(t, v, rising=True):
     """Times at which v crosses zero upwards (or downwards), by linear interpolation."""
     t = np.asarray(t, float)
@@ -129,15 +176,28 @@ def lags_in(t, sig, ref, t0, t1):
     return lags(sc[(sc >= t0) & (sc < t1)], rc[lo:hi])
 
 
-def phase(t, sig, ref, t0, t1, min_crossings=2):
+# A window whose two halves read phases further apart than this is still moving (degrees).
+STILL_DEG = 0.1
+
+
+def phase(t, sig, ref, t0, t1, min_crossings=4, still_deg=STILL_DEG):
     """Phase (lag, degrees) of sig against ref, from rising zero crossings of sig in [t0, t1).
 
     sig and ref are differential waveforms sampled at t. At least min_crossings signal crossings
-    must fall in the window, else MeasureError (a truncated or stuck waveform).
+    must fall in the window, else MeasureError (a truncated or stuck waveform). The window must
+    have stopped moving: the mean lag of its first half of crossings and that of its second half
+    (the later one when the count is odd) may differ by at most still_deg, else MeasureError.
     """
     times, lag = lags_in(t, sig, ref, t0, t1)
-    if len(lag) < min_crossings:
-        raise MeasureError(f"{len(lag)} signal crossings in {t0:.4g} to {t1:.4g} s, need {min_crossings}")
+    need = max(min_crossings, 4 if still_deg is not None else 1)
+    if len(lag) < need:
+        raise MeasureError(f"{len(lag)} signal crossings in {t0:.4g} to {t1:.4g} s, need {need}")
+    if still_deg is not None:
+        half = len(lag) // 2
+        first, second = circular_mean(lag[:half]), circular_mean(lag[half:])
+        if abs(wrap(second - first)) > still_deg:
+            raise MeasureError(f"the window {t0:.4g} to {t1:.4g} s is still moving: its halves read "
+                               f"{first:.3f} and {second:.3f} deg (at most {still_deg} deg apart)")
     return circular_mean(lag)
 
 

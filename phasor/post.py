@@ -1,6 +1,6 @@
 """Figures of dill-phasor's whole-circuit benches, from the waveforms their decks write.
 
-    python3 -m phasor.post function|settle|mismatch [--dir RUN_FOLDER]
+    python3 -m phasor.post function|settle|mismatch|mismatch_whole [--dir RUN_FOLDER]
 
 Run by signoff after each run of the deck (post = ...), in the project's root, with the run folder
 in $SIGNOFF_DIR and the corner's supply in $SIGNOFF_VDD. Prints "name = value" lines. A figure that
@@ -16,12 +16,19 @@ import numpy as np
 
 from phasor.measure import MeasureError, crossings, lags_in, phase, read_wrdata, settling, wrap
 
-# The mapper registers word k on SCLK's rising edge k and its outputs on rising edge k+1, so word k
-# leaves sample_ff on SCLK's falling edge k + MAPPER_LATENCY, counting from 0 after SCLK starts
-# (tb/cosim/mapper_seq.sv).
-MAPPER_LATENCY = 1
-# Phase is read from this long after a capturing edge to the next edge (settling budget 1 ns, limit 2).
-READ_AFTER_EDGE = 2.5e-9
+# Word k leaves sample_ff on SCLK's falling edge k + MAPPER_LATENCY, counting from 0 after SCLK
+# starts: the mapper's word register is loaded with word 0 before SCLK starts, and it sends word k's
+# outputs out on rising edge k (tb/cosim/mapper_seq.sv).
+MAPPER_LATENCY = 0
+# A word's phase is read over the READ_WINDOW before the next capturing edge, or, for the last word,
+# from READ_AFTER_EDGE after its own edge for as long, where the run ends; every window must have
+# stopped moving (phasor/measure.py phase). At ss_hot a word takes about 3.4 ns from its edge to
+# come within 0.1 degree (signoff sim of the settle and function benches at ss_hot; the settling
+# row is not met yet), so a window from 2.5 ns after the edge was still moving; the last 1.8 ns of
+# a 5 ns period hold four or five carrier periods. Word 0 is captured early (tb/cosim/mapper_seq.sv)
+# and read before falling edge 1, like the others.
+READ_WINDOW = 1.8e-9
+READ_AFTER_EDGE = 5.0e-9 - READ_WINDOW
 # lo_gen's reset (cells/lo_gen.sp, header): the divider's I output rises for the first time after
 # RSTB on CKP's rising edge number DIVIDER_FIRST_EDGE after RSTB's rising edge (counting from 1).
 DIVIDER_FIRST_EDGE = 4
@@ -53,17 +60,19 @@ def sclk_falls(t, sclk, supply):
     return falls
 
 
+def window(t, falls, e):
+    """The read window of the word captured on falling edge e: the READ_WINDOW before the next
+    falling edge, or from READ_AFTER_EDGE after edge e to the end of the run."""
+    if e >= len(falls):
+        raise MeasureError(f"the run ends before SCLK's falling edge {e}")
+    if e + 1 < len(falls):
+        return falls[e + 1] - READ_WINDOW, falls[e + 1]
+    return falls[e] + READ_AFTER_EDGE, t[-1]
+
+
 def word_phases(t, out, ref, falls, count):
     """Phase of each of `count` words, word k read after falling edge k + MAPPER_LATENCY."""
-    phases = []
-    for k in range(count):
-        e = k + MAPPER_LATENCY
-        if e + 1 >= len(falls) + 1:
-            raise MeasureError(f"word {k}: the run ends before its capturing edge")
-        t0 = falls[e] + READ_AFTER_EDGE
-        t1 = falls[e + 1] if e + 1 < len(falls) else t[-1]
-        phases.append(phase(t, out, ref, t0, t1))
-    return np.array(phases)
+    return np.array([phase(t, out, ref, *window(t, falls, k + MAPPER_LATENCY)) for k in range(count)])
 
 
 def divider_start(t, vi, vck, rstb, supply):
@@ -92,9 +101,12 @@ def function(folder):
     ph = word_phases(t, w["vout"], w["vi"], falls, 8)
     quarter = [wrap(ph[(k + 2) % 8] - ph[k] - 90.0) for k in range(8)]
     rotation = [wrap(ph[(2 * m) % 8] - ph[(2 * m - 1) % 8]) for m in range(4)]
-    start = falls[MAPPER_LATENCY] + READ_AFTER_EDGE
+    # Power over the seven whole SCLK periods from word 0's read to word 7's; headroom and the mean
+    # voltage of IC and IS (the quad's common source) over every word's read.
+    start, stop = window(t, falls, MAPPER_LATENCY)[0], window(t, falls, 7 + MAPPER_LATENCY)[0]
+    span = (t >= start) & (t <= stop)
+    power = float(np.trapezoid(w["idd"][span], t[span]) / (t[span][-1] - t[span][0])) * supply * 1e3
     keep = t >= start
-    power = float(np.trapezoid(w["idd"][keep], t[keep]) / (t[keep][-1] - t[keep][0])) * supply * 1e3
     print(f"divider_first_edge = {n}")
     for k, p in enumerate(ph):
         print(f"phase_word{k * 128} = {p:.4f}")
@@ -104,6 +116,12 @@ def function(folder):
     print(f"power_mw = {power:.4f}")
     print(f"ic_min_v = {w['ic'][keep].min():.4f}")
     print(f"is_min_v = {w['is'][keep].min():.4f}")
+    reads = np.zeros_like(t, dtype=bool)
+    for k in range(8):
+        t0, t1 = window(t, falls, k + MAPPER_LATENCY)
+        reads |= (t >= t0) & (t < t1)
+    print(f"ic_mean_v = {np.trapezoid(np.where(reads, w['ic'], 0), t) / np.trapezoid(reads * 1.0, t):.4f}")
+    print(f"is_mean_v = {np.trapezoid(np.where(reads, w['is'], 0), t) / np.trapezoid(reads * 1.0, t):.4f}")
 
 
 def settle(folder):
@@ -115,12 +133,12 @@ def settle(folder):
     # The steps are at words 1 (128 -> 640) and 4 (191 -> 704); each new word is held a second period.
     for k in (1, 4):
         e = k + MAPPER_LATENCY
-        if e + 2 >= len(falls):
+        if e + 1 >= len(falls):
             raise MeasureError(f"the run ends before word {k} is read")
         edge = falls[e]
-        old = phase(t, w["vout"], w["vi"], falls[e - 1] + READ_AFTER_EDGE, edge)
-        final = phase(t, w["vout"], w["vi"], falls[e + 1] + READ_AFTER_EDGE, falls[e + 2])
-        times, lag = lags_in(t, w["vout"], w["vi"], falls[e - 1] + READ_AFTER_EDGE, falls[e + 1])
+        old = phase(t, w["vout"], w["vi"], *window(t, falls, e - 1))
+        final = phase(t, w["vout"], w["vi"], *window(t, falls, e + 1))
+        times, lag = lags_in(t, w["vout"], w["vi"], window(t, falls, e - 1)[0], falls[e + 1])
         figures.append(settling(times, lag, edge, final, before=old))
     # R2 probe at the second step: DS7 and SGIL move after SCLK falls at sample_ff, and not in the
     # half period before it, when SCLK rises and the mapper's outputs change.
@@ -141,19 +159,84 @@ def settle(folder):
     print(f"sgil_delay_ps = {delays['sgil']:.2f}")
 
 
-# Codes of the mismatch bench (tb/mismatch.sp), in the order clocked in.
-MISMATCH_CODES = [128, 129]
+def bit_currents(path):
+    """The mismatch bench's file (tb/mismatch.sp): a comment line "# VSW <v> V; I(all) at code 0
+    <i> A; ...", then one line a bit, "k I(bit k) I(all)", k = 0..7, from the operating point at code
+    2^k. Returns (vsw, ifs0, ibit[8], iall[8]); fails on a missing file, a missing or garbled line,
+    a bit out of order, or a current that is not positive."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [l.strip() for l in path.read_text(errors="replace").splitlines() if l.strip()]
+    if not lines or not lines[0].startswith("#"):
+        raise MeasureError(f"{path}: no header line")
+    words = lines[0].replace(";", " ").split()
+    try:
+        vsw = float(words[words.index("VSW") + 1])
+        ifs0 = float(words[words.index("0") + 1])
+    except (ValueError, IndexError):
+        raise MeasureError(f"{path}: garbled header: {lines[0][:80]!r}") from None
+    rows = lines[1:]
+    if len(rows) != 8:
+        raise MeasureError(f"{path}: {len(rows)} bit lines, expected 8")
+    ibit, iall = np.zeros(8), np.zeros(8)
+    for k, row in enumerate(rows):
+        parts = row.split()
+        try:
+            if len(parts) != 3 or int(parts[0]) != k:
+                raise ValueError
+            ibit[k], iall[k] = float(parts[1]), float(parts[2])
+        except ValueError:
+            raise MeasureError(f"{path}: garbled line for bit {k}: {row[:80]!r}") from None
+    values = np.concatenate([[vsw, ifs0], ibit, iall])
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasureError(f"{path}: a voltage or current is not positive")
+    return vsw, ifs0, ibit, iall
+
+
+def bit_weights(ibit, iall):
+    """Each bit's current in mean units, I(bit k) / (I(all) / 255), I(all) from the same operating
+    point. Fails unless every weight is within 10 % of 2^k (a gate left at the wrong level moves a
+    weight by 100 %; mismatch moves it by well under 1 %) and I(all) is the same at every code
+    within 1 %."""
+    ibit, iall = np.asarray(ibit, float), np.asarray(iall, float)
+    weights = ibit / (iall / 255.0)
+    nominal = 2.0 ** np.arange(8)
+    bad = np.nonzero(np.abs(weights / nominal - 1) > 0.1)[0]
+    if len(bad):
+        k = int(bad[0])
+        raise MeasureError(f"bit {k} weighs {weights[k]:.3f} units, not about {2 ** k}")
+    if np.max(iall) > 1.01 * np.min(iall):
+        raise MeasureError(f"the full scale moves with the code: {np.min(iall):.4g} to {np.max(iall):.4g} A")
+    return weights
 
 
 def mismatch(folder):
     operating_point(folder)
+    vsw, ifs0, ibit, iall = bit_currents(folder / "mismatch.dat")
+    weights = bit_weights(ibit, iall)
+    print(f"vsw_v = {vsw:.5f}")
+    print(f"ifs_ma = {ifs0 * 1e3:.5f}")
+    for k, wk in enumerate(weights):
+        print(f"bit_weight_{k} = {wk:.6f}")
+    print(f"unit_dev_pct = {100.0 * (weights[0] - 1.0):.5f}")
+
+
+# Codes of the whole-circuit mismatch deck (tb/mismatch_whole.sp, make mismatch-whole), in the order
+# clocked in.
+MISMATCH_WHOLE_CODES = [128, 129]
+
+
+def mismatch_whole(folder):
+    """The whole-circuit mismatch deck: a = I(IC) / (I(IC) + I(IS)) at codes 128 and 129, averaged
+    from 4.0 ns to 4.9 ns after each code's capturing edge; the bit-0 unit against the mean unit is
+    255 (a(129) - a(128)), since every unit conducts into IC or IS."""
+    operating_point(folder)
     supply = vdd()
-    t, w = read_wrdata(folder / "mismatch.dat", ["iic", "iis", "sclk"])
+    t, w = read_wrdata(folder / "mismatch_whole.dat", ["iic", "iis", "sclk"])
     falls = sclk_falls(t, w["sclk"], supply)
-    if len(falls) < len(MISMATCH_CODES):
-        raise MeasureError(f"{len(falls)} SCLK falling edges, {len(MISMATCH_CODES)} codes need as many")
     a, full = {}, {}
-    for j, code in enumerate(MISMATCH_CODES):
+    for j, code in enumerate(MISMATCH_WHOLE_CODES):
         keep = (t >= falls[j] + 4.0e-9) & (t <= falls[j] + 4.9e-9)
         if np.count_nonzero(keep) < 2:
             raise MeasureError(f"code {code}: no samples in its window")
@@ -163,7 +246,6 @@ def mismatch(folder):
         if ic <= 0 or is_ <= 0:
             raise MeasureError(f"code {code}: I(IC) = {ic:.4g} A, I(IS) = {is_:.4g} A")
         a[code], full[code] = ic / (ic + is_), ic + is_
-    # All 255 units conduct into IC or IS, so the mean unit is 1/255 of a's span.
     bit0 = a[129] - a[128]
     if not bit0 > 0:
         raise MeasureError(f"bit 0 does not move a up: a(129) - a(128) = {bit0:.4g}")
@@ -173,11 +255,12 @@ def mismatch(folder):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("bench", choices=["function", "settle", "mismatch"])
+    benches = {"function": function, "settle": settle, "mismatch": mismatch, "mismatch_whole": mismatch_whole}
+    ap.add_argument("bench", choices=sorted(benches))
     ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = ap.parse_args(argv)
     try:
-        {"function": function, "settle": settle, "mismatch": mismatch}[args.bench](Path(args.dir))
+        benches[args.bench](Path(args.dir))
     except MeasureError as error:
         print(f"{args.bench}: no figure: {error}", file=sys.stderr)
         return 1

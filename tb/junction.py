@@ -1,30 +1,45 @@
 """dill-phasor junction bench (a signoff command bench): the largest phase step across the junction
 below 180 degrees, with entries trimmed at the same junction of quadrant 0 (R3).
 
-1. Coarse: one transient of the whole circuit, mapper co-simulated, measures the static phase of
-   the direct carrier of quadrant 0 at codes 0, 64, 128 and of the rotated one at 127, 191, 255
-   (each curve's end at the junction below 90 degrees, where its gap is, and two codes towards
-   its middle). The junction phase is midway between the two ends' phases (the gaps); the table's
-   target line is anchored so that word J = 192 (nominally 67.5 degrees) aims at it. The codes of
-   words J-2, J-1 (direct) and J .. J+2 (rotated) are predicted by a quadratic through each
-   curve's three points. The span follows the junction with theta_rot: direct code 48 at ss_hot,
-   88 at tt and about 119 at ff_cold, where theta_rot is 34 degrees (an earlier span, 0-96 and
-   159-255 with straight lines, could not reach it there).
-   (Predictions from the ideal curves miss by up to 30 codes: the filtered, limited carrier sum
-   bends the static curve, 0.25 deg a code near a = 0.3 and 0.45 near a = 0.7 at tt.)
-2. Fine: a second transient measures +-3 codes round each prediction on each curve (14 words).
-3. The LUT builder (model/lut_build.sv, +half=upper) places J midway between the two curves'
-   gaps and picks the five entries J-2 .. J+2 from every measured point. The bench gives no figure
-   unless each pick lies within 0.6 degrees of its target (the fine window covered it).
-4. Step: a third transient loads those five entries and steps the words 256+190 .. 256+194 (the
-   junction below 180 degrees, an odd carrier quadrant: codes complemented by the mapper).
-Prints step_deg (the largest step between consecutive words), each word's phase, and the entries.
+1. Block transient (carrier path with bench sinks, about a fifth of the whole circuit's cost a
+   simulated ns): bias, lo_gen, quad and limiter as in the top, loaded by the PA-driver input; the
+   DAC is replaced by bench sinks electrically equal to dac_array's (bit k: one sink w=40u l=10u and
+   one steering pair w=2.88u l=0.13u, each m=2^k, on bias's VB; the IC and IS bus estimate of
+   cells/dac_array.py), whose steering gates are driven to 0 or bias's VSW by bench inverters on the
+   VSW rail; lo_gen's selects at CMOS levels from the kit's buffers. It measures the static phase of
+   the direct carrier of quadrant 0 at codes 128, 64, 0 and of the rotated one at 255, 191, 127, one
+   code every 3.2 ns, each read over the last 1.8 ns of its hold (in that order: consecutive codes
+   close). Each curve's phase is a quadratic in the code through its three points. The junction is
+   midway between the curves' ends at the junction (direct code 0, rotated code 255: the gaps);
+   word J = 192 aims at it and each word one step of 360/1024 degrees on. The codes of words J-2,
+   J-1 (direct) and J .. J+2 (rotated) are predicted on the quadratics.
+   (Predictions from the ideal curves miss by up to 30 codes: the filtered, limited carrier sum bends
+   the static curve, 0.25 deg a code near a = 0.3 and 0.45 near a = 0.7 at tt.)
+2. Trim transient, the whole circuit with the mapper co-simulated: four words, the codes MARGIN
+   below and above each curve's predicted codes (direct low, direct high, rotated low, rotated high:
+   consecutive codes close). Each curve is calibrated on them: the block's quadratic plus a
+   correction, linear in the code, that makes it pass through both measured phases; the curve ends
+   move by the mean of the curve's two corrections. The junction and the targets are placed again
+   on the calibrated curves. The bench gives no figure unless every target lies between the two
+   measured phases of its curve (the trim bracketed it).
+3. The LUT builder (model/lut_build.sv, +half=upper) places J midway between the calibrated ends and
+   picks the five entries J-2 .. J+2 from the calibrated curves over each bracket. The bench gives
+   no figure unless each pick lies within half a code's phase of its target.
+4. Step: a third transient, the whole circuit, loads those five entries and steps the words
+   256+190 .. 256+194 (the junction below 180 degrees, an odd carrier quadrant: codes complemented by
+   the mapper).
+Prints step_deg (the largest step between consecutive words), every measured phase, the predicted
+and picked codes.
+
+Whole-circuit transients: the table loads in picoseconds of Verilog time while the carrier clock is
+held (tb/cosim/mapper_seq.sv); the clock starts at 0.1 ns and RSTB rises at 0.7 ns; word k leaves
+sample_ff on SCLK's falling edge k and is read over the 1.8 ns before edge k + 1 (phasor/post.py);
+a run ends 1.8 ns into its last word's read.
 
 Run by signoff (command bench) with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR; by hand:
 python3 tb/junction.py --corner tt (writes build/runs/junction_tt). Exits non-zero on any failure.
 """
 import argparse
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -32,43 +47,30 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from phasor import kit  # noqa: E402
-from phasor.measure import MeasureError, largest_step, read_wrdata, wrap  # noqa: E402
+from phasor.measure import MeasureError, largest_step, phase, read_wrdata, wrap  # noqa: E402
 import numpy as np  # noqa: E402
-from phasor.post import MAPPER_LATENCY, READ_AFTER_EDGE, sclk_falls, word_phases  # noqa: E402
+from phasor.post import MAPPER_LATENCY, READ_WINDOW, sclk_falls, word_phases  # noqa: E402
 
 STEP_DEG = 360.0 / 1024.0
 J_NOMINAL = 192
 WORDS = range(J_NOMINAL - 2, J_NOMINAL + 3)
 QUADRANT = 1  # steps are taken one quadrant on from the calibration
 
+# Block transient: (rotated, code) in the order run; each held BLOCK_HOLD, from BLOCK_START on.
+BLOCK_CODES = [(0, 128), (0, 64), (0, 0), (1, 255), (1, 191), (1, 127)]
+BLOCK_START, BLOCK_HOLD = 1.5e-9, 3.2e-9
+# Trim: codes this far below and above each curve's predicted codes.
+MARGIN = 3
 
-COARSE = [(0, 0), (0, 64), (0, 128), (1, 127), (1, 191), (1, 255)]
-FINE_HALF = 3
-PICK_TOLERANCE = 0.6
-
-
-def predict(points, phases, target, rotated):
-    """The code whose phase on one coarse curve is target: a quadratic of code in (unwrapped) phase
-    through the curve's three coarse points."""
-    pts = sorted((c, p) for (r, c), p in zip(points, phases) if r == rotated)
-    codes = np.array([c for c, _ in pts], float)
-    ph = np.degrees(np.unwrap(np.radians([p for _, p in pts])))
-    t = ph[0] + ((target - ph[0] + 180.0) % 360.0 - 180.0)
-    code = float(np.polyval(np.polyfit(ph, codes, 2), t))
-    return int(round(min(max(code, 0.0), 255.0)))
-
-
-def timing(n_entries):
-    """(t_ck, t_rst, t_sclk) in ps: the table loads from 0.5 ns at 0.4 ns an entry with the clock
-    held; the clock starts 0.6 ns after, RSTB rises 1 ns later, SCLK 0.5 ns after that."""
-    t_ck = 500 + 400 * n_entries + 600
-    return t_ck, t_ck + 1000, t_ck + 1500
+# Whole-circuit timing (ps): SCLK's 200 MHz grid starts at SCLK_START_PS (tb/cosim/mapper_seq.sv);
+# the carrier clock starts at T_CK_PS, RSTB rises at T_RST_PS (three clock periods later).
+RESET_PS, SCLK_START_PS, T_CK_PS, T_RST_PS = 5, 100, 100, 700
 
 
 def svh(entries, words):
     """A sequence for tb/cosim/mapper_seq.sv: entries as (index, rot, qoff, code), words in order."""
     lines = ["// generated by tb/junction.py for one run; do not edit",
-             "localparam int RESET_PS = 500;", f"localparam int SCLK_START_PS = {timing(len(entries))[2]};",
+             f"localparam int RESET_PS = {RESET_PS};", f"localparam int SCLK_START_PS = {SCLK_START_PS};",
              f"localparam int N_ENTRIES = {len(entries)};", f"localparam int N_WORDS = {len(words)};",
              "function automatic logic [17:0] entry(input int i);", "  case (i)"]
     lines += [f"    {k}: return {{8'd{i}, 1'b{r}, 1'b{q}, 8'd{c}}};" for k, (i, r, q, c) in enumerate(entries)]
@@ -88,13 +90,14 @@ def compile_seq(folder, name, text):
 
 
 def deck(title, header, vvp, n_entries, n_words, out):
-    """The whole-circuit harness with the mapper running one sequence; the run ends once the last
-    word has been read (word k leaves sample_ff on SCLK's falling edge k + MAPPER_LATENCY)."""
-    t_ck, t_rst, t_sclk = timing(n_entries)
-    t_end = (t_sclk + 2500 + 5000 * (n_words - 1 + MAPPER_LATENCY) + 5000 + 100) * 1e-12
+    """The whole-circuit harness with the mapper running one sequence. Word k leaves sample_ff on
+    SCLK's falling edge k + MAPPER_LATENCY, edge k >= 1 at about SCLK_START_PS + 2.65 ns + 5 ns k
+    (bridge and buffer); the run ends a read window after the last word's edge and 3.2 ns."""
+    last = n_words - 1 + MAPPER_LATENCY
+    t_end = (SCLK_START_PS + 2650 + 5000 * max(last, 1) + 5000 + 150) * 1e-12
     return f"""* {title}
 {header}.model seqm d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1p
-.param t_ck={t_ck}p t_rst={t_rst}p range_hi=1
+.param t_ck={T_CK_PS}p t_rst={T_RST_PS}p range_hi=1
 .include {ROOT}/tb/harness.sp
 .control
 save v(op) v(on) v(xdut.xlo.dip) v(xdut.xlo.din) v(sclk)
@@ -113,6 +116,120 @@ def phases_of(folder, name, n_words, supply):
     return word_phases(t, w["vout"], w["vi"], falls, n_words)
 
 
+def block_deck(header, codes):
+    """The block transient: carrier path, bench sinks, codes (rotated, code) held BLOCK_HOLD each."""
+    ends = [BLOCK_START + j * BLOCK_HOLD for j in range(1, len(codes))]
+
+    def pwl(levels):
+        """A bench level (0 or VDD) stepping at each code change, 50 ps edges."""
+        pts = [f"0 {{{levels[0]}*vdd}}"]
+        for t, a, b in zip(ends, levels, levels[1:]):
+            pts.append(f"{t * 1e9:.4g}n {{{a}*vdd}} {t * 1e9 + 0.05:.4g}n {{{b}*vdd}}")
+        return "pwl(" + " ".join(pts) + ")"
+
+    rot = [r for r, _ in codes]
+    lines = [f".include {ROOT}/tb/pa_load.sp", ".param range_hi=1",
+             "vdd vdd 0 {vdd}", "vddd vddd 0 {vdd}", "vddpa vddpa 0 {vdd}",
+             # the 5 GHz clock and RSTB as in tb/harness.sp
+             f"vckp ckp_s 0 pulse(0.6 0.9 {T_CK_PS}p 25p 25p 75p 200p)",
+             f"vckn ckn_s 0 pulse(0.9 0.6 {T_CK_PS}p 25p 25p 75p 200p)",
+             "rckp ckp_s ckp 50", "rckn ckn_s ckn 50",
+             f"vrstb rstb_s 0 pwl(0 0 {T_RST_PS}p 0 {T_RST_PS + 50}p {{vdd}})",
+             "xbrstb rstb rstb_s vddd 0 sg13g2_buf_1",
+             "vrange range_s 0 {range_hi * vdd}", "xbrange range range_s vddd 0 sg13g2_buf_1",
+             # lo_gen's selects (sample_ff's select drivers in the top): carrier quadrant 0, ROT per code
+             f"vrot rot_s 0 {pwl(rot)}", f"vrotb rotb_s 0 {pwl([1 - r for r in rot])}",
+             "vlo lo_s 0 0", "vhi hi_s 0 {vdd}",
+             "xbrotl rotl rot_s vddd 0 sg13g2_buf_1", "xbrotlb rotlb rotb_s vddd 0 sg13g2_buf_1",
+             "xbsgil sgil lo_s vddd 0 sg13g2_buf_1", "xbsgilb sgilb hi_s vddd 0 sg13g2_buf_1",
+             "xbsgql sgql lo_s vddd 0 sg13g2_buf_1", "xbsgqlb sgqlb hi_s vddd 0 sg13g2_buf_1"]
+    lines += [f"xw{n} {n} 0 cparasitic c=30f" for n in ("rotl", "rotlb", "sgil", "sgilb", "sgql", "sgqlb")]
+    lines += ["xbias range vb vsw vbn vdd 0 bias", ".nodeset v(vb)=0.27 v(xbias.vbx)=0.27",
+              "xlo ckp ckn rstb rotl rotlb sgil sgilb sgql sgqlb vbn loip loin loqp loqn vdd 0 lo_gen"]
+    # Bench sinks: bit k is one sink and one steering pair of dac_array's unit sizes with m = 2^k, so
+    # IC and IS see the same devices' capacitance (plus the bus estimate of cells/dac_array.py).
+    for k in range(8):
+        m = 2 ** k
+        bit = [(c >> k) & 1 for _, c in codes]
+        # gate drivers: an inverter on the VSW rail a line (0 or VSW), from a bench level; width grows
+        # with the line's 2^k gates (about 0.7 fF each), PMOS in fingers of 4 um at most
+        s = max(1, m // 16)
+        lines += [f"xsk{k} s{k} vb 0 0 sg13_lv_nmos w=40u l=10u ng=4 m={m}",
+                  f"xsc{k} ic g{k} s{k} 0 sg13_lv_nmos w=2.88u l=0.13u ng=2 m={m}",
+                  f"xsd{k} is gb{k} s{k} 0 sg13_lv_nmos w=2.88u l=0.13u ng=2 m={m}",
+                  f"va{k} a{k} 0 {pwl([1 - b for b in bit])}", f"vab{k} ab{k} 0 {pwl(bit)}",
+                  f"xgn{k} g{k} a{k} 0 0 sg13_lv_nmos w={s}u l=0.13u ng={max(1, s // 4)}",
+                  f"xgp{k} g{k} a{k} vsw vdd sg13_lv_pmos w={2 * s}u l=0.13u ng={max(1, s // 2)}",
+                  f"xgbn{k} gb{k} ab{k} 0 0 sg13_lv_nmos w={s}u l=0.13u ng={max(1, s // 4)}",
+                  f"xgbp{k} gb{k} ab{k} vsw vdd sg13_lv_pmos w={2 * s}u l=0.13u ng={max(1, s // 2)}"]
+    lines += ["xwic ic 0 cparasitic c=183f", "xwis is 0 cparasitic c=183f",
+              "xquad ic is loip loin loqp loqn xp xn vdd 0 quad",
+              "xlim xp xn vbn op on vdd 0 limiter",
+              "xpa op on vddpa 0 pa_load", "xwop op 0 cparasitic c=20f", "xwon on 0 cparasitic c=20f"]
+    t_end = BLOCK_START + len(codes) * BLOCK_HOLD
+    return ("* dill-phasor junction: block transient, carrier path with bench sinks\n" + header
+            + "\n".join(lines) + "\n.control\nsave v(op) v(on) v(xlo.dip) v(xlo.din)\n"
+            + f"tran 1p {t_end:.4g} 0 4p\nlet vout = v(op) - v(on)\nlet vi = v(xlo.dip) - v(xlo.din)\n"
+            + "wrdata block.dat vout vi\n.endc\n.end\n")
+
+
+def block_phases(folder, codes):
+    t, w = read_wrdata(folder / "block.dat", ["vout", "vi"])
+    out = []
+    for j in range(len(codes)):
+        t1 = BLOCK_START + (j + 1) * BLOCK_HOLD
+        out.append(phase(t, w["vout"], w["vi"], t1 - READ_WINDOW, min(t1, t[-1])))
+    return out
+
+
+class Curve:
+    """One carrier's static phase against code: the block's quadratic through its three points,
+    unwrapped about its first point, plus a linear correction set by calibrate()."""
+
+    def __init__(self, codes, phases):
+        self.ref = phases[0]
+        ph = [self.ref + wrap(p - self.ref) for p in phases]
+        self.poly = np.polyfit(np.array(codes, float), np.array(ph), 2)
+        self.lo = self.hi = None
+        self.d_lo = self.d_hi = 0.0
+
+    def block(self, code):
+        return float(np.polyval(self.poly, code))
+
+    def __call__(self, code):
+        """Calibrated phase (unwrapped) at a code."""
+        if self.lo is None:
+            return self.block(code)
+        f = (code - self.lo) / (self.hi - self.lo)
+        return self.block(code) + self.d_lo + f * (self.d_hi - self.d_lo)
+
+    def unwrap(self, target):
+        return self.ref + wrap(target - self.ref)
+
+    def predict(self, target):
+        """The code (0..255) whose phase is nearest the target."""
+        t = self.unwrap(target)
+        codes = np.arange(256)
+        return int(codes[np.argmin([abs(self(c) - t) for c in codes])])
+
+    def calibrate(self, lo, hi, ph_lo, ph_hi):
+        self.d_lo = self.unwrap(ph_lo) - self.block(lo)
+        self.d_hi = self.unwrap(ph_hi) - self.block(hi)
+        self.lo, self.hi = lo, hi
+
+    def end(self, code):
+        """A curve end, moved by the mean of the two corrections."""
+        return self.block(code) + 0.5 * (self.d_lo + self.d_hi)
+
+
+def junction_targets(direct, rotated):
+    """Junction phase midway between the direct curve's code-0 end and the rotated curve's code-255
+    end, and each word's target."""
+    top, bottom = direct.end(0), rotated.end(255)
+    j = top + 0.5 * wrap(bottom - top)
+    return j, {i: j + (i - J_NOMINAL) * STEP_DEG for i in WORDS}
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner", default="tt", help="by hand only; under signoff the corner is signoff's")
@@ -120,38 +237,52 @@ def main(argv=None):
     folder, header, supply = kit.command_bench("junction", args.corner)
     folder.mkdir(parents=True, exist_ok=True)
 
-    # 1. Coarse transient: the curve ends and two codes towards each curve's middle.
-    entries = [(k, r, 0, c) for k, (r, c) in enumerate(COARSE)]
-    vvp = compile_seq(folder, "coarse", svh(entries, list(range(len(COARSE)))))
-    kit.simulate(folder, "coarse", deck("dill-phasor junction coarse", header, vvp, len(entries), len(COARSE), "coarse.dat"))
-    coarse = phases_of(folder, "coarse", len(COARSE), supply)
-    for (r, c), p in zip(COARSE, coarse):
-        print(f"coarse_{'rot' if r else 'dir'}{c}_deg = {p:.4f}")
-    top, bottom = coarse[COARSE.index((0, 0))], coarse[COARSE.index((1, 255))]
-    j_phase = top + 0.5 * wrap(bottom - top)
-    target = {i: j_phase + (i - J_NOMINAL) * STEP_DEG for i in WORDS}
-    cd = predict(COARSE, coarse, 0.5 * (target[WORDS[0]] + target[J_NOMINAL - 1]), 0)
-    cr = predict(COARSE, coarse, target[J_NOMINAL + 1], 1)
-    print(f"predicted_dir_code = {cd}")
-    print(f"predicted_rot_code = {cr}")
+    # 1. Block transient: three codes of each curve; quadratics; predicted codes.
+    kit.simulate(folder, "block", block_deck(header, BLOCK_CODES))
+    bp = block_phases(folder, BLOCK_CODES)
+    for (r, c), p in zip(BLOCK_CODES, bp):
+        print(f"block_{'rot' if r else 'dir'}{c}_deg = {p:.4f}")
+    direct = Curve([c for r, c in BLOCK_CODES if r == 0], [p for (r, _), p in zip(BLOCK_CODES, bp) if r == 0])
+    rotated = Curve([c for r, c in BLOCK_CODES if r == 1], [p for (r, _), p in zip(BLOCK_CODES, bp) if r == 1])
+    _, target = junction_targets(direct, rotated)
+    pred_dir = [direct.predict(target[i]) for i in WORDS if i < J_NOMINAL]
+    pred_rot = [rotated.predict(target[i]) for i in WORDS if i >= J_NOMINAL]
+    print(f"predicted_dir_code_lo = {min(pred_dir)}")
+    print(f"predicted_dir_code_hi = {max(pred_dir)}")
+    print(f"predicted_rot_code_lo = {min(pred_rot)}")
+    print(f"predicted_rot_code_hi = {max(pred_rot)}")
 
-    # 2. Fine transient: +-3 codes round each prediction.
-    points = [(0, c) for c in range(cd - FINE_HALF, cd + FINE_HALF + 1)] + \
-             [(1, c) for c in range(cr - FINE_HALF, cr + FINE_HALF + 1)]
-    points = [(r, c) for r, c in points if 0 <= c <= 255]
+    # 2. Trim transient: each curve MARGIN codes below and above its predictions.
+    span = {0: (max(min(pred_dir) - MARGIN, 1), min(max(pred_dir) + MARGIN, 254)),
+            1: (max(min(pred_rot) - MARGIN, 1), min(max(pred_rot) + MARGIN, 254))}
+    points = [(0, span[0][0]), (0, span[0][1]), (1, span[1][0]), (1, span[1][1])]
     entries = [(k, r, 0, c) for k, (r, c) in enumerate(points)]
     vvp = compile_seq(folder, "trim", svh(entries, list(range(len(points)))))
     kit.simulate(folder, "trim", deck("dill-phasor junction trim", header, vvp, len(entries), len(points), "trim.dat"))
-    ph = phases_of(folder, "trim", len(points), supply)
-    measured = dict(zip(COARSE, coarse)) | dict(zip(points, ph))
-    curves = ["# measured static phase, carrier quadrant 0 (deg, lag against the divider's I output)"]
-    curves += [f"{'rot' if r else 'dir'} {c} {p:.5f}" for (r, c), p in sorted(measured.items())]
-    curves.append(f"anchor {J_NOMINAL} {j_phase:.5f}")
-    (folder / "curves.txt").write_text("\n".join(curves) + "\n")
-    for (r, c), p in zip(points, ph):
+    tp = dict(zip(points, phases_of(folder, "trim", len(points), supply)))
+    for (r, c), p in tp.items():
         print(f"trim_{'rot' if r else 'dir'}{c}_deg = {p:.4f}")
+    for curve, r in ((direct, 0), (rotated, 1)):
+        lo, hi = span[r]
+        curve.calibrate(lo, hi, tp[(r, lo)], tp[(r, hi)])
+        print(f"trim_{'rot' if r else 'dir'}_offset_deg = {0.5 * (curve.d_lo + curve.d_hi):.4f}")
+    j_phase, target = junction_targets(direct, rotated)
+    for i in WORDS:
+        curve, r = (direct, 0) if i < J_NOMINAL else (rotated, 1)
+        lo, hi = span[r]
+        t = curve.unwrap(target[i])
+        if not min(curve(lo), curve(hi)) <= t <= max(curve(lo), curve(hi)):
+            raise MeasureError(f"word {i}: its target {target[i]:.3f} deg lies outside the trim's "
+                               f"{'rot' if r else 'dir'} codes {lo} ({curve(lo):.3f}) and {hi} ({curve(hi):.3f})")
 
-    # 2. LUT builder.
+    # 3. LUT builder over the calibrated curves.
+    curves = ["# static phase, carrier quadrant 0 (deg, lag against the divider's I output): the block's",
+              "# quadratic through three codes, calibrated on the trim's two whole-circuit codes a curve"]
+    for curve, r in ((direct, 0), (rotated, 1)):
+        lo, hi = span[r]
+        curves += [f"{'rot' if r else 'dir'} {c} {curve(c):.5f}" for c in range(lo, hi + 1)]
+    curves += [f"dir 0 {direct.end(0):.5f}", f"rot 255 {rotated.end(255):.5f}", f"anchor {J_NOMINAL} {j_phase:.5f}"]
+    (folder / "curves.txt").write_text("\n".join(curves) + "\n")
     build = subprocess.run(["vvp", "-n", str(ROOT / "build/model/lut_build.vvp"), f"+curves={folder / 'curves.txt'}",
                             f"+out={folder / 'table.txt'}", f"+first={WORDS[0]}", f"+last={WORDS[-1]}",
                             "+half=upper"], capture_output=True, text=True)
@@ -164,12 +295,17 @@ def main(argv=None):
     for i, r, q, c in table:
         print(f"entry{i}_rot = {r}")
         print(f"entry{i}_code = {c}")
-        miss = abs(wrap(measured[(r, c)] - target[i]))
-        if miss > PICK_TOLERANCE:
-            raise MeasureError(f"entry {i}: the nearest measured code ({'rot' if r else 'dir'} {c}) is "
-                               f"{miss:.2f} deg from its target: the fine window missed it")
+        curve = rotated if r else direct
+        lo, hi = span[r]
+        if (r == 1) != (i >= J_NOMINAL) or not lo <= c <= hi:
+            raise MeasureError(f"entry {i}: lut_build picked {'rot' if r else 'dir'} {c}, outside the trim's codes")
+        half = 0.5 * max(abs(curve(min(c + 1, 255)) - curve(c)), abs(curve(c) - curve(max(c - 1, 0))))
+        miss = abs(curve(c) - curve.unwrap(target[i]))
+        if miss > half:
+            raise MeasureError(f"entry {i}: {'rot' if r else 'dir'} {c} is {miss:.3f} deg from its target, "
+                               f"more than half a code ({half:.3f} deg)")
 
-    # 3. Step transient across the junction one quadrant on.
+    # 4. Step transient across the junction one quadrant on.
     words = [256 * QUADRANT + i for i in WORDS]
     vvp = compile_seq(folder, "step", svh(table, words))
     kit.simulate(folder, "step", deck("dill-phasor junction step", header, vvp, len(table), len(words), "step.dat"))

@@ -1,82 +1,78 @@
-* dill-phasor mismatch bench: DAC unit-current deviation before table correction, carrier clock held
+* dill-phasor mismatch bench: DAC unit-current deviation before table correction, and every bit's weight (DC)
 *
-* bias + sample_ff + dac_array + quad + lo_gen, as in the top, with a 0 V ammeter in each of IC and
-* IS between dac_array and quad. The 5 GHz clock is held (CKP low, CKN high), so the divider is
-* still and one switch of each quad pair conducts: the circuit is quiet and the run takes long
-* steps. Two codes are clocked in through sample_ff (SCLK 200 MHz, inputs from the kit's buffers):
-* 128, then 129, which moves the bit-0 unit from IS to IC while both sides carry half of full scale
-* (a side carrying a unit or two takes tens of ns to settle). Code j is captured on SCLK's falling
-* edge j; I(IC) and I(IS) are averaged from 4.0 ns to 4.9 ns after it (a is within 1e-4 LSB of its
-* final value by 4 ns at tt, build/runs/int_mismatch_tt), and a = I(IC) / (I(IC) + I(IS)) is taken
-* for each code, so that a slow common drift of the full scale (VB, VSW) cancels. All 255 units
-* conduct into IC or IS at every code, so the mean unit is 1/255 of a's span: the bit-0 unit's
-* weight against it is 255 (a(129) - a(128)). Each run is one mismatch sample (signoff draws the
-* seed); range_hi selects the range. Two codes rather than nine (each bit's weight): 12.6 ns instead
-* of 47.6 ns of transient a sample, for the 80 seeded runs of the row (R5); the bit weights for the
-* model come from its own unseeded run.
-* Prints (post): unit_dev_pct = 100 (I(bit 0) / (I(all) / 255) - 1) = 100 (255 (a(129) - a(128)) - 1);
-* ifs_ma, the full-scale current I(IC) + I(IS) at code 128.
-.include tb/pa_load.sp
+* bias + dac_array at DC (architecture, "Benches": the whole-circuit version, tb/mismatch_whole.sp,
+* `make mismatch-whole`, costs 51 CPU-min for the row's 80 samples). RANGE comes from a bench level
+* through the kit's buffer. IC and IS are held by bench sources at the quad's common-source voltage,
+* which is what the quad presents to dac_array: 0.62 V in the high range and 0.66 V in the low range
+* (the mean of V(IC) and V(IS) over the eight read windows of the function bench at tt, phasor/post.py
+* function ic_mean_v and is_mean_v; the source voltage of a switch carrying half of full scale at the LO
+* crossing). These sources are the ammeters. Each steering gate is held by a bench source either at
+* the VSW that bias makes in this run (read from the first operating point; the gates draw no DC
+* current, so VSW does not depend on the code) or at VSS, as sample_ff's drivers leave them between
+* edges. Operating points, in this order: code 0 (every unit to IS), then code 2^k for k = 0..7, which
+* puts bit k alone on IC. At code 2^k, I(IC) is bit k's current and I(IC) + I(IS) that of all 255
+* units, from the same operating point.
+* Writes mismatch.dat (a comment line with VSW and I(all) at code 0, then per k: k, I(bit k) and
+* I(all) at code 2^k, in A), read by phasor/post.py mismatch, which prints unit_dev_pct =
+* 100 (I(bit 0) / (I(all) / 255) - 1) (the row), bit_weight_k = I(bit k) / (I(all) / 255) in units
+* (for the model), ifs_ma (I(all) at code 0) and vsw_v.
+* Each run is one mismatch sample (signoff draws the seed); range_hi selects the range. No figure if
+* an operating point fell back to ngspice's transient method (phasor/post.py operating_point).
 .param range_hi=1
+.param vq={range_hi > 0.5 ? 0.62 : 0.66}
 
 vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}
-
-* held 5 GHz clock, 50 ohm a side
-vckp ckp_s 0 0.6
-vckn ckn_s 0 0.9
-rckp ckp_s ckp 50
-rckn ckn_s ckn 50
-
-* RSTB high (divider released; with the clock held it stays still), RANGE, selects low
-vrstb rstb_s 0 {vdd}
 vrange range_s 0 {range_hi * vdd}
-vlow low_s 0 0
-xbrstb rstb rstb_s vddd 0 sg13g2_buf_1
 xbrange range range_s vddd 0 sg13g2_buf_1
-xbrot rot low_s vddd 0 sg13g2_buf_1
-xbsgi sgi low_s vddd 0 sg13g2_buf_1
-xbsgq sgq low_s vddd 0 sg13g2_buf_1
-
-* SCLK 200 MHz: rises at 5 ns j, falls at 2.55 ns + 5 ns j; code j is presented on rising edge j
-* (code 0 from the start) and captured on falling edge j.
-vsclk sclk_s 0 pulse(0 {vdd} 0 100p 100p 2.4n 5n)
-xbsclk sclk sclk_s vddd 0 sg13g2_buf_4
-* codes j = 0, 1: 128, 129
-vd7 d7_s 0 {vdd}
-vd6 d6_s 0 0
-vd0 d0_s 0 pwl(0 0 5n 0 5.1n {vdd})
-vd1 d1_s 0 0
-vd2 d2_s 0 0
-vd3 d3_s 0 0
-vd4 d4_s 0 0
-vd5 d5_s 0 0
-xbd0 d0 d0_s vddd 0 sg13g2_buf_1
-xbd1 d1 d1_s vddd 0 sg13g2_buf_1
-xbd2 d2 d2_s vddd 0 sg13g2_buf_1
-xbd3 d3 d3_s vddd 0 sg13g2_buf_1
-xbd4 d4 d4_s vddd 0 sg13g2_buf_1
-xbd5 d5 d5_s vddd 0 sg13g2_buf_1
-xbd6 d6 d6_s vddd 0 sg13g2_buf_1
-xbd7 d7 d7_s vddd 0 sg13g2_buf_1
 
 xbias range vb vsw vbn vdd 0 bias
-* A first guess for the unit-current reference (VB: 0.22 V low range, 0.3 V high, at tt): one
-* mismatch sample (seed 30, low range) missed the operating point without it, and ngspice's transient
-* fallback left VB at 0.6 V (13 mA of full scale); the post gives no figure on such a fallback.
+* A first guess for the unit-current reference (VB: 0.22 V low range, 0.3 V high, at tt), as in the
+* whole-circuit decks: one mismatch sample missed its operating point without it (notes/failures.md).
 .nodeset v(vb)=0.27 v(xbias.vbx)=0.27
-xsff sclk d7 d6 d5 d4 d3 d2 d1 d0 rot sgi sgq ds7 ds6 ds5 ds4 ds3 ds2 ds1 ds0
-+ dsb7 dsb6 dsb5 dsb4 dsb3 dsb2 dsb1 dsb0 rotl rotlb sgil sgilb sgql sgqlb vsw vdd 0 sample_ff
-xlo ckp ckn rstb rotl rotlb sgil sgilb sgql sgqlb vbn loip loin loqp loqn vdd 0 lo_gen
-xdac vb ds7 ds6 ds5 ds4 ds3 ds2 ds1 ds0 dsb7 dsb6 dsb5 dsb4 dsb3 dsb2 dsb1 dsb0 icd isd 0 dac_array
-vic icq icd 0
-vis isq isd 0
-xquad icq isq loip loin loqp loqn xp xn vdd 0 quad
-* the quad's outputs see the limiter's input pair in the top; here the PA-driver pair stands in
-xpa xp xn vdd 0 pa_load
+xdac vb ds7 ds6 ds5 ds4 ds3 ds2 ds1 ds0 dsb7 dsb6 dsb5 dsb4 dsb3 dsb2 dsb1 dsb0 ic is 0 dac_array
+
+* IC and IS at the quad's common source; ammeters
+vic ic 0 {vq}
+vis is 0 {vq}
+
+* steering gates: code 0 to start (DSB at a first guess of VSW, set to bias's VSW below)
+vg7 ds7 0 0
+vg6 ds6 0 0
+vg5 ds5 0 0
+vg4 ds4 0 0
+vg3 ds3 0 0
+vg2 ds2 0 0
+vg1 ds1 0 0
+vg0 ds0 0 0
+vgb7 dsb7 0 0.72
+vgb6 dsb6 0 0.72
+vgb5 dsb5 0 0.72
+vgb4 dsb4 0 0.72
+vgb3 dsb3 0 0.72
+vgb2 dsb2 0 0.72
+vgb1 dsb1 0 0.72
+vgb0 dsb0 0 0.72
 
 .control
-save i(vic) i(vis) v(sclk)
-tran 20p 12.6n 0 200p
-wrdata mismatch.dat i(vic) i(vis) v(sclk)
+* results go to mismatch.dat as they come (a vector made by let belongs to one operating point's plot)
+op
+let vsw_v = v(vsw)
+set vsw_v = "$&vsw_v"
+foreach k 7 6 5 4 3 2 1 0
+  alter vgb$k dc = $vsw_v
+end
+op
+let ifs0 = -i(vis) - i(vic)
+echo "# VSW $vsw_v V; I(all) at code 0 $&ifs0 A; then per k: k, I(bit k) and I(all) at code 2^k (A)" > mismatch.dat
+foreach k 0 1 2 3 4 5 6 7
+  alter vg$k dc = $vsw_v
+  alter vgb$k dc = 0
+  op
+  let ibit = -i(vic)
+  let iall = -i(vic) - i(vis)
+  echo "$k $&ibit $&iall" >> mismatch.dat
+  alter vg$k dc = 0
+  alter vgb$k dc = $vsw_v
+end
 .endc

@@ -6,19 +6,22 @@ estimate: the clocked circuit is frozen in the state it has at a zero crossing o
 (the I current into XP, the Q current into XN), its small-signal noise at 20 MHz is taken from
 .noise, and it is referred to the carrier measured in a transient of the same circuit running.
 
-1. Transient (carrier A): the blocks as in the top, with ammeters in IC and IS; the code 128
+1. One transient (8.4 ns), the blocks as in the top, with ammeters in IC and IS; the code 128
    (a = 0.502: I(IC) - I(IS) is one unit) and the selects (direct carrier, SGI = SGQ = 0: carrier
-   quadrant 0) from DC sources through the kit's buffers, captured by one SCLK pulse; the 5 GHz
-   clock runs, RSTB rises. A is the fundamental of V(XP) - V(XN), from a Fourier sum over eight
-   whole carrier periods once settled.
-2. Freeze: the same circuit run for 5 ns with RSTB low: the clock runs 2 ns, so the reset chain and
-   the divider settle into reset, and stops with CKP high and CKN low, so that the divider's master
-   is transparent and its slave holds Q = 0 (with the slave transparent instead, the reset branch
-   and the master's I = 1 fight in it: 0.066 V apart at ss_hot, unresolved); SCLK captures the
-   code. Every node's voltage at the end is written out.
-3. Noise: the same circuit with every source at that final, DC value; .nodeset puts every node at
-   the freeze run's final voltage, so that the operating point's first Newton iteration starts at
-   the solution with every latch where the run left it (a run that needs gmin or source stepping,
+   quadrant 0) from DC sources through the kit's buffers, captured by one SCLK pulse (falling at
+   1 ns); the 5 GHz clock runs from 0.2 ns and RSTB rises at 0.5 ns.
+   Carrier A: the fundamental of V(XP) - V(XN), a Fourier sum over the six whole carrier periods
+   from 4.0 to 6.4 ns; the carrier must have stopped growing (the sums over the first and the last
+   three periods within 0.5 %), else no figure.
+   Freeze: RSTB falls at 6.4 ns; the clock runs five more periods, so the reset chain takes RSTB's
+   low level and the divider settles into reset, and stops at 7.4 ns with CKP high and CKN low, so
+   that the divider's master is transparent and its slave holds Q = 0 (with the slave transparent
+   instead, the reset branch and the master's I = 1 fight in it: 0.066 V apart at ss_hot,
+   unresolved); 1 ns of still clock follows. Every node's voltage at the end (8.4 ns) is read from
+   the run's binary raw file (all nodes are stored from 4.0 ns on).
+2. Noise: the same circuit with every source at that final, DC value; .nodeset puts every node at
+   the run's final voltage, so that the operating point's first Newton iteration starts at the
+   solution with every latch where the run left it (a run that needs gmin or source stepping,
    which drops nodesets, gives no figure); .op, then .noise of V(XP, XN) at 20 MHz (.options sparse:
    KLU breaks .noise). With SGI = SGQ = 0 the divider's reset state (LOIN and LOQN high, build/runs/
    noise_r1_tt) puts the I current on XP and the Q current on XN, the zero-crossing state. The state reached is checked, not assumed:
@@ -40,32 +43,34 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from phasor import kit  # noqa: E402
-from phasor.measure import MeasureError, read_wrdata  # noqa: E402
+from phasor.measure import MeasureError, read_raw  # noqa: E402
 
 CODE = 128
 F_CARRIER = 2.5e9
 F_NOISE = 20e6
 FF = ["xf7", "xf6", "xf5", "xf4", "xf3", "xf2", "xf1", "xf0", "xfr", "xfi", "xfq"]
 CML_LATCHES = [("xm", "dip", "din"), ("xs", "dqp", "dqn"), ("xrb", "rbp", "rbn"), ("xrd", "rdp", "rdn")]
+# The transient (s): carrier read over six periods from T_CARRIER; RSTB falls at its end; the clock
+# stops (CKP high) T_STOP after that and the run ends T_STILL later.
+T_CARRIER, N_PERIODS = 4.0e-9, 6
+T_RST_LOW = T_CARRIER + N_PERIODS / F_CARRIER
+T_CLOCK, T_STOP, T_STILL = 0.2e-9, 1.0e-9, 1.0e-9
+T_END = T_RST_LOW + T_STOP + T_STILL
+CARRIER_STILL = 0.005
 
 
 def circuit(range_hi, mode):
-    """The bench circuit. mode "carrier": the clock runs and RSTB rises; "freeze": the clock runs
-    for 2 ns with RSTB low (the divider and its reset chain settle into reset) and stops, CKP high;
-    "frozen": every source at the freeze run's final, DC value."""
+    """The bench circuit. mode "run": the clock runs from T_CLOCK with CKP low-going pulses and
+    stops with CKP high at T_RST_LOW + T_STOP; RSTB rises at 0.5 ns and falls at T_RST_LOW; SCLK
+    captures the code at 1 ns. "frozen": every source at the run's final, DC value."""
     bits = [(CODE >> k) & 1 for k in range(8)]
     lines = [f".include {ROOT}/tb/pa_load.sp", f".param range_hi={range_hi}",
              "vdd vdd 0 {vdd}", "vddd vddd 0 {vdd}", "vddpa vddpa 0 {vdd}"]
-    if mode == "carrier":
-        lines += ["vckp ckp_s 0 pulse(0.6 0.9 0.2n 25p 25p 75p 200p)",
-                  "vckn ckn_s 0 pulse(0.9 0.6 0.2n 25p 25p 75p 200p)",
-                  "vrstb rstb_s 0 pwl(0 0 0.5n 0 0.55n {vdd})",
-                  "vsclk sclk_s 0 pwl(0 0 0.3n 0 0.4n {vdd} 0.9n {vdd} 1n 0)"]
-    elif mode == "freeze":
-        # ten low-going CKP pulses, 100 ps each, then CKP stays high
-        lines += ["vckp ckp_s 0 pulse(0.9 0.6 0.2n 25p 25p 75p 200p 10)",
-                  "vckn ckn_s 0 pulse(0.6 0.9 0.2n 25p 25p 75p 200p 10)",
-                  "vrstb rstb_s 0 0",
+    if mode == "run":
+        pulses = round((T_RST_LOW + T_STOP - T_CLOCK) * 5e9)
+        lines += [f"vckp ckp_s 0 pulse(0.9 0.6 {T_CLOCK:.4g} 25p 25p 75p 200p {pulses})",
+                  f"vckn ckn_s 0 pulse(0.6 0.9 {T_CLOCK:.4g} 25p 25p 75p 200p {pulses})",
+                  f"vrstb rstb_s 0 pwl(0 0 0.5n 0 0.55n {{vdd}} {T_RST_LOW:.4g} {{vdd}} {T_RST_LOW + 50e-12:.4g} 0)",
                   "vsclk sclk_s 0 pwl(0 0 0.3n 0 0.4n {vdd} 0.9n {vdd} 1n 0)"]
     else:
         lines += ["vckp ckp_s 0 0.9", "vckn ckn_s 0 0.6", "vrstb rstb_s 0 0", "vsclk sclk_s 0 0"]
@@ -78,7 +83,7 @@ def circuit(range_hi, mode):
     lines += [f"xbd{k} d{k} {'hi_s' if b else 'lo_s'} vddd 0 sg13g2_buf_1" for k, b in enumerate(bits)]
     if mode != "frozen":
         # a first guess for the unit-current reference (as in tb/harness.sp); the frozen run sets
-        # every node from the freeze run instead
+        # every node from the transient instead
         lines.append(".nodeset v(vb)=0.27 v(xbias.vbx)=0.27")
     lines += ["xbias range vb vsw vbn vdd 0 bias",
               "xsff sclk d7 d6 d5 d4 d3 d2 d1 d0 rot sgi sgq ds7 ds6 ds5 ds4 ds3 ds2 ds1 ds0",
@@ -92,36 +97,40 @@ def circuit(range_hi, mode):
     return "\n".join(lines) + "\n"
 
 
-def final_state(path):
-    """Node voltages at the last point of an ngspice ASCII raw file: {node: volts}."""
-    text = Path(path).read_text(errors="replace")
-    head, sep, body = text.partition("Values:")
-    if not sep:
-        raise MeasureError(f"{path}: no Values section")
-    names = []
-    in_vars = False
-    for line in head.splitlines():
-        if line.startswith("Variables:"):
-            in_vars = True
-            continue
-        if in_vars:
-            words = line.split()
-            if len(words) >= 3:
-                names.append((words[1], words[2]))
-    numbers = body.split()
-    width = len(names) + 1  # each point: its index, then one value a variable
-    if not names or len(numbers) < width or len(numbers) % width:
-        raise MeasureError(f"{path}: {len(numbers)} numbers do not make points of {width}")
-    last = numbers[-width + 1:]
+def final_state(names, kinds, data):
+    """Node voltages at the last point of a run read by read_raw: {node: volts}."""
     state = {}
-    for (name, kind), value in zip(names, last):
+    for name, kind, value in zip(names, kinds, data[-1]):
         if name.startswith("v(") and name.endswith(")"):
             name = name[2:-1]
         if kind == "voltage" and "#" not in name:
             state[name] = float(value)
     if len(state) < 100:
-        raise MeasureError(f"{path}: only {len(state)} node voltages")
+        raise MeasureError(f"only {len(state)} node voltages in the run's last point")
     return state
+
+
+def carrier_amplitude(t, vx):
+    """The fundamental's amplitude of vx over the N_PERIODS whole carrier periods from T_CARRIER,
+    by a Fourier sum; fails unless the sums over the first and the second half of the periods agree
+    within CARRIER_STILL (the carrier has stopped growing)."""
+    t0, t1 = T_CARRIER, T_CARRIER + N_PERIODS / F_CARRIER
+    if t[0] > t0 or t[-1] < t1:
+        raise MeasureError(f"the run ({t[0]:.4g} to {t[-1]:.4g} s) does not span the carrier window")
+
+    def amplitude(a, b, periods):
+        grid = np.linspace(a, b, periods * 64, endpoint=False)
+        v = np.interp(grid, t, vx)
+        return 2 * abs(np.mean(v * np.exp(-2j * math.pi * F_CARRIER * grid)))
+
+    half = N_PERIODS // 2
+    tm = t0 + half / F_CARRIER
+    amp, first, second = amplitude(t0, t1, N_PERIODS), amplitude(t0, tm, half), amplitude(tm, t1, half)
+    if not amp > 1e-3:
+        raise MeasureError(f"no carrier at XP-XN ({amp:.3g} V)")
+    if abs(second - first) > CARRIER_STILL * amp:
+        raise MeasureError(f"the carrier is still moving: {first * 1e3:.3f} mV then {second * 1e3:.3f} mV")
+    return amp
 
 
 def printed(log):
@@ -137,35 +146,27 @@ def printed(log):
     return values
 
 
-def carrier(folder, header, range_hi):
-    t_end = 9.2e-9
-    text = (f"* dill-phasor noise bench: carrier at XP-XN, code {CODE}\n{header}{circuit(range_hi, 'carrier')}"
-            f".control\nsave v(xp) v(xn)\ntran 1p {t_end:.4g} 0 4p\n"
-            "let vx = v(xp) - v(xn)\nwrdata carrier.dat vx\n.endc\n.end\n")
-    kit.simulate(folder, "carrier", text)
-    t, w = read_wrdata(folder / "carrier.dat", ["vx"])
-    t0 = t_end - 8 / F_CARRIER
-    grid = np.linspace(t0, t_end, 8 * 64, endpoint=False)
-    v = np.interp(grid, t, w["vx"])
-    amp = 2 * abs(np.mean(v * np.exp(-2j * math.pi * F_CARRIER * grid)))
-    if not amp > 1e-3:
-        raise MeasureError(f"no carrier at XP-XN ({amp:.3g} V)")
-    return amp
-
-
-def freeze(folder, header, range_hi):
-    """The frozen state, reached by running: every node's voltage at the end of a 5 ns transient in
-    which the clock runs 2 ns with RSTB low, SCLK captures the code, and the clock stops."""
-    text = (f"* dill-phasor noise bench: run into the frozen state\n{header}{circuit(range_hi, 'freeze')}"
-            ".control\nsave all\ntran 1p 5n 4.98n 4p\nset filetype=ascii\nwrite freeze.raw\n.endc\n.end\n")
-    kit.simulate(folder, "freeze", text)
-    return final_state(folder / "freeze.raw")
+def run(folder, header, range_hi):
+    """The transient: carrier amplitude, then the frozen state (every node at the end)."""
+    text = (f"* dill-phasor noise bench: carrier at XP-XN, code {CODE}, then the freeze\n{header}"
+            f"{circuit(range_hi, 'run')}"
+            f".control\nsave all\ntran 1p {T_END:.4g} {T_CARRIER:.4g} 4p\nset filetype=binary\nwrite run.raw\n"
+            ".endc\n.end\n")
+    kit.simulate(folder, "run", text)
+    names, kinds, data = read_raw(folder / "run.raw")
+    try:
+        t, xp, xn = (data[:, names.index(n)] for n in ("time", "v(xp)", "v(xn)"))
+    except ValueError:
+        raise MeasureError("the run stored no time, v(xp) or v(xn)") from None
+    if abs(t[-1] - T_END) > 1e-12:
+        raise MeasureError(f"the run ends at {t[-1]:.4g} s, not {T_END:.4g} s")
+    return carrier_amplitude(t, xp - xn), final_state(names, kinds, data)
 
 
 def frozen_noise(folder, header, range_hi, supply, state):
     ff_nodes = [f"v(xsff.{ff}.{n})" for ff in FF for n in ("m1", "m2", "s1", "s2")]
     cml = [f"v(xlo.{p}) v(xlo.{n})" for _, p, n in CML_LATCHES]
-    # Every node starts the operating point at the freeze run's final voltage, so that Newton's
+    # Every node starts the operating point at the run's final voltage, so that Newton's
     # first iteration starts at the solution with every latch where the run left it.
     sets = [f"v({n})={v:.9g}" for n, v in sorted(state.items())]
     nodeset = "".join(".nodeset " + " ".join(sets[i:i + 8]) + "\n" for i in range(0, len(sets), 8))
@@ -210,8 +211,7 @@ def main(argv=None):
     range_hi = int(float(os.environ.get("SIGNOFF_RANGE_HI", args.range_hi if args.range_hi is not None else 1)))
     folder, header, supply = kit.command_bench(f"noise_r{range_hi}", args.corner)
     folder.mkdir(parents=True, exist_ok=True)
-    amp = carrier(folder, header, range_hi)
-    state = freeze(folder, header, range_hi)
+    amp, state = run(folder, header, range_hi)
     rthz, vxx, units = frozen_noise(folder, header, range_hi, supply, state)
     dbc = 10 * math.log10(rthz ** 2 / (amp ** 2 / 2))
     print(f"carrier_mv = {amp * 1e3:.3f}")

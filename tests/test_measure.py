@@ -1,12 +1,13 @@
 """Tests of phasor/measure.py: signals with known answers, worst-picks in both orders, bad inputs."""
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from phasor.measure import (MeasureError, crossings, largest_step, lags, phase, read_wrdata,
-                            settling, wrap)
+from phasor.measure import (MeasureError, crossings, largest_step, lags, phase, read_raw,
+                            read_wrdata, settling, wrap)
 
 CASES = Path(__file__).parent / "cases"
 F = 2.5e9
@@ -133,3 +134,75 @@ def test_stuck_signal_gives_no_phase():
 def test_wrong_column_count_fails():
     with pytest.raises(MeasureError, match="columns"):
         read_wrdata(CASES / "wave_good.dat", ["sig", "ref", "extra"])
+
+
+# ---- a window still moving (T5): the halves of a read window must agree within 0.1 degree ----
+
+def stepped_carrier(step_deg, t_step=2.25e-9, t_end=4e-9, dt=2e-12):
+    t = np.arange(0, t_end + dt / 2, dt)
+    lag = np.where(t >= t_step, 40.0 + step_deg, 40.0)
+    return t, 0.3 * np.sin(2 * np.pi * F * t - np.radians(lag)), np.sin(2 * np.pi * F * t)
+
+
+def test_window_still_moving_is_refused():
+    t, sig, ref = stepped_carrier(0.3)
+    with pytest.raises(MeasureError, match="still moving"):
+        phase(t, sig, ref, 1e-9, 3.5e-9)
+    # a step the other way is refused too
+    t, sig, ref = stepped_carrier(-0.3)
+    with pytest.raises(MeasureError, match="still moving"):
+        phase(t, sig, ref, 1e-9, 3.5e-9)
+
+
+def test_window_that_has_stopped_is_read():
+    # 0.05 deg between the halves is within the 0.1 deg allowed: read, as the mean of both halves
+    t, sig, ref = stepped_carrier(0.05)
+    got = phase(t, sig, ref, 1e-9, 3.5e-9)
+    assert 40.0 < got < 40.05
+
+
+def test_moving_case_file_is_refused_and_its_halves_read_alone():
+    t, v = read_wrdata(CASES / "wave_moving.dat", ["sig", "ref"])
+    with pytest.raises(MeasureError, match="still moving"):
+        phase(t, v["sig"], v["ref"], 1e-9, 3.5e-9)
+    # each side of the step, read alone, is still and gives its own lag
+    assert abs(wrap(phase(t, v["sig"], v["ref"], 0.3e-9, 1.8e-9) - 100.0)) < 0.05
+    assert abs(wrap(phase(t, v["sig"], v["ref"], 1.9e-9, 3.5e-9) - 100.5)) < 0.05
+
+
+def test_window_needs_four_crossings():
+    t, sig, ref = carrier(30.0)
+    with pytest.raises(MeasureError, match="need 4"):
+        phase(t, sig, ref, 1e-9, 2.1e-9)
+
+
+# ---- binary raw files (tb/noise.py) ----
+
+def raw_case(tmp_path, cut=0):
+    sys.path.insert(0, str(CASES))
+    from make_cases import raw_bytes
+    path = tmp_path / "case.raw"
+    blob = raw_bytes()
+    path.write_bytes(blob[:len(blob) - cut])
+    return path
+
+
+def test_raw_file_reads_its_variables_and_last_point(tmp_path):
+    names, kinds, data = read_raw(raw_case(tmp_path))
+    assert names == ["time", "v(a)", "v(b)", "i(v1)"]
+    assert kinds == ["time", "voltage", "voltage", "current"]
+    assert data.shape == (801, 4)
+    assert data[-1, 0] == pytest.approx(4e-9) and data[-1, 2] == pytest.approx(0.6)
+    assert data[-1, 3] == pytest.approx(-1e-3)
+    # v(a) is the 0.15 V carrier: a quarter period in, it is at its peak
+    assert data[20, 1] == pytest.approx(0.15)
+
+
+def test_truncated_raw_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="bytes of data"):
+        read_raw(raw_case(tmp_path, cut=16))
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such"):
+        read_raw(tmp_path / "absent.raw")

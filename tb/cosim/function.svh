@@ -1,8 +1,8 @@
 // Sequence of the function bench (tb/function.sp): two nominal entries, then the eight sector
 // words k*128, each held for one SCLK period. Times in ps; SCLK rises first at SCLK_START_PS.
-// The deck's timing (carrier start, RSTB, measurement windows) is written against these numbers.
-localparam int RESET_PS = 500;
-localparam int SCLK_START_PS = 3000;
+// The deck's timing (carrier start, RSTB, run length) is written against these numbers.
+localparam int RESET_PS = 5;
+localparam int SCLK_START_PS = 100;
 localparam int N_ENTRIES = 2;
 localparam int N_WORDS = 8;
 

@@ -3,11 +3,22 @@
 // is `included from the file named by the define SEQ_FILE; see tb/cosim/*.svh.
 //
 // d_cosim sees one output vector, in this order: sclk, rstn_core (unused by the core: a probe),
-// d[7:0], rot, sgi, sgq. SCLK is 200 MHz. The table is loaded with LCLK pulses at the start,
-// while the bench holds the carrier clock still; the words follow, one per SCLK period: word 0 is
-// on the mapper's input from the start, word k+1 is presented on SCLK's falling edge k, so the
-// mapper registers word k on rising edge k and sample_ff captures its outputs on falling edge k+1
-// (edges counted from 0 after SCLK starts).
+// d[7:0], rot, sgi, sgq. SCLK is 200 MHz.
+//
+// Load, in Verilog time only: reset until RESET_PS, then the table, one entry every LOAD_PS
+// (LCLK pulses a picosecond wide; the analog core never sees LCLK), then one pulse of the
+// mapper's own clock pin that registers word 0, as the rising SCLK edge before the run would
+// have (the operating point is DC, so the mapper's registers start from reset). The analog core
+// sees the mapper's outputs through the bridges; the whole load lasts 5 + 4 N_ENTRIES + 3 ps,
+// before the carrier clock starts.
+//
+// Run: SCLK rises first at SCLK_START_PS and falls FIRST_HIGH_PS later, so that sample_ff takes
+// word 0 early and its first read has the longest time to settle from the operating point, whose
+// flip-flops hold no word; from then on SCLK keeps the 200 MHz grid that starts at SCLK_START_PS
+// (next rising edge at SCLK_START_PS + 5 ns, falling edges 2.5 ns after each rising one). The
+// mapper registers word k + 1 on SCLK's rising edge k and sends word k's outputs out on it;
+// sample_ff captures them on falling edge k. So word k leaves sample_ff on SCLK's falling edge k
+// (edges counted from 0 after SCLK starts), and word k + 2 is presented on falling edge k.
 `timescale 1ps / 1ps
 module mapper_seq (
     output logic       sclk,
@@ -18,20 +29,28 @@ module mapper_seq (
     output logic       sgq
 );
   localparam int SCLK_HALF_PS = 2500;
+  localparam int LOAD_PS = 4;
+  localparam int FIRST_HIGH_PS = 700;
 `include `SEQ_FILE
 
-  logic       rstn, lclk, lwe;
+  logic       rstn, lclk, lwe, prime;
   logic [7:0] laddr;
   logic [9:0] ldata, phase;
 
+  // The mapper's clock pin: SCLK, and the one load-time pulse that registers word 0.
+  wire mclk = sclk | prime;
+
   phase_mapper u_map (
-      .sclk(sclk), .rstn(rstn), .phase(phase), .lclk(lclk), .lwe(lwe), .laddr(laddr),
+      .sclk(mclk), .rstn(rstn), .phase(phase), .lclk(lclk), .lwe(lwe), .laddr(laddr),
       .ldata(ldata), .d(d), .rot(rot), .sgi(sgi), .sgq(sgq));
 
   assign rstn_o = rstn;
 
   initial begin
+    if (SCLK_START_PS < RESET_PS + LOAD_PS * N_ENTRIES + 3 + 20)
+      $fatal(1, "mapper_seq: SCLK starts at %0d ps, before the table load ends", SCLK_START_PS);
     sclk = 1'b0;
+    prime = 1'b0;
     rstn = 1'b0;
     lclk = 1'b0;
     lwe = 1'b0;
@@ -40,17 +59,23 @@ module mapper_seq (
     phase = word(0);
     #(RESET_PS);
     rstn = 1'b1;
-    // Table load: one LCLK pulse an entry, 400 ps apart.
+    // Table load: one LCLK pulse an entry, LOAD_PS apart.
     for (int i = 0; i < N_ENTRIES; i++) begin
       {laddr, ldata} = entry(i);
       lwe = 1'b1;
-      #(100) lclk = 1'b1;
-      #(100) lclk = 1'b0;
-      #(200);
+      #(1) lclk = 1'b1;
+      #(1) lclk = 1'b0;
+      #(LOAD_PS - 2);
     end
     lwe = 1'b0;
-    // SCLK from SCLK_START_PS on.
-    #(SCLK_START_PS - RESET_PS - 400 * N_ENTRIES);
+    // Word 0 into the mapper's word register; word 1 waits for SCLK's first rising edge.
+    #(1) prime = 1'b1;
+    #(1) prime = 1'b0;
+    phase = word(1);
+    #(SCLK_START_PS - RESET_PS - LOAD_PS * N_ENTRIES - 2);
+    sclk = 1'b1;
+    #(FIRST_HIGH_PS) sclk = 1'b0;
+    #(4 * SCLK_HALF_PS - FIRST_HIGH_PS);
     forever begin
       sclk = 1'b1;
       #(SCLK_HALF_PS) sclk = 1'b0;
@@ -58,10 +83,10 @@ module mapper_seq (
     end
   end
 
-  // Words: word k+1 is presented on SCLK's falling edge k.
+  // Words: word k + 2 is presented on SCLK's falling edge k.
   int k = 0;
   always @(negedge sclk) begin
-    if (k + 1 < N_WORDS) phase <= word(k + 1);
+    if (k + 2 < N_WORDS) phase <= word(k + 2);
     k <= k + 1;
   end
 endmodule

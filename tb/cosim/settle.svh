@@ -1,12 +1,13 @@
 // Sequence of the settle bench (tb/settle.sp): three nominal entries, then two 180-degree steps.
-// Times in ps; SCLK rises first at SCLK_START_PS. Words, one an SCLK period:
+// Times in ps; SCLK rises first at SCLK_START_PS. Words, one an SCLK period (word k leaves
+// sample_ff on SCLK's falling edge k):
 //   128, 640, 640, 191, 704, 704
 //   word 1, 128 -> 640: keeps the code and ROT; SGI and SGQ both flip.
 //   word 4, 191 -> 704: the junction below 90 degrees, J - 1 -> J + 512 (J = 192 nominally): all
 //   eight code bits, ROT and both polarities change together (R4).
 // Each new word is held a second period (words 2 and 5), where its settled phase is read.
-localparam int RESET_PS = 500;
-localparam int SCLK_START_PS = 3000;
+localparam int RESET_PS = 5;
+localparam int SCLK_START_PS = 100;
 localparam int N_ENTRIES = 3;
 localparam int N_WORDS = 6;
 

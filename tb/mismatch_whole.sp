@@ -1,0 +1,85 @@
+* dill-phasor whole-circuit mismatch deck: DAC unit-current deviation before table correction, carrier clock held
+*
+* Not in CI: `make mismatch-whole` runs it in place of the DC deck tb/mismatch.sp (signoff sim with
+* -D mismatch=mismatch_whole, the row's 40 seeds a range); its result is recorded in the README.
+*
+* bias + sample_ff + dac_array + quad + lo_gen, as in the top, with a 0 V ammeter in each of IC and
+* IS between dac_array and quad. The 5 GHz clock is held (CKP low, CKN high), so the divider is
+* still and one switch of each quad pair conducts: the circuit is quiet and the run takes long
+* steps. Two codes are clocked in through sample_ff (SCLK 200 MHz, inputs from the kit's buffers):
+* 128, then 129, which moves the bit-0 unit from IS to IC while both sides carry half of full scale
+* (a side carrying a unit or two takes tens of ns to settle). Code j is captured on SCLK's falling
+* edge j; I(IC) and I(IS) are averaged from 4.0 ns to 4.9 ns after it (a is within 1e-4 LSB of its
+* final value by 4 ns at tt, build/runs/int_mismatch_tt), and a = I(IC) / (I(IC) + I(IS)) is taken
+* for each code, so that a slow common drift of the full scale (VB, VSW) cancels. All 255 units
+* conduct into IC or IS at every code, so the mean unit is 1/255 of a's span: the bit-0 unit's
+* weight against it is 255 (a(129) - a(128)). Each run is one mismatch sample (signoff draws the
+* seed); range_hi selects the range. Two codes rather than nine (each bit's weight): 12.6 ns instead
+* of 47.6 ns of transient a sample, for the 80 seeded runs of the row (R5); the bit weights for the
+* model come from its own unseeded run.
+* Prints (post: phasor/post.py mismatch_whole): unit_dev_pct = 100 (I(bit 0) / (I(all) / 255) - 1) = 100 (255 (a(129) - a(128)) - 1);
+* ifs_ma, the full-scale current I(IC) + I(IS) at code 128.
+.include tb/pa_load.sp
+.param range_hi=1
+
+vdd vdd 0 {vdd}
+vddd vddd 0 {vdd}
+
+* held 5 GHz clock, 50 ohm a side
+vckp ckp_s 0 0.6
+vckn ckn_s 0 0.9
+rckp ckp_s ckp 50
+rckn ckn_s ckn 50
+
+* RSTB high (divider released; with the clock held it stays still), RANGE, selects low
+vrstb rstb_s 0 {vdd}
+vrange range_s 0 {range_hi * vdd}
+vlow low_s 0 0
+xbrstb rstb rstb_s vddd 0 sg13g2_buf_1
+xbrange range range_s vddd 0 sg13g2_buf_1
+xbrot rot low_s vddd 0 sg13g2_buf_1
+xbsgi sgi low_s vddd 0 sg13g2_buf_1
+xbsgq sgq low_s vddd 0 sg13g2_buf_1
+
+* SCLK 200 MHz: rises at 5 ns j, falls at 2.55 ns + 5 ns j; code j is presented on rising edge j
+* (code 0 from the start) and captured on falling edge j.
+vsclk sclk_s 0 pulse(0 {vdd} 0 100p 100p 2.4n 5n)
+xbsclk sclk sclk_s vddd 0 sg13g2_buf_4
+* codes j = 0, 1: 128, 129
+vd7 d7_s 0 {vdd}
+vd6 d6_s 0 0
+vd0 d0_s 0 pwl(0 0 5n 0 5.1n {vdd})
+vd1 d1_s 0 0
+vd2 d2_s 0 0
+vd3 d3_s 0 0
+vd4 d4_s 0 0
+vd5 d5_s 0 0
+xbd0 d0 d0_s vddd 0 sg13g2_buf_1
+xbd1 d1 d1_s vddd 0 sg13g2_buf_1
+xbd2 d2 d2_s vddd 0 sg13g2_buf_1
+xbd3 d3 d3_s vddd 0 sg13g2_buf_1
+xbd4 d4 d4_s vddd 0 sg13g2_buf_1
+xbd5 d5 d5_s vddd 0 sg13g2_buf_1
+xbd6 d6 d6_s vddd 0 sg13g2_buf_1
+xbd7 d7 d7_s vddd 0 sg13g2_buf_1
+
+xbias range vb vsw vbn vdd 0 bias
+* A first guess for the unit-current reference (VB: 0.22 V low range, 0.3 V high, at tt): one
+* mismatch sample (seed 30, low range) missed the operating point without it, and ngspice's transient
+* fallback left VB at 0.6 V (13 mA of full scale); the post gives no figure on such a fallback.
+.nodeset v(vb)=0.27 v(xbias.vbx)=0.27
+xsff sclk d7 d6 d5 d4 d3 d2 d1 d0 rot sgi sgq ds7 ds6 ds5 ds4 ds3 ds2 ds1 ds0
++ dsb7 dsb6 dsb5 dsb4 dsb3 dsb2 dsb1 dsb0 rotl rotlb sgil sgilb sgql sgqlb vsw vdd 0 sample_ff
+xlo ckp ckn rstb rotl rotlb sgil sgilb sgql sgqlb vbn loip loin loqp loqn vdd 0 lo_gen
+xdac vb ds7 ds6 ds5 ds4 ds3 ds2 ds1 ds0 dsb7 dsb6 dsb5 dsb4 dsb3 dsb2 dsb1 dsb0 icd isd 0 dac_array
+vic icq icd 0
+vis isq isd 0
+xquad icq isq loip loin loqp loqn xp xn vdd 0 quad
+* the quad's outputs see the limiter's input pair in the top; here the PA-driver pair stands in
+xpa xp xn vdd 0 pa_load
+
+.control
+save i(vic) i(vis) v(sclk)
+tran 20p 12.6n 0 200p
+wrdata mismatch_whole.dat i(vic) i(vis) v(sclk)
+.endc
