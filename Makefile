@@ -4,6 +4,9 @@
 #   make test     pytest, then signoff run on every configuration in signoff/
 #   make tables   regenerate the sizing tables (ngspice, four corners)
 #   make r1       static phase per code on transistors over a segment's codes, at typical (R1)
+#   make mismatch-whole  the unit-mismatch row's 40 seeds a range on the whole circuit clocked
+#                 (tb/mismatch_whole.sp, about 51 CPU-min) in place of CI's DC deck
+#   make mismatch-draws  the DC measurement on the whole-circuit deck's draws (tb/mismatch_draws.sp)
 PYTHON ?= python3
 IVERILOG ?= iverilog
 SIGNOFF ?= signoff
@@ -13,7 +16,7 @@ RTL := rtl/phase_mapper.sv
 SEQ := tb/cosim/mapper_seq.sv
 COSIM := $(patsubst tb/cosim/%.svh,build/cosim/%.vvp,$(wildcard tb/cosim/*.svh))
 
-.PHONY: all build sim test pytest signoff tables r1 clean
+.PHONY: all build sim test pytest signoff tables r1 mismatch-whole mismatch-draws clean
 all: build
 
 build: $(COSIM) build/model/lut_build.vvp
@@ -42,6 +45,14 @@ tables:
 
 r1: build
 	$(PYTHON) tb/r1_sweep.py --corner tt
+
+mismatch-whole: build
+	$(SIGNOFF) sim signoff/dill_phasor.toml mismatch -D mismatch=mismatch_whole --corner tt --samples 40 \
+	  --out build/signoff/mismatch_whole
+
+mismatch-draws: build
+	$(SIGNOFF) sim signoff/dill_phasor.toml mismatch -D mismatch=mismatch_draws --corner tt --samples 40 \
+	  --out build/signoff/mismatch_draws
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 """Figures of dill-phasor's whole-circuit benches, from the waveforms their decks write.
 
-    python3 -m phasor.post function|settle|mismatch|mismatch_whole [--dir RUN_FOLDER]
+    python3 -m phasor.post function|settle|mismatch|mismatch_whole|mismatch_draws [--dir RUN_FOLDER]
 
 Run by signoff after each run of the deck (post = ...), in the project's root, with the run folder
 in $SIGNOFF_DIR and the corner's supply in $SIGNOFF_VDD. Prints "name = value" lines. A figure that
@@ -159,11 +159,11 @@ def settle(folder):
     print(f"sgil_delay_ps = {delays['sgil']:.2f}")
 
 
-def bit_currents(path):
+def bit_currents(path, bits=8):
     """The mismatch bench's file (tb/mismatch.sp): a comment line "# VSW <v> V; I(all) at code 0
-    <i> A; ...", then one line a bit, "k I(bit k) I(all)", k = 0..7, from the operating point at code
-    2^k. Returns (vsw, ifs0, ibit[8], iall[8]); fails on a missing file, a missing or garbled line,
-    a bit out of order, or a current that is not positive."""
+    <i> A; ...", then one line a bit, "k I(bit k) I(all)", k = 0 .. bits - 1, from the operating
+    point at code 2^k. Returns (vsw, ifs0, ibit, iall); fails on a missing file, a missing or garbled
+    line, a bit out of order, or a current that is not positive."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -177,9 +177,9 @@ def bit_currents(path):
     except (ValueError, IndexError):
         raise MeasureError(f"{path}: garbled header: {lines[0][:80]!r}") from None
     rows = lines[1:]
-    if len(rows) != 8:
-        raise MeasureError(f"{path}: {len(rows)} bit lines, expected 8")
-    ibit, iall = np.zeros(8), np.zeros(8)
+    if len(rows) != bits:
+        raise MeasureError(f"{path}: {len(rows)} bit lines, expected {bits}")
+    ibit, iall = np.zeros(bits), np.zeros(bits)
     for k, row in enumerate(rows):
         parts = row.split()
         try:
@@ -201,7 +201,7 @@ def bit_weights(ibit, iall):
     within 1 %."""
     ibit, iall = np.asarray(ibit, float), np.asarray(iall, float)
     weights = ibit / (iall / 255.0)
-    nominal = 2.0 ** np.arange(8)
+    nominal = 2.0 ** np.arange(len(weights))
     bad = np.nonzero(np.abs(weights / nominal - 1) > 0.1)[0]
     if len(bad):
         k = int(bad[0])
@@ -211,9 +211,9 @@ def bit_weights(ibit, iall):
     return weights
 
 
-def mismatch(folder):
+def mismatch(folder, bits=8):
     operating_point(folder)
-    vsw, ifs0, ibit, iall = bit_currents(folder / "mismatch.dat")
+    vsw, ifs0, ibit, iall = bit_currents(folder / "mismatch.dat", bits)
     weights = bit_weights(ibit, iall)
     print(f"vsw_v = {vsw:.5f}")
     print(f"ifs_ma = {ifs0 * 1e3:.5f}")
@@ -255,7 +255,8 @@ def mismatch_whole(folder):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    benches = {"function": function, "settle": settle, "mismatch": mismatch, "mismatch_whole": mismatch_whole}
+    benches = {"function": function, "settle": settle, "mismatch": mismatch, "mismatch_whole": mismatch_whole,
+               "mismatch_draws": lambda folder: mismatch(folder, bits=1)}
     ap.add_argument("bench", choices=sorted(benches))
     ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = ap.parse_args(argv)

@@ -8,8 +8,8 @@ below 180 degrees, with entries trimmed at the same junction of quadrant 0 (R3).
    cells/dac_array.py), whose steering gates are driven to 0 or bias's VSW by bench inverters on the
    VSW rail; lo_gen's selects at CMOS levels from the kit's buffers. It measures the static phase of
    the direct carrier of quadrant 0 at codes 128, 64, 0 and of the rotated one at 255, 191, 127, one
-   code every 3.2 ns, each read over the last 1.8 ns of its hold (in that order: consecutive codes
-   close). Each curve's phase is a quadratic in the code through its three points. The junction is
+   code every 3.2 ns (5 ns for the curve ends, whose idle side drifts), each read over the last 1.8 ns
+   of its hold (in that order: consecutive codes close). Each curve's phase is a quadratic in the code through its three points. The junction is
    midway between the curves' ends at the junction (direct code 0, rotated code 255: the gaps);
    word J = 192 aims at it and each word one step of 360/1024 degrees on. The codes of words J-2,
    J-1 (direct) and J .. J+2 (rotated) are predicted on the quadratics.
@@ -56,9 +56,13 @@ J_NOMINAL = 192
 WORDS = range(J_NOMINAL - 2, J_NOMINAL + 3)
 QUADRANT = 1  # steps are taken one quadrant on from the calibration
 
-# Block transient: (rotated, code) in the order run; each held BLOCK_HOLD, from BLOCK_START on.
+# Block transient: (rotated, code) in the order run, each held for its time in BLOCK_HOLDS, the
+# first until BLOCK_START + its hold. The curve ends hold 5 ns: with no current on one side (IC at
+# direct code 0, IS at rotated code 255) that node drifts for about 3 ns after the change (0.3 deg
+# 1 ns after it at tt, in the block transient).
 BLOCK_CODES = [(0, 128), (0, 64), (0, 0), (1, 255), (1, 191), (1, 127)]
-BLOCK_START, BLOCK_HOLD = 1.5e-9, 3.2e-9
+BLOCK_HOLDS = [3.2e-9, 3.2e-9, 5.0e-9, 5.0e-9, 3.2e-9, 3.2e-9]
+BLOCK_START = 1.5e-9
 # Trim: codes this far below and above each curve's predicted codes.
 MARGIN = 3
 
@@ -116,19 +120,24 @@ def phases_of(folder, name, n_words, supply):
     return word_phases(t, w["vout"], w["vi"], falls, n_words)
 
 
-def block_deck(header, codes):
-    """The block transient: carrier path, bench sinks, codes (rotated, code) held BLOCK_HOLD each."""
-    ends = [BLOCK_START + j * BLOCK_HOLD for j in range(1, len(codes))]
+def block_ends():
+    """When each code of the block transient ends."""
+    return list(BLOCK_START + np.cumsum(BLOCK_HOLDS))
 
-    def pwl(levels):
-        """A bench level (0 or VDD) stepping at each code change, 50 ps edges."""
-        pts = [f"0 {{{levels[0]}*vdd}}"]
+
+def block_deck(header, codes):
+    """The block transient: carrier path, bench sinks, codes (rotated, code) held BLOCK_HOLDS."""
+    ends = block_ends()[:-1]
+
+    def pwl(levels, high="vdd"):
+        """A bench level (0 or `high`) stepping at each code change, 30 ps edges."""
+        pts = [f"0 {{{levels[0]}*{high}}}"]
         for t, a, b in zip(ends, levels, levels[1:]):
-            pts.append(f"{t * 1e9:.4g}n {{{a}*vdd}} {t * 1e9 + 0.05:.4g}n {{{b}*vdd}}")
+            pts.append(f"{t * 1e9:.4g}n {{{a}*{high}}} {t * 1e9 + 0.03:.4g}n {{{b}*{high}}}")
         return "pwl(" + " ".join(pts) + ")"
 
     rot = [r for r, _ in codes]
-    lines = [f".include {ROOT}/tb/pa_load.sp", ".param range_hi=1",
+    lines = [f".include {ROOT}/tb/pa_load.sp", ".param range_hi=1 vswl=0.7",
              "vdd vdd 0 {vdd}", "vddd vddd 0 {vdd}", "vddpa vddpa 0 {vdd}",
              # the 5 GHz clock and RSTB as in tb/harness.sp
              f"vckp ckp_s 0 pulse(0.6 0.9 {T_CK_PS}p 25p 25p 75p 200p)",
@@ -147,28 +156,25 @@ def block_deck(header, codes):
     lines += ["xbias range vb vsw vbn vdd 0 bias", ".nodeset v(vb)=0.27 v(xbias.vbx)=0.27",
               "xlo ckp ckn rstb rotl rotlb sgil sgilb sgql sgqlb vbn loip loin loqp loqn vdd 0 lo_gen"]
     # Bench sinks: bit k is one sink and one steering pair of dac_array's unit sizes with m = 2^k, so
-    # IC and IS see the same devices' capacitance (plus the bus estimate of cells/dac_array.py).
+    # IC and IS see the same devices' capacitance (plus the bus estimate of cells/dac_array.py). Their
+    # gates are bench levels, 0 or vswl, set in .control to the VSW that bias makes in this run, with
+    # 30 ps edges (the code changes only between reads; sample_ff's drivers are not in this bench).
     for k in range(8):
         m = 2 ** k
         bit = [(c >> k) & 1 for _, c in codes]
-        # gate drivers: an inverter on the VSW rail a line (0 or VSW), from a bench level; width grows
-        # with the line's 2^k gates (about 0.7 fF each), PMOS in fingers of 4 um at most
-        s = max(1, m // 16)
         lines += [f"xsk{k} s{k} vb 0 0 sg13_lv_nmos w=40u l=10u ng=4 m={m}",
                   f"xsc{k} ic g{k} s{k} 0 sg13_lv_nmos w=2.88u l=0.13u ng=2 m={m}",
                   f"xsd{k} is gb{k} s{k} 0 sg13_lv_nmos w=2.88u l=0.13u ng=2 m={m}",
-                  f"va{k} a{k} 0 {pwl([1 - b for b in bit])}", f"vab{k} ab{k} 0 {pwl(bit)}",
-                  f"xgn{k} g{k} a{k} 0 0 sg13_lv_nmos w={s}u l=0.13u ng={max(1, s // 4)}",
-                  f"xgp{k} g{k} a{k} vsw vdd sg13_lv_pmos w={2 * s}u l=0.13u ng={max(1, s // 2)}",
-                  f"xgbn{k} gb{k} ab{k} 0 0 sg13_lv_nmos w={s}u l=0.13u ng={max(1, s // 4)}",
-                  f"xgbp{k} gb{k} ab{k} vsw vdd sg13_lv_pmos w={2 * s}u l=0.13u ng={max(1, s // 2)}"]
+                  f"vg{k} g{k} 0 {pwl(bit, 'vswl')}", f"vgb{k} gb{k} 0 {pwl([1 - b for b in bit], 'vswl')}"]
     lines += ["xwic ic 0 cparasitic c=183f", "xwis is 0 cparasitic c=183f",
               "xquad ic is loip loin loqp loqn xp xn vdd 0 quad",
               "xlim xp xn vbn op on vdd 0 limiter",
               "xpa op on vddpa 0 pa_load", "xwop op 0 cparasitic c=20f", "xwon on 0 cparasitic c=20f"]
-    t_end = BLOCK_START + len(codes) * BLOCK_HOLD
+    t_end = block_ends()[-1] + 0.4e-9  # one carrier period more: the last read needs the reference after it
     return ("* dill-phasor junction: block transient, carrier path with bench sinks\n" + header
-            + "\n".join(lines) + "\n.control\nsave v(op) v(on) v(xlo.dip) v(xlo.din)\n"
+            + "\n".join(lines) + "\n.control\n"
+            + "op\nlet vsw_v = v(vsw)\necho \"block_vsw_v = $&vsw_v\"\nalterparam vswl = $&vsw_v\nreset\n"
+            + "save v(op) v(on) v(xlo.dip) v(xlo.din)\n"
             + f"tran 1p {t_end:.4g} 0 4p\nlet vout = v(op) - v(on)\nlet vi = v(xlo.dip) - v(xlo.din)\n"
             + "wrdata block.dat vout vi\n.endc\n.end\n")
 
@@ -176,8 +182,7 @@ def block_deck(header, codes):
 def block_phases(folder, codes):
     t, w = read_wrdata(folder / "block.dat", ["vout", "vi"])
     out = []
-    for j in range(len(codes)):
-        t1 = BLOCK_START + (j + 1) * BLOCK_HOLD
+    for t1 in block_ends():
         out.append(phase(t, w["vout"], w["vi"], t1 - READ_WINDOW, min(t1, t[-1])))
     return out
 

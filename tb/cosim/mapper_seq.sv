@@ -75,7 +75,7 @@ module mapper_seq (
     #(SCLK_START_PS - RESET_PS - LOAD_PS * N_ENTRIES - 2);
     sclk = 1'b1;
     #(FIRST_HIGH_PS) sclk = 1'b0;
-    #(4 * SCLK_HALF_PS - FIRST_HIGH_PS);
+    #(2 * SCLK_HALF_PS - FIRST_HIGH_PS);
     forever begin
       sclk = 1'b1;
       #(SCLK_HALF_PS) sclk = 1'b0;

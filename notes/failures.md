@@ -145,3 +145,29 @@ tb/blocks/ at tt unless a corner is named.
   stopped with the slave transparent, where its input (I = 1) and the reset branch (Q = 0) fight.
   Fix: the clock stops with CKP high, so the slave holds and the master follows it; ss_hot then
   reads -145.09 dBc/Hz (high range).
+
+## Benches cut for CI's time (R5, T9)
+
+- **The read windows from 2.5 ns after a capturing edge were still moving at ss_hot** once the posts
+  refuse a window whose halves differ by more than 0.1 degree (T5): the settle bench's first window
+  read 148.63 and 149.98 degrees in its two halves, the function bench's 126.63 and 126.46. A word
+  takes about 3.4 ns from its edge to come within 0.1 degree there (the settling row is not met yet).
+  Fix: every word is read over the last 1.8 ns before the next capturing edge (four or five carrier
+  periods); word 0, which starts from an operating point whose flip-flops hold no word (every
+  steering gate at 0 V), is captured on a first SCLK falling edge at 0.95 ns and read 6.8 ns later.
+  With still windows the function bench's quarter error at ss_hot reads 1.119 degrees (1.154 from
+  the 2.5 ns windows of the CI run): most of it is not a settling error.
+- **The first SCLK period lasted 10 ns**: the wait after the early falling edge was written as four
+  half periods, not two, so word 1 reached sample_ff at 12.7 ns and the function run (42.9 ns) left
+  its last word an empty window; the post refused it ("empty window"). Fix: two half periods, less
+  the first high time (tb/cosim/mapper_seq.sv).
+- **The junction's block transient wandered by 10 degrees after each code change.** Its bench sinks'
+  steering gates were driven by inverters on the VSW rail, whose PMOS (0.25 V of overdrive) took
+  2.5 ns to raise a line: both switches of a bit were off meanwhile, the sink's node fell from 0.22 to
+  0.11 V and IC and IS recovered over nanoseconds. Fix: the stand-in's gates are bench levels at the
+  VSW that bias makes in the same run (read by an operating point, set by alterparam), 30 ps edges.
+- **The curve ends drift after a code change** (direct code 0, rotated code 255: one side carries no
+  current): 53.06 to 54.21 degrees over 2.4 ns at tt, still 0.12 degree apart in a 1.8 ns window 1.4 ns
+  after the change. Fix: the ends are held 5 ns in the block transient.
+- **The block transient's last window held three crossings**: the run ended with the hold, and the
+  last signal crossing had no reference crossing after it. Fix: the run goes one carrier period on.
