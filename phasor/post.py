@@ -125,13 +125,15 @@ def function(folder):
 
 
 def settle(folder):
+    """The settle bench (tb/settle.sp, tb/cosim/settle.svh): words 191, 704, 704, 192, 192; the steps
+    are word 1 (191 -> 704: J - 1 -> J + 512, code, ROT and both polarities) and word 3 (704 -> 192:
+    w -> w + 512, code and ROT kept), each read against the next word, the same word again."""
     operating_point(folder)
     supply = vdd()
     t, w = read_wrdata(folder / "settle.dat", ["vout", "vi", "sclk", "ds7", "sgil", "vsw"])
     falls = sclk_falls(t, w["sclk"], supply)
     figures = []
-    # The steps are at words 1 (128 -> 640) and 4 (191 -> 704); each new word is held a second period.
-    for k in (1, 4):
+    for k in (1, 3):
         e = k + MAPPER_LATENCY
         if e + 1 >= len(falls):
             raise MeasureError(f"the run ends before word {k} is read")
@@ -140,13 +142,13 @@ def settle(folder):
         final = phase(t, w["vout"], w["vi"], *window(t, falls, e + 1))
         times, lag = lags_in(t, w["vout"], w["vi"], window(t, falls, e - 1)[0], falls[e + 1])
         figures.append(settling(times, lag, edge, final, before=old))
-    # R2 probe at the second step: DS7 and SGIL move after SCLK falls at sample_ff, and not in the
-    # half period before it, when SCLK rises and the mapper's outputs change.
-    e = 4 + MAPPER_LATENCY
+    # R2 probe at the junction step (word 1): DS7 and SGIL move after SCLK falls at sample_ff, and
+    # not in the half period before it, when SCLK rises and the mapper's outputs change.
+    e = 1 + MAPPER_LATENCY
     delays = {}
     for name, level in (("ds7", np.median(w["vsw"]) / 2), ("sgil", supply / 2)):
         moves = np.concatenate([crossings(t, w[name] - level), crossings(t, w[name] - level, rising=False)])
-        early = moves[(moves > falls[e] - 0.5 * (falls[e] - falls[e - 1])) & (moves < falls[e])]
+        early = moves[(moves > falls[e] - 2.5e-9) & (moves < falls[e])]
         late = np.sort(moves[(moves >= falls[e]) & (moves < falls[e + 1])])
         if len(early):
             raise MeasureError(f"{name} moved at {early[0]:.4g} s, before SCLK fell at {falls[e]:.4g} s (R2)")

@@ -168,6 +168,10 @@ tb/blocks/ at tt unless a corner is named.
   VSW that bias makes in the same run (read by an operating point, set by alterparam), 30 ps edges.
 - **The curve ends drift after a code change** (direct code 0, rotated code 255: one side carries no
   current): 53.06 to 54.21 degrees over 2.4 ns at tt, still 0.12 degree apart in a 1.8 ns window 1.4 ns
-  after the change. Fix: the ends are held 5 ns in the block transient.
+  after the change; at ss_hot still 0.05 degree in 0.4 ns 3 ns after it. Fix: the ends are held 6 ns
+  in the block transient.
+- **The block transient's first code was read while the carrier started** at ss_hot (the divider's
+  first edge at 2.3 ns): its window from 2.9 ns read halves 153.35 and 150.74 degrees. Fix: the first
+  code is held 5.5 ns.
 - **The block transient's last window held three crossings**: the run ended with the hold, and the
   last signal crossing had no reference crossing after it. Fix: the run goes one carrier period on.
