@@ -3,15 +3,16 @@
 * bias + dac_array at DC (architecture, "Benches": the whole-circuit version, tb/mismatch_whole.sp,
 * `make mismatch-whole`, costs 51 CPU-min for the row's 80 samples). RANGE comes from a bench level
 * through the kit's buffer. IC and IS are held by bench sources at the quad's common-source voltage,
-* which is what the quad presents to dac_array: 0.62 V in the high range and 0.66 V in the low range
+* which is what the quad presents to dac_array: 0.622 V in the high range and 0.665 V in the low range
 * (the mean of V(IC) and V(IS) over the eight read windows of the function bench at tt, phasor/post.py
-* function ic_mean_v and is_mean_v; the source voltage of a switch carrying half of full scale at the LO
-* crossing). These sources are the ammeters. Each steering gate is held by a bench source either at
-* the VSW that bias makes in this run (read from the first operating point; the gates draw no DC
-* current, so VSW does not depend on the code) or at VSS, as sample_ff's drivers leave them between
-* edges. Operating points, in this order: code 0 (every unit to IS), then code 2^k for k = 0..7, which
-* puts bit k alone on IC. At code 2^k, I(IC) is bit k's current and I(IC) + I(IS) that of all 255
-* units, from the same operating point.
+* function ic_mean_v and is_mean_v: 0.6222 and 0.6222 V high, 0.6646 and 0.6646 V low with
+* --at range_hi=0; the common source of a quad pair at the carrier's mean). These sources are the
+* ammeters. Each steering gate is held by a bench source either at the VSW that bias makes in this
+* run (read from the first operating point; the gates draw no DC current, so VSW does not depend on
+* the code) or at VSS, as sample_ff's drivers leave them between edges. Operating points, in this
+* order: code 0 (every unit to IS), then code 2^k for k = 0..7, which puts bit k alone on IC. At
+* code 2^k, I(IC) is bit k's current and I(IC) + I(IS) that of all 255 units, from the same
+* operating point.
 * Writes mismatch.dat (a comment line with VSW and I(all) at code 0, then per k: k, I(bit k) and
 * I(all) at code 2^k, in A), read by phasor/post.py mismatch, which prints unit_dev_pct =
 * 100 (I(bit 0) / (I(all) / 255) - 1) (the row), bit_weight_k = I(bit k) / (I(all) / 255) in units
@@ -19,7 +20,7 @@
 * Each run is one mismatch sample (signoff draws the seed); range_hi selects the range. No figure if
 * an operating point fell back to ngspice's transient method (phasor/post.py operating_point).
 .param range_hi=1
-.param vq={range_hi > 0.5 ? 0.62 : 0.66}
+.param vq={range_hi > 0.5 ? 0.622 : 0.665}
 
 vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}

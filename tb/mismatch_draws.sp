@@ -10,7 +10,7 @@
 * what the draws change. Writes mismatch.dat as tb/mismatch.sp; post: phasor/post.py mismatch.
 .include tb/pa_load.sp
 .param range_hi=1
-.param vq={range_hi > 0.5 ? 0.62 : 0.66}
+.param vq={range_hi > 0.5 ? 0.622 : 0.665}
 
 vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}
