@@ -10,6 +10,7 @@
 PYTHON ?= python3
 IVERILOG ?= iverilog
 SIGNOFF ?= signoff
+JOBS ?= 3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/phase_mapper.sv
@@ -47,11 +48,11 @@ r1: build
 	$(PYTHON) tb/r1_sweep.py --corner tt
 
 mismatch-whole: build
-	$(SIGNOFF) sim signoff/dill_phasor.toml mismatch -D mismatch=mismatch_whole --corner tt --samples 40 \
+	$(SIGNOFF) sim signoff/dill_phasor.toml mismatch -D mismatch=mismatch_whole --corner tt --samples 40 -j $(JOBS) \
 	  --out build/signoff/mismatch_whole
 
 mismatch-draws: build
-	$(SIGNOFF) sim signoff/dill_phasor.toml mismatch -D mismatch=mismatch_draws --corner tt --samples 40 \
+	$(SIGNOFF) sim signoff/dill_phasor.toml mismatch -D mismatch=mismatch_draws --corner tt --samples 40 -j $(JOBS) \
 	  --out build/signoff/mismatch_draws
 
 clean:

@@ -52,6 +52,33 @@ that every failure stands in `signoff/pending`, the one list of what is not met 
 sizing tables (tables/, from phasor/tables.py); `make r1` sweeps the static phase per code (R1).
 CI (`.ci/run`) installs what it uses, builds and runs `make test`.
 
+## Benches
+
+Plain ngspice decks in `tb/` unless a command; `signoff/dill_phasor.toml` lists them. Every
+whole-circuit transient starts the same way (tb/harness.sp, tb/cosim/mapper_seq.sv): in the first
+picoseconds of Verilog time the mapper is reset, its table is loaded (one LCLK pulse every 4 ps; the
+analog core never sees LCLK) and word 0 is registered, while the 5 GHz clock is held; the clock
+starts at 0.1 ns and RSTB rises three clock periods later (0.7 ns; the divider's I output first
+rises on the 4th CKP edge after it, R11); SCLK rises at 0.1 ns and falls at 0.8 ns, so that
+sample_ff takes word 0 early (the operating point's flip-flops hold no word), and then keeps its
+200 MHz grid. Word k leaves sample_ff on SCLK's falling edge k and is read over the 1.8 ns (four or
+five carrier periods) before edge k + 1; the run ends 1.8 ns into its last word's read. A window
+whose two halves read phases more than 0.1° apart is still moving and gives no figure
+(phasor/measure.py `phase`).
+
+| bench | runs | simulated | corners (runs in CI) |
+|---|---|---|---|
+| function | whole circuit, mapper co-simulated: two nominal entries, the eight sector words k·128 | 42.9 ns | tt, ss_hot, ss_cold, ff_cold (4) |
+| settle | whole circuit: words 191, 704, 704, 192, 192 (steps J−1 → J+512 and w → w+512, each followed by the same word again) | 27.9 ns | ss_hot, ss_cold (2) |
+| junction (command, tb/junction.py) | a block transient (bias, lo_gen, quad, limiter, PA-driver load; the DAC replaced by bench sinks of dac_array's unit sizes with m = 2^k, gates at bias's VSW) reads each curve at three codes and predicts the entries' codes; a whole-circuit trim reads four words, two codes bracketing each curve's predictions, which calibrate the block's curves; the LUT builder picks the five entries (each within half a code of its target, between the trim's codes, else no figure); a whole-circuit step transient of words 446–450 | 29.3 ns block; 22.9 + 27.9 ns whole | 4 corners (4) |
+| noise (command, tb/noise.py) | one transient: carrier amplitude over six periods from 4.0 ns (RSTB high), then RSTB low, the clock stopping with CKP high at 7.4 ns; every node's final voltage seeds .op, then .noise at 20 MHz | 8.4 ns, .op, .noise | 4 corners × 2 ranges (8) |
+| mismatch | DC: bias + dac_array, IC and IS held at the quad's common source (0.622 V high, 0.665 V low: the function bench's mean at tt), steering gates at bias's VSW or VSS; code 0 and each code 2^k | 10 operating points | tt, 40 seeds × 2 ranges (80) |
+| quad_phase | block: quad + limiter, binary stand-in DAC, 29 codes (project row phase_per_code) | 29 × 3.8 ns | tt (1) |
+
+Kept out of CI, as make targets: `make mismatch-whole` (tb/mismatch_whole.sp, the whole circuit
+clocked with the carrier held, two codes, 12.6 ns a seed) and `make mismatch-draws`
+(tb/mismatch_draws.sp: the DC measurement on the whole-circuit deck's draws, see Results, mismatch).
+
 ## Results
 
 Every figure here is from the **schematic** (no layout is drawn yet), at reltol 1e-3 unless a line
