@@ -83,25 +83,62 @@ clocked with the carrier held, two codes, 12.6 ns a seed) and `make mismatch-dra
 
 Every figure here is from the **schematic** (no layout is drawn yet), at reltol 1e-3 unless a line
 says otherwise. "CI run" is `signoff run signoff/dill_phasor.toml` in a fresh clone, as `.ci/run`
-runs it (2026-12-21, commit eba827a, verdict SIGNOFF OPEN; its table is
-build/signoff/dill_phasor/spec/table.md). "CI run 1" is the run before it (2026-12-20, a04cb85),
-before the junction and noise benches' last fixes (notes/failures.md); where both measured a
-figure they agree, except the junction's steps, whose trim picked other codes.
+runs it (`git clone /work/wt/ci /tmp/ci_clone && cd /tmp/ci_clone && time bash .ci/run`,
+2026-12-21, commit b7275b4, verdict SIGNOFF OPEN; its table is build/signoff/dill_phasor/spec/table.md).
+"CI run eba827a" is the run before the benches were cut for CI's time (R5); where a figure moved,
+the line says why.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | run | status |
 |---|---|---|---|---|---|---|---|
 | function_typical, quarter_err_deg | ≤ 5 (tt) | 0.110 | | | | CI run | met |
-| function, quarter_err_deg | ≤ 10 | 0.110 | 1.154 | 0.800 | 0.095 | CI run | met |
-| power, power_mw (high range) | ≤ 24 (tt) | 17.50 | 13.24 | 12.76 | 22.71 | CI run (function bench) | met |
-| rotation, rotation_deg (4 values) | 20–70 | 49.10–49.16 | 65.41–66.25 | 61.79–62.20 | 34.32–34.37 | CI run | met |
-| edge_step, step_deg | ≤ 1.0 | 0.537 | 0.562 | 0.481 | 0.517 | CI run | met (schematic DAC array; the row asks for the extracted one) |
-| settling, settle_ns (worse step) | ≤ 2.0 (ss) | 1.57 | 2.90 | 2.74 | | CI run; tt by `signoff sim settle --corner tt`, reltol 1e-4 | **missed** (pending) |
-| noise_high, noise_dbc | ≤ −145 | −147.47 | −145.09 | −145.61 | −149.93 | CI run | met |
-| noise_low, noise_dbc | ≤ −139 | −143.85 | −141.50 | −142.17 | −146.29 | CI run | met |
-| unit_mismatch, sigma of unit_dev_pct, 40 samples | ≤ 0.5 | 0.347 (high), 0.420 (low) | | | | CI run | met |
+| function, quarter_err_deg | ≤ 10 | 0.110 | 1.119 | 0.756 | 0.112 | CI run | met |
+| power, power_mw (high range) | ≤ 24 (tt) | 17.50 | 13.24 | 12.75 | 22.72 | CI run (function bench) | met |
+| rotation, rotation_deg (4 values) | 20–70 | 49.11–49.17 | 65.41–66.17 | 61.83–62.22 | 34.27–34.37 | CI run | met |
+| edge_step, step_deg | ≤ 1.0 | 0.539 | 0.648 | 0.570 | 0.541 | CI run | met (schematic DAC array; the row asks for the extracted one) |
+| settling, settle_ns (J−1 → J+512, w → w+512) | ≤ 2.0 (ss) | 1.70, 1.50 | 2.65, 2.05 | 2.64, 2.44 | | CI run; tt by `signoff sim settle --corner tt` | **missed** (pending) |
+| noise_high, noise_dbc | ≤ −145 | −147.47 | −145.12 | −145.60 | −149.93 | CI run | met |
+| noise_low, noise_dbc | ≤ −139 | −143.85 | −141.53 | −142.17 | −146.29 | CI run | met |
+| unit_mismatch, sigma of unit_dev_pct, 40 samples | ≤ 0.5 | 0.317 (high), 0.378 (low) | | | | CI run (DC bench) | met |
 | phase_per_code (project row, S1), max_deg_per_code | ≤ 0.55 (tt) | 0.475 | | | | CI run (quad + limiter block bench) | met |
-| noise_stretch (stretch) | ≤ −150 | −147.47 | −145.09 | −145.61 | −149.93 | CI run | missed; a stretch row gates nothing |
+| noise_stretch (stretch) | ≤ −150 | −147.47 | −145.12 | −145.60 | −149.93 | CI run | missed; a stretch row gates nothing |
 | edge_step_model, model_agreement, logic_bench, logic_reset, flow_* , logic_power, evm_stretch | | | | | | | not built (pending) |
+
+What moved against CI run eba827a, and why:
+- **function at ss_hot and ss_cold**: quarter_err 1.119 and 0.756° (1.154 and 0.800), rotation's
+  highest value 66.17° (66.25) at ss_hot: the words are now read over the 1.8 ns before the next
+  capturing edge, from windows that have stopped moving (T5); the old windows began 2.5 ns after the
+  edge, where a word at ss_hot is still about 0.1° from its final phase. Most of the quarter error at
+  the slow corners is not a settling error. At tt every figure agrees to 0.01°.
+- **edge_step at ss_hot, ss_cold, ff_cold**: 0.648, 0.570, 0.541° (0.562, 0.481, 0.517). The
+  junction's entries are now picked on curves calibrated by whole-circuit words read from still
+  windows (tb/junction.py); at each of these corners the step across the junction one quadrant on
+  goes backwards (ss_hot: +0.563, −0.648, +0.549, +0.512°). A check run (not a bench) stepped the
+  same five entries in quadrant 0, where they were calibrated, at ss_hot: +0.535, +0.276, +0.504,
+  +0.516°, every word within 0.29° of its target. The trim is right; the step back one quadrant on
+  is the shared table's symmetry error (T2, T11), which the rebuilt LO path is to cut.
+- **settling**: the J−1 → J+512 step (191 → 704) reads 2.65 ns at ss_hot (2.75) and 2.64 ns at
+  ss_cold (2.74), its old word now settled when read. The step that keeps the code is now 704 → 192
+  (w → w+512 on the rotated entry, code 180) in place of 128 → 640, so that the word before each step
+  has settled: 2.05 ns at ss_hot and 2.44 ns at ss_cold (128 → 640: 2.90 and 1.69). At tt, reltol
+  1e-3: 1.70 and 1.50 ns (1.40 and 1.57 at reltol 1e-4 for 191 → 704 and 128 → 640).
+- **noise**: within 0.03 dB (the carrier is read over six periods from 4.0 ns, not eight from 6.0 ns,
+  once it has stopped growing: its halves agree within 0.5 %).
+- **unit_mismatch**: 0.317 and 0.378 % (0.347 and 0.420 from the whole-circuit deck); see below.
+
+**Unit mismatch: the DC bench against the whole-circuit deck.** ngspice draws each instance's
+mismatch in the order the netlist expands, so one seed gives the DC deck (bias + dac_array) other
+unit currents than the whole-circuit deck, which draws the kit's buffers, sample_ff and lo_gen first.
+`make mismatch-draws` (tb/mismatch_draws.sp) keeps every instance of the whole-circuit deck in its
+place and takes the DC deck's operating points on those draws (dac_array's gates and IC/IS from bench
+sources): seeds 1–40 read σ = 0.348 % (high) and 0.417 % (low), against 0.347 and 0.420 % from the
+clocked whole-circuit transient on the same draws (CI run eba827a). The method reads what the
+transient read; the difference between the DC bench's 0.317/0.378 % and 0.347/0.420 % is that of two
+sets of 40 draws (a sample σ of 40 values has a standard error of about 11 %). Each bit's weight is
+printed for the model (bit_weight_k, in mean units); their σ over the 40 seeds, as a share of 2^k,
+is 0.32, 0.23, 0.20, 0.12, 0.08, 0.06, 0.04, 0.02 % (high range) and 0.38, 0.28, 0.24, 0.14, 0.09,
+0.07, 0.05, 0.03 % (low), about 1/√(2^k) of the unit's. `make mismatch-whole` (the whole-circuit
+deck, about 51 CPU-min) was not run again: its deck is unchanged since CI run eba827a, which is its
+record (0.347 and 0.420 %).
 
 **R1, phase per code on transistors** (`make r1`, tb/r1_sweep.py: whole circuit, mapper
 co-simulated, one word a code, tt, high range): 0.448° a code at most (codes 178–179) over codes
@@ -109,17 +146,54 @@ co-simulated, one word a code, tt, high range): 0.448° a code at most (codes 17
 target 0.55°. The whole span 75–180 has not been run yet (pending). The quad + limiter block bench
 reads 0.475° (row phase_per_code).
 
-**R5, cost.** The whole circuit costs about 23 CPU-s a simulated ns at tt with reltol 1e-3 (18 alone
-on a core, 38 at reltol 1e-4 with the machine loaded); a function run (50.6 ns) about 19 CPU-min.
-CI run 1 took 406 CPU-min, 55.9 min of wall time on 8 cores; the CI run 421 CPU-min and 68.2 min
-(`time` of `.ci/run`, user time). Both exceed the
-240 CPU-min budget: the junction bench alone is about 55 CPU-min a corner. The mismatch bench was
-cut from nine codes to two (120 to 51 CPU-min for its 80 samples); the junction's coarse transient
-is to give way to codes predicted by the model (pending, ci_budget).
+**R5, cost.** The CI run took **187.7 CPU-min** (user time of `.ci/run`, 0.9 min of system time
+besides) and 46.9 min of wall time on 8 cores shared with other work; CI run eba827a took 421
+CPU-min and 68.2 min. The budget is 180 CPU-min for the whole run with the specification in it, and
+20 CPU-min for any one run: this run is 7.7 CPU-min over, before the carrier-state bench (about 15)
+is added, and the junction run at ff_cold is over 20 (signoff/pending ci_budget). The whole circuit
+costs 19 CPU-s a simulated ns at tt and 23.5 at ff_cold in this run (function bench; the 4 ps
+maximum step and the error control set the step, and 90 % of the time is device evaluation), so the
+cut is in simulated time:
 
-**R6, headroom at the LO crossing** (function bench, min over the eight words after the first,
-CI run): V(IC), V(IS) ≥ 0.581, 0.579 V at tt; 0.479, 0.479 V at ss_cold (0.546 at ss_hot, 0.617
-at ff_cold). The line VDSAT(steering) + VDSAT(sink) + 0.05 V is 0.34 V at tt (0.137 + 0.149 from
+| bench | simulated a run | runs | CPU-min a run, CI run | CI run, in all | one run alone: tt / ss_hot |
+|---|---|---|---|---|---|
+| function | 42.9 ns (was 50.6) | 4 | tt 13.6, ss_hot 13.6, ss_cold 14.0, ff_cold 16.8 | 58.0 | 28.2 for both, one call |
+| junction | block 29.3 ns, trim 22.9 ns, step 27.9 ns (was 163 ns) | 4 | tt 18.4, ss_hot 18.4, ss_cold 18.9, ff_cold **22.2** | 77.9 | 18.4 / 17.2 (ss_cold 19.6, ff_cold 20.8) |
+| settle | 27.9 ns (was 40.9) | 2 | ss_hot 8.8, ss_cold 9.0 | 17.8 | 9.4 / 8.4 |
+| noise | 8.4 ns, .op, .noise (was 14.2 ns in two transients) | 8 | 2.5–3.4 | 23.4 | 3.0 / 2.6 (high range) |
+| mismatch | DC, 10 operating points (was 12.6 ns) | 80 | about 0.1 (6.5 s) | 6.0 counted, about 8 | 0.11 / 0.11 (6.5 and 6.4 s) |
+| quad_phase | 29 × 3.8 ns, block | 1 | tt 3.2 | 3.2 | 4.1 / 3.5 |
+
+"CPU-min a run, CI run": each ngspice process's user and system time in the CI run, read from
+/proc every 2 s (within 2 s a process; the mismatch runs, 6 s each, are counted short by up to a
+third, so their sum is given from the runs' own 6.5 s). "One run alone": `time` of `signoff sim
+signoff/dill_phasor.toml BENCH --corner C` (function: tt and ss_hot in one call), or of the command
+by hand (junction, noise), with the machine shared with three other workers; the mismatch figure is
+a 40 seeds × 2 ranges row at tt only, quad_phase a tt row, settle a row at the slow corners, so
+their other corner was run for the cost alone. The counted runs add to 186.3 CPU-min; the rest of
+the run's 188.6 (user and system) is the mismatch runs' uncounted part, Python, Icarus and signoff.
+
+Where the time went: every whole-circuit transient now loads the table in picoseconds of Verilog
+time, starts the clock and SCLK at 0.1 ns and RSTB at 0.7 ns (was 1.5, 2.5 and 3 ns), takes word 0
+on an early SCLK edge (0.95 ns, so the mapper's two-register latency costs no analog time), reads
+each word over 1.8 ns, and ends 1.8 ns into the last word's read. The junction's two whole-circuit
+trim transients (6 and 14 words, 120 ns) became a block transient (carrier path with bench sinks,
+about 4.3 CPU-s a simulated ns) and four whole-circuit words; the settle bench lost one word (its
+first step's old word is now word 0); the noise bench reads the carrier and freezes in one
+transient; the mismatch row is a DC bench.
+
+What else would cut it, in order: (1) the SCLK grid 1 ns earlier: word 0's window [4.95, 6.75] ns
+stops moving at every corner in the CI run's function waveforms (halves within 0.053° at ss_hot,
+0.017° at ff_cold) and reads word 0 within 0.05° of today's; that is 14 ns of whole circuit in a run,
+about 5 CPU-min, 0.9 of it in the junction at ff_cold; not applied, since it needs a whole run at
+every corner to stand; (2) the junction's block transient given way to the model's table once the
+model is built (architecture: codes predicted from the model), 2.0–2.4 CPU-min a corner;
+(3) quad_phase at fewer codes (29 today). A junction trim of three words cannot bracket both
+curves' entries, which the bench requires.
+
+**R6, headroom at the LO crossing** (function bench, min over the eight words' reads and the edges
+between them, CI run): V(IC), V(IS) ≥ 0.579, 0.581 V at tt; 0.479, 0.478 V at ss_cold (0.547, 0.545
+at ss_hot; 0.616, 0.625 at ff_cold). The line VDSAT(steering) + VDSAT(sink) + 0.05 V is 0.34 V at tt (0.137 + 0.149 from
 tables/mos_tt.csv at the unit's 7.8 µA) and 0.27 V at ss_cold (0.110 + 0.114, tables/mos_ss_cold.csv).
 
 **R7, supply current per block at tt, high range** (transients of the block benches; the sum,

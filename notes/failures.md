@@ -175,3 +175,8 @@ tb/blocks/ at tt unless a corner is named.
   code is held 5.5 ns.
 - **The block transient's last window held three crossings**: the run ended with the hold, and the
   last signal crossing had no reference crossing after it. Fix: the run goes one carrier period on.
+- **The settle bench's second step had an old word still moving** at ss_hot: 191 followed 640 (a
+  step of code and both polarities) and read 165.75 and 165.57 degrees in the halves of its window,
+  3.2 to 5.0 ns after its edge, so the bench gave no figure. Fix: words 191, 704, 704, 192, 192: the
+  junction step's old word is word 0 (captured early), and the step that keeps the code is 704 -> 192
+  (w -> w+512 on one entry), whose old word is 704's second period; one word fewer (27.9 ns).
