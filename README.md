@@ -70,7 +70,7 @@ whose two halves read phases more than 0.1° apart is still moving and gives no 
 |---|---|---|---|
 | function | whole circuit, mapper co-simulated: two nominal entries, the eight sector words k·128 | 42.9 ns | tt, ss_hot, ss_cold, ff_cold (4) |
 | settle | whole circuit: words 191, 704, 704, 192, 192 (steps J−1 → J+512 and w → w+512, each followed by the same word again) | 27.9 ns | ss_hot, ss_cold (2) |
-| junction (command, tb/junction.py) | a block transient (bias, lo_gen, quad, limiter, PA-driver load; the DAC replaced by bench sinks of dac_array's unit sizes with m = 2^k, gates at bias's VSW) reads each curve at three codes and predicts the entries' codes; a whole-circuit trim reads four words, two codes bracketing each curve's predictions, which calibrate the block's curves; the LUT builder picks the five entries (each within half a code of its target, between the trim's codes, else no figure); a whole-circuit step transient of words 446–450 | 29.3 ns block; 22.9 + 27.9 ns whole | 4 corners (4) |
+| junction (command, tb/junction.py) | a block transient (bias, lo_gen, quad, limiter, PA-driver load; the DAC replaced by bench sinks of dac_array's unit sizes with m = 2^k, gates at bias's VSW) reads each curve at three codes and predicts the entries' codes; a whole-circuit trim reads four words, two codes bracketing each curve's predictions, which calibrate the block's curves; the LUT builder picks the five entries (each within half a code of its target, between the trim's codes, else no figure); a whole-circuit step transient of words 446–450 | 29.0 ns block; 22.9 + 27.9 ns whole | 4 corners (4) |
 | noise (command, tb/noise.py) | one transient: carrier amplitude over six periods from 4.0 ns (RSTB high), then RSTB low, the clock stopping with CKP high at 7.4 ns; every node's final voltage seeds .op, then .noise at 20 MHz | 8.4 ns, .op, .noise | 4 corners × 2 ranges (8) |
 | mismatch | DC: bias + dac_array, IC and IS held at the quad's common source (0.622 V high, 0.665 V low: the function bench's mean at tt), steering gates at bias's VSW or VSS; code 0 and each code 2^k | 10 operating points | tt, 40 seeds × 2 ranges (80) |
 | quad_phase | block: quad + limiter, binary stand-in DAC, 29 codes (project row phase_per_code) | 29 × 3.8 ns | tt (1) |
@@ -158,7 +158,7 @@ cut is in simulated time:
 | bench | simulated a run | runs | CPU-min a run, CI run | CI run, in all | one run alone: tt / ss_hot |
 |---|---|---|---|---|---|
 | function | 42.9 ns (was 50.6) | 4 | tt 13.6, ss_hot 13.6, ss_cold 14.0, ff_cold 16.8 | 58.0 | 28.2 for both, one call |
-| junction | block 29.3 ns, trim 22.9 ns, step 27.9 ns (was 163 ns) | 4 | tt 18.4, ss_hot 18.4, ss_cold 18.9, ff_cold **22.2** | 77.9 | 18.4 / 17.2 (ss_cold 19.6, ff_cold 20.8) |
+| junction | block 29.0 ns, trim 22.9 ns, step 27.9 ns (was 163 ns) | 4 | tt 18.4, ss_hot 18.4, ss_cold 18.9, ff_cold **22.2** | 77.9 | 18.4 (with a 24.7 ns block) / 17.2 (ss_cold 19.6, ff_cold 20.8) |
 | settle | 27.9 ns (was 40.9) | 2 | ss_hot 8.8, ss_cold 9.0 | 17.8 | 9.4 / 8.4 |
 | noise | 8.4 ns, .op, .noise (was 14.2 ns in two transients) | 8 | 2.5–3.4 | 23.4 | 3.0 / 2.6 (high range) |
 | mismatch | DC, 10 operating points (was 12.6 ns) | 80 | about 0.1 (6.5 s) | 6.0 counted, about 8 | 0.11 / 0.11 (6.5 and 6.4 s) |
