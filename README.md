@@ -175,9 +175,10 @@ the run's 188.6 (user and system) is the mismatch runs' uncounted part, Python, 
 
 Where the time went: every whole-circuit transient now loads the table in picoseconds of Verilog
 time, starts the clock and SCLK at 0.1 ns and RSTB at 0.7 ns (was 1.5, 2.5 and 3 ns), takes word 0
-on an early SCLK edge (0.95 ns, so the mapper's two-register latency costs no analog time), reads
+on an early SCLK edge (0.95 ns; the mapper's word register is loaded with word 0 at load time, so
+its two-register latency costs no analog time), reads
 each word over 1.8 ns, and ends 1.8 ns into the last word's read. The junction's two whole-circuit
-trim transients (6 and 14 words, 120 ns) became a block transient (carrier path with bench sinks,
+trim transients (6 and 14 words, about 130 ns) became a block transient (carrier path with bench sinks,
 about 4.3 CPU-s a simulated ns) and four whole-circuit words; the settle bench lost one word (its
 first step's old word is now word 0); the noise bench reads the carrier and freezes in one
 transient; the mismatch row is a DC bench.
