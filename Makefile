@@ -5,16 +5,20 @@
 #   make tables   regenerate the sizing tables (ngspice, four corners)
 #   make r1       static phase per code on transistors over a segment's codes, at typical (R1)
 #   make function-seeds  the function bench under four mismatch seeds at typical, with a summary
+#   make mismatch-whole  the unit-mismatch row's 40 seeds a range on the whole circuit clocked
+#                 (tb/mismatch_whole.sp, about 51 CPU-min) in place of CI's DC deck
+#   make mismatch-draws  the DC measurement on the whole-circuit deck's draws (tb/mismatch_draws.sp)
 PYTHON ?= python3
 IVERILOG ?= iverilog
 SIGNOFF ?= signoff
+JOBS ?= 3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/phase_mapper.sv
 SEQ := tb/cosim/mapper_seq.sv
 COSIM := $(patsubst tb/cosim/%.svh,build/cosim/%.vvp,$(wildcard tb/cosim/*.svh))
 
-.PHONY: all build sim test pytest signoff tables r1 function-seeds clean
+.PHONY: all build sim test pytest signoff tables r1 function-seeds mismatch-whole mismatch-draws clean
 all: build
 
 build: $(COSIM) build/model/lut_build.vvp
@@ -47,6 +51,14 @@ r1: build
 function-seeds: build
 	$(SIGNOFF) sim signoff/dill_phasor.toml function --corner tt --samples 4
 	$(PYTHON) tb/function_seeds.py --samples 4
+
+mismatch-whole: build
+	$(SIGNOFF) sim signoff/dill_phasor.toml mismatch -D mismatch=mismatch_whole --corner tt --samples 40 -j $(JOBS) \
+	  --out build/signoff/mismatch_whole
+
+mismatch-draws: build
+	$(SIGNOFF) sim signoff/dill_phasor.toml mismatch -D mismatch=mismatch_draws --corner tt --samples 40 -j $(JOBS) \
+	  --out build/signoff/mismatch_draws
 
 clean:
 	rm -rf build
