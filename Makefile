@@ -4,6 +4,8 @@
 #   make test     pytest, then signoff run on every configuration in signoff/
 #   make tables   regenerate the sizing tables (ngspice, four corners)
 #   make r1       static phase per code on transistors over a segment's codes, at typical (R1)
+#   make carrier-seeds   the carrier-state bench under 20 fixed mismatch seeds at typical, and a summary
+#   make carrier-sens    theta_rot per 10 mV and per 10 K, quadrature per 1 % of clock duty, each corner
 PYTHON ?= python3
 IVERILOG ?= iverilog
 SIGNOFF ?= signoff
@@ -13,7 +15,7 @@ RTL := rtl/phase_mapper.sv
 SEQ := tb/cosim/mapper_seq.sv
 COSIM := $(patsubst tb/cosim/%.svh,build/cosim/%.vvp,$(wildcard tb/cosim/*.svh))
 
-.PHONY: all build sim test pytest signoff tables r1 clean
+.PHONY: all build sim test pytest signoff tables r1 carrier-seeds carrier-sens clean
 all: build
 
 build: $(COSIM) build/model/lut_build.vvp
@@ -42,6 +44,22 @@ tables:
 
 r1: build
 	$(PYTHON) tb/r1_sweep.py --corner tt
+
+# Carrier-state bench (tb/blocks/carrier_tb.sp, phasor/carrier.py). Two simulations at a time.
+CARRIER_SEEDS ?= 20
+SENS_CORNERS ?= tt ss_hot ss_cold ff_cold
+carrier-seeds:
+	$(SIGNOFF) sim signoff/dill_phasor.toml carrier --corner tt --samples $(CARRIER_SEEDS) -j 2 --out build/carrier/seeds
+	$(PYTHON) -m phasor.carrier summary build/carrier/seeds/spec/carrier/tt_sample_*
+
+# Each corner's vdd +-10 mV, temp +-10 K and clock duty 49 / 51 % (phasor.carrier at), one run each.
+carrier-sens:
+	@set -e; for c in $(SENS_CORNERS); do \
+	  $(PYTHON) -m phasor.carrier at $$c | while read name at; do \
+	    $(SIGNOFF) sim signoff/dill_phasor.toml carrier --corner $$c --samples 0 --at $$at --out build/carrier/sens/$$c/$$name; \
+	  done; \
+	done; \
+	for c in $(SENS_CORNERS); do $(PYTHON) -m phasor.carrier sens build/carrier/sens/$$c; done
 
 clean:
 	rm -rf build
