@@ -1,94 +1,49 @@
-* lo_gen: carrier generator of dill-phasor (2.5 GHz from the 5 GHz clock CKP/CKN)
+* lo_gen: carrier generator of dill-phasor: I and Q at 2.5 GHz from the 5 GHz clock, each with its
+* polarity and its direct or rotated (about 45 deg later) phase, driving the quad's switch gates.
 *
-* CML master-slave divide-by-2 -> CML buffer and CML-to-CMOS converter per carrier -> direct and
-* rotated CMOS paths per polarity -> 4:1 select per carrier (direct/rotated x true/inverted) ->
-* CML drivers with slow edges into the quad gates.
+* Divider (master xm -> I on dip/din, slave xs -> Q on dqp/dqn; Q lags I by the clock's high time)
+* -> per carrier: polarity crossbar (lo_xbar) -> direct pair of the driver, and -> delay stage
+* (lo_dly) -> rotated pair of the driver; the driver (lo_drv) is the ROT select. All CML after the
+* divider; two stages on the direct path, three on the rotated one. Reset: RSTB retimed to CK by
+* xra..xrd; the divider's I output first rises on the 4th CKP rising edge after RSTB rises.
 *
-* Divider: master xm is transparent while CKP > CKN and takes the inverted slave output; its
-* output is I (dip/din). Slave xs is transparent while CKN > CKP; its output is Q (dqp/dqn), which
-* therefore lags I by the CK high time, 100 ps = 90 degrees of the carrier. I changes only on
-* CKP rising edges and Q only on CKP falling edges, so each has 50 % duty whatever CK's duty.
+* Ports: CKP CKN 5 GHz, 0.3 V p-p a side about 0.75 V. RSTB CMOS, active low. ROTL SGIL SGQL and
+* complements: CMOS, 1 = rotated / I inverted / Q inverted (LOIP follows dip when SGIL = ROTL = 0).
+* VBN: CML tail gate (sg13_lv_nmos w=4u l=0.5u ng=2 carries 100 uA at tt); lo_gen draws no current
+* from it. LOIP LOIN LOQP LOQN: CML into the quad gates (about 245 fF a line with wire), high about
+* VDD, low about VDD - 0.27 V, crossing about VDD - 0.15 V at tt.
 *
-* Reset (R11): RSTB (CMOS, active low) is retimed by two rising-edge CML flip-flops on CK
-* (latches xra/xrb, xrc/xrd). While reset, rfn (CMOS, from xrd through xrbf) holds the slave at
-* Q = 0 (dqp low) through a third branch of its tail; the master then holds I = 1 (dip high).
-* xrd changes just after a CKP rising edge e2, and rfn falls through the clock's high level about
-* 60 ps later (tt), while the slave is holding: the slave keeps 0, takes I = 1 at the next CKP
-* falling edge, and I falls at e2 + 1 and rises at e2 + 2. The window for the release is from e2
-* to ~40 ps before e2 + 1, so the count holds with ~+/-50 ps of spread in the reset path.
-*   Relation: let e1 be the first CKP rising edge (rising crossing of CKP - CKN) that follows
-*   RSTB's rising edge (VDD/2 at the pin) by more than the setup of xra. Then dip - din falls
-*   just after e1 + 2 and has its first rising crossing just after e1 + 3: the 4th CKP rising
-*   edge counted from RSTB's rise (e1 being the 1st). From then on I rises one latch delay after
-*   every second CKP rising edge: I lags that CKP edge by 54 ps at tt (49 degrees of the
-*   carrier; ss_cold 62 ps, ss_hot 61 ps, ff_cold 49 ps). Bench tb/blocks/lo_gen_tb.sp: two
-*   starts, RSTB 89 ps and 110 ps after a CKP rising edge at tt (in the high and in the low half
-*   of CK), give the same count at tt, ss_cold, ss_hot and ff_cold. A start with RSTB 67 ps
-*   before e1 at ss_cold (slower first latch) gave 5: that is the setup of xra, the aperture.
-*
-* Rotated path: two CMOS inverters (xr1, xr2 in lo_path) added between otherwise equal stages,
-* ~54 ps at tt (tables/inv_tt.csv Wn=1 FO1: 26 ps a stage). theta_rot measured with the quad as
-* load: 48.6 deg tt, 58.6 ss_cold, 63.5 ss_hot, 34.5 ff_cold (target 35..60, limit 20..70).
-*
-* Ports: CKP CKN clock (0.3 V p-p per side, CM 0.75 V); RSTB CMOS active low; ROTL SGIL SGQL
-* (+ complements) CMOS selects, 1 = rotated / I inverted / Q inverted; VBN tail mirror gate
-* (reference sg13_lv_nmos w=4u l=0.5u ng=2 at 100 uA, tt); LOIP LOIN LOQP LOQN CML to the quad
-* gates, high VDD (+14 mV of overshoot), low VDD - 0.30 V at tt (0.25 V at ss, 0.35 V at ff_cold:
-* the tails follow the VDD-referred bias).
-*
-* Sizing: tables/mos_tt.csv (sg13_lv, |VDS| = 0.4 V) and tables/inv_tt.csv. A tail "unit" is the
-* reference device, 4u/0.5u ng=2 at 100 uA: 25 uA/um, mos_tt n L=0.5 VGS=0.575 gm/ID=6.7.
-* rppd values measured at tt (build/runs/lo_gen_char): w=2u l=4.9u 668 ohm, w=0.5u l=6.5u
-* 3.44 kohm, w=4u l=2.8u 199 ohm, w=1u l=10u 2.64 kohm (R ~ 260 ohm/sq * l/w + ~35 ohm um/w).
-* Current at tt (build/runs/lo_gen_split_tt, split supplies, quad as load): divider 1.05 mA, reset
-* retiming 0.70, CML buffers 0.56, converters 1.00, CMOS paths 1.21, selects 1.44, drivers 2.70:
-* 8.66 mA in all.
+* Sizing: tables/mos_<corner>.csv (|VDS| 0.4 V). A tail unit is the VBN reference device, 4u/0.5u
+* ng=2 at 100 uA (25 uA/um). rppd: R ~ 260 ohm/sq x l/w + 35 ohm um/w at tt (+10 % at wcs).
+* Reasons behind the sizes and what failed before: notes/failures.md (lo_gen).
 
-* ---------------------------------------------------------------------------------------------
 * CMOS inverter, L = 0.13 um; sizes per instance (tables/inv_tt.csv rows).
 .subckt lo_inv A Y VDD VSS wn=1u wp=2u ngn=1 ngp=1
 xn Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng={ngn}
 xp Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng={ngp}
 .ends lo_inv
 
-
-* Tristate inverter, driving while EN = 1: stacks of 2, input devices next to the output, each
-* 2x a wn/2wn inverter (default n 2 um, p 4 um: the drive of a 1/2 inverter).
-.subckt lo_tinv A Y EN ENB VDD VSS wn=2u wp=4u
-xpe m1 ENB VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=2
-xpa Y A m1 VDD sg13_lv_pmos w={wp} l=0.13u ng=2
-xna Y A m2 VSS sg13_lv_nmos w={wn} l=0.13u
-xne m2 EN VSS VSS sg13_lv_nmos w={wn} l=0.13u
-.ends lo_tinv
-
-* ---------------------------------------------------------------------------------------------
-* Divider CML latch, 0.6 mA; transparent while CK > CKB. D = (DP, DN), Q = (QP, QN).
-* FP/FN: gates of a third branch of the tail into QP/QN. With FP at VDD (0.3 V above the clock's
-* high level) it takes the tail and holds Q = 0 at the normal levels; at VSS it is off.
+* Divider CML latch, 1.2 mA; transparent while CK > CKB. D = (DP, DN), Q = (QP, QN). FP/FN: gates of
+* a third branch of the tail into QP/QN (reset): at VDD it takes the tail and holds Q = 0.
 .subckt lo_dlatch DP DN CK CKB QP QN FP FN VBN VDD VSS
-* loads: 1.0 kohm x ~0.5 mA = 0.5 V per side (the tail runs below 0.6 mA, its VDS being ~0.25 V
-* under the 0.75 V clock). At 890 ohm and a 20 um clock pair the swing fell to 0.29 V at ss_hot
-* (tail ~77 uA a unit from the VDD-referred bias, tail in triode) and the CML buffers no longer
-* switched fully (build/runs/lo_gen_dbg_ssh).
-xrp VDD QP VSS rppd w=2u l=7.5u
-xrn VDD QN VSS rppd w=2u l=7.5u
-* track pair: ~0.25 mA each at balance in 8 um = 31 uA/um, mos_tt n L=0.13 gm/ID ~8.5 (gm/ID 9:
-* 27.6 uA/um); switches fully with the 0.45 V swing. Small, so that a node is ~25 fF: tau ~22 ps
-xdp QN DP st VSS sg13_lv_nmos w=8u l=0.13u ng=2
-xdn QP DN st VSS sg13_lv_nmos w=8u l=0.13u ng=2
-* latch pair: 42 uA/um at balance, gm/ID ~7.5: gm*R = 1.9 mS * 1.0 k = 1.9 > 1
-xlp QN QP sh VSS sg13_lv_nmos w=6u l=0.13u ng=2
-xln QP QN sh VSS sg13_lv_nmos w=6u l=0.13u ng=2
-* clock pair: 0.6 mA in one device in 30 um, 20 uA/um, mos_tt n L=0.13 gm/ID 10 (VGS 0.62 V): the
-* tail node sits ~0.28 V under CK high 0.9 V
-xct st CK t VSS sg13_lv_nmos w=30u l=0.13u ng=6
-xch sh CKB t VSS sg13_lv_nmos w=30u l=0.13u ng=6
-* forcing branch: 0.55 mA at VGS 0.75 V in 10 um (mos_tt n L=0.13 VGS 0.75: 57.6 uA/um), so the
-* tail node rises to ~0.45 V and the clock device at 0.9 V keeps < 10 %
-xfp QP FP t VSS sg13_lv_nmos w=10u l=0.13u ng=2
-xfn QN FN t VSS sg13_lv_nmos w=10u l=0.13u ng=2
-* tail: 6 units (6 x 100 uA), 24u/0.5u ng=12, same finger as the reference
-xt t VBN VSS VSS sg13_lv_nmos w=24u l=0.5u ng=12
+* loads 486 ohm (w=2u l=3.6u): 0.5 V a side at 1.05 mA (the tail in triode under the 0.75 V clock);
+* each output also carries two crossbar gates (~35 fF): ~75 fF a node, tau ~36 ps
+xrp VDD QP VSS rppd w=2u l=3.6u
+xrn VDD QN VSS rppd w=2u l=3.6u
+* track pair: 0.6 mA each at balance in 14 um = 43 uA/um, mos_tt n L=0.13 VGS 0.71 gm/ID 7.7
+xdp QN DP st VSS sg13_lv_nmos w=14u l=0.13u ng=2
+xdn QP DN st VSS sg13_lv_nmos w=14u l=0.13u ng=2
+* latch pair: 50 uA/um at balance, mos_tt n L=0.13 gm/ID 7.2: gm*R = 4.3 mS * 486 = 2.1
+xlp QN QP sh VSS sg13_lv_nmos w=12u l=0.13u ng=2
+xln QP QN sh VSS sg13_lv_nmos w=12u l=0.13u ng=2
+* clock pair: 1.2 mA in 60 um = 20 uA/um, mos_tt n L=0.13 VGS 0.625: tail node ~0.24 V
+xct st CK t VSS sg13_lv_nmos w=60u l=0.13u ng=12
+xch sh CKB t VSS sg13_lv_nmos w=60u l=0.13u ng=12
+* forcing branch: mos_tt n L=0.13 VGS 0.75: 57.6 uA/um x 20 um = 1.15 mA, the whole tail
+xfp QP FP t VSS sg13_lv_nmos w=20u l=0.13u ng=2
+xfn QN FN t VSS sg13_lv_nmos w=20u l=0.13u ng=2
+* tail: 12 units (1.2 mA), 48u/0.5u ng=24
+xt t VBN VSS VSS sg13_lv_nmos w=48u l=0.5u ng=24
 .ends lo_dlatch
 
 * Retimer CML latch, 0.1 mA; transparent while CK > CKB.
@@ -139,173 +94,104 @@ xpb OUTP OUTN VDD VDD sg13_lv_pmos w=2.5u l=0.13u
 .ends lo_rdrv
 
 * ---------------------------------------------------------------------------------------------
-* CML buffer in front of each converter: takes the divider's ~0.45 V swing and gives 0.6 V
-* (VDD - 0.6 V .. VDD), which the converter needs, with sharper edges, and isolates the divider.
-.subckt lo_cbuf INP INN OUTP OUTN VBN VDD VSS
-* loads: 2.2 kohm x 0.3 mA = 0.66 V (0.5 V left at ss_hot's lower tail current); ~8 fF a
-* node: tau ~18 ps
-xrp VDD OUTP VSS rppd w=1u l=8.3u
-xrn VDD OUTN VSS rppd w=1u l=8.3u
-* pair: 0.3 mA in 6 um = 50 uA/um with all the current, mos_tt n L=0.13 gm/ID 7 (VGS 0.73 V):
-* tail node ~0.47 V, the off device 0.28 V below its source
-xa OUTN INP t VSS sg13_lv_nmos w=6u l=0.13u ng=2
-xb OUTP INN t VSS sg13_lv_nmos w=6u l=0.13u ng=2
-* tail: 3 units (300 uA), 12u/0.5u ng=6
-xt t VBN VSS VSS sg13_lv_nmos w=12u l=0.5u ng=6
-.ends lo_cbuf
+* Polarity crossbar of one carrier: OUTP follows INP while SG = 0 (pair a), INN while SG = 1 (pair b).
+* The select switches steer one tail between the pairs, one on as the other turns off.
+.subckt lo_xbar INP INN SG SGB OUTP OUTN VBL VDD VSS
+* loads 447 ohm (w=2u l=3.3u): 0.45 V a side at 1.0 mA; ~72 fF a node (driver and delay gates,
+* drains): tau ~32 ps
+xrp VDD OUTP VSS rppd w=2u l=3.3u
+xrn VDD OUTN VSS rppd w=2u l=3.3u
+* pairs: 0.5 mA each at balance in 16 um = 31 uA/um, mos_tt n L=0.2 VGS 0.61 gm/ID 8; L=0.2 for
+* matching (a 2 nm length spread moves VTH 2.3 mV at L=0.13, 0.6 mV at 0.2) at a third of the
+* gate load of 24u/0.26u, which the divider could not drive at ss_hot (notes/failures.md)
+xa1 OUTN INP sa VSS sg13_lv_nmos w=16u l=0.2u ng=2
+xa2 OUTP INN sa VSS sg13_lv_nmos w=16u l=0.2u ng=2
+xb1 OUTP INP sb VSS sg13_lv_nmos w=16u l=0.2u ng=2
+xb2 OUTN INN sb VSS sg13_lv_nmos w=16u l=0.2u ng=2
+* select switches, gate at VDD: 0.8 mS/um at VDS 30 mV (tt, build/x/sw): 26 mS, 40 mV at 1 mA
+xsa sa SGB t VSS sg13_lv_nmos w=32u l=0.13u ng=4
+xsb sb SG t VSS sg13_lv_nmos w=32u l=0.13u ng=4
+* tail: 10 units (1.0 mA), 40u/0.5u ng=20
+xt t VBL VSS VSS sg13_lv_nmos w=40u l=0.5u ng=20
+xw1 OUTP VSS cparasitic c=5f
+xw2 OUTN VSS cparasitic c=5f
+.ends lo_xbar
 
-* CML-to-CMOS converter (ratioed, cross-coupled PMOS): two NMOS with sources at VSS take the CML
-* pair (VDD - 0.6 V .. VDD) on their gates; cross-coupled PMOS loads. Static state: the NMOS with
-* its gate at VDD pulls its node to VSS and turns the other side's PMOS fully on, which holds that
-* node at VDD against the NMOS whose gate is at VDD - 0.6 V. Sizing (mos_tt L=0.13, |VDS| 0.4 V):
-* n 16 uA/um at 0.6 V and 313 uA/um at 1.2 V, p 143 uA/um at VSG 1.2 V; Wp/Wn = 1.1 puts the
-* PMOS at the mean of the two NMOS currents, so fall and rise see ~+/-150 uA/um of Wn (balance
-* at 1.07 at ss_cold, 1.09 at ff_cold; it works for Wp/Wn 0.2..2 at every corner). No mirror,
-* no tail: defined at DC; static current ~30 uA. Its outputs s, r are both low at each
-* transition (the rising one waits for the falling one): each input crossing gives an early
-* edge (the falling one, driven by the input) and a late edge (the rising one): ~45 and ~120 ps
-* after the crossing at ss_cold, single-ended duty ~31 % (build/runs/lo_gen_dbg_ssc). Stage 2
-* averages them: OUTP is driven by two equal inverters with joined outputs, one from r (not r:
-* early rising, late falling, one stage) and one from sb = not s (s: late rising, early falling,
-* two stages), so each edge of OUTP is the mean of one early and one late edge plus 1.5 stages:
-* 50 % duty at every corner. The two disagree only between the early and the late edge. OUTN is
-* the mirror image. A set-reset latch (NAND, then NMOS set/reset with a keeper) took the late
-* edges only: right at tt, too slow to flip within the ~120 ps pulses at ss_cold.
-* OUTP follows INP.
-.subckt lo_c2c INP INN OUTP OUTN VDD VSS
-xna r INP VSS VSS sg13_lv_nmos w=2u l=0.13u
-xnb s INN VSS VSS sg13_lv_nmos w=2u l=0.13u
-xpa r s VDD VDD sg13_lv_pmos w=2.2u l=0.13u
-xpb s r VDD VDD sg13_lv_pmos w=2.2u l=0.13u
-* inverters 1/2 into two interpolator inputs (~2 fF): FO ~1 (inv_tt Wn=1 FO1 26 ps)
-xis s sb VDD VSS lo_inv wn=1u wp=2u
-xir r rb VDD VSS lo_inv wn=1u wp=2u
-* interpolators 0.7/1.4: while the two disagree they draw ~150 uA (mos_tt n 313 uA/um at 1.2 V
-* in saturation, shared with the PMOS), ~40 % of the time
-xa1 r OUTP VDD VSS lo_inv wn=0.7u wp=1.4u
-xa2 sb OUTP VDD VSS lo_inv wn=0.7u wp=1.4u
-xb1 s OUTN VDD VSS lo_inv wn=0.7u wp=1.4u
-xb2 rb OUTN VDD VSS lo_inv wn=0.7u wp=1.4u
-.ends lo_c2c
+* Delay stage of the rotated path: its output pole, R with the MOS capacitors and the driver's
+* rotated gates, sets theta_rot (45 deg at tt). OUTP follows INP.
+.subckt lo_dly INP INN OUTP OUTN VBL VDD VSS
+* loads 730 ohm (w=2u l=5.5u): 0.44 V a side at 0.6 mA
+xrp VDD OUTP VSS rppd w=2u l=5.5u
+xrn VDD OUTN VSS rppd w=2u l=5.5u
+* pair: 0.3 mA each at balance in 12 um = 25 uA/um, mos_tt n L=0.2 VGS 0.58 gm/ID 8.9
+xa OUTN INP t VSS sg13_lv_nmos w=12u l=0.2u ng=2
+xb OUTP INN t VSS sg13_lv_nmos w=12u l=0.2u ng=2
+* tail: 6 units (0.6 mA), 24u/0.5u ng=12
+xt t VBL VSS VSS sg13_lv_nmos w=24u l=0.5u ng=12
+* MOS capacitors, NMOS in inversion (gate on the output, ~0.95-1.2 V): ~12.6 fF/um2 (cells/quad.sp)
+* x 6.4 um2 = ~80 fF; trimmed for theta_rot: 2.5u 42 deg, 3.5u 46 deg at tt
+xcp VSS OUTP VSS VSS sg13_lv_nmos w=3.2u l=1u ng=2
+xcn VSS OUTN VSS VSS sg13_lv_nmos w=3.2u l=1u ng=2
+xw1 OUTP VSS cparasitic c=3f
+xw2 OUTN VSS cparasitic c=3f
+.ends lo_dly
 
-* ---------------------------------------------------------------------------------------------
-* One polarity's CMOS paths. The input stage is a 2:1 tristate mux: x1 = not INA (SG = 0) or
-* not INB (SG = 1), so the polarity select (true/inverted) costs no extra stage; the P path takes
-* INA = the converter's true output, the N path its complement. Direct: x1 -> xzd -> D; rotated:
-* x1 -> xr1 -> xr2 -> xzr -> R. xzd and xzr drive the same select load, so R lags D by the two
-* added inverters xr1, xr2 only.
-.subckt lo_path INA INB SG SGB D R VDD VSS
-xw0 INA VSS cparasitic c=2f
-* input mux: two tristates 2u/4u (the drive of a 1/2 inverter) into xzd + xr1 + 2 fF
-xma INA x1 SGB SG VDD VSS lo_tinv
-xmb INB x1 SG SGB VDD VSS lo_tinv
-xw1 x1 VSS cparasitic c=2f
-* xzd, xzr drive one tristate input of the select (~5 fF) and 4 fF of wire: FO ~3
-* (inv_tt Wn=1 FO2 34 ps, FO4 48 ps)
-xzd x1 D VDD VSS lo_inv wn=1.5u wp=3u
-* added delay: xr1 (0.9/1.8) at FO1.1 and xr2 (1/2) at FO1.5 into xzr, plus 1 fF each (inv_tt
-* Wn=1 FO1 26 ps, FO2 34 ps): ~55 ps. Measured (tb/blocks/lo_gen_tb.sp): xr1, xr2 at 1.5/3 gave
-* 39 deg at tt; at 1/2 46.4 deg (ss_cold 54.2, ff_cold 32.4); xr1 at 0.8/1.6 51.7 deg (ss_cold
-* 61.7). The corner ratio is ~1.67, so tt is set near 49 deg to centre ff_cold and ss_cold in
-* 35..60 deg. x1 is common to both paths, so its load makes no difference between them.
-xr1 x1 r1 VDD VSS lo_inv wn=0.9u wp=1.8u
-xw2 r1 VSS cparasitic c=1f
-xr2 r1 r2 VDD VSS lo_inv wn=1u wp=2u
-xw3 r2 VSS cparasitic c=1f
-xzr r2 R VDD VSS lo_inv wn=1.5u wp=3u
-* D and R run to the select cell: equal wire estimates
-xw4 D VSS cparasitic c=4f
-xw5 R VSS cparasitic c=4f
-.ends lo_path
-
-* Direct/rotated select of one carrier: OP = ROT ? PR : PD, ON = ROT ? NR : ND, each through a
-* 2:1 tristate-inverter mux and two inverters. The OP chain takes the N signals (its mux
-* inverts), so every path output sees one tristate gate.
-.subckt lo_sel PD ND PR NR ROT ROTB OP ON VDD VSS
-* tristates at 1.5x (n 3u, p 6u): each drives F1 as well as the two tristate drains
-xa0 ND mp ROTB ROT VDD VSS lo_tinv wn=3u wp=6u
-xa1 NR mp ROT ROTB VDD VSS lo_tinv wn=3u wp=6u
-xb0 PD mn ROTB ROT VDD VSS lo_tinv wn=3u wp=6u
-xb1 PR mn ROT ROTB VDD VSS lo_tinv wn=3u wp=6u
-xw1 mp VSS cparasitic c=1f
-xw2 mn VSS cparasitic c=1f
-* buffers to the driver gates (20 um, ~12 fF with Miller, + 3 fF): F1 2/5, F2 5/12 (FO ~3,
-* inv_ss_cold Wn=2..4 FO2 ~43 ps, 20-80 % ~48 ps: edges well inside the 200 ps half period at
-* ss_cold); Wp/Wn 2.4 keeps rise and fall alike (mos_tt n 313, p 143 uA/um at full drive)
-xf1p mp m1p VDD VSS lo_inv wn=2u wp=5u ngp=2
-xf2p m1p OP VDD VSS lo_inv wn=5u wp=12u ngn=2 ngp=4
-xf1n mn m1n VDD VSS lo_inv wn=2u wp=5u ngp=2
-xf2n m1n ON VDD VSS lo_inv wn=5u wp=12u ngn=2 ngp=4
-xw3 m1p VSS cparasitic c=1f
-xw4 m1n VSS cparasitic c=1f
-xw5 OP VSS cparasitic c=3f
-xw6 ON VSS cparasitic c=3f
-.ends lo_sel
-
-* CML driver of one LO pair (OUTP follows INP). Load per line: quad switch gate ~190-210 fF
-* (sg13_lv_nmos 160u/0.13u ng=32 at S 0.45 V, D 1.05 V, AC at 2.5 GHz, build/runs/lo_gen_char)
-* + 30 fF wire (in quad) + ~15 fF own drain = ~245 fF; tau = 50 ps -> R = 200 ohm; 0.30 V ->
-* 1.5 mA.
-.subckt lo_drv INP INN OUTP OUTN VBN VDD VSS
+* ROT select and quad driver of one carrier: OUTP follows DP while ROT = 0, RP while ROT = 1. The two
+* pairs share the loads; the select switches steer one tail between them.
+.subckt lo_drv DP DN RP RN ROT ROTB OUTP OUTN VBL VDD VSS
+* loads 199 ohm (w=4u l=2.8u) into ~245 fF a line (quad gate and wire) and these drains: 1.5 mA
+* gives 0.3 V when fully switched; tau ~50-55 ps
 xrp VDD OUTP VSS rppd w=4u l=2.8u
 xrn VDD OUTN VSS rppd w=4u l=2.8u
-* pair: 1.5 mA in 20 um = 75 uA/um when on, mos_tt n L=0.13 VGS ~0.79 V: tail node ~0.41 V
-* with the gate at VDD
-xa OUTN INP t VSS sg13_lv_nmos w=20u l=0.13u ng=4
-xb OUTP INN t VSS sg13_lv_nmos w=20u l=0.13u ng=4
+* pairs: 0.75 mA each at balance in 32 um = 23 uA/um, mos_tt n L=0.2 VGS 0.575 gm/ID 9: switches
+* fully at about +-0.3 V in; L=0.2 keeps their sources 0.3 V up at ss_cold (L=0.13: 0.25 V)
+xd1 OUTN DP sd VSS sg13_lv_nmos w=32u l=0.2u ng=4
+xd2 OUTP DN sd VSS sg13_lv_nmos w=32u l=0.2u ng=4
+xr1 OUTN RP sr VSS sg13_lv_nmos w=32u l=0.2u ng=4
+xr2 OUTP RN sr VSS sg13_lv_nmos w=32u l=0.2u ng=4
+* select switches, gate at VDD: 0.8 mS/um at VDS 30 mV (tt): 38 mS, 40 mV at 1.5 mA
+xsd sd ROTB t VSS sg13_lv_nmos w=48u l=0.13u ng=8
+xsr sr ROT t VSS sg13_lv_nmos w=48u l=0.13u ng=8
 * tail: 15 units (1.5 mA), 60u/0.5u ng=30
-xt t VBN VSS VSS sg13_lv_nmos w=60u l=0.5u ng=30
+xt t VBL VSS VSS sg13_lv_nmos w=60u l=0.5u ng=30
 .ends lo_drv
 
 * ---------------------------------------------------------------------------------------------
 .subckt lo_gen CKP CKN RSTB ROTL ROTLB SGIL SGILB SGQL SGQLB VBN LOIP LOIN LOQP LOQN VDD VSS
-* VBN decoupling, MOS capacitor 20u/10u ng=2: mos_tt n L=10 Cgg 82 fF/um at 0.56 V -> 1.6 pF.
-* Without it the tails' drains (divider tails at VDS ~0.23 V, at the triode edge, swinging at
-* 5 GHz) pulled the mean of VBN 40 mV low in the transient (build/runs/lo_gen_quick): -30 % tail
-* current everywhere.
-xdec VSS VBN VSS VSS sg13_lv_nmos w=20u l=10u ng=2
+* local VBN copy (vbl): no DC current flows, so vbl = VBN; rppd 2.7 kohm (w=0.5u l=5u) into
+* 20u/10u ng=2 (mos_tt n L=10 Cgg 82 fF/um at 0.57 V: 1.6 pF): 4 ns, so that the tails' kicks
+* (clocked drains, select changes) stay off the VBN that the limiter shares
+xrv VBN vbl VSS rppd w=0.5u l=5u
+xdec VSS vbl VSS VSS sg13_lv_nmos w=20u l=10u ng=2
 * clock distribution to six latches
 xwcp CKP VSS cparasitic c=10f
 xwcn CKN VSS cparasitic c=10f
 
 * divide-by-2: master (I) transparent on CKP high, D = not Q; slave (Q) on CKN high, D = I
-xm dqn dqp CKP CKN dip din VSS VSS VBN VDD VSS lo_dlatch
-xs dip din CKN CKP dqp dqn rfn VSS VBN VDD VSS lo_dlatch
+xm dqn dqp CKP CKN dip din VSS VSS vbl VDD VSS lo_dlatch
+xs dip din CKN CKP dqp dqn rfn VSS vbl VDD VSS lo_dlatch
 xw1 dip VSS cparasitic c=5f
 xw2 din VSS cparasitic c=5f
 xw3 dqp VSS cparasitic c=5f
 xw4 dqn VSS cparasitic c=5f
 * reset retiming: RSTB (and its complement) -> two rising-edge flip-flops on CK (xra/xrb,
-* xrc/xrd, the first and last at 0.2 mA); xrbf turns rdn into rfn (VDD in reset, VSS when running), the
-* gate of the slave's forcing branch (its twin in the slave and both in the master have their
-* gates at VSS: equal loads)
-* the first latch takes RSTB and its complement (one inverter) and runs at 0.2 mA: its setup is
-* the aperture of the count
+* xrc/xrd, the first and last at 0.2 mA); xrbf turns rdn into rfn (VDD in reset, VSS when running),
+* the gate of the slave's forcing branch (its twin in the slave and both in the master have their
+* gates at VSS: equal loads). The first latch's setup is the aperture of the count.
 xib1 RSTB rsn VDD VSS lo_inv wn=1u wp=2u
-xra RSTB rsn CKN CKP rap ran VBN VDD VSS lo_rlatchf
-xrb rap ran CKP CKN rbp rbn VBN VDD VSS lo_rlatch
-xrc rbp rbn CKN CKP rcp rcn VBN VDD VSS lo_rlatch
-xrd rcp rcn CKP CKN rdp rdn VBN VDD VSS lo_rlatchf
+xra RSTB rsn CKN CKP rap ran vbl VDD VSS lo_rlatchf
+xrb rap ran CKP CKN rbp rbn vbl VDD VSS lo_rlatch
+xrc rbp rbn CKN CKP rcp rcn vbl VDD VSS lo_rlatch
+xrd rcp rcn CKP CKN rdp rdn vbl VDD VSS lo_rlatchf
 xrbf rdn rdp rfn rfp VDD VSS lo_rdrv
 xw5 rfn VSS cparasitic c=3f
 
-* CML to CMOS, I and Q: buffer (0.6 V swing) and converter
-xbi dip din bip bin VBN VDD VSS lo_cbuf
-xbq dqp dqn bqp bqn VBN VDD VSS lo_cbuf
-xci bip bin ip0 in0 VDD VSS lo_c2c
-xcq bqp bqn qp0 qn0 VDD VSS lo_c2c
-
-* direct and rotated CMOS paths, one per polarity; the polarity select (SG) is their input mux
-xpip ip0 in0 SGIL SGILB ipd ipr VDD VSS lo_path
-xpin in0 ip0 SGIL SGILB ind inr VDD VSS lo_path
-xpqp qp0 qn0 SGQL SGQLB qpd qpr VDD VSS lo_path
-xpqn qn0 qp0 SGQL SGQLB qnd qnr VDD VSS lo_path
-
-* direct/rotated selects: with the path muxes, the 4:1 select of each carrier
-xsi ipd ind ipr inr ROTL ROTLB gip gin VDD VSS lo_sel
-xsq qpd qnd qpr qnr ROTL ROTLB gqp gqn VDD VSS lo_sel
-
-* CML drivers; the 30 fF of wire on each LO line is counted in quad (cells/dill_phasor.sp)
-xdi gip gin LOIP LOIN VBN VDD VSS lo_drv
-xdq gqp gqn LOQP LOQN VBN VDD VSS lo_drv
+* per carrier: polarity crossbar, delay of the rotated path, ROT select and driver
+xxi dip din SGIL SGILB xip xin vbl VDD VSS lo_xbar
+xxq dqp dqn SGQL SGQLB xqp xqn vbl VDD VSS lo_xbar
+xdi xip xin rip rin vbl VDD VSS lo_dly
+xdq xqp xqn rqp rqn vbl VDD VSS lo_dly
+* the 30 fF of wire on each LO line is counted in quad (cells/dill_phasor.sp)
+xvi xip xin rip rin ROTL ROTLB LOIP LOIN vbl VDD VSS lo_drv
+xvq xqp xqn rqp rqn ROTL ROTLB LOQP LOQN vbl VDD VSS lo_drv
 .ends lo_gen
