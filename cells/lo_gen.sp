@@ -117,21 +117,18 @@ xw1 OUTP VSS cparasitic c=5f
 xw2 OUTN VSS cparasitic c=5f
 .ends lo_xbar
 
-* Delay stage of the rotated path: its output pole, R with the MOS capacitors and the driver's
-* rotated gates, sets theta_rot (45 deg at tt). OUTP follows INP.
+* Delay stage of the rotated path: its output pole, 730 ohm into the driver's rotated gates (MOS
+* capacitance, ~110 fF with this stage's drains), sets theta_rot: 45.9 deg at tt, 43.7-49.2 deg over
+* the corners (build/x/q2a_*). OUTP follows INP.
 .subckt lo_dly INP INN OUTP OUTN VBL VDD VSS
 * loads 730 ohm (w=2u l=5.5u): 0.44 V a side at 0.6 mA
 xrp VDD OUTP VSS rppd w=2u l=5.5u
 xrn VDD OUTN VSS rppd w=2u l=5.5u
-* pair: 0.3 mA each at balance in 12 um = 25 uA/um, mos_tt n L=0.2 VGS 0.58 gm/ID 8.9
-xa OUTN INP t VSS sg13_lv_nmos w=12u l=0.2u ng=2
-xb OUTP INN t VSS sg13_lv_nmos w=12u l=0.2u ng=2
+* pair: 0.3 mA each at balance in 16 um = 19 uA/um, mos_tt n L=0.2 VGS 0.56 gm/ID 9.6
+xa OUTN INP t VSS sg13_lv_nmos w=16u l=0.2u ng=2
+xb OUTP INN t VSS sg13_lv_nmos w=16u l=0.2u ng=2
 * tail: 6 units (0.6 mA), 24u/0.5u ng=12
 xt t VBL VSS VSS sg13_lv_nmos w=24u l=0.5u ng=12
-* MOS capacitors, NMOS in inversion (gate on the output, ~0.95-1.2 V): ~12.6 fF/um2 (cells/quad.sp)
-* x 6.4 um2 = ~80 fF; trimmed for theta_rot: 2.5u 42 deg, 3.5u 46 deg at tt
-xcp VSS OUTP VSS VSS sg13_lv_nmos w=3.2u l=1u ng=2
-xcn VSS OUTN VSS VSS sg13_lv_nmos w=3.2u l=1u ng=2
 xw1 OUTP VSS cparasitic c=3f
 xw2 OUTN VSS cparasitic c=3f
 .ends lo_dly
@@ -147,8 +144,10 @@ xrn VDD OUTN VSS rppd w=4u l=2.8u
 * fully at about +-0.3 V in; L=0.2 keeps their sources 0.3 V up at ss_cold (L=0.13: 0.25 V)
 xd1 OUTN DP sd VSS sg13_lv_nmos w=32u l=0.2u ng=4
 xd2 OUTP DN sd VSS sg13_lv_nmos w=32u l=0.2u ng=4
-xr1 OUTN RP sr VSS sg13_lv_nmos w=32u l=0.2u ng=4
-xr2 OUTP RN sr VSS sg13_lv_nmos w=32u l=0.2u ng=4
+* rotated pair twice as wide (12 uA/um, gm/ID ~12): its gates are the delay stage's capacitance, in
+* place of a MOS capacitor, and its offset over the delay stage's slower edge halves in area
+xr1 OUTN RP sr VSS sg13_lv_nmos w=64u l=0.2u ng=8
+xr2 OUTP RN sr VSS sg13_lv_nmos w=64u l=0.2u ng=8
 * select switches, gate at VDD: 0.8 mS/um at VDS 30 mV (tt): 38 mS, 40 mV at 1.5 mA
 xsd sd ROTB t VSS sg13_lv_nmos w=48u l=0.13u ng=8
 xsr sr ROT t VSS sg13_lv_nmos w=48u l=0.13u ng=8
@@ -186,12 +185,23 @@ xrd rcp rcn CKP CKN rdp rdn vbl VDD VSS lo_rlatchf
 xrbf rdn rdp rfn rfp VDD VSS lo_rdrv
 xw5 rfn VSS cparasitic c=3f
 
+* select inverters: each port sees one small gate (the 30 fF select wire and these 4-17 fF), and
+* the select switches get edges of their own: the ROT pair drives two 48 um switch gates (~150 fF,
+* inv_tt Wn=4 FO4 78 ps 20-80 %, here FO ~9), each SG one 32 um gate (~50 fF, Wn=2 FO ~6). Each
+* complement comes from the other port, so both switches of a pair move together.
+xir ROTLB rot VDD VSS lo_inv wn=4u wp=8u ngp=2
+xirb ROTL rotb VDD VSS lo_inv wn=4u wp=8u ngp=2
+xisi SGILB sgi VDD VSS lo_inv wn=2u wp=4u
+xisib SGIL sgib VDD VSS lo_inv wn=2u wp=4u
+xisq SGQLB sgq VDD VSS lo_inv wn=2u wp=4u
+xisqb SGQL sgqb VDD VSS lo_inv wn=2u wp=4u
+
 * per carrier: polarity crossbar, delay of the rotated path, ROT select and driver
-xxi dip din SGIL SGILB xip xin vbl VDD VSS lo_xbar
-xxq dqp dqn SGQL SGQLB xqp xqn vbl VDD VSS lo_xbar
+xxi dip din sgi sgib xip xin vbl VDD VSS lo_xbar
+xxq dqp dqn sgq sgqb xqp xqn vbl VDD VSS lo_xbar
 xdi xip xin rip rin vbl VDD VSS lo_dly
 xdq xqp xqn rqp rqn vbl VDD VSS lo_dly
 * the 30 fF of wire on each LO line is counted in quad (cells/dill_phasor.sp)
-xvi xip xin rip rin ROTL ROTLB LOIP LOIN vbl VDD VSS lo_drv
-xvq xqp xqn rqp rqn ROTL ROTLB LOQP LOQN vbl VDD VSS lo_drv
+xvi xip xin rip rin rot rotb LOIP LOIN vbl VDD VSS lo_drv
+xvq xqp xqn rqp rqn rot rotb LOQP LOQN vbl VDD VSS lo_drv
 .ends lo_gen
