@@ -11,7 +11,7 @@
 * complements: CMOS, 1 = rotated / I inverted / Q inverted (LOIP follows dip when SGIL = ROTL = 0).
 * VBN: CML tail gate (sg13_lv_nmos w=4u l=0.5u ng=2 carries 100 uA at tt); lo_gen draws no current
 * from it. LOIP LOIN LOQP LOQN: CML into the quad gates (about 245 fF a line with wire), high about
-* VDD, low about VDD - 0.27 V, crossing about VDD - 0.15 V at tt.
+* VDD, low about VDD - 0.26 V, crossing about VDD - 0.15 V at tt (swing 0.17-0.20 V at ss).
 *
 * Sizing: tables/mos_<corner>.csv (|VDS| 0.4 V). A tail unit is the VBN reference device, 4u/0.5u
 * ng=2 at 100 uA (25 uA/um). rppd: R ~ 260 ohm/sq x l/w + 35 ohm um/w at tt (+10 % at wcs).
@@ -102,8 +102,8 @@ xpb OUTP OUTN VDD VDD sg13_lv_pmos w=2.5u l=0.13u
 xrp VDD OUTP VSS rppd w=2u l=3.3u
 xrn VDD OUTN VSS rppd w=2u l=3.3u
 * pairs: 0.5 mA each at balance in 16 um = 31 uA/um, mos_tt n L=0.2 VGS 0.61 gm/ID 8; L=0.2 for
-* matching (a 2 nm length spread moves VTH 2.3 mV at L=0.13, 0.6 mV at 0.2) at a third of the
-* gate load of 24u/0.26u, which the divider could not drive at ss_hot (notes/failures.md)
+* matching (the kit's 2 nm length spread moves VTH 2.3 mV at L=0.13, 0.6 mV at 0.2) at about half
+* the gate load of 24u/0.26u, which the divider could not drive at ss_hot (notes/failures.md)
 xa1 OUTN INP sa VSS sg13_lv_nmos w=16u l=0.2u ng=2
 xa2 OUTP INN sa VSS sg13_lv_nmos w=16u l=0.2u ng=2
 xb1 OUTP INP sb VSS sg13_lv_nmos w=16u l=0.2u ng=2
@@ -117,13 +117,13 @@ xw1 OUTP VSS cparasitic c=5f
 xw2 OUTN VSS cparasitic c=5f
 .ends lo_xbar
 
-* Delay stage of the rotated path: its output pole, 730 ohm into the driver's rotated gates (MOS
-* capacitance, ~110 fF with this stage's drains), sets theta_rot: 45.9 deg at tt, 43.7-49.2 deg over
-* the corners (build/x/q2a_*). OUTP follows INP.
+* Delay stage of the rotated path: its output pole, 824 ohm into the driver's rotated gates (MOS
+* capacitance, ~110 fF with this stage's drains), sets theta_rot; at the limiter output (carrier
+* bench) 44.6 deg at tt, 47.6 ss_hot, 46.2 ss_cold, 42.4 ff_cold. OUTP follows INP.
 .subckt lo_dly INP INN OUTP OUTN VBL VDD VSS
-* loads 730 ohm (w=2u l=5.5u): 0.44 V a side at 0.6 mA
-xrp VDD OUTP VSS rppd w=2u l=5.5u
-xrn VDD OUTN VSS rppd w=2u l=5.5u
+* loads 824 ohm (w=2u l=6.2u): 0.49 V a side at 0.6 mA
+xrp VDD OUTP VSS rppd w=2u l=6.2u
+xrn VDD OUTN VSS rppd w=2u l=6.2u
 * pair: 0.3 mA each at balance in 16 um = 19 uA/um, mos_tt n L=0.2 VGS 0.56 gm/ID 9.6
 xa OUTN INP t VSS sg13_lv_nmos w=16u l=0.2u ng=2
 xb OUTP INN t VSS sg13_lv_nmos w=16u l=0.2u ng=2
@@ -145,7 +145,7 @@ xrn VDD OUTN VSS rppd w=4u l=2.8u
 xd1 OUTN DP sd VSS sg13_lv_nmos w=32u l=0.2u ng=4
 xd2 OUTP DN sd VSS sg13_lv_nmos w=32u l=0.2u ng=4
 * rotated pair twice as wide (12 uA/um, gm/ID ~12): its gates are the delay stage's capacitance, in
-* place of a MOS capacitor, and its offset over the delay stage's slower edge halves in area
+* place of a MOS capacitor, and its offset over the delay stage's slower edge is 1/sqrt(2) smaller
 xr1 OUTN RP sr VSS sg13_lv_nmos w=64u l=0.2u ng=8
 xr2 OUTP RN sr VSS sg13_lv_nmos w=64u l=0.2u ng=8
 * select switches, gate at VDD: 0.8 mS/um at VDS 30 mV (tt): 38 mS, 40 mV at 1.5 mA

@@ -56,6 +56,8 @@ tb/blocks/ at tt unless a corner is named.
 
 ## lo_gen
 
+### First cut (CML divider, CML-to-CMOS converters, CMOS paths and selects; replaced)
+
 - **VBN pulled 40 mV low in transient** by the tails switching at the triode edge, so every tail
   lost about 30 % of its current. Fix: 1.6 pF of MOS decoupling on VBN inside lo_gen.
 - **A CML-to-CMOS converter with a PMOS mirror load was too slow** (4-6 V/ns edges): a mirror turns
@@ -78,6 +80,80 @@ tb/blocks/ at tt unless a corner is named.
 - **The bench's windows overlapped the next select change at slow corners** (theta_rot read 19 deg).
   Fix: earlier windows, steps measured against the mean of the direct windows on either side.
 - **The LO wire was counted twice** (30 fF in lo_gen and in quad). Fix: kept in quad only.
+
+### Rebuild: CML after the divider (polarity crossbar, delay stage, ROT select in the driver)
+
+Runs are build/runs/, build/x/ (sizing sweeps), build/final/ (not committed); lo_gen_tb is
+tb/blocks/lo_gen_tb.sp, the carrier bench tb/blocks/carrier_tb.sp (limiter output).
+
+- **The carrier states spread by degrees under mismatch** (review T1; first cut, lo_gen_tb, 8
+  seeds, tt: theta_rot 44.0-51.7 deg, LO quadrature -1.2..+6.3 deg, LO duty 45.9-51.8 %, polarity
+  shift 168-185 deg). Cause: ratioed CML-to-CMOS converters, 0.7-2 um CMOS stages and selects that
+  make a chain carry the opposite edge. Fix: everything after the divider CML and differential.
+- **Large pairs on the divider stopped it.** Seen: crossbar pairs 24u/0.26u (64 fF a divider node at
+  balance, AC at 2.5 GHz) on the first-cut divider (0.6 mA, 1 kohm, 25 fF nodes): 0.12 V of swing
+  at tt. With the divider at 1.0-1.5 mA a latch the pairs fit at tt, but at ss_hot its high level
+  stayed 60-80 mV under VDD (swing 0.25-0.30 V, 3-5 mV/ps at the crossing), and with 24u/0.26u
+  pairs everywhere within 9 mA the LO swung 0.21 V p-p at tt and 0.12 V at ss_hot (build/x/
+  stage_b9). Cause: a node's slope is about I/C; a 6 um2 gate at L=0.26 is ~56 fF, so every node
+  with fanout 2 at ~1 mA is a 50-70 ps pole and the stages' gain at 2.5 GHz falls under 1 at
+  ss_hot. A pair's time error is sigma(Vos) C/I, with sigma ~ 1/sqrt(area) and C = C0 + c area:
+  flat about c area = C0 (24u/0.26u on a 1.5 mA divider: 2.2 mV / 6.5 mV/ps = 0.34 ps; 16u/0.2u on
+  1.2 mA: 3.2 / 8.8 = 0.36 ps). Fix: pairs at L=0.2 sized for speed at that optimum: crossbar and
+  delay 16u/0.2u, driver 32u/0.2u direct and 64u/0.2u rotated; divider 1.2 mA, 486 ohm.
+- **The kit's length spread makes L=0.13 pairs no better.** Each device's L is drawn with sigma
+  2 nm; at 20 uA/um that is 2.3 mV of VTH at L=0.13, 0.56 mV at 0.2 and ~0 at 0.26 (build/x/dl).
+  A 24u/0.13u pair (4.5 mV) is as fast as a 32u/0.2u one (2.2 mV) is slow: no gain in time error;
+  L=0.13 pairs also leave the driver's tail 0.01 V over VDSAT at ss_cold. L=0.2 kept.
+- **A retimed crossbar (a latch clocked as the master for I, as the slave for Q) did not switch.**
+  The aim: LO edges from the clock, not from the divider's slope. Its tail sat at 0.22 V (the
+  clock pair under the 0.75 V clock, a select switch, the crossbar), 8u/0.2u track pairs could not
+  steer 1.2 mA with the divider's +-0.37 V, and its latch did not restore the swing: LO 0.115 V p-p
+  at ss_hot (build/x/stage_s1); with 16u/0.13u track pairs 0.15 V (build/x/q5S1). Not kept.
+- **A passive RC delay** (rppd in series and a MOS capacitor in place of the delay stage, its
+  1.2 mA moved to the crossbars) loaded the crossbar output: LO 0.22 V p-p at tt, 0.12 V at ss_hot
+  (build/x/rc1). Not kept.
+- **Slow select edges read as unsettled windows.** Carrier bench, 8 seeds: 4 runs gave no figure,
+  the next ROT change showing in a window's last periods 0.25 ns before ROTL reached mid-level.
+  Cause: ROTL and ROTLB each drove two 48 um switch gates (~150 fF with the 30 fF wire) from a kit
+  buffer, and the switches move near VTH. Fix: six select inverters in lo_gen (4u/8u for ROT,
+  2u/4u for SG); each port sees one small gate, each switch gets its own edge.
+- **theta_rot tracks the corners.** The delay stage's pole (824 ohm into the rotated pair's gates,
+  no MOS capacitor needed once that pair was doubled): at the limiter output (carrier bench) 44.6
+  deg at tt, 47.6 ss_hot, 46.2 ss_cold, 42.4 ff_cold (first cut 34.3-66.3 deg with inverters). With
+  730 ohm it read 42.6 deg at tt at the output (46 at the LO lines): the limiter-output figure is
+  the one trimmed.
+- **LO jitter at ss_hot (T13), estimate** (tb/blocks/lo_gen_jitter_tb.sp): 14.7 nV/rtHz at LOIP - LOIN
+  at 20 MHz with every stage at its crossing, over the LO's 2.45 mV/ps: 6.0 fs/rtHz, -143.5 dBc/Hz,
+  as large as the frozen floor (-143.8 at ss_hot, high range). The divider's latches are in it,
+  linearised at their balance. The slow LO edge at ss_hot is the lever, as for the carrier above.
+- **The LO edges are soft at the slow corners and the carrier at XP-XN lost 1.3 dB at ss_hot.**
+  Seen: noise bench at ss_hot, high range: carrier 84.9 mV against 98.7 mV with the first-cut
+  lo_gen (the same frozen noise, 3.885 nV/rtHz): noise_dbc -143.78 against -145.09 (limit -145);
+  low range -140.39 against -141.50. The LO swings 0.17 V p-p at ss_hot (first cut 0.25 V). Cause:
+  the first cut drove its CML drivers with CMOS edges (a converter's gain); CML stages at 0.3-0.45 V
+  swing have a gain of 1-1.5 at 2.5 GHz at ss_hot, so the LO keeps the divider's triangular shape,
+  and with the crossing held at VDD - I R/2 a soft LO has less amplitude. Tried at ss_hot (XP-XN p-p
+  at a = 0.5, first cut 0.235 V, rebuild 0.173 V; build/x/q4*): a larger crossbar swing 0.179;
+  a wider driver pair 0.175; a larger driver load 0.185; a cross-coupled pair in the crossbar
+  0.176 and, regenerative, 0.169; crossbar at 1.5 mA 0.170; divider 1.6 mA with a 20u/0.13u
+  crossbar, 48u driver pair and 217 ohm (about +2 mA) 0.196-0.206. With square 0.35 V inputs the
+  driver and quad give 0.211 (build/x/dt*), so the loss is in the chain's gain, not the driver.
+  Open: the all-CML path within 9 mA does not restore the first cut's LO at the slow corners.
+- **The carrier states at the limiter output are set by the quad and the limiter under mismatch.**
+  Carrier bench, 8 seeds, tt: duty terms sigma 2.5-2.9 deg, quadrature 1.6 and 2.8 deg, rot_skew
+  3.0 deg, while lo_gen's own at its LO lines (lo_gen_tb, 8 seeds) are 1.2-1.6 deg (direct duty),
+  0.6-0.8 deg (quadrature) and 0.28 deg (rot_skew). Cause (estimates): a DC offset at the limiter
+  input (its 64u/0.13u pair, ~3.7 mV with the length spread) moves the output's rising crossings
+  by V/A each way with polarity: ~2.8 deg of duty term a 3.7 mV at A = 150 mV; the quad switch
+  pairs' offsets (160u/0.13u, ~3.5 mV) over the LO's slope, larger as the LO softens. Not lo_gen's
+  to fix; reported with the LO-line figures.
+- **The LO lines' quadrature at a = 0.5 reads 4.9 deg (first cut 2.3 deg)** in lo_gen_tb, while the
+  carrier bench (one carrier at a time) reads 0.07-0.11 deg. With the quad replaced by equal
+  capacitors the I and Q drivers' delays are equal (53.9 ps each). Cause: at a = 0.5 the I edges
+  take the quad's output from an extreme to the middle and the Q edges from the middle to the
+  other extreme, so the switches' drain voltages and Miller capacitance differ between the lines;
+  softer LO edges show more of it. Not fixed; to be read at the limiter output at a = 0.5.
 
 ## Whole-circuit benches (integration)
 
