@@ -12,7 +12,8 @@ below 180 degrees, with entries trimmed at the same junction of quadrant 0 (R3).
    whose idle side drifts), each read over the last 1.8 ns of its hold (in that order: consecutive
    codes close). Each curve's phase is a quadratic in the code through its three points. The junction is
    midway between the curves' ends at the junction (direct code 0, rotated code 255: the gaps);
-   word J = 192 aims at it and each word one step of 360/1024 degrees on. The codes of words J-2,
+   words J - 1 and J (J = 192) aim half a word below and above it, each word one step of 360/1024
+   degrees on. The codes of words J-2,
    J-1 (direct) and J .. J+2 (rotated) are predicted on the quadratics.
    (Predictions from the ideal curves miss by up to 30 codes: the filtered, limited carrier sum bends
    the static curve, 0.25 deg a code near a = 0.3 and 0.45 near a = 0.7 at tt.)
@@ -242,10 +243,13 @@ class Curve:
 
 def junction_targets(direct, rotated):
     """Junction phase midway between the direct curve's code-0 end and the rotated curve's code-255
-    end, and each word's target."""
+    end, and each word's target: the junction lies midway between words J - 1 and J, so that J - 1
+    is the last direct word and J the first rotated one, half a word from it on either side (with J
+    aimed at the junction itself, the LUT builder's choice of curve for J was a tie that the
+    printed decimals decided)."""
     top, bottom = direct.end(0), rotated.end(255)
     j = top + 0.5 * wrap(bottom - top)
-    return j, {i: j + (i - J_NOMINAL) * STEP_DEG for i in WORDS}
+    return j, {i: j + (i - J_NOMINAL + 0.5) * STEP_DEG for i in WORDS}
 
 
 def main(argv=None):
@@ -299,7 +303,7 @@ def main(argv=None):
     for curve, r in ((direct, 0), (rotated, 1)):
         lo, hi = span[r]
         curves += [f"{'rot' if r else 'dir'} {c} {curve(c):.5f}" for c in range(lo, hi + 1)]
-    curves += [f"dir 0 {direct.end(0):.5f}", f"rot 255 {rotated.end(255):.5f}", f"anchor {J_NOMINAL} {j_phase:.5f}"]
+    curves += [f"dir 0 {direct.end(0):.5f}", f"rot 255 {rotated.end(255):.5f}", f"anchor {J_NOMINAL} {target[J_NOMINAL]:.5f}"]
     (folder / "curves.txt").write_text("\n".join(curves) + "\n")
     build = subprocess.run(["vvp", "-n", str(ROOT / "build/model/lut_build.vvp"), f"+curves={folder / 'curves.txt'}",
                             f"+out={folder / 'table.txt'}", f"+first={WORDS[0]}", f"+last={WORDS[-1]}",
