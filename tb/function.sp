@@ -7,9 +7,9 @@
 * taken RSTB's low level (two CKP rising edges). SCLK (200 MHz) rises first at 0.1 ns and falls at
 * 0.8 ns, so that sample_ff takes word 0 early (the operating point holds no word); from then on it
 * keeps its 200 MHz grid, and the words k*128, k = 0..7, follow one an SCLK period. Word k reaches
-* sample_ff's outputs on SCLK's falling edge k (about 0.95 ns, then 2.75 ns + 5 ns k); its phase is
+* sample_ff's outputs on SCLK's falling edge k (about 0.95 ns, then 1.75 ns + 5 ns k); its phase is
 * read over the 1.8 ns (four or five carrier periods) before the next falling edge, the last word's
-* from 3.2 ns after its edge for as long, where the run ends (phasor/post.py function): 42.9 ns in
+* from 3.2 ns after its edge for as long, where the run ends (phasor/post.py function): 41.9 ns in
 * all. Each read window must have stopped moving (its halves within 0.1 degree).
 * Prints (post): quarter_err_deg, rotation_deg (four values), power_mw (over seven whole SCLK periods),
 * ic_min_v, is_min_v (R6) and ic_mean_v, is_mean_v (the quad's common source over the read windows).
@@ -21,7 +21,7 @@
 
 .control
 save v(op) v(on) v(xdut.xlo.dip) v(xdut.xlo.din) v(ckp) v(ckn) v(rstb) v(sclk) i(vdd) v(xdut.ic) v(xdut.is)
-tran 1p 42.9n 0 4p
+tran 1p 41.9n 0 4p
 let vout = v(op) - v(on)
 let vi = v(xdut.xlo.dip) - v(xdut.xlo.din)
 let vck = v(ckp) - v(ckn)

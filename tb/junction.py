@@ -108,11 +108,11 @@ def compile_seq(folder, name, text):
 
 def deck(title, header, vvp, n_entries, n_words, out):
     """The whole-circuit harness with the mapper running one sequence. Word k leaves sample_ff on
-    SCLK's falling edge k + MAPPER_LATENCY, edge k >= 1 at about t_sclk + 2.65 ns + 5 ns k (bridge
+    SCLK's falling edge k + MAPPER_LATENCY, edge k >= 1 at about t_sclk + 1.65 ns + 5 ns k (bridge
     and buffer); the run ends a read window after the last word's edge and 3.2 ns."""
     t_ck, t_rst, t_sclk = timing(n_entries)
     last = n_words - 1 + MAPPER_LATENCY
-    t_end = (t_sclk + 2650 + 5000 * max(last, 1) + 5000 + 150) * 1e-12
+    t_end = (t_sclk + 1650 + 5000 * max(last, 1) + 5000 + 150) * 1e-12
     return f"""* {title}
 {header}.model seqm d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1p
 .param t_ck={t_ck}p t_rst={t_rst}p range_hi=1

@@ -1,12 +1,12 @@
 * dill-phasor settle bench: two 180-degree steps, high range, timed from SCLK falling at sample_ff
 *
 * Sequence (tb/cosim/settle.svh): words 191, 704, 704, 192, 192, one an SCLK period; word k reaches
-* sample_ff's outputs on SCLK's falling edge k (the first at 0.95 ns, then 2.75 ns + 5 ns k; the 5 GHz
+* sample_ff's outputs on SCLK's falling edge k (the first at 0.95 ns, then 1.75 ns + 5 ns k; the 5 GHz
 * clock starts at 0.1 ns and RSTB rises at 0.7 ns, as in tb/function.sp). The steps are 191 -> 704
 * (J - 1 -> J + 512: code, ROT and both polarities change, R4) and 704 -> 192 (w -> w + 512 on one
 * entry: code and ROT kept, both polarities flip), each followed by the same word again. A word's
 * phase is read over the 1.8 ns before the next falling edge, the last word's from 3.2 ns after its
-* own, where the run ends (27.9 ns); every window must have stopped moving. settle_ns is read from
+* own, where the run ends (26.9 ns); every window must have stopped moving. settle_ns is read from
 * SCLK's falling edge at sample_ff's clock pin to the first output crossing from which every later
 * one is within 1 degree of the new word's phase (read in the word's second period); the bench
 * prints no figure if the output moves before that edge (R2).
@@ -18,7 +18,7 @@
 
 .control
 save v(op) v(on) v(xdut.xlo.dip) v(xdut.xlo.din) v(sclk) v(xdut.ds7) v(xdut.sgil) v(xdut.vsw)
-tran 1p 27.9n 0 4p
+tran 1p 26.9n 0 4p
 let vout = v(op) - v(on)
 let vi = v(xdut.xlo.dip) - v(xdut.xlo.din)
 wrdata settle.dat vout vi v(sclk) v(xdut.ds7) v(xdut.sgil) v(xdut.vsw)

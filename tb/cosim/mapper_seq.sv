@@ -13,9 +13,11 @@
 // before the carrier clock starts.
 //
 // Run: SCLK rises first at SCLK_START_PS and falls FIRST_HIGH_PS later, so that sample_ff takes
-// word 0 early and its first read has the longest time to settle from the operating point, whose
-// flip-flops hold no word; from then on SCLK keeps the 200 MHz grid that starts at SCLK_START_PS
-// (next rising edge at SCLK_START_PS + 5 ns, falling edges 2.5 ns after each rising one). The
+// word 0 early, as soon as the operating point (whose flip-flops hold no word) allows; SCLK's first
+// period is FIRST_PERIOD_PS, and from then on it keeps the 200 MHz grid (next rising edge at
+// SCLK_START_PS + FIRST_PERIOD_PS, falling edges 2.5 ns after each rising one). Word 0 is read over
+// the 1.8 ns before the second falling edge, 4.0-5.8 ns after it reached sample_ff's outputs; the
+// shorter first period saves 1 ns of every whole-circuit run. The
 // mapper registers word k + 1 on SCLK's rising edge k and sends word k's outputs out on it;
 // sample_ff captures them on falling edge k. So word k leaves sample_ff on SCLK's falling edge k
 // (edges counted from 0 after SCLK starts), and word k + 2 is presented on falling edge k.
@@ -31,6 +33,7 @@ module mapper_seq (
   localparam int SCLK_HALF_PS = 2500;
   localparam int LOAD_PS = 4;
   localparam int FIRST_HIGH_PS = 700;
+  localparam int FIRST_PERIOD_PS = 4000;
 `include `SEQ_FILE
 
   logic       rstn, lclk, lwe, prime;
@@ -75,7 +78,7 @@ module mapper_seq (
     #(SCLK_START_PS - RESET_PS - LOAD_PS * N_ENTRIES - 2);
     sclk = 1'b1;
     #(FIRST_HIGH_PS) sclk = 1'b0;
-    #(2 * SCLK_HALF_PS - FIRST_HIGH_PS);
+    #(FIRST_PERIOD_PS - FIRST_HIGH_PS);
     forever begin
       sclk = 1'b1;
       #(SCLK_HALF_PS) sclk = 1'b0;
