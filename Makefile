@@ -48,18 +48,24 @@ r1: build
 # Carrier-state bench (tb/blocks/carrier_tb.sp, phasor/carrier.py). Two simulations at a time.
 CARRIER_SEEDS ?= 20
 SENS_CORNERS ?= tt ss_hot ss_cold ff_cold
+# signoff's verdict on the rows is not the point here (they stand in signoff/pending while lo_gen
+# misses them); the summary fails on any run that gave no figure.
 carrier-seeds:
-	$(SIGNOFF) sim signoff/dill_phasor.toml carrier --corner tt --samples $(CARRIER_SEEDS) -j 2 --out build/carrier/seeds
+	-$(SIGNOFF) sim signoff/dill_phasor.toml carrier --corner tt --samples $(CARRIER_SEEDS) -j 2 --out build/carrier/seeds
 	$(PYTHON) -m phasor.carrier summary build/carrier/seeds/spec/carrier/tt_sample_*
 
-# Each corner's vdd +-10 mV, temp +-10 K and clock duty 49 / 51 % (phasor.carrier at), one run each.
-carrier-sens:
-	@set -e; for c in $(SENS_CORNERS); do \
-	  $(PYTHON) -m phasor.carrier at $$c | while read name at; do \
-	    $(SIGNOFF) sim signoff/dill_phasor.toml carrier --corner $$c --samples 0 --at $$at --out build/carrier/sens/$$c/$$name; \
-	  done; \
-	done; \
-	for c in $(SENS_CORNERS); do $(PYTHON) -m phasor.carrier sens build/carrier/sens/$$c; done
+# Each corner's vdd +-10 mV, temp +-10 K and clock duty 49 / 51 % (phasor.carrier at), one run a
+# point in its own folder; `make -j2 carrier-sens` runs two at a time. A point's folder is emptied
+# and rerun on every call.
+SENS_POINTS := vdd_lo vdd_hi temp_lo temp_hi duty_lo duty_hi
+SENS_RUNS := $(foreach c,$(SENS_CORNERS),$(foreach p,$(SENS_POINTS),sens/$(c)/$(p)))
+carrier-sens: $(SENS_RUNS)
+	@for c in $(SENS_CORNERS); do $(PYTHON) -m phasor.carrier sens build/carrier/sens/$$c || exit 1; done
+
+.PHONY: $(SENS_RUNS)
+$(SENS_RUNS): sens/%:
+	-$(SIGNOFF) sim signoff/dill_phasor.toml carrier --corner $(word 1,$(subst /, ,$*)) --samples 0 -j 1 \
+	  --at $$($(PYTHON) -m phasor.carrier at $(word 1,$(subst /, ,$*)) $(word 2,$(subst /, ,$*))) --out build/carrier/sens/$*
 
 clean:
 	rm -rf build

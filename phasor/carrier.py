@@ -3,7 +3,7 @@ the junction steps they add (bench tb/blocks/carrier_tb.sp).
 
     python3 -m phasor.carrier bench [--dir RUN_FOLDER]    the bench's post (signoff; $SIGNOFF_DIR)
     python3 -m phasor.carrier summary RUN_FOLDER...       mean and sigma of each figure over runs
-    python3 -m phasor.carrier at CORNER                   the sensitivity runs' --at arguments
+    python3 -m phasor.carrier at CORNER [POINT]           the sensitivity runs' --at arguments
     python3 -m phasor.carrier sens FOLDER                 figures' change per 10 mV, 10 K, 1 % duty
 
 Conventions (architecture, "Conventions"; rtl/phase_mapper.sv). A phase is the lag, in degrees of
@@ -17,10 +17,10 @@ IS (the Q carrier alone, code 0). The carrier that carries no current still has 
 its switch pair, and its feedthrough reaches the output: the phase of a carrier state moves by
 degrees with the select of the idle carrier. So each carrier state is measured twice, once with
 the idle carrier in each polarity: 16 windows, which are the two ends of the static curve in each
-of the four carrier quadrants, direct and rotated. In each window the select lines (ROTL, SGIL,
-SGQL, and the sink's steering gate) hold still; phasor/carrier.py finds the boundaries on those
-lines and reads the last READ_PERIODS carrier periods before each boundary. A window gives no
-figure unless its read starts at least MIN_SETTLE after the window began and the mean phase of
+of the four carrier quadrants, direct and rotated. In each window the control lines (ROTL, SGIL,
+SGQL and the sink's two steering gates) hold still; the post finds the boundaries on those lines
+and reads the last READ_PERIODS carrier periods that end GUARD before each boundary. A window gives
+no figure unless its read starts at least MIN_SETTLE after the window began and the mean phases of
 the first and the second half of its crossings differ by at most HALVES_DEG.
 
 Each window gives a phasor M = A exp(-j phi): phi the lag at the limiter output, A the fundamental
@@ -387,6 +387,7 @@ def main(argv=None):
     s.add_argument("folders", nargs="+")
     a = sub.add_parser("at")
     a.add_argument("corner")
+    a.add_argument("point", nargs="?", help="one point (e.g. vdd_lo): print its NAME=VALUE alone")
     d = sub.add_parser("sens")
     d.add_argument("folder", help="holds one run folder per point, named as `at` names them")
     args = ap.parse_args(argv)
@@ -396,8 +397,14 @@ def main(argv=None):
         elif args.cmd == "summary":
             summary(args.folders)
         elif args.cmd == "at":
-            for name, at in at_points(args.corner):
-                print(name, at)
+            points = dict(at_points(args.corner))
+            if args.point:
+                if args.point not in points:
+                    raise MeasureError(f"no sensitivity point {args.point}: {', '.join(points)}")
+                print(points[args.point])
+            else:
+                for name, at in points.items():
+                    print(name, at)
         else:
             sens(args.folder)
     except MeasureError as error:

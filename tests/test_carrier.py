@@ -316,3 +316,21 @@ def test_stuck_select_line_fails(tmp_path):
     np.savetxt(tmp_path / "carrier.dat", data, fmt="%.9e")
     with pytest.raises(MeasureError, match="never switched"):
         carrier.figures(tmp_path)
+
+
+def test_summary_gives_mean_and_sigma_over_runs(tmp_path, capsys):
+    # two runs whose I duty term is +0.6 and +1.0: mean 0.8, sigma (n - 1) 0.2828
+    for k, shift in enumerate((0.0, 0.4)):
+        folder = tmp_path / f"run{k}"
+        folder.mkdir()
+        write_run(folder, lambda key: known_lag(key) + (shift if state_of(key) == (0, 0, 1) else 0.0))
+    assert carrier.main(["summary", str(tmp_path / "run0"), str(tmp_path / "run1")]) == 0
+    line = [l for l in capsys.readouterr().out.splitlines() if l.startswith("duty_i_dir_deg:")][0]
+    words = line.split()
+    assert float(words[words.index("mean") + 2]) == pytest.approx(0.8, abs=0.005)
+    assert float(words[words.index("sigma") + 2]) == pytest.approx(0.2828, abs=0.005)
+
+
+def test_summary_of_one_run_fails(tmp_path):
+    write_run(tmp_path, known_lag)
+    assert carrier.main(["summary", str(tmp_path)]) == 1

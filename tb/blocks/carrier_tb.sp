@@ -140,8 +140,12 @@ xpa op on vddpa 0 pa_load
 xwop op 0 cparasitic c=20f
 xwon on 0 cparasitic c=20f
 
-* A first guess for the unit-current reference, as tb/harness.sp (Newton can miss VB under mismatch)
+* First guesses for the operating point. VB as tb/harness.sp (Newton can miss it under mismatch). The
+* divider's master holds while the clock stands at CKP low, so at DC it is bistable: it gets the
+* state that reset gives it (I = 1, Q = 0, levels VDD and VDD - 0.5 V); without it seed 9 at tt
+* failed gmin and source stepping (notes/failures.md). IS floats (no current, its switch off).
 .nodeset v(vb)=0.27 v(xbias.vbx)=0.27
+.nodeset v(xlo.dip)=1.2 v(xlo.din)=0.7 v(xlo.dqp)=0.7 v(xlo.dqn)=1.2 v(is)=1.1
 
 .tran 1p {t_stop} 0 4p
 .control

@@ -47,6 +47,8 @@ that every failure stands in `signoff/pending`, the one list of what is not met 
 
     make sim     # the main job: the function bench at typical (signoff sim, schematic)
     make test    # the tests: pytest, then signoff run on every configuration in signoff/
+    make carrier-seeds      # the carrier-state bench under 20 mismatch seeds at typical
+    make -j2 carrier-sens   # theta_rot and quadrature sensitivities about each corner
 
 `make build` compiles the mapper for d_cosim and the LUT builder; `make tables` regenerates the
 sizing tables (tables/, from phasor/tables.py); `make r1` sweeps the static phase per code (R1).
@@ -108,6 +110,22 @@ tables/mos_tt.csv at the unit's 7.8 µA) and 0.27 V at ss_cold (0.110 + 0.114, t
 
 **R9**: C(IC) = C(IS) = 0.71 pF at code 128, tt (tb/blocks/dac_cap_tb.sp: bias + dac_array, with
 the wire estimate of 0.18 pF a bus); the extracted value waits for the layout.
+
+**Carrier states (T1, T7, T8, T11).** The carrier-state bench (tb/blocks/carrier_tb.sp, post
+phasor/carrier.py; bias, lo_gen, quad, limiter and the PA driver's input, the DAC replaced by a
+switchable full-scale sink of kit devices) reads the output phase of the eight carrier states (I and
+Q, direct and rotated, each polarity) at the limiter output in one transient. Each state is run
+twice, with the idle carrier in either polarity, because that carrier's feedthrough moves the output
+by about 1.6 degrees; the two runs of a state are averaged as phasors. It prints each state's phase,
+theta_rot per state and carrier, the I/Q quadrature error (each carrier the mean of its
+polarities), each carrier's duty term (negative minus positive polarity, minus 180), the
+ROT-dependent delay differences, the divider's own quadrature, and a first-order estimate of the
+junction step that the states add at words 192 and 64 when quadrant 0's table is used in quadrants
+1-3. Its rows (signoff/dill_phasor.toml): carrier_quadrature (at most 0.5 degrees at every corner)
+and, under 8 mismatch seeds at typical, one sigma row a term: the four duty terms and the three
+ROT-dependent delays at most 0.3 degrees, the direct and rotated I/Q skew at most 0.7. `make
+carrier-seeds` runs 20 seeds and summarises them; `make -j2 carrier-sens` measures theta_rot per
+10 mV and per 10 K and the quadrature error per 1 % of clock duty about each corner.
 
 What is not met or not built stands in `signoff/pending`, which CI prints: each row of the
 specification not yet met or built (keys `dill_phasor:spec:ROW`, `dill_phasor:goals:...`) and each

@@ -145,3 +145,34 @@ tb/blocks/ at tt unless a corner is named.
   stopped with the slave transparent, where its input (I = 1) and the reset branch (Q = 0) fight.
   Fix: the clock stops with CKP high, so the slave holds and the master follows it; ss_hot then
   reads -145.09 dBc/Hz (high range).
+
+## Carrier-state bench (tb/blocks/carrier_tb.sp, phasor/carrier.py)
+
+- **The idle carrier moved the active one by degrees.** With the whole full scale on IS (the Q
+  carrier alone), toggling SGI moved the output 3.4 deg at tt (build/carrier/sw_tt): the idle I
+  pair still commutates its LO into the loads, and that feedthrough flips with its select. Eight
+  windows with the idle select held would read it as a duty term: I- minus I+ came out 176.7 deg
+  (-3.3 deg) at tt with the idle Q held at Q+, against -0.1 deg once it is cancelled. Fix: every
+  carrier state is run with the idle carrier in both polarities (16 windows, each a carrier
+  quadrant's curve end) and a state's phasor is the mean of its two windows.
+- **The DAC stand-in's switch took > 5 ns to settle.** Its steering gates (~0.6 pF each) were
+  driven by kit buffers, then kit inverters, supplied from VSW: their PMOS see only VSG = VSW
+  (0.6 V at ss_hot), so the edges took 1.3-3 ns; switching both gates at once collapsed the sink's
+  drain and kicked VB by 9 mV through the sink's gate-drain capacitance. Fix: drivers as sample_ff's
+  (an NMOS follower from the supply, pulsed, for the edge, a PMOS from VSW to hold, an NMOS pull-down)
+  and make before break (the IS gate first, the IC gate 0.15 ns later). What stays (about 4 ns at
+  ss_hot) is the idle side's node floating up and VSW recovering; that window is 1.6 ns longer.
+- **The crossing just before a boundary moved** by 0.05-0.2 deg at every select change and by
+  0.5 deg before the sink's switch, whose IS gate moves 0.15 ns before the IC gate that the first
+  post watched. Fix: both steering gates are recorded, a change's lines are taken together, and a
+  window's read ends 0.25 ns before the first of them crosses.
+- **The first windows had not settled**: the present lo_gen takes about 5 ns from the clock's start
+  to settle within 0.1 deg at ss_hot (VBN and the CMOS paths), and 1.7-2.5 ns after each select
+  (tt to the slow corners), with creeps of 0.02-0.05 deg/ns afterwards. The post refused them
+  (halves 0.1 deg apart or more). Fix: the first window ends at 7.2 ns and each lasts 4.4 ns,
+  75 ns in all (about 5 CPU-min a run at tt); a faster lo_gen may shorten t_first, t_win, t_sink.
+- **Seed 9 at tt lost its operating point** (20-seed run): Newton, gmin and source stepping failed
+  and ngspice fell back to a transient operating point, which the post refuses. Cause: with the
+  clock standing (CKP low) the divider's master holds, so at DC it is bistable, and nothing set its
+  state. Fix: a .nodeset of the divider's four nets to the state reset gives them (I = 1, Q = 0) and
+  of the floating IS node; seed 9 then converges with gmin stepping like the others.
