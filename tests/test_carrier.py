@@ -334,3 +334,26 @@ def test_summary_gives_mean_and_sigma_over_runs(tmp_path, capsys):
 def test_summary_of_one_run_fails(tmp_path):
     write_run(tmp_path, known_lag)
     assert carrier.main(["summary", str(tmp_path)]) == 1
+
+
+def test_sensitivity_points_straddle_the_corner(capsys):
+    assert carrier.main(["at", "ss_hot", "vdd_lo"]) == 0
+    assert capsys.readouterr().out.strip() == "vdd=1.13"
+    assert carrier.main(["at", "ss_cold", "temp_hi"]) == 0
+    assert capsys.readouterr().out.strip() == "temp=-30"
+    assert carrier.main(["at", "tt", "duty_hi"]) == 0
+    assert capsys.readouterr().out.strip() == "ck_duty=0.51"
+    assert carrier.main(["at", "tt", "vdd_middle"]) == 1
+
+
+def test_sensitivity_is_the_change_per_unit(tmp_path, capsys):
+    # theta_rot 49.0 at the low point and 48.0 at the high one, 20 mV apart: -0.5 deg per 10 mV
+    for name, theta in (("vdd_lo", 49.0), ("vdd_hi", 48.0), ("temp_lo", 48.0), ("temp_hi", 48.0),
+                        ("duty_lo", 48.0), ("duty_hi", 48.0)):
+        folder = tmp_path / "tt" / name / "run"
+        folder.mkdir(parents=True)
+        write_run(folder, lambda key: known_lag(key) + (theta - 48.0 if key[1] else 0.0))
+    assert carrier.main(["sens", str(tmp_path / "tt")]) == 0
+    out = capsys.readouterr().out
+    line = [l for l in out.splitlines() if "d_theta_rot_deg_per_10mV" in l][0]
+    assert float(line.split("=")[1].split()[0]) == pytest.approx(-0.5, abs=0.005)

@@ -56,9 +56,14 @@ vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}
 vddpa vddpa 0 {vdd}
 
-* 5 GHz clock, as tb/harness.sp (running from the start; CKP rising crossings at 12.5 ps + k 200 ps)
-vckp ckp_s 0 pulse(0.6 0.9 0 25p 25p {ck_duty * 200p - 25p} 200p)
-vckn ckn_s 0 pulse(0.9 0.6 0 25p 25p {ck_duty * 200p - 25p} 200p)
+* 5 GHz clock, as tb/harness.sp (0.6..0.9 V a side, 25 ps edges, 50 ohm; CKP rising crossings at
+* 12.5 ps + k 200 ps), but standing at its crossing (0.75 V both sides) at the operating point: with
+* the clock held at CKP low, half of lo_gen's CML latches (the divider's master and two reset
+* retimers) hold, so the DC solution is bistable in three places, and 2 of 20 seeds at tt lost their
+* operating point (notes/failures.md); at the crossing every latch is half open and the solution
+* is unique. The repeated part (r=25p) is one period from the first edge's top.
+vckp ckp_s 0 pwl(0 0.75 12.5p 0.75 25p 0.9 {ck_duty * 200p} 0.9 {ck_duty * 200p + 25p} 0.6 200p 0.6 225p 0.9) r=25p
+vckn ckn_s 0 pwl(0 0.75 12.5p 0.75 25p 0.6 {ck_duty * 200p} 0.6 {ck_duty * 200p + 25p} 0.9 200p 0.9 225p 0.6) r=25p
 rckp ckp_s ckp 50
 rckn ckn_s ckn 50
 
@@ -140,10 +145,9 @@ xpa op on vddpa 0 pa_load
 xwop op 0 cparasitic c=20f
 xwon on 0 cparasitic c=20f
 
-* First guesses for the operating point. VB as tb/harness.sp (Newton can miss it under mismatch). The
-* divider's master holds while the clock stands at CKP low, so at DC it is bistable: it gets the
-* state that reset gives it (I = 1, Q = 0, levels VDD and VDD - 0.5 V); without it seed 9 at tt
-* failed gmin and source stepping (notes/failures.md). IS floats (no current, its switch off).
+* First guesses for the operating point: VB as tb/harness.sp (Newton can miss it under mismatch);
+* the divider's nets in the state reset gives them (I = 1, Q = 0: VDD and VDD - 0.5 V); IS, which
+* floats (no current, its switch off).
 .nodeset v(vb)=0.27 v(xbias.vbx)=0.27
 .nodeset v(xlo.dip)=1.2 v(xlo.din)=0.7 v(xlo.dqp)=0.7 v(xlo.dqn)=1.2 v(is)=1.1
 

@@ -171,8 +171,11 @@ tb/blocks/ at tt unless a corner is named.
   (tt to the slow corners), with creeps of 0.02-0.05 deg/ns afterwards. The post refused them
   (halves 0.1 deg apart or more). Fix: the first window ends at 7.2 ns and each lasts 4.4 ns,
   75 ns in all (about 5 CPU-min a run at tt); a faster lo_gen may shorten t_first, t_win, t_sink.
-- **Seed 9 at tt lost its operating point** (20-seed run): Newton, gmin and source stepping failed
-  and ngspice fell back to a transient operating point, which the post refuses. Cause: with the
-  clock standing (CKP low) the divider's master holds, so at DC it is bistable, and nothing set its
-  state. Fix: a .nodeset of the divider's four nets to the state reset gives them (I = 1, Q = 0) and
-  of the floating IS node; seed 9 then converges with gmin stepping like the others.
+- **Seeds 9 and 15 at tt lost their operating point** (20-seed runs): Newton, gmin and source
+  stepping failed and ngspice fell back to a transient operating point, which the post refuses;
+  five of twenty seeds needed source stepping. Cause: with the clock standing at CKP low, the
+  divider's master and two of the reset retimer's latches in lo_gen hold, so the DC solution is
+  bistable in three places. A .nodeset of the divider's nets saved seed 9 but not seed 15. Fix: the
+  bench's clock stands at its crossing (0.75 V both sides) at the operating point and starts from
+  there; every latch is then half open, and all five hard seeds converge with gmin stepping alone.
+  tb/harness.sp holds the clock at CKP low in the same way (the whole-circuit benches).
