@@ -169,8 +169,9 @@ tb/blocks/ at tt unless a corner is named.
 - **The first windows had not settled**: the present lo_gen takes about 5 ns from the clock's start
   to settle within 0.1 deg at ss_hot (VBN and the CMOS paths), and 1.7-2.5 ns after each select
   (tt to the slow corners), with creeps of 0.02-0.05 deg/ns afterwards. The post refused them
-  (halves 0.1 deg apart or more). Fix: the first window ends at 7.2 ns and each lasts 4.4 ns,
-  75 ns in all (about 5 CPU-min a run at tt); a faster lo_gen may shorten t_first, t_win, t_sink.
+  (halves 0.1 deg apart or more). Fix: the first window ends at 7.2 ns (8.8 ns since, below) and
+  each lasts 4.4 ns, 75-77 ns in all (about 5.4 CPU-min a run at tt); a faster-settling lo_gen may
+  shorten t_first, t_win and t_sink, which the post then judges the same way.
 - **Seeds 9 and 15 at tt lost their operating point** (20-seed runs): Newton, gmin and source
   stepping failed and ngspice fell back to a transient operating point, which the post refuses;
   five of twenty seeds needed source stepping. Cause: with the clock standing at CKP low, the
@@ -178,4 +179,6 @@ tb/blocks/ at tt unless a corner is named.
   bistable in three places. A .nodeset of the divider's nets saved seed 9 but not seed 15. Fix: the
   bench's clock stands at its crossing (0.75 V both sides) at the operating point and starts from
   there; every latch is then half open, and all five hard seeds converge with gmin stepping alone.
+  Started from there, ss_hot's first window settled more slowly (0.05 deg per 0.4 ns still at
+  7 ns; the post refused it): the first window now ends at 8.8 ns.
   tb/harness.sp holds the clock at CKP low in the same way (the whole-circuit benches).
