@@ -29,7 +29,8 @@
 * each window's last four carrier periods (ending 0.25 ns before its boundary) and refuses any
 * window that has not settled. Timing, from runs with long windows (notes/failures.md): the present
 * lo_gen settles within 0.1 deg in about 2.5 ns after a select at ss_hot and ss_cold (1.7 ns at
-* tt), starts up in about 5 ns at ss_hot, and the sink's switch takes about 4 ns at ss_hot.
+* tt), starts up in about 7 ns at ss_hot (from the clock standing at its crossing), and the sink's
+* switch takes about 4 ns at ss_hot.
 * Writes carrier.dat: OP-ON, XP-XN, the divider's I (dip-din) and Q (dqp-dqn), ROTL, SGIL, SGQL and
 * the sink's two steering gates. Prints (post, python3 -m phasor.carrier bench): the eight states'
 * phases, the terms derived from them and the junction steps they add.
@@ -39,7 +40,7 @@
 * pin, through the buffer (cells/lo_gen.sp: the divider's count holds for ~+/-50 ps about that)
 .param t_rst=0.44n
 * boundaries: window k (1..16) ends at bk; the window after the sink's switch (b8) is t_sink longer
-.param t_first=7.2n t_win=4.4n t_sink=1.6n
+.param t_first=8.8n t_win=4.4n t_sink=1.6n
 .param b1={t_first} b2={t_first + t_win} b3={t_first + 2 * t_win} b4={t_first + 3 * t_win}
 .param b5={t_first + 4 * t_win} b6={t_first + 5 * t_win} b7={t_first + 6 * t_win}
 .param b8={t_first + 7 * t_win} b9={t_first + 8 * t_win + t_sink} b10={t_first + 9 * t_win + t_sink}
@@ -56,9 +57,14 @@ vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}
 vddpa vddpa 0 {vdd}
 
-* 5 GHz clock, as tb/harness.sp (running from the start; CKP rising crossings at 12.5 ps + k 200 ps)
-vckp ckp_s 0 pulse(0.6 0.9 0 25p 25p {ck_duty * 200p - 25p} 200p)
-vckn ckn_s 0 pulse(0.9 0.6 0 25p 25p {ck_duty * 200p - 25p} 200p)
+* 5 GHz clock, as tb/harness.sp (0.6..0.9 V a side, 25 ps edges, 50 ohm; CKP rising crossings at
+* 12.5 ps + k 200 ps), but standing at its crossing (0.75 V both sides) at the operating point: with
+* the clock held at CKP low, half of lo_gen's CML latches (the divider's master and two reset
+* retimers) hold, so the DC solution is bistable in three places, and 2 of 20 seeds at tt lost their
+* operating point (notes/failures.md); at the crossing every latch is half open and the solution
+* is unique. The repeated part (r=25p) is one period from the first edge's top.
+vckp ckp_s 0 pwl(0 0.75 12.5p 0.75 25p 0.9 {ck_duty * 200p} 0.9 {ck_duty * 200p + 25p} 0.6 200p 0.6 225p 0.9) r=25p
+vckn ckn_s 0 pwl(0 0.75 12.5p 0.75 25p 0.6 {ck_duty * 200p} 0.6 {ck_duty * 200p + 25p} 0.9 200p 0.9 225p 0.6) r=25p
 rckp ckp_s ckp 50
 rckn ckn_s ckn 50
 
@@ -140,8 +146,11 @@ xpa op on vddpa 0 pa_load
 xwop op 0 cparasitic c=20f
 xwon on 0 cparasitic c=20f
 
-* A first guess for the unit-current reference, as tb/harness.sp (Newton can miss VB under mismatch)
+* First guesses for the operating point: VB as tb/harness.sp (Newton can miss it under mismatch);
+* the divider's nets in the state reset gives them (I = 1, Q = 0: VDD and VDD - 0.5 V); IS, which
+* floats (no current, its switch off).
 .nodeset v(vb)=0.27 v(xbias.vbx)=0.27
+.nodeset v(xlo.dip)=1.2 v(xlo.din)=0.7 v(xlo.dqp)=0.7 v(xlo.dqn)=1.2 v(is)=1.1
 
 .tran 1p {t_stop} 0 4p
 .control
