@@ -257,6 +257,18 @@ tb/blocks/lo_gen_tb.sp, the carrier bench tb/blocks/carrier_tb.sp (limiter outpu
   junction step's old word is word 0 (captured early), and the step that keeps the code is 704 -> 192
   (w -> w+512 on one entry), whose old word is 704's second period; one word fewer (27.9 ns).
 
+- **Word J's curve was a tie.** The junction bench aimed word J = 192 at the junction itself, so the
+  LUT builder's choice between the direct and the rotated curve for J was decided by the fifth
+  printed decimal of the two phases; with the rebuilt lo_gen at tt it gave J a direct entry. Fix:
+  the junction lies midway between words J - 1 and J (targets j + (i - J + 0.5) step), so J - 1 is
+  the last direct word and J the first rotated one, each half a word from it.
+- **The whole signoff run stayed over 180 CPU-minutes once the carrier-state bench was added**
+  (about 5 CPU-minutes a run, 12 runs). Fixes: the junction's step transient steps J-1 .. J+1
+  (three words, 17.9 ns, in place of five and 27.9 ns): 12.9 CPU-minutes at ff_cold (22.2 before
+  this and the rebuilt lo_gen); the carrier bench's windows cut to what the rebuilt lo_gen needs
+  (3.6 ns a window, 62 ns in all, in place of 4.4 ns and 77 ns; below); four seeds in CI, twenty
+  by `make carrier-seeds`.
+
 ## Carrier-state bench (tb/blocks/carrier_tb.sp, phasor/carrier.py)
 
 - **The idle carrier moved the active one by degrees.** With the whole full scale on IS (the Q
@@ -293,3 +305,10 @@ tb/blocks/lo_gen_tb.sp, the carrier bench tb/blocks/carrier_tb.sp (limiter outpu
   Started from there, ss_hot's first window settled more slowly (0.05 deg per 0.4 ns still at
   7 ns; the post refused it): the first window now ends at 8.8 ns.
   tb/harness.sp holds the clock at CKP low in the same way (the whole-circuit benches).
+- **The windows were sized for the first-cut lo_gen** (t_first 8.8 ns, 4.4 ns a window, 77 ns a run).
+  With the rebuilt lo_gen, nominal runs at ss_hot and ss_cold: after a select the output comes within
+  0.05 deg of its final phase in 1.1-2.6 ns; read as if cut to 3.6 ns, every select window passes the
+  post's halves check (at most 0.06 deg) and reads within 0.044 deg of the 4.4 ns window; 3.2 ns
+  refused three windows at ss_hot. The window after the sink's switch needs 5.4 ns or more (5.0 ns
+  refused at both corners), the first window ends settled 5.3 ns into the run. Now t_first 5.6 ns,
+  t_win 3.6 ns, t_sink 2.2 ns: 62 ns a run.
