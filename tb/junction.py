@@ -13,8 +13,8 @@ below 180 degrees, with entries trimmed at the same junction of quadrant 0 (R3).
    codes close). Each curve's phase is a quadratic in the code through its three points. The junction is
    midway between the curves' ends at the junction (direct code 0, rotated code 255: the gaps);
    words J - 1 and J (J = 192) aim half a word below and above it, each word one step of 360/1024
-   degrees on. The codes of words J-1
-   (direct) and J, J+1 (rotated) are predicted on the quadratics.
+   degrees on. The codes of words J-2,
+   J-1 (direct) and J .. J+2 (rotated) are predicted on the quadratics.
    (Predictions from the ideal curves miss by up to 30 codes: the filtered, limited carrier sum bends
    the static curve, 0.25 deg a code near a = 0.3 and 0.45 near a = 0.7 at tt.)
 2. Trim transient, the whole circuit with the mapper co-simulated: four words, the codes MARGIN
@@ -25,10 +25,10 @@ below 180 degrees, with entries trimmed at the same junction of quadrant 0 (R3).
    on the calibrated curves. The bench gives no figure unless every target lies between the two
    measured phases of its curve (the trim bracketed it).
 3. The LUT builder (model/lut_build.sv, +half=upper) places J midway between the calibrated ends and
-   picks the three entries J-1 .. J+1 from the calibrated curves over each bracket. The bench gives
+   picks the five entries J-2 .. J+2 from the calibrated curves over each bracket. The bench gives
    no figure unless each pick lies within half a code's phase of its target.
-4. Step: a third transient, the whole circuit, loads those three entries and steps the words
-   256+191 .. 256+193 (the junction below 180 degrees, an odd carrier quadrant: codes complemented by
+4. Step: a third transient, the whole circuit, loads those five entries and steps the words
+   256+190 .. 256+194 (the junction below 180 degrees, an odd carrier quadrant: codes complemented by
    the mapper).
 Prints step_deg (the largest step between consecutive words), every measured phase, the predicted
 and picked codes.
@@ -55,10 +55,7 @@ from phasor.post import MAPPER_LATENCY, READ_WINDOW, sclk_falls, word_phases  # 
 
 STEP_DEG = 360.0 / 1024.0
 J_NOMINAL = 192
-# The junction step (J-1 -> J) and the rotated curve's first ordinary step (J -> J+1); until the
-# CI budget's cut (R5, T9) the direct curve's last step (J-2 -> J-1) was stepped too: an ordinary
-# step of the direct curve, 0.36 degree at tt in the last run that stepped it.
-WORDS = range(J_NOMINAL - 1, J_NOMINAL + 2)
+WORDS = range(J_NOMINAL - 2, J_NOMINAL + 3)
 QUADRANT = 1  # steps are taken one quadrant on from the calibration
 
 # Block transient: (rotated, code) in the order run, each held for its time in BLOCK_HOLDS, the

@@ -263,11 +263,10 @@ tb/blocks/lo_gen_tb.sp, the carrier bench tb/blocks/carrier_tb.sp (limiter outpu
   the junction lies midway between words J - 1 and J (targets j + (i - J + 0.5) step), so J - 1 is
   the last direct word and J the first rotated one, each half a word from it.
 - **The whole signoff run stayed over 180 CPU-minutes once the carrier-state bench was added**
-  (about 5 CPU-minutes a run, 12 runs). Fixes: the junction's step transient steps J-1 .. J+1
-  (three words, 17.9 ns, in place of five and 27.9 ns): 12.9 CPU-minutes at ff_cold (22.2 before
-  this and the rebuilt lo_gen); the carrier bench's windows cut to what the rebuilt lo_gen needs
-  (3.6 ns a window, 62 ns in all, in place of 4.4 ns and 77 ns; below); four seeds in CI, twenty
-  by `make carrier-seeds`.
+  (about 5 CPU-minutes a run, 12 runs). Fixes: the carrier bench's windows cut to what the rebuilt
+  lo_gen needs (3.6 ns a window, 62 ns in all, in place of 4.4 ns and 77 ns; below), four seeds in
+  CI and twenty by `make carrier-seeds`. A junction step of three words (J-1 .. J+1) was tried and
+  taken back: the edge_step row is defined on two words either side of the junction (446-450).
 
 ## Carrier-state bench (tb/blocks/carrier_tb.sp, phasor/carrier.py)
 
