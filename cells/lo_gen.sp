@@ -2,19 +2,31 @@
 * polarity and its direct or rotated (about 45 deg later) phase, driving the quad's switch gates.
 *
 * Divider (master xm -> I on dip/din, slave xs -> Q on dqp/dqn; Q lags I by the clock's high time)
-* -> per carrier: polarity crossbar (lo_xbar) -> direct pair of the driver, and -> delay stage
-* (lo_dly) -> rotated pair of the driver; the driver (lo_drv) is the ROT select. All CML after the
-* divider; two stages on the direct path, three on the rotated one. Reset: RSTB retimed to CK by
-* xra..xrd; the divider's I output first rises on the 4th CKP rising edge after RSTB rises.
+* -> per carrier: polarity crossbar (lo_xbar) -> retiming latch (lo_tlatch, clocked as the divider
+* latch of that carrier) -> direct pair of the driver, and -> delay stage (lo_dly) -> rotated pair
+* of the driver; the driver (lo_drv) is the ROT select. All CML after the divider. The retiming
+* latch launches each carrier's edges from the clock again after the polarity is chosen, so that
+* the divider's and the crossbar's edge errors (which flip with the polarity, and give duty terms)
+* do not reach the LO lines; its own errors do not flip with the polarity. Its regeneration also
+* gives the driver square 0.5 V inputs. Direct path: retimer, driver; rotated: retimer, delay
+* stage, driver. Reset: RSTB retimed to CK by xra..xrd; the divider's I output first rises on the
+* 4th CKP rising edge after RSTB rises; the Q retiming latch is held at Q = 0 with the slave.
 *
-* Ports: CKP CKN 5 GHz, 0.3 V p-p a side about 0.75 V. RSTB CMOS, active low. ROTL SGIL SGQL and
-* complements: CMOS, 1 = rotated / I inverted / Q inverted (LOIP follows dip when SGIL = ROTL = 0).
+* Ports: CKP CKN 5 GHz, 0.3 V p-p a side about 0.75 V (each line drives four 48 um clock-pair
+* gates and the reset chain's). RSTB CMOS, active low. ROTL SGIL SGQL and complements: CMOS,
+* 1 = rotated / I inverted / Q inverted (LOIP follows dip when SGIL = ROTL = 0).
 * VBN: CML tail gate (sg13_lv_nmos w=4u l=0.5u ng=2 carries 100 uA at tt); lo_gen draws no current
-* from it. LOIP LOIN LOQP LOQN: CML into the quad gates (about 245 fF a line with wire), high about
-* VDD, low about VDD - 0.26 V, crossing about VDD - 0.15 V at tt (swing 0.17-0.20 V at ss).
+* from it. LOIP LOIN LOQP LOQN: CML into the quad gates (about 245 fF a line with wire); at tt
+* high VDD - 0.014 V, low VDD - 0.40 V, crossing VDD - 0.22 V (tb/blocks/lo_gen_tb.sp, quad as
+* load); swing 0.30 V at ss_hot, 0.32 V at ss_cold, 0.46 V at ff_cold. Supply current 10.1 mA at
+* tt, 7.7 mA at ss_hot, 13.1 mA at ff_cold.
 *
 * Sizing: tables/mos_<corner>.csv (|VDS| 0.4 V). A tail unit is the VBN reference device, 4u/0.5u
-* ng=2 at 100 uA (25 uA/um). rppd: R ~ 260 ohm/sq x l/w + 35 ohm um/w at tt (+10 % at wcs).
+* ng=2 at 100 uA (25 uA/um); every tail follows VBN, about 75 % of tt at ss_hot. rppd: R ~ 260
+* ohm/sq x l/w + 35 ohm um/w at tt (+10 % at wcs); sigma about 1.5 %/sqrt(w l / um2), and about
+* 1 fF a node for the areas here, so loads are drawn large. sg13_lv_nmos VGS sigma (kit mismatch,
+* 60 draws, 25 uA/um): 12u/0.13u 4.3 mV, 24u/0.13u 3.1, 40u/0.13u 2.4 (at L=0.13 the kit's
+* length spread sets a floor of about 2 mV), 16u/0.2u 2.0.
 * Reasons behind the sizes and what failed before: notes/failures.md (lo_gen).
 
 * CMOS inverter, L = 0.13 um; sizes per instance (tables/inv_tt.csv rows).
@@ -23,30 +35,59 @@ xn Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng={ngn}
 xp Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng={ngp}
 .ends lo_inv
 
-* Divider CML latch, 1.2 mA; transparent while CK > CKB. D = (DP, DN), Q = (QP, QN). FP/FN: gates of
+* Divider CML latch, 0.8 mA; transparent while CK > CKB. D = (DP, DN), Q = (QP, QN). FP/FN: gates of
 * a third branch of the tail into QP/QN (reset): at VDD it takes the tail and holds Q = 0.
+* Its load is its own latch and two crossbar gates (6 um) a node; the retiming latch behind the
+* crossbar sets the LO edges, so the divider needs only to divide, with swing for the crossbar.
 .subckt lo_dlatch DP DN CK CKB QP QN FP FN VBN VDD VSS
-* loads 486 ohm (w=2u l=3.6u): 0.5 V a side at 1.05 mA (the tail in triode under the 0.75 V clock);
-* each output also carries two crossbar gates (~35 fF): ~75 fF a node, tau ~36 ps
-xrp VDD QP VSS rppd w=2u l=3.6u
-xrn VDD QN VSS rppd w=2u l=3.6u
-* track pair: 0.6 mA each at balance in 14 um = 43 uA/um, mos_tt n L=0.13 VGS 0.71 gm/ID 7.7
-xdp QN DP st VSS sg13_lv_nmos w=14u l=0.13u ng=2
-xdn QP DN st VSS sg13_lv_nmos w=14u l=0.13u ng=2
-* latch pair: 50 uA/um at balance, mos_tt n L=0.13 gm/ID 7.2: gm*R = 4.3 mS * 486 = 2.1
-xlp QN QP sh VSS sg13_lv_nmos w=12u l=0.13u ng=2
-xln QP QN sh VSS sg13_lv_nmos w=12u l=0.13u ng=2
-* clock pair: 1.2 mA in 60 um = 20 uA/um, mos_tt n L=0.13 VGS 0.625: tail node ~0.24 V
-xct st CK t VSS sg13_lv_nmos w=60u l=0.13u ng=12
-xch sh CKB t VSS sg13_lv_nmos w=60u l=0.13u ng=12
-* forcing branch: mos_tt n L=0.13 VGS 0.75: 57.6 uA/um x 20 um = 1.15 mA, the whole tail
-xfp QP FP t VSS sg13_lv_nmos w=20u l=0.13u ng=2
-xfn QN FN t VSS sg13_lv_nmos w=20u l=0.13u ng=2
-* tail: 12 units (1.2 mA), 48u/0.5u ng=24
-xt t VBN VSS VSS sg13_lv_nmos w=48u l=0.5u ng=24
+* loads 607 ohm (w=4u l=9.1u, 36 um2: 0.26 % sigma): 0.39 V a side at tt as run (the tail in
+* triode under the 0.75 V clock), 0.26 V at ss_hot
+xrp VDD QP VSS rppd w=4u l=9.1u
+xrn VDD QN VSS rppd w=4u l=9.1u
+* track pair: 0.4 mA each at balance in 10 um = 40 uA/um, mos_tt n L=0.13 VGS 0.70 gm/ID 7.7
+xdp QN DP st VSS sg13_lv_nmos w=10u l=0.13u ng=2
+xdn QP DN st VSS sg13_lv_nmos w=10u l=0.13u ng=2
+* latch pair: 50 uA/um at balance, gm/ID 7.2: gm*R = 2.9 mS * 607 = 1.7
+xlp QN QP sh VSS sg13_lv_nmos w=8u l=0.13u ng=2
+xln QP QN sh VSS sg13_lv_nmos w=8u l=0.13u ng=2
+* clock pair: 0.8 mA in 48 um = 17 uA/um, VGS 0.62: tail node ~0.24 V
+xct st CK t VSS sg13_lv_nmos w=48u l=0.13u ng=8
+xch sh CKB t VSS sg13_lv_nmos w=48u l=0.13u ng=8
+* forcing branch: gate at VDD, 57.6 uA/um x 12 um = 0.7 mA at VGS 0.75 V, more at its ~0.95 V:
+* the whole tail
+xfp QP FP t VSS sg13_lv_nmos w=12u l=0.13u ng=2
+xfn QN FN t VSS sg13_lv_nmos w=12u l=0.13u ng=2
+* tail: 8 units (0.8 mA), 32u/0.5u ng=16
+xt t VBN VSS VSS sg13_lv_nmos w=32u l=0.5u ng=16
 .ends lo_dlatch
 
-* Retimer CML latch, 0.1 mA; transparent while CK > CKB.
+* Retiming latch of one carrier, 1.4 mA; transparent while CK > CKB, the same clock phase as the
+* divider latch that makes this carrier, with D = that latch's own D through the crossbar, which
+* settles about 40 ps (tt) before CK rises: so its output edges start at CK's edges. It drives the
+* driver's direct pair (24 um) and the delay stage (16u/0.2u): ~60 fF a node with its drains.
+* FP/FN as in lo_dlatch (reset: the Q carrier's latch holds Q = 0 with the slave).
+.subckt lo_tlatch DP DN CK CKB QP QN FP FN VBN VDD VSS
+* loads 460 ohm (w=5u l=8.6u, 43 um2: 0.23 % sigma, ~2.4 fF): 0.55 V a side at tt, 0.41 V at
+* ss_hot, enough to switch the driver's 24 um pair fully
+xrp VDD QP VSS rppd w=5u l=8.6u
+xrn VDD QN VSS rppd w=5u l=8.6u
+* track pair: 0.7 mA each at balance in 12 um = 58 uA/um, mos_tt n L=0.13 VGS 0.75 gm/ID 6.6;
+* L=0.13 for speed (16u/0.2u pairs here cost 2 % of carrier at ss_hot)
+xdp QN DP st VSS sg13_lv_nmos w=12u l=0.13u ng=2
+xdn QP DN st VSS sg13_lv_nmos w=12u l=0.13u ng=2
+* latch pair: the same density: gm*R = 6.6 * 0.7 mA * 460 = 2.1
+xlp QN QP sh VSS sg13_lv_nmos w=12u l=0.13u ng=2
+xln QP QN sh VSS sg13_lv_nmos w=12u l=0.13u ng=2
+* clock pair: 1.4 mA in 48 um = 29 uA/um, VGS 0.66
+xct st CK t VSS sg13_lv_nmos w=48u l=0.13u ng=8
+xch sh CKB t VSS sg13_lv_nmos w=48u l=0.13u ng=8
+* forcing branch as in lo_dlatch (the I carrier's has its gates at VSS: equal loads)
+xfp QP FP t VSS sg13_lv_nmos w=12u l=0.13u ng=2
+xfn QN FN t VSS sg13_lv_nmos w=12u l=0.13u ng=2
+* tail: 14 units (1.4 mA), 56u/0.5u ng=28
+xt t VBN VSS VSS sg13_lv_nmos w=56u l=0.5u ng=28
+.ends lo_tlatch
+
 .subckt lo_rlatch DP DN CK CKB QP QN VBN VDD VSS
 * loads: 3.44 kohm x 0.1 mA = 0.34 V per side; ~8 fF a node, tau ~ 28 ps
 xrp VDD QP VSS rppd w=0.5u l=6.5u
@@ -95,64 +136,68 @@ xpb OUTP OUTN VDD VDD sg13_lv_pmos w=2.5u l=0.13u
 
 * ---------------------------------------------------------------------------------------------
 * Polarity crossbar of one carrier: OUTP follows INP while SG = 0 (pair a), INN while SG = 1 (pair b).
-* The select switches steer one tail between the pairs, one on as the other turns off.
-.subckt lo_xbar INP INN SG SGB OUTP OUTN VBL VDD VSS
-* loads 447 ohm (w=2u l=3.3u): 0.45 V a side at 1.0 mA; ~72 fF a node (driver and delay gates,
-* drains): tau ~32 ps
-xrp VDD OUTP VSS rppd w=2u l=3.3u
-xrn VDD OUTN VSS rppd w=2u l=3.3u
-* pairs: 0.5 mA each at balance in 16 um = 31 uA/um, mos_tt n L=0.2 VGS 0.61 gm/ID 8; L=0.2 for
-* matching (the kit's 2 nm length spread moves VTH 2.3 mV at L=0.13, 0.6 mV at 0.2) at about half
-* the gate load of 24u/0.26u, which the divider could not drive at ss_hot (notes/failures.md)
-xa1 OUTN INP sa VSS sg13_lv_nmos w=16u l=0.2u ng=2
-xa2 OUTP INN sa VSS sg13_lv_nmos w=16u l=0.2u ng=2
-xb1 OUTP INP sb VSS sg13_lv_nmos w=16u l=0.2u ng=2
-xb2 OUTN INN sb VSS sg13_lv_nmos w=16u l=0.2u ng=2
-* select switches, gate at VDD: 0.8 mS/um at VDS 30 mV (tt, build/x/sw): 26 mS, 40 mV at 1 mA
-xsa sa SGB t VSS sg13_lv_nmos w=32u l=0.13u ng=4
-xsb sb SG t VSS sg13_lv_nmos w=32u l=0.13u ng=4
-* tail: 10 units (1.0 mA), 40u/0.5u ng=20
-xt t VBL VSS VSS sg13_lv_nmos w=40u l=0.5u ng=20
-xw1 OUTP VSS cparasitic c=5f
-xw2 OUTN VSS cparasitic c=5f
+* The select switches steer one tail between the pairs, one on as the other turns off. It drives the
+* retiming latch's track pair only (12 um, ~20 fF a node): small and fast, for the latch's setup.
+.subckt lo_xbar INP INN SG SGB OUTP OUTN VBN VDD VSS
+* loads 1.2 kohm (w=2u l=9u, 18 um2: 0.36 %): 0.6 V a side at 0.5 mA
+xrp VDD OUTP VSS rppd w=2u l=9u
+xrn VDD OUTN VSS rppd w=2u l=9u
+* pairs: 0.25 mA each at balance in 6 um = 42 uA/um, mos_tt n L=0.13 VGS 0.70 gm/ID 7.7; their
+* offsets (4.9 mV) move only the latch's data, not its edges
+xa1 OUTN INP sa VSS sg13_lv_nmos w=6u l=0.13u ng=2
+xa2 OUTP INN sa VSS sg13_lv_nmos w=6u l=0.13u ng=2
+xb1 OUTP INP sb VSS sg13_lv_nmos w=6u l=0.13u ng=2
+xb2 OUTN INN sb VSS sg13_lv_nmos w=6u l=0.13u ng=2
+* select switches, gate at VDD: 0.8 mS/um at VDS 30 mV (tt): 13 mS, 40 mV at 0.5 mA
+xsa sa SGB t VSS sg13_lv_nmos w=16u l=0.13u ng=2
+xsb sb SG t VSS sg13_lv_nmos w=16u l=0.13u ng=2
+* tail: 5 units (0.5 mA), 20u/0.5u ng=10
+xt t VBN VSS VSS sg13_lv_nmos w=20u l=0.5u ng=10
+xw1 OUTP VSS cparasitic c=3f
+xw2 OUTN VSS cparasitic c=3f
 .ends lo_xbar
 
-* Delay stage of the rotated path: its output pole, 824 ohm into the driver's rotated gates (MOS
-* capacitance, ~110 fF with this stage's drains), sets theta_rot; at the limiter output (carrier
-* bench) 44.6 deg at tt, 47.6 ss_hot, 46.2 ss_cold, 42.4 ff_cold. OUTP follows INP.
-.subckt lo_dly INP INN OUTP OUTN VBL VDD VSS
-* loads 824 ohm (w=2u l=6.2u): 0.49 V a side at 0.6 mA
-xrp VDD OUTP VSS rppd w=2u l=6.2u
-xrn VDD OUTN VSS rppd w=2u l=6.2u
-* pair: 0.3 mA each at balance in 16 um = 19 uA/um, mos_tt n L=0.2 VGS 0.56 gm/ID 9.6
-xa OUTN INP t VSS sg13_lv_nmos w=16u l=0.2u ng=2
-xb OUTP INN t VSS sg13_lv_nmos w=16u l=0.2u ng=2
-* tail: 6 units (0.6 mA), 24u/0.5u ng=12
-xt t VBL VSS VSS sg13_lv_nmos w=24u l=0.5u ng=12
+* Delay stage of the rotated path: its output pole, 1.15 kohm into the driver's rotated gates
+* (40u/0.13u, ~55 fF) and its own drains and wire, ~75 fF, sets theta_rot; at the limiter output
+* (carrier bench) 45.6 deg at tt, 48.1 ss_hot, 47.1 ss_cold, 43.2 ff_cold. OUTP follows INP.
+.subckt lo_dly INP INN OUTP OUTN VBN VDD VSS
+* loads 1.15 kohm (w=4u l=17.5u, 70 um2: 0.18 %): 0.46 V a side at 0.4 mA; the load's mismatch
+* moves the pole of one side (rot_skew)
+xrp VDD OUTP VSS rppd w=4u l=17.5u
+xrn VDD OUTN VSS rppd w=4u l=17.5u
+* pair: 0.2 mA each at balance in 16 um = 12.5 uA/um, mos_tt n L=0.2 VGS 0.53 gm/ID 10.8; L=0.2
+* for matching (2.0 mV against 4.3 mV at 12u/0.13u), its edge is slow anyway
+xa OUTN INP t VSS sg13_lv_nmos w=16u l=0.2u ng=4
+xb OUTP INN t VSS sg13_lv_nmos w=16u l=0.2u ng=4
+* tail: 4 units (0.4 mA), 16u/0.5u ng=8
+xt t VBN VSS VSS sg13_lv_nmos w=16u l=0.5u ng=8
 xw1 OUTP VSS cparasitic c=3f
 xw2 OUTN VSS cparasitic c=3f
 .ends lo_dly
 
 * ROT select and quad driver of one carrier: OUTP follows DP while ROT = 0, RP while ROT = 1. The two
 * pairs share the loads; the select switches steer one tail between them.
-.subckt lo_drv DP DN RP RN ROT ROTB OUTP OUTN VBL VDD VSS
-* loads 199 ohm (w=4u l=2.8u) into ~245 fF a line (quad gate and wire) and these drains: 1.5 mA
-* gives 0.3 V when fully switched; tau ~50-55 ps
-xrp VDD OUTP VSS rppd w=4u l=2.8u
-xrn VDD OUTN VSS rppd w=4u l=2.8u
-* pairs: 0.75 mA each at balance in 32 um = 23 uA/um, mos_tt n L=0.2 VGS 0.575 gm/ID 9: switches
-* fully at about +-0.3 V in; L=0.2 keeps their sources 0.3 V up at ss_cold (L=0.13: 0.25 V)
-xd1 OUTN DP sd VSS sg13_lv_nmos w=32u l=0.2u ng=4
-xd2 OUTP DN sd VSS sg13_lv_nmos w=32u l=0.2u ng=4
-* rotated pair twice as wide (12 uA/um, gm/ID ~12): its gates are the delay stage's capacitance, in
-* place of a MOS capacitor, and its offset over the delay stage's slower edge is 1/sqrt(2) smaller
-xr1 OUTN RP sr VSS sg13_lv_nmos w=64u l=0.2u ng=8
-xr2 OUTP RN sr VSS sg13_lv_nmos w=64u l=0.2u ng=8
-* select switches, gate at VDD: 0.8 mS/um at VDS 30 mV (tt): 38 mS, 40 mV at 1.5 mA
+.subckt lo_drv DP DN RP RN ROT ROTB OUTP OUTN VBN VDD VSS
+* loads 216 ohm (w=8u l=6.4u, 51 um2: 0.21 %) into ~245 fF a line (quad gate and wire) and these
+* drains (~45 fF): 2.1 mA gives 0.45 V when fully switched at tt, 0.33 V at ss_hot (the tail at
+* 75 %, R +10 %): the LO's fundamental, not its edge rate, sets the carrier, and the tail current
+* holds it at the slow corner (1.5 mA into 199 ohm left 0.17 V at ss_hot); tau ~60 ps
+xrp VDD OUTP VSS rppd w=8u l=6.4u
+xrn VDD OUTN VSS rppd w=8u l=6.4u
+* direct pair: 1.05 mA each at balance in 24 um = 44 uA/um, mos_tt n L=0.13 VGS 0.70 gm/ID 7.7:
+* switches fully at about +-0.3 V, the retiming latch gives +-0.55 V (tt) and +-0.41 V (ss_hot);
+* L=0.13 and 24 um keep its drains off the LO line (32u/0.2u pairs: 7 % less carrier at ss_hot)
+xd1 OUTN DP sd VSS sg13_lv_nmos w=24u l=0.13u ng=4
+xd2 OUTP DN sd VSS sg13_lv_nmos w=24u l=0.13u ng=4
+* rotated pair wider (26 uA/um, gm/ID 9.1): it switches fully on the delay stage's softer, smaller
+* edge, and its gates are the delay stage's capacitance (no MOS capacitor there)
+xr1 OUTN RP sr VSS sg13_lv_nmos w=40u l=0.13u ng=8
+xr2 OUTP RN sr VSS sg13_lv_nmos w=40u l=0.13u ng=8
+* select switches, gate at VDD: 0.8 mS/um at VDS 30 mV (tt): 38 mS, 55 mV at 2.1 mA
 xsd sd ROTB t VSS sg13_lv_nmos w=48u l=0.13u ng=8
 xsr sr ROT t VSS sg13_lv_nmos w=48u l=0.13u ng=8
-* tail: 15 units (1.5 mA), 60u/0.5u ng=30
-xt t VBL VSS VSS sg13_lv_nmos w=60u l=0.5u ng=30
+* tail: 21 units (2.1 mA), 84u/0.5u ng=42
+xt t VBN VSS VSS sg13_lv_nmos w=84u l=0.5u ng=42
 .ends lo_drv
 
 * ---------------------------------------------------------------------------------------------
@@ -162,7 +207,7 @@ xt t VBL VSS VSS sg13_lv_nmos w=60u l=0.5u ng=30
 * (clocked drains, select changes) stay off the VBN that the limiter shares
 xrv VBN vbl VSS rppd w=0.5u l=5u
 xdec VSS vbl VSS VSS sg13_lv_nmos w=20u l=10u ng=2
-* clock distribution to six latches
+* clock distribution to eight latches
 xwcp CKP VSS cparasitic c=10f
 xwcn CKN VSS cparasitic c=10f
 
@@ -175,8 +220,8 @@ xw3 dqp VSS cparasitic c=5f
 xw4 dqn VSS cparasitic c=5f
 * reset retiming: RSTB (and its complement) -> two rising-edge flip-flops on CK (xra/xrb,
 * xrc/xrd, the first and last at 0.2 mA); xrbf turns rdn into rfn (VDD in reset, VSS when running),
-* the gate of the slave's forcing branch (its twin in the slave and both in the master have their
-* gates at VSS: equal loads). The first latch's setup is the aperture of the count.
+* the gate of the forcing branch of the slave and of the Q retiming latch (the other forcing
+* branches have their gates at VSS: equal loads). The first latch's setup is the aperture of the count.
 xib1 RSTB rsn VDD VSS lo_inv wn=1u wp=2u
 xra RSTB rsn CKN CKP rap ran vbl VDD VSS lo_rlatchf
 xrb rap ran CKP CKN rbp rbn vbl VDD VSS lo_rlatch
@@ -187,7 +232,7 @@ xw5 rfn VSS cparasitic c=3f
 
 * select inverters: each port sees one small gate (the 30 fF select wire and these 4-17 fF), and
 * the select switches get edges of their own: the ROT pair drives two 48 um switch gates (~150 fF,
-* inv_tt Wn=4 FO4 78 ps 20-80 %, here FO ~9), each SG one 32 um gate (~50 fF, Wn=2 FO ~6). Each
+* inv_tt Wn=4 FO4 78 ps 20-80 %, here FO ~9), each SG one 16 um gate (~25 fF, Wn=2 FO ~3). Each
 * complement comes from the other port, so both switches of a pair move together.
 xir ROTLB rot VDD VSS lo_inv wn=4u wp=8u ngp=2
 xirb ROTL rotb VDD VSS lo_inv wn=4u wp=8u ngp=2
@@ -196,12 +241,16 @@ xisib SGIL sgib VDD VSS lo_inv wn=2u wp=4u
 xisq SGQLB sgq VDD VSS lo_inv wn=2u wp=4u
 xisqb SGQL sgqb VDD VSS lo_inv wn=2u wp=4u
 
-* per carrier: polarity crossbar, delay of the rotated path, ROT select and driver
-xxi dip din sgi sgib xip xin vbl VDD VSS lo_xbar
-xxq dqp dqn sgq sgqb xqp xqn vbl VDD VSS lo_xbar
-xdi xip xin rip rin vbl VDD VSS lo_dly
-xdq xqp xqn rqp rqn vbl VDD VSS lo_dly
+* per carrier: polarity crossbar, retiming latch, delay of the rotated path, ROT select and driver.
+* I: the crossbar takes not Q (the master's D) and its latch is clocked as the master, so that tip
+* follows dip; Q: the crossbar takes I (the slave's D), its latch is clocked as the slave.
+xxi dqn dqp sgi sgib xip xin vbl VDD VSS lo_xbar
+xxq dip din sgq sgqb xqp xqn vbl VDD VSS lo_xbar
+xti xip xin CKP CKN tip tin VSS VSS vbl VDD VSS lo_tlatch
+xtq xqp xqn CKN CKP tqp tqn rfn VSS vbl VDD VSS lo_tlatch
+xdi tip tin rip rin vbl VDD VSS lo_dly
+xdq tqp tqn rqp rqn vbl VDD VSS lo_dly
 * the 30 fF of wire on each LO line is counted in quad (cells/dill_phasor.sp)
-xvi xip xin rip rin rot rotb LOIP LOIN vbl VDD VSS lo_drv
-xvq xqp xqn rqp rqn rot rotb LOQP LOQN vbl VDD VSS lo_drv
+xvi tip tin rip rin rot rotb LOIP LOIN vbl VDD VSS lo_drv
+xvq tqp tqn rqp rqn rot rotb LOQP LOQN vbl VDD VSS lo_drv
 .ends lo_gen

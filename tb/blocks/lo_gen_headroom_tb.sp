@@ -3,7 +3,7 @@
 * Run: python3 -m phasor.kit tb/blocks/lo_gen_headroom_tb.sp --corner ss_cold --out build/runs/lo_gen_hr_ss_cold
 * The lo_gen block bench's circuit (clock, VBN reference, selects through kit inverters, the quad as
 * load) runs 3 ns direct (ROT = 0), then 3 ns rotated (ROT = 1). For each tail device (divider
-* master and slave, crossbar, delay stage, driver; I carrier) it prints VDS - VDSAT (VDSAT from the
+* master and slave, crossbar, retiming latch, delay stage, driver; I carrier) it prints VDS - VDSAT (VDSAT from the
 * kit's model, vdss) at the LOIP-LOIN rising crossings in the last period of each half, the worse
 * of two crossings, and its minimum over that period; and the driver's select-switch drop.
 
@@ -54,14 +54,15 @@ xss is vbd 0 0 sg13_lv_nmos w=40u l=0.5u ng=20
 
 .options method=gear reltol=1e-4
 .control
-save v(loip) v(loin) v(xlo.xm.t) v(xlo.xs.t) v(xlo.xxi.t) v(xlo.xdi.t) v(xlo.xvi.t) v(xlo.xvi.sd) v(xlo.xvi.sr)
+save v(loip) v(loin) v(xlo.xm.t) v(xlo.xs.t) v(xlo.xxi.t) v(xlo.xdi.t) v(xlo.xvi.t) v(xlo.xti.t) v(xlo.xvi.sd) v(xlo.xvi.sr)
 + @n.xlo.xm.xt.nsg13_lv_nmos[vdss] @n.xlo.xs.xt.nsg13_lv_nmos[vdss] @n.xlo.xxi.xt.nsg13_lv_nmos[vdss]
-+ @n.xlo.xdi.xt.nsg13_lv_nmos[vdss] @n.xlo.xvi.xt.nsg13_lv_nmos[vdss]
++ @n.xlo.xdi.xt.nsg13_lv_nmos[vdss] @n.xlo.xvi.xt.nsg13_lv_nmos[vdss] @n.xlo.xti.xt.nsg13_lv_nmos[vdss]
 tran 0.5p 6n
 let vl = v(loip) - v(loin)
 let m_div_m = v(xlo.xm.t) - @n.xlo.xm.xt.nsg13_lv_nmos[vdss]
 let m_div_s = v(xlo.xs.t) - @n.xlo.xs.xt.nsg13_lv_nmos[vdss]
 let m_xbar = v(xlo.xxi.t) - @n.xlo.xxi.xt.nsg13_lv_nmos[vdss]
+let m_ret = v(xlo.xti.t) - @n.xlo.xti.xt.nsg13_lv_nmos[vdss]
 let m_dly = v(xlo.xdi.t) - @n.xlo.xdi.xt.nsg13_lv_nmos[vdss]
 let m_drv = v(xlo.xvi.t) - @n.xlo.xvi.xt.nsg13_lv_nmos[vdss]
 let sw_dir = v(xlo.xvi.sd) - v(xlo.xvi.t)
@@ -69,7 +70,7 @@ let sw_rot = v(xlo.xvi.sr) - v(xlo.xvi.t)
 foreach half 2.2n 5.2n
   meas tran tc1 when vl=0 rise=1 from=$half
   meas tran tc2 when vl=0 rise=2 from=$half
-  foreach m m_div_m m_div_s m_xbar m_dly m_drv
+  foreach m m_div_m m_div_s m_xbar m_ret m_dly m_drv
     meas tran a1 find $m at=$&tc1
     meas tran a2 find $m at=$&tc2
     meas tran amin min $m from=$&tc1 to=$&tc2

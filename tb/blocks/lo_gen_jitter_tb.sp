@@ -6,7 +6,9 @@
 * 1. Frozen: the clock held (CKP = CKN = 0.75 V through its 50 ohm), direct, SG = 0, and
 *    .nodeset puts both sides of every differential node at one level, so that the operating point
 *    is the balanced one: the divider's latches at their crossing (their positive feedback
-*    linearised there, gm R about 2, a gain of about -1 at 20 MHz), the crossbar, the delay stage
+*    linearised there, gm R about 2, a gain of about -1 at 20 MHz), the crossbar, the retiming
+*    latch (as the divider's: an upper bound, since the latch launches its edges from the clock and
+*    the noise before it does not move them), the delay stage
 *    and the driver at theirs (LOIP = LOIN). .op, then .noise of V(LOIP, LOIN) at 20 MHz
 *    (.options sparse: KLU breaks .noise). Valid only if LOIP - LOIN and dip - din are under 2 mV.
 *    (SGI at mid-supply, to balance the crossbar with the divider latched, was tried: the select
@@ -14,6 +16,10 @@
 *    311 nV/rtHz, and dominate; not a state the circuit is ever in.)
 * 2. Transient (the lo_gen block bench's circuit, direct, SG = 0): slope_v_ps, the slope of
 *    LOIP - LOIN at its rising crossings (mean of four), and the LO crossing level.
+* Not valid for lo_gen with its retiming latches (notes/failures.md, lo_gen round 2): frozen at the
+* clock's crossing, each retiming latch's cross-coupled pair is linearised at gm R about 1.06 (half
+* its 1.4 mA), so the frozen gain is near singular and the deck reads 862 nV/rtHz at ss_hot, an
+* artefact of the frozen state; a valid estimate needs the latch frozen transparent.
 * Prints lo_noise_nv_rthz (one-sided density at LOIP - LOIN), slope_v_ps, jitter_fs_rthz =
 * S^0.5 / slope, and lo_pn_dbc = 10 log10(w_c^2 S / (2 slope^2)): the single-sideband phase noise
 * that this jitter gives the 2.5 GHz carrier at 20 MHz offset.
@@ -57,7 +63,8 @@ xss is vbd 0 0 sg13_lv_nmos w=40u l=0.5u ng=20
 vnin nin 0 dc 0 ac 1
 xrnin nin 0 0 rppd w=1u l=1u
 .nodeset v(xlo.dip)={vdd-0.25} v(xlo.din)={vdd-0.25} v(xlo.dqp)={vdd-0.25} v(xlo.dqn)={vdd-0.25}
-.nodeset v(xlo.xip)={vdd-0.22} v(xlo.xin)={vdd-0.22} v(xlo.rip)={vdd-0.25} v(xlo.rin)={vdd-0.25}
+.nodeset v(xlo.xip)={vdd-0.3} v(xlo.xin)={vdd-0.3} v(xlo.rip)={vdd-0.23} v(xlo.rin)={vdd-0.23}
+.nodeset v(xlo.tip)={vdd-0.28} v(xlo.tin)={vdd-0.28}
 .nodeset v(loip)={vdd-0.15} v(loin)={vdd-0.15}
 
 .options method=gear reltol=1e-4 sparse
