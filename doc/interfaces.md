@@ -28,10 +28,10 @@ blocks' own; this page fixes only what crosses a port. Budgets and the plan are 
 
 | port | from → to | level | notes |
 |---|---|---|---|
-| CKP CKN | bench → lo_gen | 5 GHz, 0.3 V p-p per side, common mode 0.75 V, 25 ps edges, 50 ohm a side | clock pair of the divider's latches |
+| CKP CKN | bench → lo_gen | 5 GHz, 0.3 V p-p per side, common mode 0.75 V, 25 ps edges, 50 ohm a side | clock pairs of the divider's and the two retiming latches (four 48 um gates a line) and of the reset chain |
 | RSTB | bench → lo_gen | CMOS 0..VDD, active low | retimed to CK inside lo_gen; after release the divider starts in one defined state (R11) |
 | ROTL ROTLB SGIL SGILB SGQL SGQLB | sample_ff → lo_gen | CMOS 0..VDD, complementary | change on SCLK falling; each port is one CMOS inverter gate in lo_gen (4u/8u for ROTL/ROTLB, 2u/4u for the others) |
-| LOIP LOIN LOQP LOQN | lo_gen → quad | CML, 200 ohm and 1.5 mA a pair (0.30 V if fully switched). As built (tb/blocks/lo_gen_tb.sp, quad as load, a = 0.5): tt high VDD − 0.016, low VDD − 0.26, crossing VDD − 0.148, 10-90 % rise 139 ps, fall 98 ps; ss_hot swing 0.17 V, crossing VDD − 0.125; ss_cold 0.20 V, VDD − 0.123; ff_cold 0.31 V, VDD − 0.177 | each line drives one quad switch gate plus wire; the slow corners' softer, smaller LO costs 1.3 dB of carrier at ss_hot (notes/failures.md, lo_gen) |
+| LOIP LOIN LOQP LOQN | lo_gen → quad | CML, 216 ohm and 2.1 mA a pair (0.45 V if fully switched). As built (tb/blocks/lo_gen_tb.sp, quad as load, a = 0.5): tt high VDD − 0.014, low VDD − 0.40, crossing VDD − 0.216, 10-90 % rise 128 ps, fall 100 ps; swing 0.30 V at ss_hot, 0.32 V at ss_cold, 0.46 V at ff_cold | each line drives one quad switch gate plus wire; carrier at XP-XN 109 mV at ss_hot (noise bench), 131 mV at tt (notes/failures.md, lo_gen round 2) |
 | VBN | bias → lo_gen, limiter | gate of the CML tail mirror | reference device sg13_lv_nmos w=4u l=0.5u ng=2 carries 100 uA at tt; a tail of n·100 uA is n such devices (own instances or ng); lo_gen takes it through 2.7 kohm into 1.6 pF of its own (a local copy, no DC current) |
 | VB | bias → dac_array | gate of the unit sinks | RC filtered (corner ≤ 200 kHz); range set by RANGE |
 | VSW | bias → sample_ff | rail of the steering-gate drivers (high level of DS/DSB) | source follower off a replica; ≈ VGS(steering) + VDS(sink) |

@@ -140,6 +140,7 @@ tb/blocks/lo_gen_tb.sp, the carrier bench tb/blocks/carrier_tb.sp (limiter outpu
   crossbar, 48u driver pair and 217 ohm (about +2 mA) 0.196-0.206. With square 0.35 V inputs the
   driver and quad give 0.211 (build/x/dt*), so the loss is in the chain's gain, not the driver.
   Open: the all-CML path within 9 mA does not restore the first cut's LO at the slow corners.
+  (Answered in round 2 below: a retiming latch and a 2.1 mA driver.)
 - **The carrier states at the limiter output are set by the quad and the limiter under mismatch.**
   Carrier bench, 8 seeds, tt: duty terms sigma 2.5-2.9 deg, quadrature 1.6 and 2.8 deg, rot_skew
   3.0 deg, while lo_gen's own at its LO lines (lo_gen_tb, 8 seeds) are 1.2-1.6 deg (direct duty),
@@ -147,13 +148,105 @@ tb/blocks/lo_gen_tb.sp, the carrier bench tb/blocks/carrier_tb.sp (limiter outpu
   input (its 64u/0.13u pair, ~3.7 mV with the length spread) moves the output's rising crossings
   by V/A each way with polarity: ~2.8 deg of duty term a 3.7 mV at A = 150 mV; the quad switch
   pairs' offsets (160u/0.13u, ~3.5 mV) over the LO's slope, larger as the LO softens. Not lo_gen's
-  to fix; reported with the LO-line figures.
+  to fix; reported with the LO-line figures. (Corrected in round 2 below: a DC offset after the
+  polarity choice shifts both polarities alike and gives no duty term; a perturbation study puts
+  the duty terms in lo_gen's divider and crossbar.)
 - **The LO lines' quadrature at a = 0.5 reads 4.9 deg (first cut 2.3 deg)** in lo_gen_tb, while the
   carrier bench (one carrier at a time) reads 0.07-0.11 deg. With the quad replaced by equal
   capacitors the I and Q drivers' delays are equal (53.9 ps each). Cause: at a = 0.5 the I edges
   take the quad's output from an extreme to the middle and the Q edges from the middle to the
   other extreme, so the switches' drain voltages and Miller capacitance differ between the lines;
   softer LO edges show more of it. Not fixed; to be read at the limiter output at a = 0.5.
+
+### Round 2: a retiming latch after the crossbar (noise at ss_hot, carrier-state terms)
+
+Runs in build/lo3 (signoff sim) and build/x (probes: lo_gen + quad at a = 0.5, the quad's output
+fundamental, which reads 1.6 % under the noise bench's carrier; perturbation copies), not committed.
+
+- **noise_high missed at ss_hot: -143.75 dBc/Hz against -145** (first rebuild; first cut -145.09).
+  Seen: noise bench, high range: carrier at XP-XN 84.6 mV (first cut 98.7 mV) over the same frozen
+  floor (3.885 nV/rtHz). The LO swung 0.17 V at ss_hot (0.20 V at ss_cold), its high level 33 mV
+  under VDD. Cause: the crossbar gave the driver a triangular +-0.29 V at ss_hot, which did not
+  switch its 32u/0.2u pairs fully, and every CML tail follows VBN, whose rppd reference gives about
+  75 % of its tt current at ss_hot (VDD - VGS falls, R rises 10 %): I R falls to about 0.84 of tt
+  before any gain is lost. What the carrier needs (quad with ideal square LO lines at ss_hot):
+  0.25 V with 60 ps edges gives 112 mV, 0.30 V 115 mV, against 85.9 mV as built: a square LO of
+  about 0.3 V. Tried (probe at ss_hot): the driver at 2.0 mA alone 93.7 mV (+0.75 dB); the previous
+  attempt's retiming latch after the crossbar 101.9 mV; with the driver at 2.1 mA 105.2 mV.
+  Fix: per carrier a CML retiming latch after the crossbar, clocked as the divider latch that makes
+  that carrier (its regeneration gives the driver a square +-0.41 V at ss_hot), and the driver at
+  2.1 mA into 216 ohm (0.33 V fully switched at ss_hot) with a 24u/0.13u direct pair, whose drains,
+  not the quad's gate, were the part of the line's capacitance to cut; the rotated pair 40u/0.13u
+  with no MOS capacitor switches on the delay stage's softer edge (rotated carrier as strong as the
+  direct one). Paid for by the divider at 0.8 mA (607 ohm: it now drives two 6 um crossbar gates
+  a node), the crossbar at 0.5 mA (1.2 kohm, 6u/0.13u: it drives only the latch's track pair) and
+  the delay stage at 0.4 mA (1.15 kohm into the rotated gates). lo_gen draws 10.1 mA at tt (8.74),
+  7.7 at ss_hot, 13.1 at ff_cold; the function bench reads 19.28 mW at tt (limit 20 for the core).
+  Result, noise bench, high range: ss_hot -145.95 dBc/Hz (carrier 109.4 mV; 0.95 dB margin), tt
+  -148.51 (131.2 mV), ss_cold -147.45 (109.3 mV), ff_cold -150.83 (149.4 mV); low range ss_hot
+  -142.23, tt -144.99, ss_cold -143.94, ff_cold -147.43. LO at tt: high VDD - 0.014 V, low
+  VDD - 0.40 V, crossing VDD - 0.22 V (lo_gen_tb); swing 0.30 V at ss_hot, 0.32 ss_cold, 0.46
+  ff_cold. The lower crossing costs the DAC headroom (R6, function bench): V(IC) >= 0.521 V at tt,
+  0.411 at ss_cold (line 0.27), 0.480 at ss_hot, 0.568 at ff_cold. theta_rot at the limiter output
+  45.6 deg at tt, 48.1 ss_hot, 47.1 ss_cold, 43.2 ff_cold; quadrature 0.03-0.09 deg; the divider's
+  first I edge is still the 4th CKP edge at every corner (function bench).
+  Variants that did not serve (probe at ss_hot): every pair after the divider at L=0.2 (retiming
+  latch 16u/0.2u, driver 32u/0.2u and 48u/0.2u, delay 16u/0.2u) 97.2 mV; the latch's pairs alone at
+  L=0.2 102.4 mV; a 175 ohm driver load at the same current -1.4 %.
+- **The carrier-state terms, attempt 2: what the retiming latch and the drawn sizes bought.** The
+  mechanism (first rebuild's perturbation study): a carrier's LO duty error made before the polarity
+  crossbar flips sign with the polarity, puts a DC term I R (2d - 1) on XP-XN that flips with it and
+  moves the limiter's rising crossing, about 5 deg of duty term per 1 % of LO duty; an error made
+  after the crossbar shifts both polarities alike (I/Q or ROT skew, no duty term). The previous
+  attempt's retiming-latch experiment (its outcome not recorded then) had already cut the divider's
+  and crossbar's duty sensitivities about five times. What the latch does: its edges start at the
+  clock's, so the divider's and the crossbar's edge errors reach the LO only through the latch's
+  setup, about 25 ps at tt (crossbar output crossing 75 ps after the clock edge, latch opening at
+  100 ps). Perturbation table (one device or load at a time, carrier bench at tt, sigma of each
+  device from 60 draws of the kit's mismatch; each row counts the pair or load and its twin in the
+  other carrier; the divider's slave taken as its master mirrored, checked on its load and track
+  pair), sigma in deg, first rebuild -> round 2:
+  duty terms (I/Q, dir/rot): total 2.42-2.66 -> 1.15-1.30; divider loads 0.6-1.2 -> 0.15-0.17
+  (36 um2, and through the latch); divider track pairs 0.3-1.3 -> 0.45-0.51; latch pairs 0.6-0.9
+  -> 0.63-0.70; crossbar pairs 0.9-1.0 each -> 0.58-0.70 (sensitivity a third, sigma 4.9 mV for
+  2.3 mV at 6u/0.13u).
+  I/Q skew (dir/rot): total 2.92/3.09 -> 2.18/2.67; quad switches 2.42/2.16 -> 1.35/1.37 (the same
+  switches; the LO's slope 3.9 -> 6.9 mV/ps at tt); crossbar pair a 0.77/0.76 -> 0.45/0.50, pair b
+  0.50/0.65 -> 0.43/0.49; crossbar load 0.52/0.56 -> 0.09/0.10; driver loads 0.40/0.33 ->
+  0.13/0.15 (51 um2); driver direct pair 1.03 -> 1.22;
+  added by the latch: track pair 0.68/0.78, clock pair 0.53/0.49, latch pair 0.47/0.44, load 0.17.
+  rot_skew: total 2.13 -> 2.28; delay pair 1.42 -> 0.80 (16u/0.2u); delay load 0.62 -> 0.24
+  (70 um2); driver rotated pair 0.98 -> 1.73 and direct pair 1.03 -> 1.22 (24u and 40u at L=0.13
+  for the carrier at ss_hot, against 32u and 64u at L=0.2). rot_pol 0.36/0.26 -> 0.15/0.15.
+  8 seeds at tt (carrier bench, sigma, first rebuild -> round 2; other draws, as the netlist
+  changed; an 8-sample sigma is good to about +-25 %): duty_i_dir 2.52 -> 0.85, duty_q_dir 2.64 ->
+  2.17, duty_i_rot 2.78 -> 0.95, duty_q_rot 2.93 -> 2.47, rot_skew 3.02 -> 2.16, rot_pol_q 0.304
+  -> 0.301, rot_pol_i met -> 0.10, I/Q skew dir 1.65 -> 1.86, rot 2.79 -> 3.30.
+  Tried on the latch's setup (perturbation of the divider's load and a crossbar pair): divider
+  470 ohm and crossbar 0.9 kohm (data 13 ps earlier, less swing): the leak through the latch grew
+  2-9 times; crossbar 1.6 kohm (more swing, later data): 1.1-1.25 times. The latch leaks what its track
+  pair cannot steer fully when it opens; 607 ohm and 1.2 kohm kept.
+  Why 0.3 deg is out of reach here: 0.3 deg is 0.33 ps at 2.5 GHz, about 0.1 ps a contributor for
+  ten. A pair that differs between carrier states moves an edge by sigma(Vos) / slope: at L=0.13 the
+  kit's length spread holds sigma(Vos) near 2 mV whatever the width (160u/0.13u 2.1 mV, 240u 2.2),
+  at L=0.2 a pair costs about twice the gate capacitance for the same width, and a CML node at
+  1-2 mA into 60-250 fF slews 5-10 mV/ps: 0.2-0.4 ps a pair. The duty terms now come from what leaks
+  through a transparent latch with about 25 ps of setup; a master-slave retimer (two more latches,
+  about 2 mA) would cut that leak again, beyond the 10.5 mA budget. The I/Q and ROT skews do not
+  depend on the polarity and stay fixed on a die: what is left for them are trims loaded with the
+  table (I/Q skew and ROT skew per carrier), as review T11 foresaw.
+- **lo_gen's driver tail sits at its VDSAT at ss_cold** (tb/blocks/lo_gen_headroom_tb.sp, T14): VDS -
+  VDSAT at the LO crossing -0.001 V direct, +0.029 V rotated (first rebuild +0.12 V): fully on at
+  ss_cold the 24u/0.13u pair at 2.1 mA needs VGS 0.85 V, the 32u/0.2u pair at 1.5 mA 0.70 V
+  (tables/mos_ss_cold.csv). The clocked latches' tails
+  stay under VDSAT under the 0.75 V clock as before (divider -0.02..-0.03 V, retiming latch -0.04..
+  -0.06 V). The LO at ss_cold still swings 0.32 V and noise_high reads -147.45 there. A wider
+  direct pair would give the tail some margin back for some carrier at ss_hot; not tried yet.
+- **The LO jitter deck does not apply to the retiming latch** (tb/blocks/lo_gen_jitter_tb.sp, T13):
+  frozen at the clock's crossing, the latch's cross-coupled pair is linearised at gm R about 1 and
+  the deck reads 862 nV/rtHz at ss_hot, an artefact of the frozen state. The latch launches its
+  edges from the clock, so the divider's and crossbar's noise should leave the LO edges; a valid
+  estimate needs the latch frozen transparent. Open.
 
 ## Whole-circuit benches (integration)
 
