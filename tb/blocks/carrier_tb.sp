@@ -27,11 +27,12 @@
 * the Q window of one quadrant are that quadrant's two curve ends, with its own feedthrough.
 * phasor/carrier.py finds the boundaries on the lines at lo_gen's pins and the sink's gates, reads
 * each window's last four carrier periods (ending 0.25 ns before its boundary) and refuses any
-* window that has not settled. Timing, from the rebuilt lo_gen's windows of 4.4 ns at ss_hot and
-* ss_cold (notes/failures.md): after a select the output comes within 0.05 deg of its final phase in
-* 1.1-2.6 ns, and a window cut to 3.6 ns reads within 0.044 deg of the 4.4 ns one (halves at most
-* 0.06 deg apart); the first window settles about 2 ns after the divider's first edge (1.5 ns), and
-* the sink's switch (both steering gates and the full scale) needs a window of 5.4 ns or more.
+* window that has not settled. Timing, from runs at ss_hot and ss_cold (notes/failures.md): after a
+* select the output comes within 0.05 deg of its final phase in 1.1-2.6 ns (first rebuild of
+* lo_gen) and 1.2-2.1 ns (retimed lo_gen, ss_hot), where a 3.6 ns window was refused once (halves
+* 0.104 deg apart) and 4.4 ns ones read within 0.044 deg of each other: 4.0 ns a window; the first
+* window settles about 2 ns after the divider's first edge (1.5 ns); the sink's switch (both
+* steering gates and the full scale) needs a window of 5.4 ns or more (6.0 here).
 * Writes carrier.dat: OP-ON, XP-XN, the divider's I (dip-din) and Q (dqp-dqn), ROTL, SGIL, SGQL and
 * the sink's two steering gates. Prints (post, python3 -m phasor.carrier bench): the eight states'
 * phases, the terms derived from them and the junction steps they add.
@@ -41,7 +42,7 @@
 * pin, through the buffer (cells/lo_gen.sp: the divider's count holds for ~+/-50 ps about that)
 .param t_rst=0.44n
 * boundaries: window k (1..16) ends at bk; the window after the sink's switch (b8) is t_sink longer
-.param t_first=5.6n t_win=3.6n t_sink=2.2n
+.param t_first=5.6n t_win=4.0n t_sink=2.0n
 .param b1={t_first} b2={t_first + t_win} b3={t_first + 2 * t_win} b4={t_first + 3 * t_win}
 .param b5={t_first + 4 * t_win} b6={t_first + 5 * t_win} b7={t_first + 6 * t_win}
 .param b8={t_first + 7 * t_win} b9={t_first + 8 * t_win + t_sink} b10={t_first + 9 * t_win + t_sink}

@@ -357,7 +357,7 @@ fundamental, which reads 1.6 % under the noise bench's carrier; perturbation cop
   the last direct word and J the first rotated one, each half a word from it.
 - **The whole signoff run stayed over 180 CPU-minutes once the carrier-state bench was added**
   (about 5 CPU-minutes a run, 12 runs). Fixes: the carrier bench's windows cut to what the rebuilt
-  lo_gen needs (3.6 ns a window, 62 ns in all, in place of 4.4 ns and 77 ns; below), four seeds in
+  lo_gen needs (4.0 ns a window, 68 ns in all, in place of 4.4 ns and 77 ns; below), four seeds in
   CI and twenty by `make carrier-seeds`. A junction step of three words (J-1 .. J+1) was tried and
   taken back: the edge_step row is defined on two words either side of the junction (446-450).
 
@@ -402,5 +402,7 @@ fundamental, which reads 1.6 % under the noise bench's carrier; perturbation cop
   0.05 deg of its final phase in 1.1-2.6 ns; read as if cut to 3.6 ns, every select window passes the
   post's halves check (at most 0.06 deg) and reads within 0.044 deg of the 4.4 ns window; 3.2 ns
   refused three windows at ss_hot. The window after the sink's switch needs 5.4 ns or more (5.0 ns
-  refused at both corners), the first window ends settled 5.3 ns into the run. Now t_first 5.6 ns,
-  t_win 3.6 ns, t_sink 2.2 ns: 62 ns a run.
+  refused at both corners), the first window ends settled 5.3 ns into the run. With the retimed
+  lo_gen (round 2) at ss_hot a 3.6 ns window after SGQ fell with ROT = 1 read halves 0.104 deg apart
+  (its output came within 0.05 deg 2.12 ns after the change), and the post refused it. Now t_first
+  5.6 ns, t_win 4.0 ns, t_sink 2.0 ns: 68 ns a run.
