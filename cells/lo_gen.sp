@@ -19,7 +19,7 @@
 * from it. LOIP LOIN LOQP LOQN: CML into the quad gates (about 245 fF a line with wire); at tt
 * high VDD - 0.014 V, low VDD - 0.40 V, crossing VDD - 0.22 V (tb/blocks/lo_gen_tb.sp, quad as
 * load); swing 0.30 V at ss_hot, 0.32 V at ss_cold, 0.46 V at ff_cold. Supply current 10.1 mA at
-* tt, 7.7 mA at ss_hot, 13.1 mA at ff_cold.
+* tt, 7.7 mA at ss_hot, 12.9 mA at ff_cold.
 *
 * Sizing: tables/mos_<corner>.csv (|VDS| 0.4 V). A tail unit is the VBN reference device, 4u/0.5u
 * ng=2 at 100 uA (25 uA/um); every tail follows VBN, about 75 % of tt at ss_hot. rppd: R ~ 260

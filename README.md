@@ -214,7 +214,7 @@ tables/mos_tt.csv at the unit's 7.8 µA) and 0.27 V at ss_cold (0.110 + 0.114, t
 
 | block | mA | budget | run |
 |---|---|---|---|
-| lo_gen | 10.11 | 10.5 | tb/blocks/lo_gen_tb.sp, quad as load (build/lo3/lo_gen_tt; 13.1 at ff_cold; the first rebuild drew 8.75, the first cut 8.66) |
+| lo_gen | 10.11 | 10.5 | tb/blocks/lo_gen_tb.sp, quad as load (build/lo3/lo_gen_tt; 12.9 at ff_cold; the first rebuild drew 8.75, the first cut 8.66) |
 | quad (DAC full scale) | 2.00 | 2 | tb/blocks/quad_phase_tb.sp (signoff sim quad_phase) |
 | limiter | 3.49 | 3.5 | tb/blocks/quad_phase_tb.sp |
 | bias | 0.287 | 0.3 | tb/blocks/dac_tb.sp (build/runs/dac_tb_tt_hi) |

@@ -181,7 +181,7 @@ fundamental, which reads 1.6 % under the noise bench's carrier; perturbation cop
   direct one). Paid for by the divider at 0.8 mA (607 ohm: it now drives two 6 um crossbar gates
   a node), the crossbar at 0.5 mA (1.2 kohm, 6u/0.13u: it drives only the latch's track pair) and
   the delay stage at 0.4 mA (1.15 kohm into the rotated gates). lo_gen draws 10.1 mA at tt (8.74),
-  7.7 at ss_hot, 13.1 at ff_cold; the function bench reads 19.28 mW at tt (limit 20 for the core).
+  7.7 at ss_hot, 12.9 at ff_cold; the function bench reads 19.28 mW at tt (limit 20 for the core).
   Result, noise bench, high range: ss_hot -145.95 dBc/Hz (carrier 109.4 mV; 0.95 dB margin), tt
   -148.51 (131.2 mV), ss_cold -147.45 (109.3 mV), ff_cold -150.83 (149.4 mV); low range ss_hot
   -142.23, tt -144.99, ss_cold -143.94, ff_cold -147.43. LO at tt: high VDD - 0.014 V, low
