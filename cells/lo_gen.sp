@@ -63,7 +63,8 @@ xt t VBN VSS VSS sg13_lv_nmos w=32u l=0.5u ng=16
 
 * Retiming latch of one carrier, 1.4 mA; transparent while CK > CKB, the same clock phase as the
 * divider latch that makes this carrier, with D = that latch's own D through the crossbar, which
-* settles about 40 ps (tt) before CK rises: so its output edges start at CK's edges. It drives the
+* crosses about 25 ps (tt) before CK does: its output edges start at CK's edges, and what the
+* crossbar's timing still moves leaks through its track pair (notes/failures.md). It drives the
 * driver's direct pair (24 um) and the delay stage (16u/0.2u): ~60 fF a node with its drains.
 * FP/FN as in lo_dlatch (reset: the Q carrier's latch holds Q = 0 with the slave).
 .subckt lo_tlatch DP DN CK CKB QP QN FP FN VBN VDD VSS
@@ -88,6 +89,7 @@ xfn QN FN t VSS sg13_lv_nmos w=12u l=0.13u ng=2
 xt t VBN VSS VSS sg13_lv_nmos w=56u l=0.5u ng=28
 .ends lo_tlatch
 
+* Reset retimer CML latch, 0.1 mA; transparent while CK > CKB.
 .subckt lo_rlatch DP DN CK CKB QP QN VBN VDD VSS
 * loads: 3.44 kohm x 0.1 mA = 0.34 V per side; ~8 fF a node, tau ~ 28 ps
 xrp VDD QP VSS rppd w=0.5u l=6.5u
@@ -105,7 +107,7 @@ xch sh CKB t VSS sg13_lv_nmos w=4u l=0.13u
 xt t VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
 .ends lo_rlatch
 
-* First and last retimer latch, 0.2 mA, 0.5 V swing: the first for a short setup, the last
+* First and last reset retimer latch, 0.2 mA, 0.5 V swing: the first for a short setup, the last
 * because lo_rdrv wants more than lo_rlatch's 0.34 V.
 .subckt lo_rlatchf DP DN CK CKB QP QN VBN VDD VSS
 * loads: 2.5 kohm x ~0.19 mA = 0.48 V per side
@@ -122,8 +124,9 @@ xch sh CKB t VSS sg13_lv_nmos w=8u l=0.13u ng=2
 xt t VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4
 .ends lo_rlatchf
 
-* Reset driver: the slave's forcing gate from the last retimer latch, at CMOS levels: VDD in reset,
-* VSS when running, the same gate voltage as the three idle forcing devices, so I and Q load alike.
+* Reset driver: the forcing gate of the slave and of the Q retiming latch, from the last reset
+* retimer latch, at CMOS levels: VDD in reset, VSS when running, the same gate voltage as the idle
+* forcing devices (gates at VSS), so I and Q load alike.
 * Ratioed cross-coupled stage as in lo_c2c; input 0.72..1.2 V: n 45 and 313 uA/um, p 143 uA/um
 * (mos_tt L=0.13, |VDS| 0.4 V): Wp/Wn = 1.25 at the mean. Its falling output (the release) is the
 * NMOS pull-down, the fast edge. OUTP follows INP.
