@@ -221,7 +221,10 @@ fundamental, which reads 1.6 % under the noise bench's carrier; perturbation cop
   8 seeds at tt (carrier bench, sigma, first rebuild -> round 2; other draws, as the netlist
   changed; an 8-sample sigma is good to about +-25 %): duty_i_dir 2.52 -> 0.85, duty_q_dir 2.64 ->
   2.17, duty_i_rot 2.78 -> 0.95, duty_q_rot 2.93 -> 2.47, rot_skew 3.02 -> 2.16, rot_pol_q 0.304
-  -> 0.301, rot_pol_i met -> 0.10, I/Q skew dir 1.65 -> 1.86, rot 2.79 -> 3.30.
+  -> 0.301, rot_pol_i met -> 0.10, I/Q skew dir 1.65 -> 1.86, rot 2.79 -> 3.30. A second draw of
+  8 (--seed 2) reads duty 1.30, 1.07, 1.49, 1.22, rot_skew 2.13, rot_pol 0.20 and 0.15, I/Q skew
+  2.00 and 2.96: the first draw's Q duty terms were its own; over the 16, duty 1.16, 1.65, 1.33,
+  1.88, rot_skew 2.09, rot_pol 0.16 and 0.23, I/Q skew 1.87 and 3.04.
   Tried on the latch's setup (perturbation of the divider's load and a crossbar pair): divider
   470 ohm and crossbar 0.9 kohm (data 13 ps earlier, less swing): the leak through the latch grew
   2-9 times; crossbar 1.6 kohm (more swing, later data): 1.1-1.25 times. The latch leaks what its track
