@@ -181,7 +181,7 @@ fundamental, which reads 1.6 % under the noise bench's carrier; perturbation cop
   direct one). Paid for by the divider at 0.8 mA (607 ohm: it now drives two 6 um crossbar gates
   a node), the crossbar at 0.5 mA (1.2 kohm, 6u/0.13u: it drives only the latch's track pair) and
   the delay stage at 0.4 mA (1.15 kohm into the rotated gates). lo_gen draws 10.1 mA at tt (8.74),
-  7.7 at ss_hot, 13.1 at ff_cold; the function bench reads 19.28 mW at tt (limit 20 for the core).
+  7.7 at ss_hot, 12.9 at ff_cold; the function bench reads 19.28 mW at tt (limit 20 for the core).
   Result, noise bench, high range: ss_hot -145.95 dBc/Hz (carrier 109.4 mV; 0.95 dB margin), tt
   -148.51 (131.2 mV), ss_cold -147.45 (109.3 mV), ff_cold -150.83 (149.4 mV); low range ss_hot
   -142.23, tt -144.99, ss_cold -143.94, ff_cold -147.43. LO at tt: high VDD - 0.014 V, low
@@ -221,7 +221,10 @@ fundamental, which reads 1.6 % under the noise bench's carrier; perturbation cop
   8 seeds at tt (carrier bench, sigma, first rebuild -> round 2; other draws, as the netlist
   changed; an 8-sample sigma is good to about +-25 %): duty_i_dir 2.52 -> 0.85, duty_q_dir 2.64 ->
   2.17, duty_i_rot 2.78 -> 0.95, duty_q_rot 2.93 -> 2.47, rot_skew 3.02 -> 2.16, rot_pol_q 0.304
-  -> 0.301, rot_pol_i met -> 0.10, I/Q skew dir 1.65 -> 1.86, rot 2.79 -> 3.30.
+  -> 0.301, rot_pol_i met -> 0.10, I/Q skew dir 1.65 -> 1.86, rot 2.79 -> 3.30. A second draw of
+  8 (--seed 2) reads duty 1.30, 1.07, 1.49, 1.22, rot_skew 2.13, rot_pol 0.20 and 0.15, I/Q skew
+  2.00 and 2.96: the first draw's Q duty terms were its own; over the 16, duty 1.16, 1.65, 1.33,
+  1.88, rot_skew 2.09, rot_pol 0.16 and 0.23, I/Q skew 1.87 and 3.04.
   Tried on the latch's setup (perturbation of the divider's load and a crossbar pair): divider
   470 ohm and crossbar 0.9 kohm (data 13 ps earlier, less swing): the leak through the latch grew
   2-9 times; crossbar 1.6 kohm (more swing, later data): 1.1-1.25 times. The latch leaks what its track
