@@ -6,8 +6,9 @@
 * Sources (architecture, "Benches"): the 5 GHz clock of tb/harness.sp (0.3 V p-p a side about 0.75 V,
 * 25 ps edges, 50 ohm a side; its duty is the parameter ck_duty, the high time at the differential
 * crossing over the period); RSTB and the selects ROTL/ROTLB, SGIL/SGILB, SGQL/SGQLB from PWL sources
-* through the kit's buffers (each complement from a buffer of its own, fed the complementary level,
-* so that true and complement switch together), with the top's 30 fF select-wire loads.
+* (20 ps edges) through 1 kohm each, about a kit buffer's output resistance (each complement from a
+* source of its own, fed the complementary level, so that true and complement switch together),
+* with the top's 30 fF select-wire loads: 40-70 ps edges at lo_gen's pins.
 * DAC stand-in: the full scale of the high range (255 units) as one sink of the units' total size
 * on bias's VB, and one steering pair of the units' total size whose gates swing 0..VSW (driven as
 * sample_ff drives the array's gates). It sends all 2 mA to IC (code 255: the I carrier alone) or
@@ -38,11 +39,12 @@
 * phases, the terms derived from them and the junction steps they add.
 
 .param ck_duty=0.5
-* RSTB rises (PWL) 27 ps after the CKP rising crossing at 412.5 ps: about 90 ps after it at the
-* pin, through the buffer (cells/lo_gen.sp: the divider's count holds for ~+/-50 ps about that)
-.param t_rst=0.44n
+* RSTB's PWL starts at 470 ps and crosses mid-level at lo_gen's pin about 510 ps, about 100 ps after
+* the CKP rising crossing at 412.5 ps (cells/lo_gen.sp: the divider's count holds for ~+/-50 ps
+* about 90 ps)
+.param t_rst=0.47n
 * boundaries: window k (1..16) ends at bk; the window after the sink's switch (b8) is t_sink longer
-.param t_first=5.6n t_win=4.0n t_sink=2.0n
+.param t_first=5.0n t_win=4.0n t_sink=2.0n
 .param b1={t_first} b2={t_first + t_win} b3={t_first + 2 * t_win} b4={t_first + 3 * t_win}
 .param b5={t_first + 4 * t_win} b6={t_first + 5 * t_win} b7={t_first + 6 * t_win}
 .param b8={t_first + 7 * t_win} b9={t_first + 8 * t_win + t_sink} b10={t_first + 9 * t_win + t_sink}
@@ -70,11 +72,12 @@ vckn ckn_s 0 pwl(0 0.75 12.5p 0.75 25p 0.6 {ck_duty * 200p} 0.6 {ck_duty * 200p 
 rckp ckp_s ckp 50
 rckn ckn_s ckn 50
 
-* RSTB and RANGE (high range) through the kit's buffers
+* RSTB and RANGE (high range) through 1 kohm each: the select lines' source impedance, so that the
+* bench's CMOS lines cost no devices (eight kit buffers were a fifth of the bench's devices; R5)
 vrstb rstb_s 0 pwl(0 0 {t_rst} 0 {t_rst + 50p} {vdd})
-xbrstb rstb rstb_s vddd 0 sg13g2_buf_1
+rbrstb rstb_s rstb 1k
 vrange range_s 0 {vdd}
-xbrange range range_s vddd 0 sg13g2_buf_1
+rbrange range_s range 1k
 
 * selects, each with its complement from a complementary source
 vrot rot_s 0 pwl(0 0 {b4} 0 {b4 + t_edge} {vdd} {b12} {vdd} {b12 + t_edge} 0)
@@ -83,12 +86,12 @@ vsgi sgi_s 0 pwl(0 0 {b2} 0 {b2 + t_edge} {vdd} {b6} {vdd} {b6 + t_edge} 0 {b10}
 vsgib sgib_s 0 pwl(0 {vdd} {b2} {vdd} {b2 + t_edge} 0 {b6} 0 {b6 + t_edge} {vdd} {b10} {vdd} {b10 + t_edge} 0 {b14} 0 {b14 + t_edge} {vdd})
 vsgq sgq_s 0 pwl(0 0 {b1} 0 {b1 + t_edge} {vdd} {b3} {vdd} {b3 + t_edge} 0 {b5} 0 {b5 + t_edge} {vdd} {b7} {vdd} {b7 + t_edge} 0 {b9} 0 {b9 + t_edge} {vdd} {b11} {vdd} {b11 + t_edge} 0 {b13} 0 {b13 + t_edge} {vdd} {b15} {vdd} {b15 + t_edge} 0)
 vsgqb sgqb_s 0 pwl(0 {vdd} {b1} {vdd} {b1 + t_edge} 0 {b3} 0 {b3 + t_edge} {vdd} {b5} {vdd} {b5 + t_edge} 0 {b7} 0 {b7 + t_edge} {vdd} {b9} {vdd} {b9 + t_edge} 0 {b11} 0 {b11 + t_edge} {vdd} {b13} {vdd} {b13 + t_edge} 0 {b15} 0 {b15 + t_edge} {vdd})
-xbrot rotl rot_s vddd 0 sg13g2_buf_1
-xbrotb rotlb rotb_s vddd 0 sg13g2_buf_1
-xbsgi sgil sgi_s vddd 0 sg13g2_buf_1
-xbsgib sgilb sgib_s vddd 0 sg13g2_buf_1
-xbsgq sgql sgq_s vddd 0 sg13g2_buf_1
-xbsgqb sgqlb sgqb_s vddd 0 sg13g2_buf_1
+rbrot rot_s rotl 1k
+rbrotb rotb_s rotlb 1k
+rbsgi sgi_s sgil 1k
+rbsgib sgib_s sgilb 1k
+rbsgq sgq_s sgql 1k
+rbsgqb sgqb_s sgqlb 1k
 * select-wire loads of the top (sample_ff -> lo_gen, about 300 um)
 xwrot rotl 0 cparasitic c=30f
 xwrotb rotlb 0 cparasitic c=30f

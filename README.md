@@ -62,20 +62,21 @@ picoseconds of Verilog time the mapper is reset, its table is loaded (one LCLK p
 analog core never sees LCLK) and word 0 is registered, while the 5 GHz clock is held; the clock
 starts at 0.1 ns and RSTB rises three clock periods later (0.7 ns; the divider's I output first
 rises on the 4th CKP edge after it, R11); SCLK rises at 0.1 ns and falls at 0.8 ns, so that
-sample_ff takes word 0 early (the operating point's flip-flops hold no word), and then keeps its
-200 MHz grid. Word k leaves sample_ff on SCLK's falling edge k and is read over the 1.8 ns (four or
+sample_ff takes word 0 early (the operating point's flip-flops hold no word); its first period is
+4 ns, and from then on it keeps its 200 MHz grid (falling edges at 0.8, 6.6, 11.6 ns ...). Word k leaves sample_ff on SCLK's falling edge k and is read over the 1.8 ns (four or
 five carrier periods) before edge k + 1; the run ends 1.8 ns into its last word's read. A window
 whose two halves read phases more than 0.1° apart is still moving and gives no figure
 (phasor/measure.py `phase`).
 
 | bench | runs | simulated | corners (runs in CI) |
 |---|---|---|---|
-| function | whole circuit, mapper co-simulated: two nominal entries, the eight sector words k·128 | 42.9 ns | tt, ss_hot, ss_cold, ff_cold (4) |
-| settle | whole circuit: words 191, 704, 704, 192, 192 (steps J−1 → J+512 and w → w+512, each followed by the same word again) | 27.9 ns | ss_hot, ss_cold (2) |
+| function | whole circuit, mapper co-simulated: two nominal entries, the eight sector words k·128 | 41.9 ns | tt, ss_hot, ss_cold, ff_cold (4) |
+| settle | whole circuit: words 191, 704, 704, 192, 192 (steps J−1 → J+512 and w → w+512, each followed by the same word again) | 26.9 ns | ss_hot, ss_cold (2) |
 | junction (command, tb/junction.py) | a block transient (bias, lo_gen, quad, limiter, PA-driver load; the DAC replaced by bench sinks of dac_array's unit sizes with m = 2^k, gates at bias's VSW) reads each curve at three codes and predicts the entries' codes; a whole-circuit trim reads four words, two codes bracketing each curve's predictions, which calibrate the block's curves; the LUT builder picks the five entries (each within half a code of its target, between the trim's codes, else no figure); a whole-circuit step transient of words 446–450 | 29.0 ns block; 22.9 + 27.9 ns whole | 4 corners (4) |
 | noise (command, tb/noise.py) | one transient: carrier amplitude over six periods from 4.0 ns (RSTB high), then RSTB low, the clock stopping with CKP high at 7.4 ns; every node's final voltage seeds .op, then .noise at 20 MHz | 8.4 ns, .op, .noise | 4 corners × 2 ranges (8) |
 | mismatch | DC: bias + dac_array, IC and IS held at the quad's common source (0.622 V high, 0.665 V low: the function bench's mean at tt), steering gates at bias's VSW or VSS; code 0 and each code 2^k | 10 operating points | tt, 40 seeds × 2 ranges (80) |
 | quad_phase | block: quad + limiter, binary stand-in DAC, 29 codes (project row phase_per_code) | 29 × 3.8 ns | tt (1) |
+| carrier | block: bias, lo_gen, quad, limiter, PA-driver load; the DAC a full-scale sink steered to IC or IS; the eight carrier states, each with the idle carrier in both polarities (16 windows of 4.0 ns, 6.0 ns after the sink's switch; Results, Carrier states) | 67 ns | tt, ss_hot, and seeds 1–4 at tt (6); ss_cold and ff_cold by `signoff sim` |
 
 Kept out of CI, as make targets: `make mismatch-whole` (tb/mismatch_whole.sp, the whole circuit
 clocked with the carrier held, two codes, 12.6 ns a seed) and `make mismatch-draws`
@@ -226,18 +227,63 @@ the wire estimate of 0.18 pF a bus); the extracted value waits for the layout.
 **Carrier states (T1, T7, T8, T11).** The carrier-state bench (tb/blocks/carrier_tb.sp, post
 phasor/carrier.py; bias, lo_gen, quad, limiter and the PA driver's input, the DAC replaced by a
 switchable full-scale sink of kit devices) reads the output phase of the eight carrier states (I and
-Q, direct and rotated, each polarity) at the limiter output in one transient. Each state is run
-twice, with the idle carrier in either polarity, because that carrier's feedthrough moves the output
-by about 1.6 degrees; the two runs of a state are averaged as phasors. It prints each state's phase,
-theta_rot per state and carrier, the I/Q quadrature error (each carrier the mean of its
+Q, direct and rotated, each polarity) at the limiter output in one transient of 67 ns. Each state is
+run twice, with the idle carrier in either polarity, because that carrier's feedthrough moves the
+output by about 2 degrees; the two runs of a state are averaged as phasors. It prints each state's
+phase, theta_rot per state and carrier, the I/Q quadrature error (each carrier the mean of its
 polarities), each carrier's duty term (negative minus positive polarity, minus 180), the
 ROT-dependent delay differences, the divider's own quadrature, and a first-order estimate of the
-junction step that the states add at words 192 and 64 when quadrant 0's table is used in quadrants
-1-3. Its rows (signoff/dill_phasor.toml): carrier_quadrature (at most 0.5 degrees at every corner)
-and, under 8 mismatch seeds at typical, one sigma row a term: the four duty terms and the three
+junction step that the states add at words 192 (ROT alone changes) and 64 (ROT and a carrier's
+polarity change) when quadrant 0's table is used in quadrants 1-3. Its rows
+(signoff/dill_phasor.toml): carrier_quadrature (at most 0.5 degrees; tt and ss_hot in CI, the
+other corners by `signoff sim`) and, under mismatch seeds 1-4 at typical, one sigma row a term: the four duty terms and the three
 ROT-dependent delays at most 0.3 degrees, the direct and rotated I/Q skew at most 0.7. `make
 carrier-seeds` runs 20 seeds and summarises them; `make -j2 carrier-sens` measures theta_rot per
 10 mV and per 10 K and the quadrature error per 1 % of clock duty about each corner.
+
+Under mismatch, 20 seeds at tt (`make carrier-seeds`, schematic, the present lo_gen; sigma in
+degrees; first cut: 19 seeds of the same bench with the first-cut lo_gen):
+
+| term | first cut | present | target |
+|---|---|---|---|
+| duty, I direct / I rotated | 10.41 / 6.79 | 1.12 / 1.26 | 0.3 |
+| duty, Q direct / Q rotated | 7.86 / 5.04 | 1.49 / 1.68 | 0.3 |
+| ROT skew (theta_rot of Q minus I) | 2.57 | 2.56 | 0.3 |
+| ROT by polarity, I / Q | 3.64 / 2.84 | 0.14 / 0.20 | 0.3 |
+| I/Q skew, direct / rotated | 4.16 / 3.75 | 1.72 / 2.94 | 0.7 (the divider's own: 0.84) |
+| theta_rot (both carriers) | 1.35 | 1.09 | absorbed by the table |
+| added junction step at word 192, largest of quadrants 1-3: mean, largest | 11.8, 21.3 | 3.1, 6.9 | |
+| added junction step at word 64, same | 7.1, 14.9 | 1.4, 5.3 | |
+
+CI runs seeds 1-4, whose sample sigmas are part of these twenty (signoff/pending lists each row).
+On the whole circuit (`make function-seeds`, seeds 1-4, tt) the quarter errors read 0.45, 1.02,
+1.71 and 0.80 degrees (nominal 0.05; first cut 4.29, 9.57, 4.73, 12.82; first rebuild 1.45, 0.27,
+2.87, 2.49), and a die's rotation spreads over its quadrants by 0.18, 0.66, 0.53 and 0.34 degrees
+(first cut up to 7.06). The function words sit at a = 0.5, away from the junctions; the junction
+steps above are what the model's edge-step row is to see (not built yet).
+
+What stays, and why (notes/failures.md, lo_gen, with a perturbation table of every pair and load):
+a duty error made before the polarity choice puts a DC term I R (2d - 1) on XP-XN that flips with
+the polarity and moves the limiter's rising crossing, about 5 degrees of duty term per 1 % of LO
+duty; the retiming latch after the crossbar lets only a sixth to a third of the divider's and the
+crossbar's edge errors through. The I/Q and ROT skews do not depend on the polarity: they come from
+the quad's switch pairs, the retiming latch, the driver's pairs and the delay stage, each 0.2-0.4 ps
+of offset over slope, where 0.3 degree is 0.33 ps. So silicon would need trims loaded with the
+table, per die, measured as this bench measures them:
+- **I/Q skew**: an offset on one carrier's LO lines after the crossbar (a small current DAC into
+  one side of that carrier's driver load), which shifts both polarities of that carrier alike; the
+  range must cover about +-9 degrees (3 sigma of the rotated skew).
+- **Duty, per carrier**: an offset before the polarity crossbar (a current DAC into one side of the
+  divider output that makes the carrier), which moves the two polarities apart; range about +-5
+  degrees of duty term.
+- **ROT skew, per carrier**: an offset at the delay stage's output of one carrier; range about
+  +-8 degrees.
+None of these is built; the table as specified is shared by the quadrants and cannot hold them.
+
+Sensitivities at tt (`make carrier-sens`, tt only; the other corners not run): theta_rot moves
+-0.069 degree per +10 mV of VDD and +0.071 degree per +10 K; the quadrature error moves 1.40 degrees
+(direct; 1.35 rotated) per 1 % of the 5 GHz clock's duty (the divider's own: 1.74), so the 0.5
+degree quadrature row holds for a clock duty within about +-0.3 % of 50 % at tt.
 
 What is not met or not built stands in `signoff/pending`, which CI prints: each row of the
 specification not yet met or built (keys `dill_phasor:spec:ROW`, `dill_phasor:goals:...`) and each

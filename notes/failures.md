@@ -364,6 +364,20 @@ fundamental, which reads 1.6 % under the noise bench's carrier; perturbation cop
   CI and twenty by `make carrier-seeds`. A junction step of three words (J-1 .. J+1) was tried and
   taken back: the edge_step row is defined on two words either side of the junction (446-450).
 
+- **The whole run took 180.9 CPU-minutes with the retimed lo_gen** (fresh clone of e2f0459,
+  `.ci/run`, 25.1 min on 8 cores): over the 180 budget. The carrier bench cost 3.0 CPU-min a run in
+  eight runs, the junction 15.2 a corner, the function bench 12.0. Fixes: the carrier bench's eight
+  kit buffers on RSTB, RANGE and the selects (a fifth of its devices) became 1 kohm source
+  resistances with 20 ps source edges (2.52 CPU-min a run at ss_hot, from 2.94); its first window
+  ends at 5.0 ns; its nominal quadrature row runs at tt and ss_hot in CI, ss_cold and ff_cold by
+  `signoff sim` (README).
+- **Four seeds are a weak sigma.** Removing those buffers changed the order in which ngspice draws
+  each instance's mismatch, so seeds 1-4 drew other devices: CI's four-sample sigma of duty_q_dir
+  went from 2.43 to 0.23 deg and of the direct I/Q skew from 2.06 to 0.19, while twenty seeds read
+  about the same. A four-sample sigma has a relative standard error of about 40 %; the twenty-seed
+  run (`make carrier-seeds`) is the record, and a row that CI's four draws meet is still listed as
+  missed when the twenty miss it (signoff/pending, carrier_terms_20_seeds).
+
 ## Carrier-state bench (tb/blocks/carrier_tb.sp, phasor/carrier.py)
 
 - **The idle carrier moved the active one by degrees.** With the whole full scale on IS (the Q
@@ -408,4 +422,4 @@ fundamental, which reads 1.6 % under the noise bench's carrier; perturbation cop
   refused at both corners), the first window ends settled 5.3 ns into the run. With the retimed
   lo_gen (round 2) at ss_hot a 3.6 ns window after SGQ fell with ROT = 1 read halves 0.104 deg apart
   (its output came within 0.05 deg 2.12 ns after the change), and the post refused it. Now t_first
-  5.6 ns, t_win 4.0 ns, t_sink 2.0 ns: 68 ns a run.
+  5.6 ns, t_win 4.0 ns, t_sink 2.0 ns: 68 ns a run (t_first 5.0 ns since: 67 ns, below).
