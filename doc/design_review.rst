@@ -9,10 +9,12 @@ from its netlists, benches and the waveforms of a whole signoff run; the fourth 
 directions for rebuilding the LO path, with a behavioural model and no circuit simulation.
 
 Figures are from the schematic (no layout is drawn yet) unless a row says otherwise, and each names
-the run that made it. "CI run eba827a" is the whole ``signoff run signoff/dill_phasor.toml`` in a
-fresh clone as ``.ci/run`` runs it (2026-12-21, commit eba827a, verdict SIGNOFF OPEN); "CI run 1"
-the one before it (2026-12-20, commit a04cb85). Severity: *high* breaks a binding row or the
-product's use, *medium* hides or distorts a figure, *low* concerns the project's records.
+the run that made it. "CI run 4bbeb69" is the whole ``signoff run signoff/dill_phasor.toml`` in a
+fresh clone as ``.ci/run`` runs it (2026-12-21, commit 4bbeb69, verdict SIGNOFF OPEN), with the
+retimed lo_gen; "CI run b7275b4" and "CI run eba827a" are earlier whole runs with the first-cut
+lo_gen (2026-12-21), "CI run 1" the first (2026-12-20, commit a04cb85). Severity: *high* breaks a
+binding row or the product's use, *medium* hides or distorts a figure, *low* concerns the project's
+records.
 
 .. list-table::
    :header-rows: 1
@@ -41,8 +43,9 @@ product's use, *medium* hides or distorts a figure, *low* concerns the project's
      - sample_ff: eleven master-slave flip-flops on one clock tree, capturing on SCLK falling
      - settle bench: no figure if the output moves before SCLK falls at sample_ff; probes of DS7
        and SGIL (ds7_delay_ps, sgil_delay_ps)
-     - no output moved early in any settle run; SCLK falling to DS7 411 ps and to SGIL 312 ps at
-       tt, 582 and 445 ps at ss_hot, 595 and 430 ps at ss_cold (CI run eba827a)
+     - no output moved before SCLK fell at sample_ff in any settle run (the bench would give no
+       figure); SCLK falling to DS7 582 ps and to SGIL 427 ps at ss_hot, 592 and 412 ps at ss_cold (CI
+       run 4bbeb69); 411 and 312 ps at tt (CI run eba827a)
    * - R3: the edge-step rows could not see junctions outside quadrant 0
      - a 1 % LO duty error gives about 1 deg of step at the 157.5 deg junction and none at 67.5 deg
      - high
@@ -50,16 +53,17 @@ product's use, *medium* hides or distorts a figure, *low* concerns the project's
        446-450, odd carrier quadrant, entries through the symmetry); the model takes +-8 words
        round all four edges and eight junctions
      - junction bench (tb/junction.py), row ``edge_step``; the model's row ``edge_step_model``
-     - step_deg 0.537 tt, 0.562 ss_hot, 0.481 ss_cold, 0.517 ff_cold (CI run eba827a, schematic
-       DAC array; limit 1.0). Open: the model is not built (signoff/pending)
+     - step_deg 0.418 tt, 0.451 ss_hot, 0.624 ss_cold, 0.593 ff_cold (CI run 4bbeb69, retimed lo_gen,
+       schematic DAC array; first-cut lo_gen, CI run b7275b4: 0.539, 0.648, 0.570, 0.541); limit 1.0.
+       Open: the model's +-8 words (model not built), and the extracted array
    * - R4: the 180 deg step moved neither the DAC nor the carrier select
      - w to w + 512 keeps index, QOFF and parity: only SGI and SGQ flip
      - high
      - settle prints the worse of 128 to 640 and 191 to 704 (J - 1 to J + 512: code, ROT and both
        polarities change)
      - settle bench, row ``settling``
-     - 2.90 and 2.75 ns at ss_hot, 1.69 and 2.74 ns at ss_cold (CI run eba827a), 1.57 and 1.40 ns
-       at tt; missed at both slow corners (signoff/pending)
+     - settle_ns, 191 -> 704 and 704 -> 192: 1.91 and 2.11 ns at ss_hot and at ss_cold (CI run 4bbeb69;
+       first cut 2.65/2.05 and 2.64/2.44 ns); missed at both slow corners (signoff/pending)
    * - R5: CI would need 800-1,800 CPU-minutes
      - about 1,300 PSP devices at about 1 ps steps; the model repeated a whole-circuit transient in
        each seeded run; the junction search ran about 130 ns
@@ -75,15 +79,15 @@ product's use, *medium* hides or distorts a figure, *low* concerns the project's
      - LO swing 0.30 V a side, quad gm/ID about 15, steering about 18, sink VDSAT about 0.15 V
      - function bench prints min V(IC), V(IS) over the words (ic_min_v, is_min_v) at every corner;
        line VDSAT(steer) + VDSAT(sink) + 0.05 V from tables/mos_<corner>.csv
-     - 0.581, 0.579 V at tt and 0.479, 0.479 V at ss_cold against lines of 0.34 and 0.27 V (CI
-       run eba827a)
+     - min V(IC), V(IS) 0.521, 0.528 V at tt and 0.411, 0.413 V at ss_cold against lines of 0.34 and
+       0.27 V (CI run 4bbeb69; the retimed lo_gen's lower LO crossing took about 0.06 V)
    * - R7: the quad that headroom needs cannot be driven within the LO budget
      - about 0.24 pF a switch; fast CML drivers at 0.45 V swing need about 11 mA
      - high
      - drivers sized from the quad load, 0.30 V swing and slow edges: about 3 mA
      - power row (function.power_mw) and the per-block current table in the README
-     - 17.50 mW at tt (limit 24); lo_gen 8.66, quad 2.00, limiter 3.49, bias 0.29, sample_ff
-       0.29 mA (README, block benches)
+     - 19.28 mW at tt (CI run 4bbeb69; limit 24, core budget 20); lo_gen 10.11, quad 2.00, limiter
+       3.49, bias 0.29, sample_ff 0.29 mA (README, block benches)
    * - R8: a 256 x 10 flip-flop table clocked at 200 MHz burns about 20 mW outside the power row
      - 2,560 x 32 fJ x 200 MHz
      - high
@@ -109,22 +113,23 @@ product's use, *medium* hides or distorts a figure, *low* concerns the project's
      - noise bench (tb/noise.py): no figure unless every flip-flop node is within 10 % of a rail,
        the divider and reset latches are resolved, I(IC) - I(IS) is one unit and
        abs(V(XP) - V(XN)) < 10 mV
-     - checks pass at every corner and range (CI run eba827a; at tt, high range: -0.94 mV, 0.998
-       unit)
+     - checks pass at every corner and range (CI run 4bbeb69); carrier at XP-XN 131.2 mV at tt and
+       109.4 mV at ss_hot, high range
    * - R11: the divide-by-2 starts in either of two states
      - two instances on one clock, or any power-up: 0 deg or 180 deg against CKP
      - high
      - RSTB retimed to CK sets one state
      - function bench: no figure unless I first rises on the 4th CKP rising edge after RSTB;
        tb/blocks/lo_gen_tb.sp: two starts give the same count
-     - divider_first_edge = 4 at tt, ss_hot, ss_cold and ff_cold (CI run eba827a)
+     - divider_first_edge = 4 at tt, ss_hot, ss_cold and ff_cold (CI run 4bbeb69)
    * - S1: slow LO edges do not act as the second 60 ps pole; phase per code about 0.85 deg
      - the LO drivers' edges are set by the quad's gate; the carrier sum sees one pole
      - high
      - the second pole in the signal path (rppd series resistor and MOS capacitance to XP/XN)
      - R1 sweep; row ``phase_per_code``
-     - 22 ps second pole with a 61 ps load pole at tt; 0.448 deg a code (whole circuit, partial
-       sweep) and 0.475 deg (row phase_per_code), target 0.55 (CI run eba827a)
+     - 22 ps second pole with a 61 ps load pole at tt; 0.448 deg a code (whole circuit, partial sweep)
+       and 0.475 deg (row phase_per_code, CI run 4bbeb69), target 0.55; noise_high -148.51 dBc/Hz at tt
+       and -145.95 at ss_hot (CI run 4bbeb69)
    * - S2: the flow does not time the mapper's outputs to the falling edge that captures them
      - outputs valid a clock-to-output delay after SCLK rising; sample_ff captures on falling
      - medium
@@ -132,15 +137,25 @@ product's use, *medium* hides or distorts a figure, *low* concerns the project's
        arrival and input load
      - rows ``flow_setup``, ``flow_hold``
      - open: the flow is not built yet (signoff/pending)
-   * - T1: mismatch in lo_gen moves the carrier states by degrees; the shared table cannot absorb
-       it
-     - tb/blocks/lo_gen_tb.sp, 8 seeds at tt: theta_rot 44.0-51.7 deg, LO quadrature -1.2 to
-       +6.3 deg, LO duty 45.9-51.8 %, polarity shift 168-185 deg; function bench under seeds 1-4:
+   * - T1: mismatch in lo_gen moves the carrier states by degrees; the shared table cannot absorb it
+     - tb/blocks/lo_gen_tb.sp, 8 seeds at tt (first cut): theta_rot 44.0-51.7 deg, LO quadrature -1.2
+       to +6.3 deg, LO duty 45.9-51.8 %, polarity shift 168-185 deg; function bench under seeds 1-4:
        quarter errors 4.29, 9.57, 4.73, 12.82 deg
      - high
-     - open
-     - open
-     - open
+     - carriers kept differential after the divider (cells/lo_gen.sp): a CML polarity crossbar right
+       after the divider, then per carrier a CML retiming latch clocked as the divider latch that makes
+       that carrier, a CML delay stage for the rotated carrier, and the driver whose two input pairs
+       are the ROT select
+     - carrier-state bench tb/blocks/carrier_tb.sp (limiter output; rows carrier_* in
+       signoff/dill_phasor.toml, 4 seeds in CI, ``make carrier-seeds`` 20 seeds); ``make function-seeds``
+       (function bench, seeds 1-4, tt)
+     - function bench, seeds 1-4 at tt: quarter errors 0.45, 1.02, 1.71, 0.80 deg (first rebuild
+       without the retiming latch: 1.45, 0.27, 2.87, 2.49), every seed within 2 deg; rotation spread
+       over a die's quadrants 0.18, 0.66, 0.53, 0.34 deg (first cut up to 7.06). Carrier bench, 20
+       seeds at tt: duty terms sigma 0.58-1.08 and 1.12-1.68 deg in two draws of twenty (first cut
+       5.0-10.4), ROT by polarity 0.09-0.20 (2.8-3.6), I/Q skew 1.43-1.53 and 1.72-2.94 (3.7-4.2), ROT
+       skew 1.97 and 2.56 (2.57). The duty, ROT-skew and I/Q-skew sigmas miss their targets (0.3, 0.3,
+       0.7 deg; signoff/pending), see T11
    * - T2: the transistor junction row sees one junction type
      - words 318-322 (ROT and a polarity change) not stepped; 0.597 deg at ss_hot there
      - medium
@@ -163,33 +178,48 @@ product's use, *medium* hides or distorts a figure, *low* concerns the project's
    * - T5: slow-corner figures are read from windows that have not settled
      - windows from 2.5 ns after the edge while ss_hot settles in 2.9 ns
      - medium
-     - open
-     - open
-     - open
+     - every word read over the last 1.8 ns before the next capturing edge; a window whose two halves
+       differ by more than 0.1 deg gives no figure (phasor/measure.py, phasor/carrier.py)
+     - tests/test_measure.py and tests/test_post.py (a moving window is refused); every whole-circuit
+       and carrier run
+     - fixed: every window of CI run 4bbeb69 passed the halves check at every corner
    * - T6: the noise pass at ss_hot lies inside the estimate's own error
      - 0.09 dB of margin at ss_hot, high range
      - medium
-     - open
-     - open
-     - open
+     - open: the retimed lo_gen's square LO restored the carrier (fix of a regression, not this
+       finding's fix); at least 1 dB of margin by design and a contributor table are the next step's
+     - noise bench, rows noise_high and noise_low at every corner
+     - noise_high -145.95 dBc/Hz at ss_hot (0.95 dB of margin; carrier 109.4 mV), -148.51 at tt
+       (CI run 4bbeb69); the first rebuild of lo_gen had missed it (-143.75). No contributor table
+       yet
    * - T7: the function row is blind to quadrature error and input clock duty
      - every function word sits at a = 0.5, the bisector of its two carriers
      - medium
-     - open
-     - open
-     - open
+     - the project's row carrier_quadrature (at most 0.5 deg at every corner, carrier-state bench at
+       the limiter output) and the quadrature error's sensitivity to the clock's duty
+     - carrier bench at every corner (CI run 4bbeb69); ``make carrier-sens`` (clock duty 49 and 51 %, tt)
+     - quadrature 0.078, 0.034, 0.092, 0.060 deg (tt, ss_hot, ss_cold, ff_cold; CI run 4bbeb69); at tt
+       the quadrature error moves 1.40 deg (direct; 1.35 rotated) per 1 % of the clock's duty (the
+       divider's own 1.74), so the row holds for a clock duty within about +-0.3 % of 50 % (`make
+       carrier-sens`, tt only)
    * - T8: theta_rot drifts with supply and temperature after the table is built
-     - about 0.4 deg per 10 mV and 0.03 deg per K (two inverter delays)
+     - about 0.4 deg per 10 mV and 0.03 deg per K (two inverter delays, first cut)
      - medium
-     - open
-     - open
-     - open
+     - the delay is a CML stage's RC pole (rppd into the rotated pair's gates), not inverter delays;
+       the drift is measured and is to be the table's validity window in the datasheet
+     - ``make carrier-sens`` at tt (vdd +-10 mV, temp +-10 K); the other corners not run yet
+     - at tt theta_rot moves -0.069 deg per +10 mV and +0.071 deg per +10 K (``make carrier-sens``, tt;
+       first cut about 0.4 deg and 0.3 deg); the other corners are not run yet, and the datasheet is
+       not written
    * - T9: CI would not finish on a 2-core machine
      - 421 CPU-min (CI run eba827a), over 200 min of wall time on 2 cores
      - high
-     - open
-     - open
-     - open
+     - fewer simulated nanoseconds: DC mismatch bench, table loaded in picoseconds, early first SCLK
+       edge and a 4 ns first period, a junction trim of a block transient and four whole-circuit words,
+       noise in one transient, the carrier bench's windows cut to lo_gen's settling, four carrier seeds
+       in CI
+     - the whole ``.ci/run`` in a fresh clone, CPU time per ngspice run read from /proc (README, R5)
+     - CI_COST_PENDING
    * - T10: the review table's place
      - the specification keeps it in doc/design_review.rst; the project had docs/review.md
      - low
@@ -199,24 +229,50 @@ product's use, *medium* hides or distorts a figure, *low* concerns the project's
    * - T11: the shared table turns 1 ps of a carrier's edge error into 1-2 deg of junction step
      - I/Q skew, each carrier's duty and polarity- or ROT-dependent delays are not absorbed
      - high
-     - open
-     - open
-     - open
+     - the terms cut at their source (T1, T12); what remains, and the trims silicon would need, stated
+       in the README (Carrier states)
+     - carrier-state bench, 20 seeds at tt (``make carrier-seeds``); perturbation study of every pair and
+       load (notes/failures.md, lo_gen round 2)
+     - 20 seeds at tt in two draws (the carrier bench with and without kit buffers on its CMOS lines,
+       which changes the order of ngspice's mismatch draws; sigma in deg, first cut in brackets): duty
+       I direct 0.58 and 1.12 (10.41), I rotated 0.67 and 1.26 (6.79), Q direct 0.95 and 1.49 (7.86), Q
+       rotated 1.08 and 1.68 (5.04); ROT skew 1.97 and 2.56 (2.57); ROT by polarity 0.09-0.20
+       (2.8-3.6); I/Q skew 1.53 and 1.72 direct, 1.43 and 2.94 rotated (4.16, 3.75; the divider's own
+       0.84-0.90); added junction step (first-order, phasor/carrier.py) sigma largest of quadrants 1-3
+       at word 192: mean 1.9 and 3.1 deg, at most 3.6 and 6.9 (first cut 11.8, at most 21.3); at word
+       64: mean 1.4 and 1.4, at most 3.1 and 5.3 (first cut 7.1, at most 14.9). Mechanism: a duty error
+       made before the polarity choice puts a DC term on XP-XN that flips with the polarity, about 5
+       deg of duty term per 1 % of LO duty; 0.3 deg is 0.33 ps, out of reach for pairs whose offset
+       over the edge slope is 0.2-0.4 ps each (notes/failures.md)
    * - T12: each CML pair that differs between carrier states adds its offset over the edge slope
      - a 6u/0.13u pair: about 6 mV sigma over 5-9 mV/ps
      - high
-     - open
-     - open
-     - open
-   * - T13: every CML stage after the divider adds jitter the frozen-switch noise row cannot see
+     - the polarity crossbar right after the divider, shared by the direct and rotated paths; a
+       retiming latch after it, so that the crossbar's and the divider's edge errors reach the LO only
+       through the latch's setup; the ROT select last (the driver's two pairs)
+     - perturbation runs of the carrier bench, 2.5 mV forced on one crossbar pair at a time
+       (notes/failures.md, lo_gen)
+     - a crossbar pair's duty sensitivity fell to about a third with the retiming latch: 0.58-0.70 deg
+       of duty-term sigma a pair (4.9 mV sigma at 6u/0.13u), against 0.9-1.0 deg (2.3 mV at 16u/0.2u)
+       without it
+   * - T13: every CML stage after the divider adds jitter that the frozen-switch noise row cannot see
      - four or five stages at 0.23 mA give about -143 dBc/Hz
      - medium
-     - open
-     - open
-     - open
+     - direct path: crossbar (0.5 mA), retiming latch (1.4 mA), driver (2.1 mA); rotated path: the same
+       with the delay stage (0.4 mA) before the driver; the retiming latch launches its edges from the
+       clock, so the stages before it should leave the LO edges
+     - tb/blocks/lo_gen_jitter_tb.sp (LO chain frozen at its crossing, .noise at 20 MHz, ss_hot)
+     - first rebuild (no latch): 6.0 fs/rtHz, -143.5 dBc/Hz, as large as the frozen floor. With the
+       retiming latch the deck does not apply (the latch frozen at the clock's crossing is linearised
+       at gm R about 1 and reads 862 nV/rtHz, an artefact); open: a deck with the latch frozen
+       transparent
    * - T14: a stacked CML select has no headroom at ss_cold, and switched tails kick VBN
      - a series select leaves the tail 0 V above VDSAT; three tails draw 31 fC each from VBN
      - high
-     - open
-     - open
-     - open
+     - lo_gen's own VBN copy (2.7 kohm into 1.6 pF, no DC current), complementary select switches that
+       steer one tail between two pairs, select inverters local to lo_gen
+     - tb/blocks/lo_gen_headroom_tb.sp at ss_cold (VDS - VDSAT of every tail at the LO crossing)
+     - driver tail -0.001 V direct, +0.029 V rotated at ss_cold (first rebuild +0.12 V): at its VDSAT,
+       open (a wider direct pair is the next step); the clocked latches' tails -0.02 to -0.06 V under
+       the 0.75 V clock, as in the first cut; the LO still swings 0.32 V at ss_cold and noise_high
+       reads -147.45 dBc/Hz there

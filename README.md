@@ -86,55 +86,38 @@ clocked with the carrier held, two codes, 12.6 ns a seed) and `make mismatch-dra
 
 Every figure here is from the **schematic** (no layout is drawn yet), at reltol 1e-3 unless a line
 says otherwise. "CI run" is `signoff run signoff/dill_phasor.toml` in a fresh clone, as `.ci/run`
-runs it (`git clone /work/wt/ci /tmp/ci_clone && cd /tmp/ci_clone && time bash .ci/run`,
-2026-12-21, commit b7275b4, verdict SIGNOFF OPEN; its table is build/signoff/dill_phasor/spec/table.md).
-"CI run eba827a" is the run before the benches were cut for CI's time (R5); where a figure moved,
-the line says why.
+runs it (`git clone <repository> /tmp/ci_final2 && cd /tmp/ci_final2 && time bash .ci/run` with an
+empty HOME, 2026-12-21, commit 4bbeb69, verdict SIGNOFF OPEN; its table is
+build/signoff/dill_phasor/spec/table.md). "CI run b7275b4" is the last whole run with the first-cut
+lo_gen; where a figure moved, the list below says why.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | run | status |
 |---|---|---|---|---|---|---|---|
-| function_typical, quarter_err_deg | ≤ 5 (tt) | 0.051 | | | | lo_gen round 2 | met |
-| function, quarter_err_deg | ≤ 10 | 0.051 | 0.086 | 0.090 | 0.041 | lo_gen round 2 | met |
-| power, power_mw (high range) | ≤ 24 (tt) | 19.28 | 14.29 | 13.96 | 25.86 | lo_gen round 2 (function bench) | met (core budget 20 mW at tt) |
-| rotation, rotation_deg (4 values) | 20–70 | 42.92–42.94 | 47.37–47.49 | 45.27–45.32 | 39.95–40.03 | lo_gen round 2 | met |
-| edge_step, step_deg | ≤ 1.0 | 0.539 | 0.648 | 0.570 | 0.541 | CI run | met (schematic DAC array; the row asks for the extracted one) |
-| settling, settle_ns (J−1 → J+512, w → w+512) | ≤ 2.0 (ss) | 1.70, 1.50 | 2.65, 2.05 | 2.64, 2.44 | | CI run; tt by `signoff sim settle --corner tt` | **missed** (pending) |
-| noise_high, noise_dbc | ≤ −145 | −148.51 | −145.95 | −147.45 | −150.83 | lo_gen round 2 | met |
-| noise_low, noise_dbc | ≤ −139 | −144.99 | −142.23 | −143.94 | −147.43 | lo_gen round 2 | met |
+| function_typical, quarter_err_deg | ≤ 5 (tt) | 0.051 | | | | CI run | met |
+| function, quarter_err_deg | ≤ 10 | 0.051 | 0.086 | 0.090 | 0.041 | CI run | met |
+| power, power_mw (high range) | ≤ 24 (tt) | 19.28 | 14.29 | 13.96 | 25.86 | CI run (function bench) | met at tt, where the row holds (core budget 20 mW at tt) |
+| rotation, rotation_deg (4 values) | 20–70 | 42.92–42.94 | 47.37–47.49 | 45.27–45.32 | 39.95–40.03 | CI run | met |
+| edge_step, step_deg | ≤ 1.0 | 0.418 | 0.451 | 0.624 | 0.593 | CI run | met (schematic DAC array; the row asks for the extracted one) |
+| settling, settle_ns (J−1 → J+512, w → w+512) | ≤ 2.0 (ss) | | 1.91, 2.11 | 1.91, 2.11 | | CI run | **missed** (pending) |
+| noise_high, noise_dbc | ≤ −145 | −148.51 | −145.95 | −147.45 | −150.83 | CI run | met |
+| noise_low, noise_dbc | ≤ −139 | −144.99 | −142.23 | −143.94 | −147.43 | CI run | met |
 | unit_mismatch, sigma of unit_dev_pct, 40 samples | ≤ 0.5 | 0.317 (high), 0.378 (low) | | | | CI run (DC bench) | met |
 | phase_per_code (project row, S1), max_deg_per_code | ≤ 0.55 (tt) | 0.475 | | | | CI run (quad + limiter block bench) | met |
-| noise_stretch (stretch) | ≤ −150 | −148.51 | −145.95 | −147.45 | −150.83 | lo_gen round 2 | missed; a stretch row gates nothing |
-
-"lo_gen round 2" is `signoff sim` of the function and noise benches at the four corners with the
-present lo_gen (retiming latches; notes/failures.md, lo_gen round 2). The CI run's lo_gen was the
-first cut: its figures were quarter_err 0.110, 1.119, 0.756, 0.112°; power 17.50, 13.24, 12.75,
-22.72 mW; rotation 49.11–49.17, 65.41–66.17, 61.83–62.22, 34.27–34.37°; noise_high −147.47,
-−145.12, −145.60, −149.93 dBc/Hz (the first rebuild read −143.75 at ss_hot); noise_low −143.85,
-−141.53, −142.17, −146.29 (tt, ss_hot, ss_cold, ff_cold). edge_step, settling and the rest are the
-CI run's, with the first-cut lo_gen; they have not been run with the present one.
+| carrier_quadrature (project row, T7), iq_quad_err_deg | ≤ 0.5 | 0.078 | 0.034 | 0.092 | 0.060 | CI run (tt, ss_hot); `signoff sim carrier` (ss_cold, ff_cold) | met |
+| carrier sigma rows (project rows, T1, T11), seeds 1–4 | ≤ 0.3 / 0.7 | see Carrier states | | | | CI run | duty I, ROT skew, rotated I/Q skew **missed** (pending) |
+| noise_stretch (stretch) | ≤ −150 | −148.51 | −145.95 | −147.45 | −150.83 | CI run | missed; a stretch row gates nothing |
 | edge_step_model, model_agreement, logic_bench, logic_reset, flow_* , logic_power, evm_stretch | | | | | | | not built (pending) |
 
-What moved against CI run eba827a, and why:
-- **function at ss_hot and ss_cold**: quarter_err 1.119 and 0.756° (1.154 and 0.800), rotation's
-  highest value 66.17° (66.25) at ss_hot: the words are now read over the 1.8 ns before the next
-  capturing edge, from windows that have stopped moving (T5); the old windows began 2.5 ns after the
-  edge, where a word at ss_hot is still about 0.1° from its final phase. Most of the quarter error at
-  the slow corners is not a settling error. At tt every figure agrees to 0.01°.
-- **edge_step at ss_hot, ss_cold, ff_cold**: 0.648, 0.570, 0.541° (0.562, 0.481, 0.517). The
-  junction's entries are now picked on curves calibrated by whole-circuit words read from still
-  windows (tb/junction.py); at each of these corners the step across the junction one quadrant on
-  goes backwards (ss_hot: +0.563, −0.648, +0.549, +0.512°). A check run (not a bench) stepped the
-  same five entries in quadrant 0, where they were calibrated, at ss_hot: +0.535, +0.276, +0.504,
-  +0.516°, every word within 0.29° of its target. The trim is right; the step back one quadrant on
-  is the shared table's symmetry error (T2, T11), which the rebuilt LO path is to cut.
-- **settling**: the J−1 → J+512 step (191 → 704) reads 2.65 ns at ss_hot (2.75) and 2.64 ns at
-  ss_cold (2.74), its old word now settled when read. The step that keeps the code is now 704 → 192
-  (w → w+512 on the rotated entry, code 180) in place of 128 → 640, so that the word before each step
-  has settled: 2.05 ns at ss_hot and 2.44 ns at ss_cold (128 → 640: 2.90 and 1.69). At tt, reltol
-  1e-3: 1.70 and 1.50 ns (1.40 and 1.57 at reltol 1e-4 for 191 → 704 and 128 → 640).
-- **noise**: within 0.03 dB (the carrier is read over six periods from 4.0 ns, not eight from 6.0 ns,
-  once it has stopped growing: its halves agree within 0.5 %).
-- **unit_mismatch**: 0.317 and 0.378 % (0.347 and 0.420 from the whole-circuit deck); see below.
+What moved against CI run b7275b4 (first-cut lo_gen), and why:
+- **lo_gen was rebuilt twice** (notes/failures.md, lo_gen): all CML after the divider (a polarity
+  crossbar, a delay stage, the driver as the ROT select), then a retiming latch per carrier after
+  the crossbar and a 2.1 mA driver. Function: 0.04–0.09° at every corner (0.110, 1.119, 0.756,
+  0.112); rotation 40.0–47.5° (34.3–66.2); power 19.28 mW at tt (17.50); noise_high at ss_hot
+  −145.95 dBc/Hz (−145.12; the first rebuild read −143.75, its LO too soft at the slow corners);
+  R6 headroom lower (below); edge_step 0.42–0.62° (0.54–0.65).
+- **settling** 1.91 and 2.11 ns at both slow corners (2.65/2.05 at ss_hot, 2.64/2.44 at ss_cold);
+  still missed, not yet worked on (review T3, T4).
+- **carrier-state bench added** (rows carrier_*, below); the whole run's cost is in R5.
 
 **Unit mismatch: the DC bench against the whole-circuit deck.** ngspice draws each instance's
 mismatch in the order the netlist expands, so one seed gives the DC deck (bias + dac_array) other
@@ -148,8 +131,9 @@ sets of 40 draws (a sample σ of 40 values has a standard error of about 11 %). 
 printed for the model (bit_weight_k, in mean units); their σ over the 40 seeds, as a share of 2^k,
 is 0.32, 0.23, 0.20, 0.12, 0.08, 0.06, 0.04, 0.02 % (high range) and 0.38, 0.28, 0.24, 0.14, 0.09,
 0.07, 0.05, 0.03 % (low), about 1/√(2^k) of the unit's. `make mismatch-whole` (the whole-circuit
-deck, about 51 CPU-min) was not run again: its deck is unchanged since CI run eba827a, which is its
-record (0.347 and 0.420 %).
+deck, about 51 CPU-min) was not run again: its record is CI run eba827a's (0.347 and 0.420 %), with
+the first-cut lo_gen; the rebuilt lo_gen changes the order in which the whole circuit's mismatch is
+drawn, so the same seeds would now draw other unit currents.
 
 **R1, phase per code on transistors** (`make r1`, tb/r1_sweep.py: whole circuit, mapper
 co-simulated, one word a code, tt, high range): 0.448° a code at most (codes 178–179) over codes
@@ -157,54 +141,46 @@ co-simulated, one word a code, tt, high range): 0.448° a code at most (codes 17
 target 0.55°. The whole span 75–180 has not been run yet (pending). The quad + limiter block bench
 reads 0.475° (row phase_per_code).
 
-**R5, cost.** The CI run took **187.7 CPU-min** (user time of `.ci/run`, 0.9 min of system time
-besides) and 46.9 min of wall time on 8 cores shared with other work; CI run eba827a took 421
-CPU-min and 68.2 min. The budget is 180 CPU-min for the whole run with the specification in it, and
-20 CPU-min for any one run: this run is 7.7 CPU-min over, before the carrier-state bench (about 15)
-is added, and the junction run at ff_cold is over 20 (signoff/pending ci_budget). The whole circuit
-costs 19 CPU-s a simulated ns at tt and 23.5 at ff_cold in this run (function bench; the 4 ps
-maximum step and the error control set the step, and 90 % of the time is device evaluation), so the
-cut is in simulated time:
+**R5, cost.** The CI run took **178.0 CPU-min** (user 177.1 and system 0.9 min of `.ci/run`, pytest
+and the build included) and 23.9 min of wall time on 8 cores, against a budget of 180 CPU-min for the
+whole run and 20 for any one run; its largest run is the junction at ss_cold, 15.9 CPU-min. The
+margin is thin: the run before it (fresh clone of e2f0459, the same whole-circuit benches) took
+180.9 CPU-min, and the same whole-circuit runs differed between the two by up to 11 % (noise 19.5
+against 21.6 in all); signoff/pending keeps ci_budget open with the next cuts. The whole circuit
+costs about 17 CPU-s a simulated ns (junction step transient: 7.6 CPU-min for 26.9 ns at tt; 4 ps
+maximum step; 90 % of the time is device evaluation).
 
-| bench | simulated a run | runs | CPU-min a run, CI run | CI run, in all | one run alone: tt / ss_hot |
-|---|---|---|---|---|---|
-| function | 42.9 ns (was 50.6) | 4 | tt 13.6, ss_hot 13.6, ss_cold 14.0, ff_cold 16.8 | 58.0 | 28.2 for both, one call |
-| junction | block 29.0 ns, trim 22.9 ns, step 27.9 ns (was 163 ns) | 4 | tt 18.4, ss_hot 18.4, ss_cold 18.9, ff_cold **22.2** | 77.9 | 18.4 (with a 24.7 ns block) / 17.2 (ss_cold 19.6, ff_cold 20.8) |
-| settle | 27.9 ns (was 40.9) | 2 | ss_hot 8.8, ss_cold 9.0 | 17.8 | 9.4 / 8.4 |
-| noise | 8.4 ns, .op, .noise (was 14.2 ns in two transients) | 8 | 2.5–3.4 | 23.4 | 3.0 / 2.6 (high range) |
-| mismatch | DC, 10 operating points (was 12.6 ns) | 80 | about 0.1 (6.5 s) | 6.0 counted, about 8 | 0.11 / 0.11 (6.5 and 6.4 s) |
-| quad_phase | 29 × 3.8 ns, block | 1 | tt 3.2 | 3.2 | 4.1 / 3.5 |
+| bench | simulated a run | runs | CPU-min a run, CI run | CI run, in all |
+|---|---|---|---|---|
+| function | 41.9 ns | 4 | tt 12.2, ss_hot 11.9, ss_cold 12.4, ff_cold 12.0 | 48.4 |
+| junction | block 29.0 ns, trim 21.9 ns, step 26.9 ns | 4 | tt 15.7, ss_hot 15.6, ss_cold 15.9, ff_cold 15.5 | 62.6 |
+| settle | 26.9 ns | 2 | ss_hot 8.3, ss_cold 8.4 | 16.7 |
+| noise | 8.4 ns, .op, .noise | 8 | 2.5–2.9 | 21.6 |
+| mismatch | DC, 10 operating points | 80 | about 0.08 (4.6 s) | 6.2 |
+| quad_phase | 29 × 3.8 ns, block | 1 | tt 3.8 | 3.8 |
+| carrier | 67 ns, block | 6 | tt 2.5, ss_hot 2.5, seeds 1–4 2.5–2.6 | 15.2 |
 
 "CPU-min a run, CI run": each ngspice process's user and system time in the CI run, read from
-/proc every 2 s (within 2 s a process; the mismatch runs, 6 s each, are counted short by up to a
-third, so their sum is given from the runs' own 6.5 s). "One run alone": `time` of `signoff sim
-signoff/dill_phasor.toml BENCH --corner C` (function: tt and ss_hot in one call), or of the command
-by hand (junction, noise), with the machine shared with three other workers; the mismatch figure is
-a 40 seeds × 2 ranges row at tt only, quad_phase a tt row, settle a row at the slow corners, so
-their other corner was run for the cost alone. The counted runs add to 186.3 CPU-min; the rest of
-the run's 188.6 (user and system) is the mismatch runs' uncounted part, Python, Icarus and signoff.
+/proc every 2 s (a process's last 2 s can be missed). The counted runs add to 174.6 CPU-min; the
+rest of the 178.0 is Python (posts, the junction's command, pytest), Icarus and signoff.
 
-Where the time went: every whole-circuit transient now loads the table in picoseconds of Verilog
-time, starts the clock and SCLK at 0.1 ns and RSTB at 0.7 ns (was 1.5, 2.5 and 3 ns), takes word 0
-on an early SCLK edge (0.95 ns; the mapper's word register is loaded with word 0 at load time, so
-its two-register latency costs no analog time), reads
-each word over 1.8 ns, and ends 1.8 ns into the last word's read. The junction's two whole-circuit
-trim transients (6 and 14 words, about 130 ns) became a block transient (carrier path with bench sinks,
-about 4.3 CPU-s a simulated ns) and four whole-circuit words; the settle bench lost one word (its
-first step's old word is now word 0); the noise bench reads the carrier and freezes in one
-transient; the mismatch row is a DC bench.
+Where the time went, against the first whole run (CI run eba827a, 421 CPU-min): every whole-circuit
+transient loads the table in picoseconds of Verilog time, starts the clock and SCLK at 0.1 ns and
+RSTB at 0.7 ns, takes word 0 on an early SCLK edge (0.95 ns) with a 4 ns first SCLK period, reads
+each word over 1.8 ns, and ends 1.8 ns into the last word's read; the junction's trim became a
+block transient (bench sinks) and four whole-circuit words; the settle bench lost one word; the
+noise bench reads the carrier and freezes in one transient; the mismatch row is a DC bench. The
+carrier bench (added here) reads 16 windows of 4.0 ns, its CMOS lines driven from 1 kohm sources,
+with its nominal quadrature row at tt and ss_hot and its sigma rows on four seeds (notes/failures.md).
 
-What else would cut it, in order: (1) the SCLK grid 1 ns earlier: word 0's window [4.95, 6.75] ns
-stops moving at every corner in the CI run's function waveforms (halves within 0.053° at ss_hot,
-0.017° at ff_cold) and reads word 0 within 0.05° of today's; that is 14 ns of whole circuit in a run,
-about 5 CPU-min, 0.9 of it in the junction at ff_cold; not applied, since it needs a whole run at
-every corner to stand; (2) the junction's block transient given way to the model's table once the
-model is built (architecture: codes predicted from the model), 2.0–2.4 CPU-min a corner;
-(3) quad_phase at fewer codes (29 today). A junction trim of three words cannot bracket both
-curves' entries, which the bench requires.
+What else would cut it, in order: (1) the junction's block transient given way to the model's
+table once the model is built (architecture: codes predicted from the model), about 1.3 CPU-min a
+corner; (2) the carrier bench's windows set one by one to what each select change needs (1.2-2.1 ns
+to 0.05 degree at ss_hot, against 4.0 ns for all), and lo_gen's slow settling after a select
+(issue of settling, T3) cut; (3) quad_phase at fewer codes (29 today).
 
 **R6, headroom at the LO crossing** (function bench, min over the eight words' reads and the edges
-between them, lo_gen round 2): V(IC), V(IS) ≥ 0.521, 0.528 V at tt; 0.411, 0.413 V at ss_cold
+between them, CI run): V(IC), V(IS) ≥ 0.521, 0.528 V at tt; 0.411, 0.413 V at ss_cold
 (0.480, 0.481 at ss_hot; 0.578, 0.568 at ff_cold); the larger LO's lower crossing (VDD − 0.22 V at
 tt, VDD − 0.15 V in the first rebuild) took about 0.06 V (CI run, first-cut lo_gen: 0.579, 0.479,
 0.547, 0.616 V). The line VDSAT(steering) + VDSAT(sink) + 0.05 V is 0.34 V at tt (0.137 + 0.149 from
@@ -242,20 +218,26 @@ carrier-seeds` runs 20 seeds and summarises them; `make -j2 carrier-sens` measur
 10 mV and per 10 K and the quadrature error per 1 % of clock duty about each corner.
 
 Under mismatch, 20 seeds at tt (`make carrier-seeds`, schematic, the present lo_gen; sigma in
-degrees; first cut: 19 seeds of the same bench with the first-cut lo_gen):
+degrees). Two draws of the same circuit: "A" with the bench as it is, "B" with kit buffers on its
+CMOS lines (taken out for CI's time), which changes the order in which ngspice draws each instance's
+mismatch, so seeds 1-20 draw other devices; first cut: 19 seeds of the same bench with the
+first-cut lo_gen:
 
-| term | first cut | present | target |
-|---|---|---|---|
-| duty, I direct / I rotated | 10.41 / 6.79 | 1.12 / 1.26 | 0.3 |
-| duty, Q direct / Q rotated | 7.86 / 5.04 | 1.49 / 1.68 | 0.3 |
-| ROT skew (theta_rot of Q minus I) | 2.57 | 2.56 | 0.3 |
-| ROT by polarity, I / Q | 3.64 / 2.84 | 0.14 / 0.20 | 0.3 |
-| I/Q skew, direct / rotated | 4.16 / 3.75 | 1.72 / 2.94 | 0.7 (the divider's own: 0.84) |
-| theta_rot (both carriers) | 1.35 | 1.09 | absorbed by the table |
-| added junction step at word 192, largest of quadrants 1-3: mean, largest | 11.8, 21.3 | 3.1, 6.9 | |
-| added junction step at word 64, same | 7.1, 14.9 | 1.4, 5.3 | |
+| term | first cut | A | B | target |
+|---|---|---|---|---|
+| duty, I direct / I rotated | 10.41 / 6.79 | 0.58 / 0.67 | 1.12 / 1.26 | 0.3 |
+| duty, Q direct / Q rotated | 7.86 / 5.04 | 0.95 / 1.08 | 1.49 / 1.68 | 0.3 |
+| ROT skew (theta_rot of Q minus I) | 2.57 | 1.97 | 2.56 | 0.3 |
+| ROT by polarity, I / Q | 3.64 / 2.84 | 0.09 / 0.13 | 0.14 / 0.20 | 0.3 |
+| I/Q skew, direct / rotated | 4.16 / 3.75 | 1.53 / 1.43 | 1.72 / 2.94 | 0.7 (the divider's own: 0.90 / 0.84 in A / B) |
+| theta_rot (both carriers) | 1.35 | 1.22 | 1.09 | absorbed by the table |
+| added junction step at word 192, largest of quadrants 1-3: mean, largest | 11.8, 21.3 | 1.9, 3.6 | 3.1, 6.9 | |
+| added junction step at word 64, same | 7.1, 14.9 | 1.4, 3.1 | 1.4, 5.3 | |
 
-CI runs seeds 1-4, whose sample sigmas are part of these twenty (signoff/pending lists each row).
+CI runs seeds 1-4 of draw A: its four-sample sigmas (duty I 0.82 and 0.95, Q 0.23 and 0.26; ROT
+skew 1.60; ROT by polarity 0.13 and 0.04; I/Q skew 0.19 and 1.59) meet three rows by the luck of
+four draws, which twenty miss (signoff/pending lists both; a four-sample sigma has a relative
+standard error of about 40 %).
 On the whole circuit (`make function-seeds`, seeds 1-4, tt) the quarter errors read 0.45, 1.02,
 1.71 and 0.80 degrees (nominal 0.05; first cut 4.29, 9.57, 4.73, 12.82; first rebuild 1.45, 0.27,
 2.87, 2.49), and a die's rotation spreads over its quadrants by 0.18, 0.66, 0.53 and 0.34 degrees
@@ -272,7 +254,7 @@ of offset over slope, where 0.3 degree is 0.33 ps. So silicon would need trims l
 table, per die, measured as this bench measures them:
 - **I/Q skew**: an offset on one carrier's LO lines after the crossbar (a small current DAC into
   one side of that carrier's driver load), which shifts both polarities of that carrier alike; the
-  range must cover about +-9 degrees (3 sigma of the rotated skew).
+  range must cover about +-9 degrees (3 sigma of the rotated skew, draw B).
 - **Duty, per carrier**: an offset before the polarity crossbar (a current DAC into one side of the
   divider output that makes the carrier), which moves the two polarities apart; range about +-5
   degrees of duty term.
