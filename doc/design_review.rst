@@ -197,20 +197,24 @@ records.
      - medium
      - the project's row carrier_quadrature (at most 0.5 deg at every corner, carrier-state bench at
        the limiter output) and the quadrature error's sensitivity to the clock's duty
-     - carrier bench at every corner (CI run 4bbeb69); ``make carrier-sens`` (clock duty 49 and 51 %, tt)
-     - quadrature 0.078, 0.034, 0.092, 0.060 deg (tt, ss_hot, ss_cold, ff_cold; CI run 4bbeb69); at tt
-       the quadrature error moves 1.40 deg (direct; 1.35 rotated) per 1 % of the clock's duty (the
-       divider's own 1.74), so the row holds for a clock duty within about +-0.3 % of 50 % (`make
-       carrier-sens`, tt only)
+     - carrier bench: row carrier_quadrature at tt and ss_hot in CI, ss_cold and ff_cold by signoff sim
+       (CI's budget; signoff/pending carrier_quadrature_corners); ``make carrier-sens`` (clock duty 49
+       and 51 %, every corner)
+     - quadrature 0.078, 0.034, 0.092, 0.060 deg (tt, ss_hot: CI run 4bbeb69; ss_cold, ff_cold: signoff
+       sim, same commit); the quadrature error moves 1.40, 1.01, 1.28 and 1.63 deg (direct; rotated
+       1.35, 1.04, 1.20, 1.59) per 1 % of the clock's duty at tt, ss_hot, ss_cold and ff_cold (the
+       divider's own 1.74, 1.54, 1.65, 1.88; ``make carrier-sens``), so the 0.5 deg row holds for a clock
+       duty within about +-0.27 % of 50 % at the worst corner (ff_cold); the datasheet is not written
    * - T8: theta_rot drifts with supply and temperature after the table is built
      - about 0.4 deg per 10 mV and 0.03 deg per K (two inverter delays, first cut)
      - medium
      - the delay is a CML stage's RC pole (rppd into the rotated pair's gates), not inverter delays;
        the drift is measured and is to be the table's validity window in the datasheet
-     - ``make carrier-sens`` at tt (vdd +-10 mV, temp +-10 K); the other corners not run yet
-     - at tt theta_rot moves -0.069 deg per +10 mV and +0.071 deg per +10 K (``make carrier-sens``, tt;
-       first cut about 0.4 deg and 0.3 deg); the other corners are not run yet, and the datasheet is
-       not written
+     - ``make carrier-sens`` about each corner (vdd +-10 mV, temp +-10 K)
+     - theta_rot moves -0.069, -0.101, -0.091 and -0.075 deg per +10 mV of VDD and +0.071, +0.151,
+       +0.008 and +0.024 deg per +10 K at tt, ss_hot, ss_cold and ff_cold (``make carrier-sens``; first
+       cut about 0.4 deg per 10 mV and 0.3 deg per 10 K); the datasheet, where this is to be the
+       table's validity window, is not written
    * - T9: CI would not finish on a 2-core machine
      - 421 CPU-min (CI run eba827a), over 200 min of wall time on 2 cores
      - high
@@ -219,7 +223,10 @@ records.
        noise in one transient, the carrier bench's windows cut to lo_gen's settling, four carrier seeds
        in CI
      - the whole ``.ci/run`` in a fresh clone, CPU time per ngspice run read from /proc (README, R5)
-     - CI_COST_PENDING
+     - CI run 4bbeb69: 178.0 CPU-min (user and system of .ci/run), 23.9 min on 8 cores; largest run
+       15.9 CPU-min (junction, ss_cold); met with 2 CPU-min of margin, where two fresh-clone runs of
+       the same benches differed by up to 11 % a bench (e2f0459: 180.9); signoff/pending ci_budget
+       stays open
    * - T10: the review table's place
      - the specification keeps it in doc/design_review.rst; the project had docs/review.md
      - low

@@ -262,10 +262,12 @@ table, per die, measured as this bench measures them:
   +-8 degrees.
 None of these is built; the table as specified is shared by the quadrants and cannot hold them.
 
-Sensitivities at tt (`make carrier-sens`, tt only; the other corners not run): theta_rot moves
--0.069 degree per +10 mV of VDD and +0.071 degree per +10 K; the quadrature error moves 1.40 degrees
-(direct; 1.35 rotated) per 1 % of the 5 GHz clock's duty (the divider's own: 1.74), so the 0.5
-degree quadrature row holds for a clock duty within about +-0.3 % of 50 % at tt.
+Sensitivities (`make carrier-sens`, each corner's own VDD and temperature +-10 mV and +-10 K, clock
+duty 49 and 51 %): theta_rot moves -0.069, -0.101, -0.091 and -0.075 degree per +10 mV and +0.071,
++0.151, +0.008 and +0.024 degree per +10 K at tt, ss_hot, ss_cold and ff_cold; the quadrature error
+moves 1.40, 1.01, 1.28 and 1.63 degrees (direct; rotated 1.35, 1.04, 1.20, 1.59) per 1 % of the
+5 GHz clock's duty (the divider's own 1.74, 1.54, 1.65, 1.88), so the 0.5 degree quadrature row
+holds for a clock duty within about +-0.27 % of 50 % at the worst corner (ff_cold).
 
 What is not met or not built stands in `signoff/pending`, which CI prints: each row of the
 specification not yet met or built (keys `dill_phasor:spec:ROW`, `dill_phasor:goals:...`) and each
