@@ -4,7 +4,7 @@
 * its own VT and beta offsets, AVT 3.9 mV.um, Abeta 0.5 %.um for sg13_lv_nmos), so this deck is not
 * run through phasor.kit's corner header. One seed per run, N = 1..8, fixed; the seed line below is
 * rewritten per run:
-*   cd /work/main && for n in 1 2 3 4 5 6 7 8; do python3 -c "import sys; from phasor import kit;
+*   for n in 1 2 3 4 5 6 7 8; do python3 -c "import sys; from phasor import kit;
 *     d = open('tb/blocks/dac_mismatch_tb.sp').read().replace('.option seed=1', '.option seed=' + sys.argv[1]);
 *     print(kit.run(d, 'build/runs/dac_mismatch_s' + sys.argv[1], 'dac_mismatch_tb', timeout=7200))" $n |
 *     grep -E '^(unit_dev_pct|i_bit0)'; done
