@@ -159,22 +159,27 @@ records.
    * - T2: the transistor junction row sees one junction type
      - words 318-322 (ROT and a polarity change) not stepped; 0.597 deg at ss_hot there
      - medium
-     - open: both junction types in one transient
-     - open
-     - open
+     - open (next step): both junction types in one transient, two codes either side of each
+     - to be: the junction bench's step_deg as the larger of the two groups
+     - open; the ROT-only type alone is stepped today (0.42-0.62 deg, CI run 4bbeb69). The first-order
+       steps that the carrier states add at both types are printed by the carrier bench (T11)
    * - T3: settling misses the slow corners through three effects
      - ss_hot: about 1 deg kept 2.1-2.9 ns after 128 to 640; ss_cold: the junction step dips to
        -3.2 deg at 1.9 ns while VSW droops 26 mV
      - high
-     - open
-     - open
-     - open
+     - open (next step): the node that sets the tail found from each step's phase error against time,
+       with probes of the unit source node, IC/IS, VSW, VBN, the tails, the pulsed rail and the selects
+     - settle bench, row settling, at a target of 1.6 ns
+     - open: 1.91 and 2.11 ns at ss_hot and ss_cold (CI run 4bbeb69; first cut 2.65/2.05 and
+       2.64/2.44), missed against 2.0 (signoff/pending)
    * - T4: a falling SCLK edge with no word change moves the phase
      - 640 to 640 and 704 to 704: 0.37 and 0.71 deg at ss_hot, 0.61 and 0.77 deg at ss_cold
      - medium
-     - open
-     - open
-     - open
+     - open (next step): at the source (the pulsed rail, the clock tree's coupling into VSW or the
+       gate lines)
+     - to be: the settle bench prints the largest excursion after a same-word edge; a project row
+       holds it at 0.2 deg at most
+     - open: not measured with the rebuilt lo_gen
    * - T5: slow-corner figures are read from windows that have not settled
      - windows from 2.5 ns after the edge while ss_hot settles in 2.9 ns
      - medium
