@@ -146,7 +146,10 @@ and the build included) and 23.9 min of wall time on 8 cores, against a budget o
 whole run and 20 for any one run; its largest run is the junction at ss_cold, 15.9 CPU-min. The
 margin is thin: the run before it (fresh clone of e2f0459, the same whole-circuit benches) took
 180.9 CPU-min, and the same whole-circuit runs differed between the two by up to 11 % (noise 19.5
-against 21.6 in all); signoff/pending keeps ci_budget open with the next cuts. The whole circuit
+against 21.6 in all); a fresh clone of cbaebe7 (documentation changes only since 4bbeb69) beside the specification's
+folder, so that the lock was compared too (LOCK PASS), took 160.0 CPU-min (user 159.3, system 0.8)
+and 21.3 min on the same machine: the same runs cost 10 % less there. signoff/pending keeps
+ci_budget open with the next cuts. The whole circuit
 costs about 17 CPU-s a simulated ns (junction step transient: 7.6 CPU-min for 26.9 ns at tt; 4 ps
 maximum step; 90 % of the time is device evaluation).
 
