@@ -20,7 +20,7 @@ RTL := rtl/phase_mapper.sv
 SEQ := tb/cosim/mapper_seq.sv
 COSIM := $(patsubst tb/cosim/%.svh,build/cosim/%.vvp,$(wildcard tb/cosim/*.svh))
 
-.PHONY: all build sim test pytest signoff tables r1 function-seeds mismatch-whole mismatch-draws carrier-seeds carrier-sens clean
+.PHONY: all build sim test pytest signoff tables r1 function-seeds mismatch-whole mismatch-draws carrier-seeds carrier-sens crossings clean
 all: build
 
 build: $(COSIM) build/model/lut_build.vvp
@@ -46,6 +46,10 @@ test: pytest signoff
 
 tables:
 	$(PYTHON) -m phasor.tables --jobs 4
+
+# Crossings between the corners, each block's shortest bench (tb/crossings.py; doc/crossings.md)
+crossings:
+	$(PYTHON) tb/crossings.py --jobs 2
 
 r1: build
 	$(PYTHON) tb/r1_sweep.py --corner tt
