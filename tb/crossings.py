@@ -97,7 +97,7 @@ def run_one(point, bench):
     if cells:
         extra += "".join(f".include {ROOT}/cells/{c}.sp\n" for c in kit.LEAF_CELLS)
     try:
-        log = kit.run(f"{title}\n{header(POINTS[point])}{extra}{body}\n.end\n", folder, bench, timeout=7200)
+        log = kit.run(f"{title}\n{header(POINTS[point])}{extra}{body}\n.end\n", folder, bench, timeout=None)
         found = figures(log)
         if post:
             env = dict(kit.init_folder(folder), SIGNOFF_VDD=str(POINTS[point]["vdd"]))
