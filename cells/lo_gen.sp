@@ -14,7 +14,8 @@
 *
 * Ports: CKP CKN 5 GHz, 0.3 V p-p a side about 0.75 V (each line drives four 48 um clock-pair
 * gates and the reset chain's). RSTB CMOS, active low. ROTL SGIL SGQL and complements: CMOS,
-* 1 = rotated / I inverted / Q inverted (LOIP follows dip when SGIL = ROTL = 0).
+* 1 = rotated / I inverted / Q inverted (LOIP follows dip when SGIL = ROTL = 0), each straight onto
+* select switch gates: ROTL and ROTLB ~135 fF each, the SG lines ~22 fF each.
 * VBN: CML tail gate (sg13_lv_nmos w=4u l=0.5u ng=2 carries 100 uA at tt); lo_gen draws no current
 * from it. LOIP LOIN LOQP LOQN: CML into the quad gates (about 245 fF a line with wire); at tt
 * high VDD - 0.014 V, low VDD - 0.40 V, crossing VDD - 0.22 V (tb/blocks/lo_gen_tb.sp, quad as
@@ -233,27 +234,23 @@ xrd rcp rcn CKP CKN rdp rdn vbl VDD VSS lo_rlatchf
 xrbf rdn rdp rfn rfp VDD VSS lo_rdrv
 xw5 rfn VSS cparasitic c=3f
 
-* select inverters: each port sees one small gate (the 30 fF select wire and these 4-17 fF), and
-* the select switches get edges of their own: the ROT pair drives two 48 um switch gates (~150 fF,
-* inv_tt Wn=4 FO4 78 ps 20-80 %, here FO ~9), each SG one 16 um gate (~25 fF, Wn=2 FO ~3). Each
-* complement comes from the other port, so both switches of a pair move together.
-xir ROTLB rot VDD VSS lo_inv wn=4u wp=8u ngp=2
-xirb ROTL rotb VDD VSS lo_inv wn=4u wp=8u ngp=2
-xisi SGILB sgi VDD VSS lo_inv wn=2u wp=4u
-xisib SGIL sgib VDD VSS lo_inv wn=2u wp=4u
-xisq SGQLB sgq VDD VSS lo_inv wn=2u wp=4u
-xisqb SGQL sgqb VDD VSS lo_inv wn=2u wp=4u
+* selects: the ports drive the select switches' gates directly (sample_ff's line drivers, one
+* inverter after its flip-flops): ROTL/ROTLB each two 48 um gates (~135 fF), SGIL etc. one 16 um
+* gate (~22 fF). An inverter here added 50-130 ps to the time from SCLK to the LO lines, and a
+* polarity or carrier change reaches the LO only on a retiming latch's clock edge (notes/failures.md,
+* settling). Both switches of a pair move together: sample_ff drives the two lines from the two
+* outputs of one flip-flop.
 
 * per carrier: polarity crossbar, retiming latch, delay of the rotated path, ROT select and driver.
 * I: the crossbar takes not Q (the master's D) and its latch is clocked as the master, so that tip
 * follows dip; Q: the crossbar takes I (the slave's D), its latch is clocked as the slave.
-xxi dqn dqp sgi sgib xip xin vbl VDD VSS lo_xbar
-xxq dip din sgq sgqb xqp xqn vbl VDD VSS lo_xbar
+xxi dqn dqp SGIL SGILB xip xin vbl VDD VSS lo_xbar
+xxq dip din SGQL SGQLB xqp xqn vbl VDD VSS lo_xbar
 xti xip xin CKP CKN tip tin VSS VSS vbl VDD VSS lo_tlatch
 xtq xqp xqn CKN CKP tqp tqn rfn VSS vbl VDD VSS lo_tlatch
 xdi tip tin rip rin vbl VDD VSS lo_dly
 xdq tqp tqn rqp rqn vbl VDD VSS lo_dly
 * the 30 fF of wire on each LO line is counted in quad (cells/dill_phasor.sp)
-xvi tip tin rip rin rot rotb LOIP LOIN vbl VDD VSS lo_drv
-xvq tqp tqn rqp rqn rot rotb LOQP LOQN vbl VDD VSS lo_drv
+xvi tip tin rip rin ROTL ROTLB LOIP LOIN vbl VDD VSS lo_drv
+xvq tqp tqn rqp rqn ROTL ROTLB LOQP LOQN vbl VDD VSS lo_drv
 .ends lo_gen
