@@ -1,4 +1,4 @@
-"""Phase, largest step and settling of dill-phasor's output, from waveforms.
+"""Phase, largest step, settling and excursion of dill-phasor's output, from waveforms.
 
 The phase of a signal is its lag against a reference in degrees of the reference's period, read at
 rising crossings of the differential signal through zero (linear interpolation between samples).
@@ -247,3 +247,29 @@ def settling(times, lag, t_edge, final, before=None, tol=1.0):
     if len(ta) - first_settled < 2:
         raise MeasureError("fewer than two settled crossings after the edge: the window is too short to decide")
     return float(ta[first_settled] - t_edge)
+
+
+def excursion(times, lag, t_edge, t_end, ref, min_crossings=4):
+    """The largest phase excursion (degrees, magnitude) of the crossings in [t_edge, t_end) from
+    ref, the phase held before t_edge: how far an edge that should change nothing moves the output.
+
+    Returns (excursion, time of the crossing that sets it). Fails on lags that are not finite, on
+    fewer than min_crossings crossings in the span (a truncated record would hide a late kick), or
+    on a span whose last crossing lies more than two carrier periods of crossings short of t_end.
+    """
+    times = np.asarray(times, float)
+    lag = np.asarray(lag, float)
+    if len(times) != len(lag) or not np.all(np.isfinite(times)) or not np.all(np.isfinite(lag)):
+        raise MeasureError("crossing times and lags differ in length or are not finite")
+    if not np.isfinite(ref) or not t_end > t_edge:
+        raise MeasureError("no reference phase or an empty span")
+    span = (times >= t_edge) & (times < t_end)
+    if np.count_nonzero(span) < min_crossings:
+        raise MeasureError(f"{np.count_nonzero(span)} crossings from {t_edge:.4g} to {t_end:.4g} s, need {min_crossings}")
+    ts = times[span]
+    gaps = np.diff(ts)
+    if len(gaps) and (t_end - ts[-1]) > 2.5 * np.median(gaps):
+        raise MeasureError(f"the crossings stop at {ts[-1]:.4g} s, before the span's end at {t_end:.4g} s")
+    dev = np.abs(wrap(lag[span] - ref))
+    k = int(np.argmax(dev))
+    return float(dev[k]), float(ts[k])

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from phasor.measure import MeasureError, crossings, lags_in, phase, read_wrdata, settling, wrap
+from phasor.measure import MeasureError, crossings, excursion, lags_in, phase, read_wrdata, settling, wrap
 
 # Word k leaves sample_ff on SCLK's falling edge k + MAPPER_LATENCY, counting from 0 after SCLK
 # starts: the mapper's word register is loaded with word 0 before SCLK starts, and it sends word k's
@@ -124,24 +124,39 @@ def function(folder):
     print(f"is_mean_v = {np.trapezoid(np.where(reads, w['is'], 0), t) / np.trapezoid(reads * 1.0, t):.4f}")
 
 
+# The settle bench's sequence (tb/cosim/settle.svh): the steps' words and the same-word edge.
+SETTLE_STEPS = (1, 3)
+SETTLE_SAME_WORD = 2
+
+
 def settle(folder):
-    """The settle bench (tb/settle.sp, tb/cosim/settle.svh): words 191, 704, 704, 192, 192; the steps
-    are word 1 (191 -> 704: J - 1 -> J + 512, code, ROT and both polarities) and word 3 (704 -> 192:
-    w -> w + 512, code and ROT kept), each read against the next word, the same word again."""
+    """The settle bench (tb/settle.sp, tb/cosim/settle.svh): words 191, 704, 704, 192. The steps are
+    word 1 (191 -> 704: J - 1 -> J + 512, code, ROT and both polarities) and word 3 (704 -> 192:
+    w -> w + 512, code and ROT kept); each is judged against its own settled phase, read over the
+    1.8 ns before the next falling edge. Word 2 repeats word 1: its edge must move nothing, and
+    edge_kick_deg is the largest excursion of the output phase after it from word 1's settled phase,
+    over every crossing up to the next edge (review T4)."""
     operating_point(folder)
     supply = vdd()
     t, w = read_wrdata(folder / "settle.dat", ["vout", "vi", "sclk", "ds7", "sgil", "vsw"])
     falls = sclk_falls(t, w["sclk"], supply)
     figures = []
-    for k in (1, 3):
+    for k in SETTLE_STEPS:
         e = k + MAPPER_LATENCY
         if e + 1 >= len(falls):
             raise MeasureError(f"the run ends before word {k} is read")
         edge = falls[e]
         old = phase(t, w["vout"], w["vi"], *window(t, falls, e - 1))
-        final = phase(t, w["vout"], w["vi"], *window(t, falls, e + 1))
+        final = phase(t, w["vout"], w["vi"], *window(t, falls, e))
         times, lag = lags_in(t, w["vout"], w["vi"], window(t, falls, e - 1)[0], falls[e + 1])
         figures.append(settling(times, lag, edge, final, before=old))
+    # T4: the same word again; its settled phase before the edge is the reference.
+    e = SETTLE_SAME_WORD + MAPPER_LATENCY
+    if e + 1 >= len(falls):
+        raise MeasureError(f"the run ends before word {SETTLE_SAME_WORD} is read")
+    held = phase(t, w["vout"], w["vi"], *window(t, falls, e - 1))
+    times, lag = lags_in(t, w["vout"], w["vi"], falls[e], falls[e + 1])
+    kick, at = excursion(times, lag, falls[e], falls[e + 1], held)
     # R2 probe at the junction step (word 1): DS7 and SGIL move after SCLK falls at sample_ff, and
     # not in the half period before it, when SCLK rises and the mapper's outputs change.
     e = 1 + MAPPER_LATENCY
@@ -157,6 +172,8 @@ def settle(folder):
         delays[name] = (late[0] - falls[e]) * 1e12
     for f in figures:
         print(f"settle_ns = {f * 1e9:.4f}")
+    print(f"edge_kick_deg = {kick:.4f}")
+    print(f"edge_kick_at_ns = {(at - falls[SETTLE_SAME_WORD + MAPPER_LATENCY]) * 1e9:.3f}")
     print(f"ds7_delay_ps = {delays['ds7']:.2f}")
     print(f"sgil_delay_ps = {delays['sgil']:.2f}")
 

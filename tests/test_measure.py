@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from phasor.measure import (MeasureError, crossings, largest_step, lags, phase, read_raw,
-                            read_wrdata, settling, wrap)
+from phasor.measure import (MeasureError, crossings, excursion, largest_step, lags, lags_in, phase,
+                            read_raw, read_wrdata, settling, wrap)
 
 CASES = Path(__file__).parent / "cases"
 F = 2.5e9
@@ -206,3 +206,56 @@ def test_truncated_raw_file_fails(tmp_path):
 def test_missing_raw_file_fails(tmp_path):
     with pytest.raises(MeasureError, match="no such"):
         read_raw(tmp_path / "absent.raw")
+
+
+def kick_record(held=350.5, bump=-0.6, at=1.5e-9, t_edge=2.0e-9, t_end=7.0e-9, width=0.3e-9):
+    """Crossing times once a period and a phase held at `held` (near the wrap) that an edge at
+    t_edge bumps by `bump` degrees, a Gaussian in time `at` after it."""
+    times = np.arange(0.2e-9, t_end, T)
+    lag = held + bump * np.exp(-(((times - t_edge - at) / width) ** 2))
+    return times, lag % 360
+
+
+def test_excursion_of_a_known_kick_in_both_signs():
+    for bump in (-0.6, 0.45):
+        times, lag = kick_record(bump=bump)
+        got, when = excursion(times, lag, 2.0e-9, 7.0e-9, 350.5)
+        # the crossing nearest 3.5 ns sits 0.1 ns from the bump's top: exp(-(0.1/0.3)^2) = 0.895;
+        # the phase sits near 360, so an unwrapped difference would read about 350 degrees
+        assert got == pytest.approx(abs(bump) * math.exp(-(0.1 / 0.3) ** 2), rel=1e-6)
+        assert when == pytest.approx(times[np.argmin(np.abs(times - 3.5e-9))])
+    # crossings before the edge do not count: the bump placed before it reads nothing
+    times, lag = kick_record(at=-1.0e-9)
+    got, _ = excursion(times, lag, 2.0e-9, 7.0e-9, 350.5)
+    assert got < 1e-3
+
+
+def test_excursion_of_a_carrier_waveform():
+    # a 0.5 degree lag added for one period 1.6 ns after the edge, read from the waveform itself
+    t = np.arange(0, 6e-9, 1e-12)
+    lag = 100.0 + 0.5 * ((t > 3.6e-9) & (t < 4.0e-9))
+    sig = np.sin(2 * np.pi * F * t - np.radians(lag))
+    ref = np.sin(2 * np.pi * F * t)
+    times, lags_ = lags_in(t, sig, ref, 2.0e-9, 5.8e-9)
+    got, when = excursion(times, lags_, 2.0e-9, 5.8e-9, 100.0)
+    assert got == pytest.approx(0.5, abs=0.01)
+    assert 3.6e-9 < when < 4.0e-9
+
+
+def test_excursion_of_garbled_or_short_input_fails():
+    times, lag = kick_record()
+    bad = lag.copy()
+    bad[9] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        excursion(times, bad, 2.0e-9, 7.0e-9, 350.5)
+    with pytest.raises(MeasureError, match="differ in length"):
+        excursion(times, lag[:-1], 2.0e-9, 7.0e-9, 350.5)
+    # a record cut 1 ns after the edge: too few crossings, then crossings that stop short of the span
+    keep = times < 3.0e-9
+    with pytest.raises(MeasureError, match="crossings from"):
+        excursion(times[keep], lag[keep], 2.0e-9, 7.0e-9, 350.5)
+    keep = times < 4.5e-9
+    with pytest.raises(MeasureError, match="stop at"):
+        excursion(times[keep], lag[keep], 2.0e-9, 7.0e-9, 350.5)
+    with pytest.raises(MeasureError, match="reference"):
+        excursion(times, lag, 2.0e-9, 7.0e-9, float("nan"))
