@@ -6,16 +6,19 @@
 * gates, 0..VSW), ROTL ROTLB SGIL SGILB SGQL SGQLB (lo_gen's selects, 0..VDD), VSW, VDD, VSS.
 *
 * Eleven master-slave flip-flops (master transparent while SCLK is high, slave while it is low: the
-* outputs move only after SCLK falls) on one clock tree: SCLK -> nck -> ck, 11 loads on each line.
-* Each flip-flop's slave is written from both sides at once, so Q and QB move together. For DS/DSB
-* the driver (sff_sdrv) rises through an NMOS follower from a pulsed rail vpu (VDD for ~0.8 ns after
-* SCLK falls, VSW otherwise) and settles at VSW through a PMOS from the VSW rail; its pull-down is
+* outputs move only after SCLK falls) on one clock tree: SCLK -> nck -> ck, 11 loads on each line;
+* the slaves' PMOS take SCLK itself. Each flip-flop's slave is written from both sides at once, so
+* Q and QB move together. For DS/DSB the driver (sff_sdrv) rises through an NMOS follower from a
+* rail vpu pulsed to VDD for ~0.8 ns after SCLK falls when the code changes (VSW otherwise) and
+* settles at VSW through a PMOS from the VSW rail; its pull-down is
 * enabled by the complementary line, so that DS and DSB cross high and a steering pair is never both
 * off (make before break). Widths scale with each line's load (2^k gates of ~0.8 fF plus the wire
 * estimated in cells/dac_array.py). Each select line is one inverter on VDD (sff_cdrv) from the
 * opposite flip-flop output, into lo_gen's select switches.
 *
-* Sizes from tables/mos_tt.csv and tables/inv_tt.csv; all devices L = 0.13 um except the keepers.
+* Sizes from tables/mos_tt.csv and tables/inv_tt.csv; all devices L = 0.13 um except the keepers,
+* the pulse delay and the VSW capacitor. Timing and the reasons for the change detector, the select
+* path and the VSW capacitor: notes/failures.md (settling and the sample-clock kick).
 
 * ---- one master-slave flip-flop, falling-edge (ck = SCLK, nck = its complement) ----
 * The slave is written from both sides at once (m2 -> s1 and m1b -> s2 through two gates), so that Q

@@ -1,5 +1,6 @@
-"""Tests of the benches' own figures: the mismatch bench's bit weights (phasor/post.py) and the noise
-bench's carrier amplitude (tb/noise.py). Known answers, and missing or garbled inputs that must fail."""
+"""Tests of the benches' own figures: the mismatch bench's bit weights and the settle bench's steps
+and kick (phasor/post.py), and the noise bench's carrier amplitude (tb/noise.py). Known answers, and
+missing or garbled inputs that must fail."""
 import math
 import sys
 from pathlib import Path
@@ -10,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tb"))
 from phasor.measure import MeasureError  # noqa: E402
-from phasor.post import bit_currents, bit_weights, mismatch  # noqa: E402
+from phasor.post import bit_currents, bit_weights, mismatch, settle  # noqa: E402
 import noise  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
@@ -97,3 +98,80 @@ def test_carrier_window_outside_the_run_fails():
     keep = t < noise.T_CARRIER + 1e-9
     with pytest.raises(MeasureError, match="does not span"):
         noise.carrier_amplitude(t[keep], v[keep])
+
+
+# The settle bench's record (tb/settle.sp's settle.dat), made up: SCLK falls at SETTLE_FALLS, the
+# output lags the reference by a phase that jumps at given times.
+F_LO = 2.5e9
+SETTLE_FALLS = [0.95e-9, 6.75e-9, 11.75e-9, 16.75e-9, 21.75e-9]
+
+
+def settle_record(path, jumps, kick=0.0, sgil_moves=1, t_end=21.85e-9, dt=2e-12, vdd=1.2):
+    """Writes settle.dat: phase 60 deg, then each (time, phase) of `jumps`; `kick` degrees added from
+    1.0 to 1.4 ns after the third falling edge (the same-word edge); DS7 rises 0.3 ns after the
+    second falling edge, SGIL falls 0.2 ns after it (and rises again 0.5 ns later if sgil_moves is
+    2). Columns as wrdata writes them: time and value for each vector."""
+    t = np.arange(0, t_end, dt)
+    ph = np.full_like(t, 60.0)
+    for at, value in jumps:
+        ph[t >= at] = value
+    edge = SETTLE_FALLS[2]
+    ph[(t >= edge + 1.0e-9) & (t < edge + 1.4e-9)] += kick
+    ref = np.sin(2 * np.pi * F_LO * t)
+    out = 0.2 * np.sin(2 * np.pi * F_LO * t - np.radians(ph))
+    sclk = np.full_like(t, vdd)
+    for fall in SETTLE_FALLS:
+        sclk[(t >= fall) & (t < fall + 2.5e-9)] = 0.0
+    sclk[t < 0.25e-9] = 0.0
+    e1 = SETTLE_FALLS[1]
+    ds7 = np.where(t >= e1 + 0.3e-9, 0.7, 0.0)
+    sgil = np.where(t >= e1 + 0.2e-9, 0.0, vdd)
+    if sgil_moves == 2:
+        sgil = np.where(t >= e1 + 0.7e-9, vdd, sgil)
+    vsw = np.full_like(t, 0.7)
+    cols = [out, ref, sclk, ds7, sgil, vsw]
+    with open(path / "settle.dat", "w") as f:
+        for k in range(len(t)):
+            f.write(" ".join(f"{t[k]:.6e} {c[k]:.6e}" for c in cols) + "\n")
+    (path / "run.log").write_text("Doing analysis at TEMP = 85.000000\n")
+
+
+def first_rising_crossing(after, phase_deg):
+    """The first rising crossing at or after `after` of 0.2 sin(2 pi f t - phase)."""
+    k = math.ceil((after * F_LO - phase_deg / 360.0) - 1e-9)
+    return (k + phase_deg / 360.0) / F_LO
+
+
+def test_settle_post_reads_known_steps_and_kick(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    e1, e3 = SETTLE_FALLS[1], SETTLE_FALLS[3]
+    # steps land 1.1 ns and 0.9 ns after their edges, whole; a 0.6 deg kick after the same-word edge
+    settle_record(tmp_path, [(e1 + 1.1e-9, 240.0), (e3 + 0.9e-9, 62.0)], kick=0.6)
+    settle(tmp_path)
+    out = capsys.readouterr().out
+    got = [float(line.split("=")[1]) for line in out.splitlines() if line.startswith("settle_ns")]
+    want = [(first_rising_crossing(e1 + 1.1e-9, 240.0) - e1) * 1e9, (first_rising_crossing(e3 + 0.9e-9, 62.0) - e3) * 1e9]
+    assert got == pytest.approx(want, abs=2e-3)
+    kick = [float(line.split("=")[1]) for line in out.splitlines() if line.startswith("edge_kick_deg")]
+    assert kick == pytest.approx([0.6], abs=0.01)
+    assert "ds7_delay_ps = 300" in out and "sgil_delay_ps = 200" in out
+
+
+def test_settle_post_refuses_a_broken_record(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    e1, e3 = SETTLE_FALLS[1], SETTLE_FALLS[3]
+    # a run cut before the last falling edge: the second step's own phase cannot be read
+    settle_record(tmp_path, [(e1 + 1.1e-9, 240.0), (e3 + 0.9e-9, 62.0)], t_end=21.5e-9)
+    with pytest.raises(MeasureError, match="run ends before word 3"):
+        settle(tmp_path)
+    # a select line that moves twice after its edge (R2 probe)
+    settle_record(tmp_path, [(e1 + 1.1e-9, 240.0), (e3 + 0.9e-9, 62.0)], sgil_moves=2)
+    with pytest.raises(MeasureError, match="sgil crossed 2 times"):
+        settle(tmp_path)
+    # one garbled value in the record
+    settle_record(tmp_path, [(e1 + 1.1e-9, 240.0), (e3 + 0.9e-9, 62.0)])
+    lines = (tmp_path / "settle.dat").read_text().splitlines()
+    lines[5000] = lines[5000].replace(lines[5000].split()[1], "nan?", 1)
+    (tmp_path / "settle.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        settle(tmp_path)

@@ -423,3 +423,79 @@ fundamental, which reads 1.6 % under the noise bench's carrier; perturbation cop
   lo_gen (round 2) at ss_hot a 3.6 ns window after SGQ fell with ROT = 1 read halves 0.104 deg apart
   (its output came within 0.05 deg 2.12 ns after the change), and the post refused it. Now t_first
   5.6 ns, t_win 4.0 ns, t_sink 2.0 ns: 68 ns a run (t_first 5.0 ns since: 67 ns, below).
+
+## Settling and the sample-clock kick (review T3, T4)
+
+Probed with the settle bench's circuit and a save list of about 60 nodes (unit source nodes of a
+bit-7 and the bit-0 unit, IC/IS, VSW, the pulsed rail, VB, VBN and lo_gen's copy of it, the CML
+tails, the select lines inside and outside lo_gen, every stage of the I and Q LO chains, XP/XN),
+schematic, not committed (build/diag). Each output crossing's phase error was read against the
+word's settled phase, and each node's edges against their own steady grid (ps late or early).
+
+- **A falling SCLK edge that keeps the word moved the output phase** (the first whole circuit:
+  0.37-0.77 deg at the slow corners; the circuit as of e693b09, 704 -> 704 and 192 -> 192: 0.63
+  and 0.45 deg at ss_hot, 0.55 and 0.65 at ss_cold, 1.36 and 0.37 at tt, 1.83 and 0.40 at ff_cold).
+  Seen: at ss_hot VSW stepped +12 mV (0.692 -> 0.700 V) between 1.3 and 1.6 ns after SCLK fell,
+  while the pulsed rail vpu fell from VDD back to VSW, and every on steering gate and unit source
+  node moved with it; the crossing 1.7 ns after the edge read -0.63 deg. At tt and ff_cold the
+  largest excursion came 0.5 ns after the edge, inside the pulse: there VDD - VT is above VSW, so
+  the followers of lines that are high and stay high pushed them up and their hold PMOS fed the
+  surplus into VSW. Cause: the rail was pulsed on every SCLK edge, and each pulse's end returned
+  the rail's charge (~0.27 pF from VDD to VSW, ~120 fC) to VSW. Fix (sample_ff): the rail is
+  pulsed only when a code bit changes: per bit D xor Q (the new bit at the pin against the slave's
+  old one), ORed and held in a latch that closes at SCLK's own edge, gates the pulse's NAND. Result
+  (settle bench, 704 -> 704, signoff sim on commit 70048e9): 0.013 deg at tt, 0.049 at ss_hot,
+  0.010 at ss_cold, 0.031 at ff_cold, each the last crossings' drift 4.5-4.9 ns after the edge
+  (what is left of the junction step before it), none within 2 ns of the edge. A word
+  that changes its code still gets the pulse and its end; that is part of the step's settling.
+- **The polarity step's tail is inter-symbol interference in the LO chain after a skipped edge.**
+  Step 704 -> 192 (code and ROT kept, both polarities flip) at ss_hot, e693b09: output crossings
+  1.27 ns after SCLK at -33 deg, 1.71 ns at -3.3 deg, 2.11 ns at -0.27: settle 2.11 ns (ss_cold
+  2.11: -37, -2.7, -0.1 deg). A 180 deg polarity change lands on a retiming-latch launch, where the
+  carrier would have toggled: one interval lasts 400 ps instead of 200, every node after the latch
+  settles further than in steady state, and the next edges come late. First and second new rising
+  edges, ps late (ss_hot): retiming latch +4.4 / +0.3, delay stage +8.3 / +0.7 (its 86 ps pole:
+  86 ps x ln(1 + e^-200/86) = 8.0 ps), LO lines +14 to +19 / +1.4 to +1.7, XP-XN -27 / -2.9, OP-ON
+  -37 / -3.6 (1 deg is 1.1 ps); each edge's error falls about ten times a carrier period. VBN and
+  lo_gen's copy of it (vbl) moved less than 1 mV and the tails' nodes 18 mV for under 0.4 ns: not
+  the tail. What set the crossing at 1.71 ns was when the skip came: SCLK to the crossbar output took
+  0.63 ns (nck 85 ps, ck 0.21 ns, SGILB 0.44 ns, SGIL 0.49 ns, lo_gen's select inverter 0.54 ns,
+  crossbar 0.63 ns), just after the latch launch at 0.43 ns, so the skip fell on the launch at
+  0.63 ns. Fix (sample_ff, lo_gen): the select line is one inverter from the flip-flop's opposite
+  output straight onto lo_gen's select switch gates (two inverters in sample_ff and one in lo_gen
+  removed), the select flip-flops' outputs 2u/4u, the slaves' PMOS open on SCLK itself rather than
+  on ck (the slave side that rises lagged the falling one by 60 ps), and the clock's first stage
+  doubled. Result at ss_hot: SGIL and SGILB cross together 0.28 ns after SCLK (0.29 and 0.35 ns
+  with the slaves' PMOS still on ck), the crossbar's output has flipped by its own toggle at
+  0.33 ns, about 70 ps before the latch launch at 0.40 ns that now takes the skip; output
+  crossings at 1.29 ns (7.5 deg), 1.68 ns (0.75 deg): settle 1.68 ns at both slow corners. Not met: the project's 1.6 ns target. The crossing before 1.68 ns sits at the
+  third new edge (6-7 deg); meeting 1.6 ns at this bench's clock alignment needs the skip two
+  launches (0.4 ns) earlier or the chain's ISI about five times smaller (the delay stage's and the
+  quad's poles, which set theta_rot and the phase per code). A select path about 70 ps slower
+  would land the skip one launch (0.2 ns) later. In operation the wait for a launch is 0-0.2 ns,
+  set by the clock alignment; this bench measures one alignment.
+- **The junction step's tail came from the DAC's source nodes and VSW.** Step 191 -> 704 (all
+  eight bits, ROT, both polarities): at ss_cold, with the faster selects, the crossing 1.90 ns
+  after SCLK read -1.55 deg (settle 2.30 ns, a fail): VSW drooped 28 mV (0.753 -> 0.725 V) and
+  recovered over about 7 ns; the rising DS7 reached VSW only 1.7 ns after the edge (its follower
+  stops at VDD - VT, about 0.6 V, and its hold PMOS, with 0.45 V of back bias on a well at VDD,
+  finished the edge); a bit-7 unit's source node dipped from 0.170 to 0.120 V and recovered over
+  about 1 ns, drawing charge through the on switches from IC and IS (IS's average rose 24 mV over
+  1 ns after 1.2 ns). Fix (sample_ff): the hold PMOS's well at VSW, 20 pF more on VSW at the
+  drivers, a faster pulse path (NAND3 and its two inverters at about FO3). Result at ss_cold: VSW
+  droops 13 mV, the source node dips to 0.142 V, DS7 reaches VSW at 1.5 ns; crossings 1.48 ns
+  -0.26 deg, 1.88 ns +0.24: settle 1.48 ns. At ss_hot the crossing at 1.48 ns still reads -2.1 deg
+  (XP-XN's first new crossing is 18 ps late there, 4 ps at ss_cold): settle 1.88 ns. Not met: the
+  1.6 ns target at ss_hot.
+- **The settling figure moves with the SCLK-carrier alignment.** An SCLK period is 12.5 carrier
+  periods, so a step one SCLK period later meets the carrier half a period shifted, and the output
+  crossings fall 0.2 ns elsewhere after the edge. With each step placed one period later (words
+  191, 191, 704, 704, 192; diagnostic run at ss_hot, the circuit of commit 52b3447) the junction
+  step settles in 1.68 ns (1.88 where the bench has it) and the polarity step in 1.88 ns (1.68),
+  its crossing at 1.48 ns reading -2.9 deg; the same-word edge 191 -> 191 (code 75, ROT 0) moved
+  the phase by less than 0.01 deg. So at ss_hot either step takes 1.88 ns in one of the two
+  alignments; the settle bench reads one alignment a step.
+- **Costs.** sample_ff gains 48 devices of change detector, 20 of OR, 6 of latch and 2 in the
+  pulse NAND, and a 20 pF MOS capacitor (2400 um2), and loses the six select inverters' second
+  stage; lo_gen loses its six select inverters (12 MOS). The function bench at tt reads 19.30 mW
+  (19.28 before); its CPU time is unchanged (12.3 CPU-min at tt and ss_hot).
