@@ -487,6 +487,16 @@ word's settled phase, and each node's edges against their own steady grid (ps la
   -0.26 deg, 1.88 ns +0.24: settle 1.48 ns. At ss_hot the crossing at 1.48 ns still reads -2.1 deg
   (XP-XN's first new crossing is 18 ps late there, 4 ps at ss_cold): settle 1.88 ns. Not met: the
   1.6 ns target at ss_hot.
+- **Phase error of each output crossing after SCLK falls** (degrees against the step's settled
+  phase; ns after SCLK at sample_ff's pin; schematic). Before: the circuit of e693b09 on the probe
+  deck; after: signoff sim settle on 70048e9.
+
+  | step, corner | before | after |
+  |---|---|---|
+  | 191 -> 704, ss_hot | 1.18: 63.1, 1.52: 8.4, 1.91: -0.3, 2.31: -0.6, 2.71: -0.4 | 1.04: -39.1, 1.48: -2.1, 1.88: -0.7, 2.28: -0.3 |
+  | 191 -> 704, ss_cold | 1.22: 104.4, 1.51: 6.9, 1.91: -0.8, 2.31: -0.5, 2.71: -0.1 | 1.06: -13.9, 1.48: -0.3, 1.88: +0.2, 2.28: +0.0 |
+  | 704 -> 192, ss_hot | 1.27: -33.0, 1.71: -3.3, 2.11: -0.3, 2.51: +0.0 | 0.94: 58.6, 1.29: 7.5, 1.68: 0.7, 2.08: 0.1 |
+  | 704 -> 192, ss_cold | 1.27: -37.1, 1.70: -2.7, 2.11: -0.1, 2.51: +0.0 | 0.94: 50.9, 1.29: 5.7, 1.68: 0.6, 2.08: 0.1 |
 - **The settling figure moves with the SCLK-carrier alignment.** An SCLK period is 12.5 carrier
   periods, so a step one SCLK period later meets the carrier half a period shifted, and the output
   crossings fall 0.2 ns elsewhere after the edge. With each step placed one period later (words
@@ -498,4 +508,7 @@ word's settled phase, and each node's edges against their own steady grid (ps la
 - **Costs.** sample_ff gains 48 devices of change detector, 20 of OR, 6 of latch and 2 in the
   pulse NAND, and a 20 pF MOS capacitor (2400 um2), and loses the six select inverters' second
   stage; lo_gen loses its six select inverters (12 MOS). The function bench at tt reads 19.30 mW
-  (19.28 before); its CPU time is unchanged (12.3 CPU-min at tt and ss_hot).
+  (19.28 before); its CPU time is unchanged (12.3 CPU-min at tt and ss_hot). SCLK's pin now
+  carries the eleven slaves' PMOS and a first clock stage twice as wide (about 50 fF in all): the
+  bench's kit buffer brings its falling edge about 20 ps later, and settle_ns, timed from that
+  edge at the pin, is read 20 ps shorter for the same output.
