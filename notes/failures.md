@@ -487,6 +487,13 @@ word's settled phase, and each node's edges against their own steady grid (ps la
   -0.26 deg, 1.88 ns +0.24: settle 1.48 ns. At ss_hot the crossing at 1.48 ns still reads -2.1 deg
   (XP-XN's first new crossing is 18 ps late there, 4 ps at ss_cold): settle 1.88 ns. Not met: the
   1.6 ns target at ss_hot.
+- **lo_gen's VBN copy is not the tail, but it holds a step.** On the junction step (ROT 0 -> 1) the
+  drivers' tail nodes move 40 mV and step lo_gen's copy vbl by +1.3 mV through the tails' drain
+  overlap (ss_hot), which its 2.7 kohm x 1.6 pF holds for about 4 ns: every lo_gen tail about
+  0.9 % high for that time. The output drifts by 0.01-0.05 deg over the 5 ns after that step;
+  edge_kick_deg reads that drift at every corner, 4.5-4.9 ns after the same-word edge; how much
+  of it is vbl's (against VSW's and the source nodes' slow recovery) was not separated. Left as
+  is: the copy keeps the tails' kicks off the VBN that the limiter shares.
 - **Phase error of each output crossing after SCLK falls** (degrees against the step's settled
   phase; ns after SCLK at sample_ff's pin; schematic). Before: the circuit of e693b09 on the probe
   deck; after: signoff sim settle on 70048e9.
