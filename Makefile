@@ -10,6 +10,8 @@
 #   make mismatch-draws  the DC measurement on the whole-circuit deck's draws (tb/mismatch_draws.sp)
 #   make carrier-seeds   the carrier-state bench under 20 fixed mismatch seeds at typical, and a summary
 #   make carrier-sens    theta_rot per 10 mV and per 10 K, quadrature per 1 % of clock duty, each corner
+#   make junction-verify RUN=FOLDER  a junction run's picks read in quadrant 0 on the whole circuit
+#   make crossings       each block's shortest bench once at six points outside CI's corners
 PYTHON ?= python3
 IVERILOG ?= iverilog
 SIGNOFF ?= signoff
@@ -20,7 +22,7 @@ RTL := rtl/phase_mapper.sv
 SEQ := tb/cosim/mapper_seq.sv
 COSIM := $(patsubst tb/cosim/%.svh,build/cosim/%.vvp,$(wildcard tb/cosim/*.svh))
 
-.PHONY: all build sim test pytest signoff tables r1 function-seeds mismatch-whole mismatch-draws carrier-seeds carrier-sens clean
+.PHONY: all build sim test pytest signoff tables r1 function-seeds mismatch-whole mismatch-draws carrier-seeds carrier-sens junction-verify crossings clean
 all: build
 
 build: $(COSIM) build/model/lut_build.vvp
@@ -86,3 +88,16 @@ $(SENS_RUNS): sens/%:
 
 clean:
 	rm -rf build
+
+# The junction bench's ten picks read in quadrant 0, where they were calibrated, on the whole circuit
+# (one transient, about 14 CPU-min; outside CI): RUN is a finished run's folder, e.g.
+# build/signoff/dill_phasor.sim.junction/spec/junction/tt after signoff sim ... junction --corner tt.
+junction-verify: build
+	@test -n "$(RUN)" || { echo "junction-verify: give RUN=<the junction run's folder>"; exit 1; }
+	$(PYTHON) tb/junction.py --verify $(RUN)
+
+# Crossings outside CI (tb/crossings.py, doc/crossings.md): lo_gen, quad_phase, carrier, dac and the
+# mismatch DC deck once at six points that CI's corners do not cross, two simulations at a time
+# (about an hour of CPU). Not for every change: once a block's design has settled.
+crossings:
+	$(PYTHON) tb/crossings.py -j 2
