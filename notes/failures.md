@@ -423,3 +423,84 @@ fundamental, which reads 1.6 % under the noise bench's carrier; perturbation cop
   lo_gen (round 2) at ss_hot a 3.6 ns window after SGQ fell with ROT = 1 read halves 0.104 deg apart
   (its output came within 0.05 deg 2.12 ns after the change), and the post refused it. Now t_first
   5.6 ns, t_win 4.0 ns, t_sink 2.0 ns: 68 ns a run (t_first 5.0 ns since: 67 ns, below).
+
+## Junction bench: both junction types (review T2)
+
+- **The junction bench stepped one junction type.** It trimmed and stepped J = 192 (words 446-450,
+  ROT alone changes); at J = 64 (words 318-322) ROT and the Q carrier's polarity change together, the
+  other end of each curve meets and the polarity path's offsets enter. Fix (tb/junction.py): the
+  block transient reads three codes of each of four curves (direct and rotated at J = 192; the
+  rotated carrier of quadrant -1, which quadrant 0 sends as 255 - CODE with Q inverted, and the
+  direct one at J = 64: eleven states, direct code 128 shared); one whole-circuit word a curve
+  calibrates each (four words, as the single junction's bracket had); the LUT builder picks both
+  junctions' entries; one step transient runs words 446-450 and then 318-322, step_deg the larger
+  group's step (the jump 450 -> 318 is no step). Schematic, commit 68f8627 (tt: the same bench
+  without the lead-in below, run new_tt):
+
+  | corner | step_rot_deg (446-450) | step_pol_deg (318-322) | step_deg |
+  |---|---|---|---|
+  | tt | 0.4108 | 0.4821 | 0.4821 |
+  | ss_hot | 0.4487 | 0.4042 | 0.4487 |
+  | ss_cold | 0.6471 | 0.4257 | 0.6471 |
+  | ff_cold | 0.4395 | 0.5013 | 0.5013 |
+
+  At ss_cold the rot group steps back 0.139 degree from word 447 to 448 (150.195, 150.056) after a
+  step of 0.647 from 446.
+
+- **One trim word a curve**: the calibration is the block's quadratic moved onto the whole circuit's
+  phase at the trim code (the middle of the curve's predicted codes), its slope the block's. With
+  the single junction's two-word bracket (4 codes either side, commit e693b09, tt) the block's
+  slope differed from the whole circuit's by 0.004 degree a code on the direct curve and 0.011 on
+  the rotated one, so over the trim code +-4 codes (TRIM_REACH) the calibration moves by at most
+  0.045 degree, against a half code of 0.15-0.21 degree. The bracketing check became: every target
+  lies within the calibrated phases of its curve's trim code +-4 codes, else no figure. Read on the
+  whole circuit in quadrant 0 (`make junction-verify`: the ten picks themselves, one transient),
+  each pick's miss from its target differed from the calibrated curve's by at most 0.037 degree at
+  tt, and every pick landed within half a code (the largest 0.139 of 0.149 degree, word 190: a pick
+  0.12 degree from its target on the calibrated curve already). At ss_hot they did not: words 193
+  and 194 missed by 0.299 and 0.386 degree against half codes of 0.19 (worst 2.03 half codes), and
+  the trim code's own entry (rotated 199) read 0.143 degree more in the verifying transient (word 4,
+  25-27 ns into the run) than in the trim (word 1, 10-12 ns). The block's own slope there is right
+  (rotated codes 196, 199, 202 read 0.377 and 0.383 degree a code, the quadratic 0.385); what moves
+  is the whole circuit with time in the run (next entry). Open.
+- **At ss_hot the whole circuit's phase drifts for tens of nanoseconds after the start**, with no
+  word change: one entry (rotated 199) read in seven consecutive words of one transient gave
+  65.005, 65.187, 65.269, 65.314, 65.344, 65.365 and 65.383 degrees (reads ending 6.75 .. 36.75 ns),
+  each window still by the 0.1 degree halves check (build/exp/drift_ss_hot, not committed). At tt one
+  entry read 0.017 degree apart 5 ns later. Every whole-circuit read carries this: the junction's
+  trim words (6-22 ns) and step words (11-57 ns) see different parts of the tail, which enters the
+  calibration (0.18 degree between the first two words) and adds about 0.02-0.08 degree to each step
+  of increasing lag; the function bench's eight words span 6-42 ns. Not yet traced: the node behind
+  it (VB's 6.6 us filter, VSW, VBN, lo_gen's tails) is the next step, with the settling work (T3, T5).
+- **The block transient's windows after a curve end were still moving at ss_hot**: with 3.2 ns holds
+  the states after rotated Q- code 255 and after a change of ROT, SGQ and code read halves 0.09 and
+  0.11 degree apart (the idle side's node takes its current back slowly). Fix: 4 ns holds after
+  each end and for the Q polarity change at the rotated code-255 end, and the big select changes
+  made into an end (6 ns); every window then read within 0.064 degree (ss_hot).
+- **The step transient's first window was refused at ss_hot** (halves 153.997 and 153.876 degree):
+  word 0 is read 4.95-6.75 ns into the run while lo_gen still creeps (154.06 degree at 4.95 ns,
+  153.87 at 6.15), and a carrier crossing fell 0.1 ps inside the window's start, so the window held
+  five crossings and its first half the steepest part of the creep (four crossings read 0.04 degree
+  apart). It is a coincidence of phase and SCLK grid that can strike any first word at the slow
+  corners. Fix: a lead-in word (446 once more, not read) before the groups, 5 ns more. The trim
+  transient's first word has the same exposure (0.009 degree at ss_hot here) and no lead-in.
+- **Cost.** Two groups of five words and a lead-in make the step transient 56.9 ns; the trim stays
+  four words (21.9 ns); the block transient reads eleven states (49.5 ns). At a 4 ps largest step
+  that is about 24 CPU-min a corner, over the 20 allowed a run. The largest step went to 8 ps: on the
+  single-junction bench's own decks at tt the trim's four words moved by at most 0.013 degree and
+  the step's five by 0.014 (step_deg 0.4108 against 0.4175), for 22 and 16 % less CPU; 12 ps took
+  more CPU than 8 (328 against 262 s) and moved the trim's phases by 0.1 degree. Measured (user +
+  system of each ngspice process, the machine shared with three other workers' simulations):
+
+  | transient | simulated | tt, single junction, 4 ps | tt, both, 8 ps, no lead-in | ss_hot | ss_cold | ff_cold |
+  |---|---|---|---|---|---|---|
+  | block | 29.4 / 49.5 ns | 66 s | 96 s | 79 s | 93 s | 82 s |
+  | trim | 21.9 ns | 335 s | 341 s | 274 s | 257 s | 282 s |
+  | step | 26.9 / 51.9 / 56.9 ns | 514 s | 726 s | 759 s | 800 s | 771 s |
+  | whole run (signoff sim, /usr/bin/time) | | 909 s (15.2 min) | 1167 s (19.5 min) | 1116 s (18.6 min) | 1154 s (19.2 min) | 1139 s (19.0 min) |
+
+  (ss_hot, ss_cold, ff_cold: both junctions, 8 ps, with the lead-in, commit 68f8627.)
+
+  Against today's 15.7 CPU-min a corner the bench grows by about 3 CPU-min a corner (12 in CI's
+  four runs); the aim of 15.7 is not met: the ten step words and four trim words are 15 whole-circuit
+  words with the lead-in, about 14 CPU-s a simulated ns at 8 ps.
