@@ -26,10 +26,12 @@ the phase of that entry in quadrant 0.
    on it: the block's quadratic moved by a constant, the whole circuit's phase at the trim code less
    the block's; the block's quadratic gives the slope. The junctions and the targets are placed
    again on the calibrated curves. The calibration is trusted within TRIM_REACH codes of the trim
-   code (the block's slope agrees with the whole circuit's there to a few hundredths of a degree
-   over the reach: notes/failures.md). In place of the two-word bracket of a single junction's
-   trim, the bench gives no figure unless every target lies within the calibrated phases of its
-   curve's codes trim code +- TRIM_REACH (the trim reaches it).
+   code (at tt the block's slope agrees with the whole circuit's there to 0.045 degree over the
+   reach, and the picks read on the whole circuit (--verify) within 0.037 degree of the calibrated
+   curve; at ss_hot the whole circuit drifts by more than that with time in the run, which no trim
+   in another transient calibrates: notes/failures.md). In place of the two-word bracket of a
+   single junction's trim, the bench gives no figure unless every target lies within the
+   calibrated phases of its curve's codes trim code +- TRIM_REACH (the trim reaches it).
 3. The LUT builder (model/lut_build.sv) places each junction midway between the calibrated ends and
    picks the entries J-2 .. J+2 of both junctions from the calibrated curves over each reach (junction
    rot with +half=upper; junction pol with both junctions' ends). The bench gives no figure unless
