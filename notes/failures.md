@@ -434,12 +434,13 @@ fundamental, which reads 1.6 % under the noise bench's carrier; perturbation cop
   direct one at J = 64: eleven states, direct code 128 shared); one whole-circuit word a curve
   calibrates each (four words, as the single junction's bracket had); the LUT builder picks both
   junctions' entries; one step transient runs words 446-450 and then 318-322, step_deg the larger
-  group's step (the jump 450 -> 318 is no step). Schematic, commit 68f8627 (tt: the same bench
-  without the lead-in below, run new_tt):
+  group's step (the jump 450 -> 318 is no step). Schematic, commit 68f8627 (signoff sim, one run
+  a corner; without the lead-in below, tt read 0.4108, 0.4821 and 0.4821: the same entries 5 ns
+  earlier in the run):
 
   | corner | step_rot_deg (446-450) | step_pol_deg (318-322) | step_deg |
   |---|---|---|---|
-  | tt | 0.4108 | 0.4821 | 0.4821 |
+  | tt | 0.4265 | 0.4927 | 0.4927 |
   | ss_hot | 0.4487 | 0.4042 | 0.4487 |
   | ss_cold | 0.6471 | 0.4257 | 0.6471 |
   | ff_cold | 0.4395 | 0.5013 | 0.5013 |
@@ -492,14 +493,14 @@ fundamental, which reads 1.6 % under the noise bench's carrier; perturbation cop
   more CPU than 8 (328 against 262 s) and moved the trim's phases by 0.1 degree. Measured (user +
   system of each ngspice process, the machine shared with three other workers' simulations):
 
-  | transient | simulated | tt, single junction, 4 ps | tt, both, 8 ps, no lead-in | ss_hot | ss_cold | ff_cold |
-  |---|---|---|---|---|---|---|
-  | block | 29.4 / 49.5 ns | 66 s | 96 s | 79 s | 93 s | 82 s |
-  | trim | 21.9 ns | 335 s | 341 s | 274 s | 257 s | 282 s |
-  | step | 26.9 / 51.9 / 56.9 ns | 514 s | 726 s | 759 s | 800 s | 771 s |
-  | whole run (signoff sim, /usr/bin/time) | | 909 s (15.2 min) | 1167 s (19.5 min) | 1116 s (18.6 min) | 1154 s (19.2 min) | 1139 s (19.0 min) |
+  | transient | simulated | tt, single junction, 4 ps | tt, both, 8 ps, no lead-in | tt | ss_hot | ss_cold | ff_cold |
+  |---|---|---|---|---|---|---|---|
+  | block | 29.4 / 49.5 ns | 66 s | 96 s | 67 s | 79 s | 93 s | 82 s |
+  | trim | 21.9 ns | 335 s | 341 s | 269 s | 274 s | 257 s | 282 s |
+  | step | 26.9 / 51.9 / 56.9 ns | 514 s | 726 s | 807 s | 759 s | 800 s | 771 s |
+  | whole run (signoff sim, /usr/bin/time) | | 909 s (15.2 min) | 1167 s (19.5 min) | 1148 s (19.1 min) | 1116 s (18.6 min) | 1154 s (19.2 min) | 1139 s (19.0 min) |
 
-  (ss_hot, ss_cold, ff_cold: both junctions, 8 ps, with the lead-in, commit 68f8627.)
+  (tt .. ff_cold: both junctions, 8 ps, with the lead-in, commit 68f8627.)
 
   Against today's 15.7 CPU-min a corner the bench grows by about 3 CPU-min a corner (12 in CI's
   four runs); the aim of 15.7 is not met: the ten step words and four trim words are 15 whole-circuit
