@@ -1,6 +1,6 @@
 * bias: DAC unit-current reference, steering-gate rail and CML tail gate of dill-phasor.
 *
-* Ports: RANGE (CMOS, 1 = high range 2.0 mA full scale, 0 = low range 1.0 mA), VB (gate of the
+* Ports: RANGE (CMOS, 1 = high range 2.2 mA full scale, 0 = low range 1.1 mA), VB (gate of the
 * 255 unit sinks, RC filtered), VSW (rail of the steering-gate drivers in sample_ff), VBN (gate of
 * the CML tails, range-independent), VDD, VSS.
 *
@@ -20,23 +20,30 @@
 * most of each rising line's charge comes from VDD through sample_ff's pulsed followers.
 *
 * Sizes: gm/ID and ID/W from tables/mos_<corner>.csv (|VDS| = 0.4 V), cited beside each device.
-* Currents at tt: reference 7.8 uA, VBN 100 uA, PMOS reference 10 uA, VSW chain 12.5 uA, follower
+* Currents at tt: reference 8.6 uA, VBN 100 uA, PMOS reference 10 uA, VSW chain 12.5 uA, follower
 * 150 uA: about 0.29 mA from VDD (budget 0.3 mA).
 
 .subckt bias RANGE VB VSW VBN VDD VSS
 
 * ---- unit-current reference (VB) ----
-* I_ref = (VDD - V(vbx)) / R_ref = (1.2 - 0.27) / 123k = 7.8 uA at tt: one unit of the high range.
-* rppd 260 ohm/sq (cornerRES.lib res_typ): 0.5 um wide, 236 um long (meandered in layout).
-xr_ref VDD vbx VSS rppd w=0.5u l=236u
+* I_ref = (VDD - V(vbx)) / R_ref = (1.2 - 0.27) / 111k = 8.6 uA at tt: one unit of the high range,
+* 2.2 mA full scale (2.20 at tt, 1.88 ss_hot, 1.79 ss_cold, 2.60 ff_cold: bias + dac_array at DC, code
+* 0). Raised from 7.8 uA (2.0 mA) for the noise floor's margin at ss_hot (notes/failures.md, noise):
+* the full scale is the carrier's lever (architecture: 3 mA for the -150 stretch) and costs 0.24 mW
+* at tt. The rppd's corner cancels in I_FS R_L (quad's loads are rppd), and I_FS R_L stays within
+* 0.28 V at every corner (0.279 V at ff_cold). The supply's -5 % at the slow corners is 6.5 % of
+* this current and is not cancelled: no reference here is independent of VDD and of the rppd.
+* rppd 260 ohm/sq (cornerRES.lib res_typ): 0.5 um wide, 214 um long (meandered in layout).
+xr_ref VDD vbx VSS rppd w=0.5u l=214u
 * replica unit 1 (always on): cascode = steering-switch replica, gate at VSW.
-* tables/mos_tt.csv n L=0.13 gm/ID=18: 2.72 uA/um -> 2.88 um for 7.8 uA (as the array's switches)
+* tables/mos_tt.csv n L=0.13 gm/ID=18: 2.72 uA/um -> 2.88 um for 7.8 uA (as the array's switches;
+* 3.0 uA/um, gm/ID about 17.5, at 8.6 uA)
 xm_cr1 vbx VSW xr1 VSS sg13_lv_nmos w=2.88u l=0.13u ng=2
-* sink replica; tables/mos_tt.csv n L=10 ID/W=0.195 uA/um: gm/ID 14.9, VDSAT 0.145 (as the array's sinks)
+* sink replica; tables/mos_tt.csv n L=10 ID/W=0.215 uA/um: gm/ID 14.4, VDSAT 0.148 (as the array's sinks)
 xm_ref1 xr1 vbx VSS VSS sg13_lv_nmos w=40u l=10u ng=4
-* replica unit 2: on only in the low range (RANGE = 0), then each unit carries I_ref/2 = 3.9 uA.
+* replica unit 2: on only in the low range (RANGE = 0), then each unit carries I_ref/2 = 4.3 uA.
 xm_cr2 vbx vsw2 xr2 VSS sg13_lv_nmos w=2.88u l=0.13u ng=2
-* tables/mos_tt.csv n L=10 ID/W=0.0975 uA/um: gm/ID 18.5 in the low range
+* tables/mos_tt.csv n L=10 ID/W=0.1075 uA/um: gm/ID 18 in the low range
 xm_ref2 xr2 vbx VSS VSS sg13_lv_nmos w=40u l=10u ng=4
 * range switch: an inverter on the VSW rail drives the second cascode's gate (VSW or 0); no DC load.
 * minimum devices, static: tables/mos_tt.csv p L=0.13 |VGS|=0.7: 25 uA/um, far more than needed

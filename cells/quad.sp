@@ -13,9 +13,9 @@
 * pole 2 ~22 ps. In the model, a slower second pole (C_S 0.6-1 pF, R_S 30-60 ohm) bought only
 * 0.02-0.06 deg per code for 3-6 dB less carrier, which the noise limit cannot spare; R_S at
 * 60 ohm is ~20 % of the noise at XP-XN.
-* Common mode of XP/XN: VDD - I_FS*R_L/2 (1.08 V at tt, 2 mA); full-scale drop 2 mA * R_L.
+* Common mode of XP/XN: VDD - I_FS*R_L/2 (1.07 V at tt, 2.2 mA); full-scale drop I_FS * R_L.
 .subckt quad IC IS LOIP LOIN LOQP LOQN XP XN VDD VSS
-* switches: 1 mA each at the LO crossing (half of I_FS), up to 2 mA with the gate at VDD.
+* switches: 1.1 mA each at the LO crossing (half of I_FS), up to 2.2 mA with the gate at VDD.
 * tables/mos_tt.csv n L=0.13 gm/ID=15: 5.51 uA/um (VGS 0.515, VTH 0.457) -> 181 um for 1 mA;
 * 160 um (6.25 uA/um, gm/ID ~14.5) keeps the gate load lo_gen was sized for. 5 um fingers.
 xmip lp LOIP IC VSS sg13_lv_nmos w=160u l=0.13u ng=32
@@ -23,7 +23,8 @@ xmin ln LOIN IC VSS sg13_lv_nmos w=160u l=0.13u ng=32
 xmqp lp LOQP IS VSS sg13_lv_nmos w=160u l=0.13u ng=32
 xmqn ln LOQN IS VSS sg13_lv_nmos w=160u l=0.13u ng=32
 * loads R_L: rppd 260 ohm/sq (res_typ) + 2 x 3.5 ohm heads: w=10u l=4.35u -> 120 ohm at tt;
-* 2 mA full scale drops 0.24 V at tt, 0.27 V at ss_hot (286 ohm/sq, +1% at 85 C).
+* the full scale (bias: 2.20 mA tt, 1.88 ss_hot, 1.79 ss_cold, 2.60 ff_cold, the same rppd) drops
+* 0.26 V at tt, 0.25 V at ss_hot (286 ohm/sq, +1% at 85 C), 0.23 V at ss_cold, 0.28 V at ff_cold.
 xrlp VDD lp VSS rppd w=10u l=4.35u
 xrln VDD ln VSS rppd w=10u l=4.35u
 * C_L: switch drains 2 x ~92 fF (AC, 160u off at VDS 0.4) + MOS cap; NMOS in inversion at

@@ -57,6 +57,11 @@ T_RST_LOW = T_CARRIER + N_PERIODS / F_CARRIER
 T_CLOCK, T_STOP, T_STILL = 0.2e-9, 1.0e-9, 1.0e-9
 T_END = T_RST_LOW + T_STOP + T_STILL
 CARRIER_STILL = 0.005
+# ngspice's per-device output noise (the .noise summary, V/rtHz at 20 MHz), written by the noise run
+DEVICES_FILE = "noise_devices.txt"
+# what each block's devices are, for the contributor table
+BLOCKS = {"xquad": "quad", "xdac": "dac_array", "xsff": "sample_ff", "xlo": "lo_gen", "xbias": "bias",
+          "xlim": "limiter", "xpa": "PA-driver load (bench)"}
 
 
 def circuit(range_hi, mode):
@@ -174,7 +179,8 @@ def frozen_noise(folder, header, range_hi, supply, state):
             f"{nodeset}vnin nin 0 dc 0 ac 1\nxrnin nin 0 0 rppd w=1u l=1u\n"
             ".options sparse\n.control\nop\n"
             f"print v(xp)-v(xn) i(vic) i(vis) {' '.join(ff_nodes)} {' '.join(cml)}\n"
-            f"noise v(xp,xn) vnin dec 1 {F_NOISE:.4g} {F_NOISE:.4g}\nsetplot noise1\nprint onoise_spectrum\n"
+            f"noise v(xp,xn) vnin dec 1 {F_NOISE:.4g} {F_NOISE:.4g} 1\nsetplot noise1\nprint onoise_spectrum\n"
+            f"print all > {DEVICES_FILE}\n"
             ".endc\n.end\n")
     log = kit.simulate(folder, "noise", text)
     if "gmin stepping" in log or "source stepping" in log:
@@ -203,10 +209,61 @@ def frozen_noise(folder, header, range_hi, supply, state):
     return density, values["v(xp)-v(xn)"], diff / unit
 
 
+def device_noise(path):
+    """Each noise source's density at the output from ngspice's noise summary (a file of "name = value"
+    lines, V/rtHz): {device: V/rtHz} for every device's total (onoise_n.<instance>.<model> for the
+    kit's devices, onoise_<element> for plain elements), and the total onoise_spectrum. The
+    device totals must add (as powers) to the total within 0.1 %, else the file is not what it seems."""
+    totals, total = {}, None
+    for line in Path(path).read_text().splitlines():
+        m = re.match(r"^\s*(onoise_\S+) = (\S+)\s*$", line)
+        if not m:
+            continue
+        name, value = m[1], float(m[2])
+        if name == "onoise_spectrum":
+            total = value
+        elif name.startswith("onoise_n."):
+            parts = name.split(".")
+            if len(parts) >= 3 and re.fullmatch(r"n[a-z0-9]+(_lv_[np]mos)?|nsg13_lv_[np]mos", parts[-1]) \
+                    and not parts[-1].endswith(("flicker", "_ibd", "_ibs")):
+                totals[".".join(parts[1:-1])] = value
+        elif "_" not in name[len("onoise_"):]:
+            totals[name[len("onoise_"):]] = value
+    if total is None or not totals:
+        raise MeasureError(f"{path} holds no per-device noise")
+    added = math.sqrt(sum(v * v for v in totals.values()))
+    if abs(added / total - 1) > 1e-3:
+        raise MeasureError(f"the devices' noise adds to {added:.4g} V/rtHz, not the total {total:.4g}")
+    return totals, total
+
+
+def contributors(totals, total, count=10):
+    """The count largest contributors, each with its block, its density and its share of the output
+    noise power, and the share of each block: ([(contributor, devices, block, V/rtHz, share %)],
+    {block: share %}). A contributor is one device, except dac_array's 255 alike units, whose
+    devices are taken together by their place in the unit (xu_*.xs the sinks, xu_*.xc and xu_*.xd
+    the steering switches)."""
+    def block(device):
+        return BLOCKS.get(device.split(".")[0], "bench")
+    groups = {}
+    for d, v in totals.items():
+        key = re.sub(r"^xdac\.xu_r\d+c\d+\.", "xdac.xu_*.", d)
+        n, p = groups.get(key, (0, 0.0))
+        groups[key] = (n + 1, p + v * v)
+    rows = sorted(groups.items(), key=lambda kv: -kv[1][1])[:count]
+    top = [(g, n, block(g), math.sqrt(p), 100 * p / total ** 2) for g, (n, p) in rows]
+    shares = {}
+    for d, v in totals.items():
+        shares[block(d)] = shares.get(block(d), 0.0) + 100 * (v / total) ** 2
+    return top, shares
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner", default="tt", help="by hand only")
     ap.add_argument("--range-hi", type=int, default=None, help="by hand only; under signoff: SIGNOFF_RANGE_HI")
+    ap.add_argument("--contributors", type=int, default=0, metavar="N",
+                    help="by hand only: print the N largest noise contributors (not under signoff)")
     args = ap.parse_args(argv)
     range_hi = int(float(os.environ.get("SIGNOFF_RANGE_HI", args.range_hi if args.range_hi is not None else 1)))
     folder, header, supply = kit.command_bench(f"noise_r{range_hi}", args.corner)
@@ -219,6 +276,17 @@ def main(argv=None):
     print(f"frozen_vxx_mv = {vxx * 1e3:.4f}")
     print(f"frozen_unit_ratio = {units:.4f}")
     print(f"noise_dbc = {dbc:.3f}")
+    # the contributor table goes to a file in the run's folder (every run), and to the terminal only
+    # by hand: its lines are not figures
+    top, shares = contributors(*device_noise(folder / DEVICES_FILE), count=max(args.contributors, 10))
+    table = [f"# noise contributors at XP-XN, 20 MHz, {args.corner if 'SIGNOFF_DIR' not in os.environ else os.environ.get('SIGNOFF_CORNER', '')}"
+             f" range_hi={range_hi}: total {rthz * 1e9:.4f} nV/rtHz, carrier {amp * 1e3:.3f} mV",
+             "# contributor | devices | block | nV/rtHz | share of the output noise power, %"]
+    table += [f"{d} | {n} | {b} | {v * 1e9:.4f} | {sh:.2f}" for d, n, b, v, sh in top]
+    table += ["# block | share, %"] + [f"{b} | {sh:.2f}" for b, sh in sorted(shares.items(), key=lambda kv: -kv[1])]
+    (folder / "contributors.txt").write_text("\n".join(table) + "\n")
+    if args.contributors and "SIGNOFF_DIR" not in os.environ:
+        print("\n".join(table[: 2 + args.contributors] + table[2 + len(top):]), file=sys.stderr)
     return 0
 
 
