@@ -97,3 +97,36 @@ def test_carrier_window_outside_the_run_fails():
     keep = t < noise.T_CARRIER + 1e-9
     with pytest.raises(MeasureError, match="does not span"):
         noise.carrier_amplitude(t[keep], v[keep])
+
+
+# ---- the noise bench's contributor table (tb/noise.py device_noise, contributors) ----
+# noise_devices_small.txt: R_L 3 nV, two DAC sinks 2 nV each, a sample_ff device 1 nV, a bench
+# resistor 1 nV: 9 + 4 + 4 + 1 + 1 = 19, against a total of 5 nV (25): the file is not whole.
+# With the total at sqrt(19) nV it is: shares 47.4 % (R_L), 42.1 % (the two sinks together), 5.3 %.
+
+
+def test_noise_devices_must_add_to_the_total():
+    with pytest.raises(MeasureError):
+        noise.device_noise(CASES / "noise_devices_small.txt")
+
+
+def test_noise_contributors_known_answer(tmp_path):
+    text = (CASES / "noise_devices_small.txt").read_text()
+    total = math.sqrt(19) * 1e-9
+    (tmp_path / "d.txt").write_text(text.replace("onoise_spectrum = 5.0000000000e-09",
+                                                 f"onoise_spectrum = {total:.10e}"))
+    totals, t = noise.device_noise(tmp_path / "d.txt")
+    # device totals only: no sub-term (flicker, idid, body thermal) is read as a device
+    assert sorted(totals) == ["rckp", "xdac.xu_r00c00.xs", "xdac.xu_r01c00.xs", "xquad.xrlp", "xsff.xd7.xfp"]
+    top, shares = noise.contributors(totals, t, count=3)
+    # the sinks are taken together (8 nV^2), below R_L (9 nV^2): squares, not densities, are added
+    assert [r[0] for r in top] == ["xquad.xrlp", "xdac.xu_*.xs", "xsff.xd7.xfp"]
+    assert top[0][4] == pytest.approx(100 * 9 / 19) and top[1][4] == pytest.approx(100 * 8 / 19)
+    assert top[1][1] == 2 and top[1][3] == pytest.approx(math.sqrt(8) * 1e-9)
+    assert shares["quad"] == pytest.approx(100 * 9 / 19) and shares["bench"] == pytest.approx(100 / 19)
+
+
+def test_noise_devices_empty_file_fails(tmp_path):
+    (tmp_path / "d.txt").write_text("frequency = 2e7\n")
+    with pytest.raises(MeasureError):
+        noise.device_noise(tmp_path / "d.txt")
