@@ -10,6 +10,8 @@
 #   make mismatch-draws  the DC measurement on the whole-circuit deck's draws (tb/mismatch_draws.sp)
 #   make carrier-seeds   the carrier-state bench under 20 fixed mismatch seeds at typical, and a summary
 #   make carrier-sens    theta_rot per 10 mV and per 10 K, quadrature per 1 % of clock duty, each corner
+#   make noise-contrib   the noise bench at ss_hot, high range, by hand, with its ten largest contributors
+#   make lo-jitter       the LO chain's jitter per stage at ss_hot (tb/blocks/lo_gen_jitter_tb.sp, T13)
 PYTHON ?= python3
 IVERILOG ?= iverilog
 SIGNOFF ?= signoff
@@ -20,7 +22,7 @@ RTL := rtl/phase_mapper.sv
 SEQ := tb/cosim/mapper_seq.sv
 COSIM := $(patsubst tb/cosim/%.svh,build/cosim/%.vvp,$(wildcard tb/cosim/*.svh))
 
-.PHONY: all build sim test pytest signoff tables r1 function-seeds mismatch-whole mismatch-draws carrier-seeds carrier-sens clean
+.PHONY: all build sim test pytest signoff tables r1 function-seeds mismatch-whole mismatch-draws carrier-seeds carrier-sens noise-contrib lo-jitter clean
 all: build
 
 build: $(COSIM) build/model/lut_build.vvp
@@ -46,6 +48,15 @@ test: pytest signoff
 
 tables:
 	$(PYTHON) -m phasor.tables --jobs 4
+
+# The noise bench by hand (build/runs/noise_r1_ss_hot; every signoff run of it also leaves its
+# contributors.txt in its own folder). About 2.4 CPU-min.
+NOISE_CORNER ?= ss_hot
+noise-contrib:
+	$(PYTHON) tb/noise.py --corner $(NOISE_CORNER) --range-hi 1 --contributors 10
+
+lo-jitter:
+	$(PYTHON) -m phasor.kit tb/blocks/lo_gen_jitter_tb.sp --corner $(NOISE_CORNER) --out build/runs/lo_gen_jit_$(NOISE_CORNER)
 
 r1: build
 	$(PYTHON) tb/r1_sweep.py --corner tt

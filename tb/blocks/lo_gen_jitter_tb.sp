@@ -1,126 +1,502 @@
-* lo_gen jitter estimate (T13): the noise of the LO chain after the divider at its crossing, over
-* the LO's slope, as a phase-noise density at 20 MHz
+* lo_gen jitter estimate (T13): the noise of the LO chain after the divider, with the retiming latch
+* frozen transparent, over the LO's slope, as a phase-noise density at 20 MHz
 *
 * Run: python3 -m phasor.kit tb/blocks/lo_gen_jitter_tb.sp --corner ss_hot --out build/runs/lo_gen_jit_ss_hot
-* ngspice has no periodic noise analysis; this is an estimate, made so.
-* 1. Frozen: the clock held (CKP = CKN = 0.75 V through its 50 ohm), direct, SG = 0, and
-*    .nodeset puts both sides of every differential node at one level, so that the operating point
-*    is the balanced one: the divider's latches at their crossing (their positive feedback
-*    linearised there, gm R about 2, a gain of about -1 at 20 MHz), the crossbar, the retiming
-*    latch (as the divider's: an upper bound, since the latch launches its edges from the clock and
-*    the noise before it does not move them), the delay stage
-*    and the driver at theirs (LOIP = LOIN). .op, then .noise of V(LOIP, LOIN) at 20 MHz
-*    (.options sparse: KLU breaks .noise). Valid only if LOIP - LOIN and dip - din are under 2 mV.
-*    (SGI at mid-supply, to balance the crossbar with the divider latched, was tried: the select
-*    inverters at their switching point then steer the crossbar's tail with their own noise,
-*    311 nV/rtHz, and dominate; not a state the circuit is ever in.)
-* 2. Transient (the lo_gen block bench's circuit, direct, SG = 0): slope_v_ps, the slope of
-*    LOIP - LOIN at its rising crossings (mean of four), and the LO crossing level.
-* Not valid for lo_gen with its retiming latches (notes/failures.md, lo_gen round 2): frozen at the
-* clock's crossing, each retiming latch's cross-coupled pair is linearised at gm R about 1.06 (half
-* its 1.4 mA), so the frozen gain is near singular and the deck reads 862 nV/rtHz at ss_hot, an
-* artefact of the frozen state; a valid estimate needs the latch frozen transparent.
-* Prints lo_noise_nv_rthz (one-sided density at LOIP - LOIN), slope_v_ps, jitter_fs_rthz =
-* S^0.5 / slope, and lo_pn_dbc = 10 log10(w_c^2 S / (2 slope^2)): the single-sideband phase noise
-* that this jitter gives the 2.5 GHz carrier at 20 MHz offset.
+* (make lo-jitter). ngspice has no periodic noise analysis; this is an estimate, made so.
+*
+* Why this state: the I carrier's LO edge is launched when CKP rises and the retiming latch (xti, clocked
+* as the divider's master) turns transparent; its input from the crossbar has crossed about 25 ps
+* before (tt). During the edge the latch is transparent (its clock pair steered to the track pair,
+* the latch pair off) and the delay stage and driver are at their crossings. Frozen at the clock's
+* crossing instead, the latch's cross-coupled pair is linearised at gm R about 1 and the deck reads an
+* artefact (862 nV/rtHz at ss_hot with the first version of this deck).
+*
+* 1. Frozen chain: one carrier's path as lo_gen builds it, from lo_gen's own subcircuits: polarity
+*    crossbar (lo_xbar, SG = 0) -> retiming latch (lo_tlatch) with its clock held transparent (CK =
+*    0.9 V, CKB = 0.6 V through the bench's 50 ohm) -> delay stage (lo_dly) and driver (lo_drv) -> the
+*    quad's LO lines as load (its sinks at about half the full scale each). The divider is not in it:
+*    the crossbar's inputs sit at the divider's crossing, fed through the divider's own loads (607 ohm
+*    rppd) with half the divider's tail a side (4 tail units each, gate at the chain's VBN copy), so
+*    that the crossbar sees the divider's output impedance and common mode; the divider's own latch
+*    devices are not in the stand-in. The chain's VBN copy is lo_gen's (2.7 kohm into 1.6 pF). At that
+*    balanced point every stage is linear. .op, then for each stage .noise at 20 MHz at its own
+*    output with ngspice's per-device summary, and the density of that stage's own devices there
+*    (own_<stage>_<path>_nv_rthz), direct (ROT = 0) and rotated (ROT = 1). Valid only if LOIP - LOIN
+*    and the latch's outputs are within 2 mV of balance.
+*    Why per stage: the chain frozen as a whole carries the earlier stages' noise to the LO with the
+*    product of the stages' small-signal gains (about 8 from the crossbar's input), while the LO's
+*    edge is limited; the crossbar and the stand-in read 90 % of LOIP - LOIN's 47 nV/rtHz that way
+*    (direct, ss_hot), which over the LO's slope is no edge's timing. Each stage's own noise over its
+*    own output slope is its jitter (the review's "noise at a crossing over its slope"), and the
+*    stages add in power.
+* 2. Transient of the whole lo_gen (the lo_gen block bench's circuit, quad as load, selects through
+*    kit-style inverters): each stage's slope at its rising crossings (mean of four; dqn - dqp for the
+*    divider, xip - xin, tip - tin, rip - rin, LOIP - LOIN), direct in the first 4 ns and rotated (ROT
+*    rises at 4 ns) in the next 4 ns.
+* Prints, per path (dir, rot) and stage: slope_<stage>_<path>_v_ps and jitter_<stage>_<path>_as_rthz
+* (attoseconds per rtHz); lo_noise_<path>_nv_rthz (the whole frozen chain's density at LOIP - LOIN,
+* for reference); jitter_retimed_<path>_as_rthz, the stages that launch the edge from the clock
+* (retiming latch, delay stage, driver) added in power, and jitter_with_upstream_<path>_as_rthz with
+* the crossbar and the divider stand-in too (an upper bound: the latch lets a sixth to a third of their
+* edge errors through, notes/failures.md); lo_pn_..._dbc = 10 log10(w_c^2 S_t / 2): what the noise
+* bench's measure, noise_dbc = 10 log10(S_xx / (A^2 / 2)), reads for a carrier whose phase has this
+* timing noise (a phase noise of one-sided density S_phi = w_c^2 S_t puts A^2 S_phi / 4 at each
+* sideband of the one-sided S_xx: S_phi / 2, the single-sideband L(f)). At a = 0.5 the output's phase
+* is the mean of the I and Q carriers' (independent chains of the same design), which halves this
+* power (-3 dB) at the limiter input. White noise at a crossing is read here at 20 MHz only; the
+* edges sample it, which folds the stage's whole band into the low offsets (a factor of about the
+* noise bandwidth over the carrier frequency): not counted.
 
 .include cells/lo_gen.sp
 .include cells/quad.sp
-.param vck=0.75
 
 vdut vdd 0 {vdd}
 vbch vddb 0 {vdd}
+* VBN reference as in bias (rppd into the tail reference device)
+xrb vddb vbn 0 rppd w=1u l=24u
+xmb vbn vbn 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+
+* ---- 1. the frozen chain (one carrier's path) ----
+* lo_gen's local VBN copy
+xcrv vbn cvb 0 rppd w=0.5u l=5u
+xcdec 0 cvb 0 0 sg13_lv_nmos w=20u l=10u ng=2
+* divider stand-in: its loads, and half its 0.8 mA tail a side
+xcrp vdd cdp 0 rppd w=4u l=9.1u
+xcrn vdd cdn 0 rppd w=4u l=9.1u
+xctp cdp cvb 0 0 sg13_lv_nmos w=16u l=0.5u ng=8
+xctn cdn cvb 0 0 sg13_lv_nmos w=16u l=0.5u ng=8
+xcw1 cdp 0 cparasitic c=5f
+xcw2 cdn 0 cparasitic c=5f
+* clock held with the latch transparent; SG = 0; ROT from its sources (0: direct)
+vcck ccks 0 0.9
+vcckb cckbs 0 0.6
+rcck ccks cck 50
+rcckb cckbs cckb 50
+vcsg csg 0 0
+vcsgb csgb 0 {vdd}
+vcrot crot 0 0
+vcrotb crotb 0 {vdd}
+xcx cdp cdn csg csgb cxp cxn cvb vdd 0 lo_xbar
+xct cxp cxn cck cckb ctp ctn 0 0 cvb vdd 0 lo_tlatch
+xcd ctp ctn crp crn cvb vdd 0 lo_dly
+xcv ctp ctn crp crn crot crotb cloip cloin cvb vdd 0 lo_drv
+* the quad as load; the other carrier's lines at the LO crossing level, sinks at about half scale
+vcq cloq 0 {vdd-0.17}
+xcquad cic cis cloip cloin cloq cloq cxp2 cxn2 vddb 0 quad
+xcsc cic vbn 0 0 sg13_lv_nmos w=40u l=0.5u ng=20
+xcss cis vbn 0 0 sg13_lv_nmos w=40u l=0.5u ng=20
+
+* ---- 2. the whole lo_gen for the slopes ----
 vckp ckps 0 pulse(0.6 0.9 0 25p 25p 75p 200p)
 vckn ckns 0 pulse(0.9 0.6 0 25p 25p 75p 200p)
 rckp ckps ckp 50
 rckn ckns ckn 50
-xrb vddb vbn 0 rppd w=1u l=24u
-xmb vbn vbn 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 .subckt tb_buf A Y VDD
 xn1 m A 0 0 sg13_lv_nmos w=1u l=0.13u
 xp1 m A VDD VDD sg13_lv_pmos w=2u l=0.13u
 xn2 Y m 0 0 sg13_lv_nmos w=2u l=0.13u
 xp2 Y m VDD VDD sg13_lv_pmos w=4u l=0.13u
 .ends
-* RSTB high throughout (released): the frozen state needs a symmetric divider, and the transient
-* only measures slopes
-vrst rsts 0 {vdd}
+.subckt tb_inv A Y VDD
+xn Y A 0 0 sg13_lv_nmos w=2u l=0.13u
+xp Y A VDD VDD sg13_lv_pmos w=4u l=0.13u
+.ends
+vrst rsts 0 pwl(0 0 0.24n 0 0.26n {vdd})
 xbr rsts rstb vddb tb_buf
-* each select and its complement from sources of their own (so both can sit at mid-supply)
-vrot rotl 0 0
-vrotb rotlb 0 {vdd}
-vsgi sgil 0 0
-vsgib sgilb 0 {vdd}
-vsgq sgql 0 0
-vsgqb sgqlb 0 {vdd}
+vrot rots 0 pwl(0 0 4n 0 4.02n {vdd})
+xbro rots rotl vddb tb_buf
+xiro rotl rotlb vddb tb_inv
+vsgi sgis 0 0
+xbsi sgis sgil vddb tb_buf
+xisi sgil sgilb vddb tb_inv
+vsgq sgqs 0 0
+xbsq sgqs sgql vddb tb_buf
+xisq sgql sgqlb vddb tb_inv
 xlo ckp ckn rstb rotl rotlb sgil sgilb sgql sgqlb vbn loip loin loqp loqn vdd 0 lo_gen
 xquad ic is loip loin loqp loqn xp xn vddb 0 quad
-xrd vddb vbd 0 rppd w=1u l=24u
-xmd vbd vbd 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
-xsc ic vbd 0 0 sg13_lv_nmos w=40u l=0.5u ng=20
-xss is vbd 0 0 sg13_lv_nmos w=40u l=0.5u ng=20
+xsc ic vbn 0 0 sg13_lv_nmos w=40u l=0.5u ng=20
+xss is vbn 0 0 sg13_lv_nmos w=40u l=0.5u ng=20
+
 * noise input (required by .noise; no effect on the output noise)
 vnin nin 0 dc 0 ac 1
 xrnin nin 0 0 rppd w=1u l=1u
-.nodeset v(xlo.dip)={vdd-0.25} v(xlo.din)={vdd-0.25} v(xlo.dqp)={vdd-0.25} v(xlo.dqn)={vdd-0.25}
-.nodeset v(xlo.xip)={vdd-0.3} v(xlo.xin)={vdd-0.3} v(xlo.rip)={vdd-0.23} v(xlo.rin)={vdd-0.23}
-.nodeset v(xlo.tip)={vdd-0.28} v(xlo.tin)={vdd-0.28}
-.nodeset v(loip)={vdd-0.15} v(loin)={vdd-0.15}
 
 .options method=gear reltol=1e-4 sparse
 .control
-* frozen state first, so that the .nodeset values start its operating point
-alter vckp pulse = [ 0.75 0.75 0 25p 25p 75p 200p ]
-alter vckn pulse = [ 0.75 0.75 0 25p 25p 75p 200p ]
-op
-print v(loip) v(loin) v(xlo.xip) v(xlo.xin) v(xlo.dip) v(xlo.din) v(xlo.dqp) v(xlo.dqn)
-let vdiff = abs(v(loip) - v(loin))
-let dlatch = abs(v(xlo.dip) - v(xlo.din))
 set ok = 1
-if vdiff > 2e-3
-  echo "ERROR: the frozen LO is not at its crossing"
+* the supply's value, for the select sources
+op
+let vs = v(vdd)
+set vsup = "$&vs"
+destroy all
+* ==== frozen chain, direct (ROT = 0) ====
+op
+let dlo = abs(v(cloip) - v(cloin))
+let dlt = abs(v(ctp) - v(ctn))
+print v(cloip) v(cloin) v(ctp) v(ctn) v(cxp) v(cxn) v(cdp) v(cdn) v(xcv.t)
+if dlo > 2e-3
+  echo "ERROR: the frozen LO (dir) is not at its crossing"
   set ok = 0
 end
-if dlatch > 2e-3
-  echo "ERROR: the divider is not at its balanced point in the frozen state"
+if dlt > 2e-3
+  echo "ERROR: the retiming latch (dir) is not at its balance"
   set ok = 0
 end
-noise v(loip,loin) vnin dec 1 20e6 20e6
-let s = onoise_spectrum
-set s_val = "$&s"
-* the LO running
-alter vckp pulse = [ 0.6 0.9 0 25p 25p 75p 200p ]
-alter vckn pulse = [ 0.9 0.6 0 25p 25p 75p 200p ]
-tran 0.5p 4n
-let vl = v(loip) - v(loin)
+destroy all
+* divider: its own devices' noise at its own output
+noise v(cdp,cdn) vnin dec 1 20e6 20e6 1
+setplot noise1
+let g = 0
+foreach d onoise_n.xcrp.nr1 onoise_n.xcrn.nr1 onoise_n.xctp.nsg13_lv_nmos onoise_n.xctn.nsg13_lv_nmos
+  let g = g + "$d"^2
+end
+let gs = sqrt(g)
+set own_divider_dir = "$&gs"
+let gnv = gs * 1e9
+echo "own_divider_dir_nv_rthz = $&gnv"
+destroy all
+* xbar: its own devices' noise at its own output
+noise v(cxp,cxn) vnin dec 1 20e6 20e6 1
+setplot noise1
+let g = 0
+foreach d onoise_n.xcx.xa1.nsg13_lv_nmos onoise_n.xcx.xa2.nsg13_lv_nmos onoise_n.xcx.xb1.nsg13_lv_nmos onoise_n.xcx.xb2.nsg13_lv_nmos onoise_n.xcx.xsa.nsg13_lv_nmos onoise_n.xcx.xsb.nsg13_lv_nmos onoise_n.xcx.xt.nsg13_lv_nmos onoise_n.xcx.xrp.nr1 onoise_n.xcx.xrn.nr1
+  let g = g + "$d"^2
+end
+let gs = sqrt(g)
+set own_xbar_dir = "$&gs"
+let gnv = gs * 1e9
+echo "own_xbar_dir_nv_rthz = $&gnv"
+destroy all
+* latch: its own devices' noise at its own output
+noise v(ctp,ctn) vnin dec 1 20e6 20e6 1
+setplot noise1
+let g = 0
+foreach d onoise_n.xct.xdp.nsg13_lv_nmos onoise_n.xct.xdn.nsg13_lv_nmos onoise_n.xct.xlp.nsg13_lv_nmos onoise_n.xct.xln.nsg13_lv_nmos onoise_n.xct.xct.nsg13_lv_nmos onoise_n.xct.xch.nsg13_lv_nmos onoise_n.xct.xfp.nsg13_lv_nmos onoise_n.xct.xfn.nsg13_lv_nmos onoise_n.xct.xt.nsg13_lv_nmos onoise_n.xct.xrp.nr1 onoise_n.xct.xrn.nr1
+  let g = g + "$d"^2
+end
+let gs = sqrt(g)
+set own_latch_dir = "$&gs"
+let gnv = gs * 1e9
+echo "own_latch_dir_nv_rthz = $&gnv"
+destroy all
+* driver: its own devices' noise at its own output
+noise v(cloip,cloin) vnin dec 1 20e6 20e6 1
+setplot noise1
+print all > lo_jitter_devices_dir.txt
+set lo_dir = "$&onoise_spectrum"
+let g = 0
+foreach d onoise_n.xcv.xd1.nsg13_lv_nmos onoise_n.xcv.xd2.nsg13_lv_nmos onoise_n.xcv.xr1.nsg13_lv_nmos onoise_n.xcv.xr2.nsg13_lv_nmos onoise_n.xcv.xsd.nsg13_lv_nmos onoise_n.xcv.xsr.nsg13_lv_nmos onoise_n.xcv.xt.nsg13_lv_nmos onoise_n.xcv.xrp.nr1 onoise_n.xcv.xrn.nr1
+  let g = g + "$d"^2
+end
+let gs = sqrt(g)
+set own_driver_dir = "$&gs"
+let gnv = gs * 1e9
+echo "own_driver_dir_nv_rthz = $&gnv"
+destroy all
+* ==== frozen chain, rotated (ROT = 1) ====
+alter vcrot dc = $vsup
+alter vcrotb dc = 0
+op
+let dlo = abs(v(cloip) - v(cloin))
+let dlt = abs(v(ctp) - v(ctn))
+print v(cloip) v(cloin) v(ctp) v(ctn) v(cxp) v(cxn) v(cdp) v(cdn) v(xcv.t)
+if dlo > 2e-3
+  echo "ERROR: the frozen LO (rot) is not at its crossing"
+  set ok = 0
+end
+if dlt > 2e-3
+  echo "ERROR: the retiming latch (rot) is not at its balance"
+  set ok = 0
+end
+destroy all
+* divider: its own devices' noise at its own output
+noise v(cdp,cdn) vnin dec 1 20e6 20e6 1
+setplot noise1
+let g = 0
+foreach d onoise_n.xcrp.nr1 onoise_n.xcrn.nr1 onoise_n.xctp.nsg13_lv_nmos onoise_n.xctn.nsg13_lv_nmos
+  let g = g + "$d"^2
+end
+let gs = sqrt(g)
+set own_divider_rot = "$&gs"
+let gnv = gs * 1e9
+echo "own_divider_rot_nv_rthz = $&gnv"
+destroy all
+* xbar: its own devices' noise at its own output
+noise v(cxp,cxn) vnin dec 1 20e6 20e6 1
+setplot noise1
+let g = 0
+foreach d onoise_n.xcx.xa1.nsg13_lv_nmos onoise_n.xcx.xa2.nsg13_lv_nmos onoise_n.xcx.xb1.nsg13_lv_nmos onoise_n.xcx.xb2.nsg13_lv_nmos onoise_n.xcx.xsa.nsg13_lv_nmos onoise_n.xcx.xsb.nsg13_lv_nmos onoise_n.xcx.xt.nsg13_lv_nmos onoise_n.xcx.xrp.nr1 onoise_n.xcx.xrn.nr1
+  let g = g + "$d"^2
+end
+let gs = sqrt(g)
+set own_xbar_rot = "$&gs"
+let gnv = gs * 1e9
+echo "own_xbar_rot_nv_rthz = $&gnv"
+destroy all
+* latch: its own devices' noise at its own output
+noise v(ctp,ctn) vnin dec 1 20e6 20e6 1
+setplot noise1
+let g = 0
+foreach d onoise_n.xct.xdp.nsg13_lv_nmos onoise_n.xct.xdn.nsg13_lv_nmos onoise_n.xct.xlp.nsg13_lv_nmos onoise_n.xct.xln.nsg13_lv_nmos onoise_n.xct.xct.nsg13_lv_nmos onoise_n.xct.xch.nsg13_lv_nmos onoise_n.xct.xfp.nsg13_lv_nmos onoise_n.xct.xfn.nsg13_lv_nmos onoise_n.xct.xt.nsg13_lv_nmos onoise_n.xct.xrp.nr1 onoise_n.xct.xrn.nr1
+  let g = g + "$d"^2
+end
+let gs = sqrt(g)
+set own_latch_rot = "$&gs"
+let gnv = gs * 1e9
+echo "own_latch_rot_nv_rthz = $&gnv"
+destroy all
+* delay: its own devices' noise at its own output
+noise v(crp,crn) vnin dec 1 20e6 20e6 1
+setplot noise1
+let g = 0
+foreach d onoise_n.xcd.xa.nsg13_lv_nmos onoise_n.xcd.xb.nsg13_lv_nmos onoise_n.xcd.xt.nsg13_lv_nmos onoise_n.xcd.xrp.nr1 onoise_n.xcd.xrn.nr1
+  let g = g + "$d"^2
+end
+let gs = sqrt(g)
+set own_delay_rot = "$&gs"
+let gnv = gs * 1e9
+echo "own_delay_rot_nv_rthz = $&gnv"
+destroy all
+* driver: its own devices' noise at its own output
+noise v(cloip,cloin) vnin dec 1 20e6 20e6 1
+setplot noise1
+print all > lo_jitter_devices_rot.txt
+set lo_rot = "$&onoise_spectrum"
+let g = 0
+foreach d onoise_n.xcv.xd1.nsg13_lv_nmos onoise_n.xcv.xd2.nsg13_lv_nmos onoise_n.xcv.xr1.nsg13_lv_nmos onoise_n.xcv.xr2.nsg13_lv_nmos onoise_n.xcv.xsd.nsg13_lv_nmos onoise_n.xcv.xsr.nsg13_lv_nmos onoise_n.xcv.xt.nsg13_lv_nmos onoise_n.xcv.xrp.nr1 onoise_n.xcv.xrn.nr1
+  let g = g + "$d"^2
+end
+let gs = sqrt(g)
+set own_driver_rot = "$&gs"
+let gnv = gs * 1e9
+echo "own_driver_rot_nv_rthz = $&gnv"
+destroy all
+alter vcrot dc = 0
+alter vcrotb dc = $vsup
+* ==== the whole lo_gen running: slopes at each stage's crossings (direct 0-4 ns, rotated 4-8 ns) ====
+save v(loip) v(loin) v(xlo.dqp) v(xlo.dqn) v(xlo.xip) v(xlo.xin) v(xlo.tip) v(xlo.tin) v(xlo.rip) v(xlo.rin)
+tran 0.5p 8n
+let fc = 2.5e9
+let wc = 2 * pi * fc
+* ---- dir ----
+let jr = 0
+let ju = 0
+let vl = v(xlo.dqn) - v(xlo.dqp)
 let ssum = 0
-let csum = 0
 let k = 1
 repeat 4
-  unlet tc va vb vx
+  unlet tc va vb
   meas tran tc when vl=0 rise=$&k from=2n
   let ta = tc - 1p
   let tb = tc + 1p
   meas tran va find vl at=$&ta
   meas tran vb find vl at=$&tb
-  meas tran vx find v(loip) at=$&tc
   let ssum = ssum + (vb - va) / 2e-12
-  let csum = csum + vx
   let k = k + 1
 end
 let slope = ssum / 4
-let lo_cross = csum / 4
-if $ok = 1
-  let s_nv = $s_val * 1e9
-  let slope_ps = slope * 1e-12
-  let jit = $s_val / slope * 1e15
-  let wc = 2 * 3.14159265 * 2.5e9
-  let pn = 10 * log10(wc * wc * $s_val * $s_val / (2 * slope * slope))
-  echo "lo_noise_nv_rthz = $&s_nv"
-  echo "slope_v_ps = $&slope_ps"
-  echo "lo_cross_v = $&lo_cross"
-  echo "jitter_fs_rthz = $&jit"
-  echo "lo_pn_dbc = $&pn"
+let own = $own_divider_dir
+let jit = own / slope
+let slope_ps = slope * 1e-12
+let jit_as = jit * 1e18
+echo "slope_divider_dir_v_ps = $&slope_ps"
+echo "jitter_divider_dir_as_rthz = $&jit_as"
+let ju = ju + jit^2
+let vl = v(xlo.xip) - v(xlo.xin)
+let ssum = 0
+let k = 1
+repeat 4
+  unlet tc va vb
+  meas tran tc when vl=0 rise=$&k from=2n
+  let ta = tc - 1p
+  let tb = tc + 1p
+  meas tran va find vl at=$&ta
+  meas tran vb find vl at=$&tb
+  let ssum = ssum + (vb - va) / 2e-12
+  let k = k + 1
+end
+let slope = ssum / 4
+let own = $own_xbar_dir
+let jit = own / slope
+let slope_ps = slope * 1e-12
+let jit_as = jit * 1e18
+echo "slope_xbar_dir_v_ps = $&slope_ps"
+echo "jitter_xbar_dir_as_rthz = $&jit_as"
+let ju = ju + jit^2
+let vl = v(xlo.tip) - v(xlo.tin)
+let ssum = 0
+let k = 1
+repeat 4
+  unlet tc va vb
+  meas tran tc when vl=0 rise=$&k from=2n
+  let ta = tc - 1p
+  let tb = tc + 1p
+  meas tran va find vl at=$&ta
+  meas tran vb find vl at=$&tb
+  let ssum = ssum + (vb - va) / 2e-12
+  let k = k + 1
+end
+let slope = ssum / 4
+let own = $own_latch_dir
+let jit = own / slope
+let slope_ps = slope * 1e-12
+let jit_as = jit * 1e18
+echo "slope_latch_dir_v_ps = $&slope_ps"
+echo "jitter_latch_dir_as_rthz = $&jit_as"
+let jr = jr + jit^2
+let vl = v(loip) - v(loin)
+let ssum = 0
+let k = 1
+repeat 4
+  unlet tc va vb
+  meas tran tc when vl=0 rise=$&k from=2n
+  let ta = tc - 1p
+  let tb = tc + 1p
+  meas tran va find vl at=$&ta
+  meas tran vb find vl at=$&tb
+  let ssum = ssum + (vb - va) / 2e-12
+  let k = k + 1
+end
+let slope = ssum / 4
+let own = $own_driver_dir
+let jit = own / slope
+let slope_ps = slope * 1e-12
+let jit_as = jit * 1e18
+echo "slope_driver_dir_v_ps = $&slope_ps"
+echo "jitter_driver_dir_as_rthz = $&jit_as"
+let jr = jr + jit^2
+let pnr = 10 * log10(wc * wc * jr / 2)
+let pnu = 10 * log10(wc * wc * (jr + ju) / 2)
+let jra = sqrt(jr) * 1e18
+let jua = sqrt(jr + ju) * 1e18
+let lo = $lo_dir
+let lonv = lo * 1e9
+echo "lo_noise_dir_nv_rthz = $&lonv"
+echo "jitter_retimed_dir_as_rthz = $&jra"
+echo "jitter_with_upstream_dir_as_rthz = $&jua"
+echo "lo_pn_retimed_dir_dbc = $&pnr"
+echo "lo_pn_with_upstream_dir_dbc = $&pnu"
+* ---- rot ----
+let jr = 0
+let ju = 0
+let vl = v(xlo.dqn) - v(xlo.dqp)
+let ssum = 0
+let k = 1
+repeat 4
+  unlet tc va vb
+  meas tran tc when vl=0 rise=$&k from=6n
+  let ta = tc - 1p
+  let tb = tc + 1p
+  meas tran va find vl at=$&ta
+  meas tran vb find vl at=$&tb
+  let ssum = ssum + (vb - va) / 2e-12
+  let k = k + 1
+end
+let slope = ssum / 4
+let own = $own_divider_rot
+let jit = own / slope
+let slope_ps = slope * 1e-12
+let jit_as = jit * 1e18
+echo "slope_divider_rot_v_ps = $&slope_ps"
+echo "jitter_divider_rot_as_rthz = $&jit_as"
+let ju = ju + jit^2
+let vl = v(xlo.xip) - v(xlo.xin)
+let ssum = 0
+let k = 1
+repeat 4
+  unlet tc va vb
+  meas tran tc when vl=0 rise=$&k from=6n
+  let ta = tc - 1p
+  let tb = tc + 1p
+  meas tran va find vl at=$&ta
+  meas tran vb find vl at=$&tb
+  let ssum = ssum + (vb - va) / 2e-12
+  let k = k + 1
+end
+let slope = ssum / 4
+let own = $own_xbar_rot
+let jit = own / slope
+let slope_ps = slope * 1e-12
+let jit_as = jit * 1e18
+echo "slope_xbar_rot_v_ps = $&slope_ps"
+echo "jitter_xbar_rot_as_rthz = $&jit_as"
+let ju = ju + jit^2
+let vl = v(xlo.tip) - v(xlo.tin)
+let ssum = 0
+let k = 1
+repeat 4
+  unlet tc va vb
+  meas tran tc when vl=0 rise=$&k from=6n
+  let ta = tc - 1p
+  let tb = tc + 1p
+  meas tran va find vl at=$&ta
+  meas tran vb find vl at=$&tb
+  let ssum = ssum + (vb - va) / 2e-12
+  let k = k + 1
+end
+let slope = ssum / 4
+let own = $own_latch_rot
+let jit = own / slope
+let slope_ps = slope * 1e-12
+let jit_as = jit * 1e18
+echo "slope_latch_rot_v_ps = $&slope_ps"
+echo "jitter_latch_rot_as_rthz = $&jit_as"
+let jr = jr + jit^2
+let vl = v(xlo.rip) - v(xlo.rin)
+let ssum = 0
+let k = 1
+repeat 4
+  unlet tc va vb
+  meas tran tc when vl=0 rise=$&k from=6n
+  let ta = tc - 1p
+  let tb = tc + 1p
+  meas tran va find vl at=$&ta
+  meas tran vb find vl at=$&tb
+  let ssum = ssum + (vb - va) / 2e-12
+  let k = k + 1
+end
+let slope = ssum / 4
+let own = $own_delay_rot
+let jit = own / slope
+let slope_ps = slope * 1e-12
+let jit_as = jit * 1e18
+echo "slope_delay_rot_v_ps = $&slope_ps"
+echo "jitter_delay_rot_as_rthz = $&jit_as"
+let jr = jr + jit^2
+let vl = v(loip) - v(loin)
+let ssum = 0
+let k = 1
+repeat 4
+  unlet tc va vb
+  meas tran tc when vl=0 rise=$&k from=6n
+  let ta = tc - 1p
+  let tb = tc + 1p
+  meas tran va find vl at=$&ta
+  meas tran vb find vl at=$&tb
+  let ssum = ssum + (vb - va) / 2e-12
+  let k = k + 1
+end
+let slope = ssum / 4
+let own = $own_driver_rot
+let jit = own / slope
+let slope_ps = slope * 1e-12
+let jit_as = jit * 1e18
+echo "slope_driver_rot_v_ps = $&slope_ps"
+echo "jitter_driver_rot_as_rthz = $&jit_as"
+let jr = jr + jit^2
+let pnr = 10 * log10(wc * wc * jr / 2)
+let pnu = 10 * log10(wc * wc * (jr + ju) / 2)
+let jra = sqrt(jr) * 1e18
+let jua = sqrt(jr + ju) * 1e18
+let lo = $lo_rot
+let lonv = lo * 1e9
+echo "lo_noise_rot_nv_rthz = $&lonv"
+echo "jitter_retimed_rot_as_rthz = $&jra"
+echo "jitter_with_upstream_rot_as_rthz = $&jua"
+echo "lo_pn_retimed_rot_dbc = $&pnr"
+echo "lo_pn_with_upstream_rot_dbc = $&pnu"
+if $ok = 0
+  echo "ERROR: invalid frozen state; no figure"
 end
 .endc
 .end

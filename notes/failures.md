@@ -423,3 +423,38 @@ fundamental, which reads 1.6 % under the noise bench's carrier; perturbation cop
   lo_gen (round 2) at ss_hot a 3.6 ns window after SGQ fell with ROT = 1 read halves 0.104 deg apart
   (its output came within 0.05 deg 2.12 ns after the change), and the post refused it. Now t_first
   5.6 ns, t_win 4.0 ns, t_sink 2.0 ns: 68 ns a run (t_first 5.0 ns since: 67 ns, below).
+
+## Noise floor (review T6, T13)
+
+Runs: signoff sim noise (build/signoff/noise_i1, every corner and range), probes in build/xe* (a copy
+of the tree with one change each, noise bench by hand at ss_hot, high range), bias + dac_array at DC
+(build/xb); not committed.
+
+- **noise_high at ss_hot had 0.95 dB of margin** (-145.95 dBc/Hz against -145; carrier 109.4 mV,
+  3.902 nV/rtHz). The contributor table (.noise's per-device summary, now written by every run of the
+  bench) splits the frozen density: dac_array's 255 unit sinks 47.8 %, quad's R_L 34.3 %, R_S 17.1 %,
+  sample_ff 0.6 %, lo_gen and bias under 0.02 %. The full scale sagged to 1.72 mA at ss_hot (bias +
+  dac_array at DC: 2.01 tt, 1.72 ss_hot, 1.63 ss_cold, 2.37 ff_cold). Of its 14.5 %, about 9 points
+  are the rppd's +10 % at wcs, which cancels in I_FS R_L (R_L is the same rppd), and 5.5 points the
+  supply's -5 % over VDD - VGS; the carrier lost 1.6 dB against tt: 0.6 dB from I_FS R_L, 1.0 dB in
+  the switching and the poles. Tried (noise bench, ss_hot, high range):
+  - I_FS forced to 1.98 mA at ss_hot (R_ref shorter, that corner only): carrier 122.2 mV (+0.96 dB),
+    noise +0.16 dB: -146.75 dBc/Hz. The carrier grows as I_FS^0.8: the quad's switches under the
+    0.30 V LO at ss_hot.
+  - every CML tail +27 % (VBN's resistor shorter): carrier 117.1 mV, -146.54 dBc/Hz: the LO's
+    amplitude is the other lever, and it costs lo_gen's 10 mA.
+  - a tail current with less supply dependence: VBN's 100 uA mirrored (PMOS x10) from an L=10 diode
+    at 0.29 V instead of drawn through the resistor into the 0.57 V tail device: tails at 81 % of tt
+    at ss_hot (77 % as built), 77 % at ss_cold, 126 % at ff_cold (the NMOS copy's VDS differs from its
+    diode's by 0.4 V, +10 % at tt). About +0.1 dB; not kept.
+  - a full scale held against the rppd's corner: not available from this bias. Any on-chip V/R moves
+    with R (a bandgap over rppd too); a self-biased loop or an amplifier is outside this bias's rules
+    (and the locked limits carry no start-up row). Held against the supply: the same V/R with V
+    independent of VDD, which needs a voltage reference.
+  - R_S halved and C_S doubled (the same pole; ladder model R_L 120, C_L 0.4 pF): R_S's share of the
+    noise falls from 17 % to 9 % (-0.25 dB) and the carrier at XP-XN by 1.2 dB (C_S loads lp): no.
+  Fix: the full scale raised to 2.2 mA at tt (R_ref 214 um, 8.6 uA a unit): 1.88 mA at ss_hot, 1.79
+  ss_cold, 2.60 ff_cold; I_FS R_L at most 0.279 V (ff_cold) against the plan's 0.28 V; +0.24 mW at
+  tt. The architecture names the full scale as the noise lever (3 mA for the -150 stretch). Result
+  (schematic, commit e69ca79): noise_high -149.03 tt, -146.45 ss_hot, -147.96 ss_cold, -151.35
+  ff_cold (1.45 dB of margin at ss_hot); noise_low -145.46, -142.85, -144.41, -147.87.
