@@ -203,6 +203,59 @@ tables/mos_tt.csv at the unit's 7.8 µA) and 0.27 V at ss_cold (0.110 + 0.114, t
 **R9**: C(IC) = C(IS) = 0.71 pF at code 128, tt (tb/blocks/dac_cap_tb.sp: bias + dac_array, with
 the wire estimate of 0.18 pF a bus); the extracted value waits for the layout.
 
+**Noise contributors (T6, T13).** Every run of the noise bench writes contributors.txt in its run
+folder: ngspice's per-device output noise at 20 MHz in the frozen state (the `.noise` summary), each
+device's share of the density at XP-XN, dac_array's 255 alike units taken together; `make
+noise-contrib` runs the bench by hand at ss_hot, high range, and prints the ten largest. Schematic,
+`signoff sim noise` at commit e69ca79 (full scale 2.2 mA), ss_hot, high range: 3.947 nV/rtHz over a
+carrier of 117.3 mV, noise_dbc -146.45 dBc/Hz.
+
+| contributor | block | share of the output noise | what it is |
+|---|---|---|---|
+| xu_*.xs, the 255 unit sinks (0.17 nV/rtHz, 0.19 % each) | dac_array | 48.7 % | channel noise of the sinks (w 40 um, l 10 um, about 7.4 uA at ss_hot), through the steering switches into R_L |
+| xrlp | quad | 16.8 % | thermal noise of the load R_L, P side (rppd, 131 ohm at ss_hot) |
+| xrln | quad | 16.8 % | the same, N side |
+| xrsp | quad | 8.4 % | thermal noise of the series resistor R_S (60 ohm) of the second interpolation pole, P side |
+| xrsn | quad | 8.4 % | the same, N side |
+| xd7.xfp | sample_ff | 0.47 % | the PMOS that holds DS7 at VSW: its noise on bit 7's 128 steering gates |
+| xb6.xfp | sample_ff | 0.20 % | the same on DSB6 (bit 6's 64 gates) |
+| xb5.xfp | sample_ff | 0.08 % | the same on DSB5 |
+| xu_*.xc (255) | dac_array | 0.07 % | the steering switches to IC, cascodes of the sinks |
+| xu_*.xd (255) | dac_array | 0.07 % | the steering switches to IS |
+
+By block: quad 50.4 %, dac_array 48.8 %, sample_ff 0.8 %, lo_gen 0.02 %, bias 0.01 %. At tt (-149.03
+dBc/Hz) the sinks are 51.6 %, R_L 32.0 %, R_S 16.1 %; in the low range at ss_hot (-142.85) 41.6 %,
+38.7 % and 19.3 %. R_S is the price of the second pole: halved with C_S doubled it would cut 0.25 dB
+of noise and 1.2 dB of carrier (notes/failures.md, noise floor).
+
+What the frozen estimate leaves out: the LO chain's jitter, which the frozen LO does not carry.
+`make lo-jitter` (tb/blocks/lo_gen_jitter_tb.sp, ss_hot, schematic) holds one carrier's chain of
+lo_gen's own stages at its crossing with the retiming latch transparent (the state during an LO edge),
+takes each stage's own noise at its own output (.noise at 20 MHz, per-device summary) over that
+stage's slope in a transient of the whole lo_gen (quad as load), and adds the stages in power. In the
+noise bench's measure (a timing noise S_t reads 10 log10(w_c^2 S_t / 2)), for one carrier:
+
+| stage (lo_gen) | own noise at its output, nV/rtHz | slope, mV/ps | jitter, as/rtHz (direct / rotated) |
+|---|---|---|---|
+| divider (stand-in: its loads and tail) | 7.8 | 6.4 | 1.23 / 1.22 |
+| polarity crossbar | 13.2 | 7.9 | 1.68 / 1.67 |
+| retiming latch (transparent) | 9.7 | 6.2 / 7.0 | 1.57 / 1.39 |
+| delay stage (rotated only) | 11.6 | 3.6 | - / 3.21 |
+| driver | 5.3 / 5.2 | 4.3 / 3.8 | 1.23 / 1.36 |
+| retimed stages (latch, delay, driver) | | | 2.00 / 3.76: -153.1 / -147.6 dBc/Hz |
+| all stages (crossbar and divider as if not retimed) | | | 2.88 / 4.29: -149.9 / -146.4 dBc/Hz |
+
+At a = 0.5 the output's phase is the mean of the I and Q carriers' (independent chains), which takes
+3 dB off these figures at the limiter input. Added in power to the frozen -146.45 dBc/Hz at ss_hot:
+direct -146.0 dBc/Hz with the retimed stages (+0.45 dB), -145.6 with all (+0.9 dB); rotated -145.0
+(+1.4 dB), -144.7 with all (+1.8 dB). So the direct carrier keeps about 1 dB of margin with its jitter
+counted, and the rotated carrier does not (its frozen floor taken as the direct one's: the bench
+freezes a direct state): its delay stage, 11.6 nV/rtHz over the 3.6 mV/ps edge that sets theta_rot,
+is the largest term and the next lever, in lo_gen. The review's estimate (T6: about +0.6 dB from the
+LO path) agrees for the direct path. Run: `make lo-jitter` at commit f3a46a2. Not counted: the
+folding of each stage's white noise by the edges that sample it (a factor of about the stage's noise
+bandwidth over the carrier frequency), and the quad pairs' noise during the LO crossings.
+
 **Carrier states (T1, T7, T8, T11).** The carrier-state bench (tb/blocks/carrier_tb.sp, post
 phasor/carrier.py; bias, lo_gen, quad, limiter and the PA driver's input, the DAC replaced by a
 switchable full-scale sink of kit devices) reads the output phase of the eight carrier states (I and

@@ -458,3 +458,17 @@ of the tree with one change each, noise bench by hand at ss_hot, high range), bi
   tt. The architecture names the full scale as the noise lever (3 mA for the -150 stretch). Result
   (schematic, commit e69ca79): noise_high -149.03 tt, -146.45 ss_hot, -147.96 ss_cold, -151.35
   ff_cold (1.45 dB of margin at ss_hot); noise_low -145.46, -142.85, -144.41, -147.87.
+- **The LO chain frozen as a whole read its early stages through their gains** (T13,
+  tb/blocks/lo_gen_jitter_tb.sp, ss_hot). With the retiming latch held transparent (its clock held
+  at CK = 0.9, CKB = 0.6 V) and every stage at its crossing, LOIP - LOIN read 46.9 nV/rtHz direct and
+  106.6 nV/rtHz rotated, 90 % of it from the crossbar and the divider stand-in, carried to the LO with
+  the stages' small-signal gains (about 8 from the crossbar's input); over the LO's 4.28 mV/ps that is
+  -138.3 dBc/Hz in the noise bench's measure, which is no edge's timing: the LO's edge is limited,
+  not eight times the crossbar's. (Held at the clock's crossing, the first version read 862 nV/rtHz:
+  the latch linearised at gm R about 1.) Fix: each stage's own noise at its own output over its own
+  slope, the stages added in power. Result (ss_hot, schematic): retimed stages 2.00 as/rtHz direct
+  (-153.1 dBc/Hz a carrier), 3.76 as/rtHz rotated (-147.6; the delay stage alone 3.21 as/rtHz);
+  with the crossbar and the divider stand-in as if not retimed 2.88 and 4.29 as/rtHz. Added to the
+  frozen -146.45 (a = 0.5 halves each carrier's share): -146.0 direct, -145.0 rotated. The first
+  rebuild's record above ("6.0 fs/rtHz") is 6.0 as/rtHz: 14.7 nV/rtHz over 2.45 mV/ps; its -143.5
+  dBc/Hz (single-sideband, the same as the noise bench's measure for a phase noise) stands.
