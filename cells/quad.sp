@@ -9,7 +9,8 @@
 * switching point near-sinusoidal (a 15 ps single pole gives ~15 deg per code at a = 0.5).
 * Sizes from a numerical square-wave model (tanh switches, 50 ps LO edges, ladder R_L C_L R_S C_S),
 * which trades phase per code against the carrier at XP-XN (the noise reference): R_L 120, C_L
-* ~0.4 pF, R_S 60, C_S ~0.3 pF. Seen at 2.5 GHz with the switches frozen (tt): pole 1 ~61 ps,
+* ~0.4 pF, R_S 60, C_S ~0.3 pF (C_L is ~0.3 pF since, below). Seen at 2.5 GHz with the switches
+* frozen (tt), before that change: pole 1 ~61 ps,
 * pole 2 ~22 ps. In the model, a slower second pole (C_S 0.6-1 pF, R_S 30-60 ohm) bought only
 * 0.02-0.06 deg per code for 3-6 dB less carrier, which the noise limit cannot spare; R_S at
 * 60 ohm is ~20 % of the noise at XP-XN.
@@ -28,9 +29,13 @@ xmqn ln LOQN IS VSS sg13_lv_nmos w=160u l=0.13u ng=32
 xrlp VDD lp VSS rppd w=10u l=4.35u
 xrln VDD ln VSS rppd w=10u l=4.35u
 * C_L: switch drains 2 x ~92 fF (AC, 160u off at VDS 0.4) + MOS cap; NMOS in inversion at
-* ~1.08 V, 12.6 fF/um2 measured (w=20u l=1u: 251 fF) -> w=32u l=0.5u: ~0.2 pF, ~0.4 pF in all.
-xclp VSS lp VSS VSS sg13_lv_nmos w=32u l=0.5u ng=8
-xcln VSS ln VSS VSS sg13_lv_nmos w=32u l=0.5u ng=8
+* ~1.08 V, 12.6 fF/um2 measured (w=20u l=1u: 251 fF) -> w=16u l=0.5u: ~0.1 pF, ~0.3 pF in all.
+* Halved from 32u for the noise floor (notes/failures.md, noise floor): at ss_hot the carrier at XP-XN
+* rose from 117.3 to 125.8 mV (+0.6 dB, the same frozen noise), and the quad + limiter bench's largest
+* step per code moved from 0.470 to 0.474 deg at tt (2.2 mA): pole 2 and the limiter keep the
+* harmonics off the first switching point.
+xclp VSS lp VSS VSS sg13_lv_nmos w=16u l=0.5u ng=4
+xcln VSS ln VSS VSS sg13_lv_nmos w=16u l=0.5u ng=4
 * series R_S: no DC current (limiter gates); w=10u l=2.05u -> 60 ohm at tt.
 xrsp lp XP VSS rppd w=10u l=2.05u
 xrsn ln XN VSS rppd w=10u l=2.05u

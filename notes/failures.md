@@ -458,6 +458,13 @@ of the tree with one change each, noise bench by hand at ss_hot, high range), bi
   tt. The architecture names the full scale as the noise lever (3 mA for the -150 stretch). Result
   (schematic, commit e69ca79): noise_high -149.03 tt, -146.45 ss_hot, -147.96 ss_cold, -151.35
   ff_cold (1.45 dB of margin at ss_hot); noise_low -145.46, -142.85, -144.41, -147.87.
+- **The LO chain's jitter took most of that margin back** (T13, below: about -146.0 dBc/Hz direct and
+  -145.0 rotated at ss_hot with it counted). The first pole at lp/ln (about 61 ps) took 2.8 dB of the
+  fundamental. Tried (tt, quad + limiter bench with its stand-in trimmed to 2.2 mA; noise bench at
+  ss_hot): quad's C_L MOS capacitor halved (32u to 16u, about 0.4 to 0.3 pF with the switch drains):
+  carrier at XP-XN 135.8 to 145.9 mV at tt, 117.3 to 125.8 mV at ss_hot (+0.6 dB, the same 3.947
+  nV/rtHz), largest step per code 0.470 to 0.474 deg (target 0.55): the second pole and the limiter
+  keep the harmonics off the first switching point. Kept.
 - **The LO chain frozen as a whole read its early stages through their gains** (T13,
   tb/blocks/lo_gen_jitter_tb.sp, ss_hot). With the retiming latch held transparent (its clock held
   at CK = 0.9, CKB = 0.6 V) and every stage at its crossing, LOIP - LOIN read 46.9 nV/rtHz direct and
