@@ -207,8 +207,8 @@ the wire estimate of 0.18 pF a bus); the extracted value waits for the layout.
 folder: ngspice's per-device output noise at 20 MHz in the frozen state (the `.noise` summary), each
 device's share of the density at XP-XN, dac_array's 255 alike units taken together; `make
 noise-contrib` runs the bench by hand at ss_hot, high range, and prints the ten largest. Schematic,
-`signoff sim noise` at commit e69ca79 (full scale 2.2 mA), ss_hot, high range: 3.947 nV/rtHz over a
-carrier of 117.3 mV, noise_dbc -146.45 dBc/Hz.
+`signoff sim noise` at commit 69c2a27 (full scale 2.2 mA, quad's C_L halved), ss_hot, high range:
+3.947 nV/rtHz over a carrier of 125.8 mV, noise_dbc -147.06 dBc/Hz.
 
 | contributor | block | share of the output noise | what it is |
 |---|---|---|---|
@@ -223,9 +223,9 @@ carrier of 117.3 mV, noise_dbc -146.45 dBc/Hz.
 | xu_*.xc (255) | dac_array | 0.07 % | the steering switches to IC, cascodes of the sinks |
 | xu_*.xd (255) | dac_array | 0.07 % | the steering switches to IS |
 
-By block: quad 50.4 %, dac_array 48.8 %, sample_ff 0.8 %, lo_gen 0.02 %, bias 0.01 %. At tt (-149.03
-dBc/Hz) the sinks are 51.6 %, R_L 32.0 %, R_S 16.1 %; in the low range at ss_hot (-142.85) 41.6 %,
-38.7 % and 19.3 %. R_S is the price of the second pole: halved with C_S doubled it would cut 0.25 dB
+By block: quad 50.4 %, dac_array 48.8 %, sample_ff 0.8 %, lo_gen 0.02 %, bias 0.01 %. At tt (-149.64
+dBc/Hz) the sinks are 51.6 %, R_L 32.0 %, R_S 16.1 %; in the low range at ss_hot (-143.48) 41.6 %,
+38.7 % and 19.3 %. (The quad's C_L moves the carrier, not these densities.) R_S is the price of the second pole: halved with C_S doubled it would cut 0.25 dB
 of noise and 1.2 dB of carrier (notes/failures.md, noise floor).
 
 What the frozen estimate leaves out: the LO chain's jitter, which the frozen LO does not carry.
@@ -246,10 +246,10 @@ noise bench's measure (a timing noise S_t reads 10 log10(w_c^2 S_t / 2)), for on
 | all stages (crossbar and divider as if not retimed) | | | 2.88 / 4.29: -149.9 / -146.4 dBc/Hz |
 
 At a = 0.5 the output's phase is the mean of the I and Q carriers' (independent chains), which takes
-3 dB off these figures at the limiter input. Added in power to the frozen -146.45 dBc/Hz at ss_hot:
-direct -146.0 dBc/Hz with the retimed stages (+0.45 dB), -145.6 with all (+0.9 dB); rotated -145.0
-(+1.4 dB), -144.7 with all (+1.8 dB). So the direct carrier keeps about 1 dB of margin with its jitter
-counted, and the rotated carrier does not (its frozen floor taken as the direct one's: the bench
+3 dB off these figures at the limiter input. Added in power to the frozen -147.06 dBc/Hz at ss_hot:
+direct -146.54 dBc/Hz with the retimed stages (+0.5 dB), -146.05 with all (+1.0 dB); rotated -145.47
+(+1.6 dB), -145.08 with all (+2.0 dB). So the direct carrier keeps 1.0-1.5 dB of margin with its
+jitter counted, and the rotated carrier 0.1-0.5 dB (its frozen floor taken as the direct one's: the bench
 freezes a direct state): its delay stage, 11.6 nV/rtHz over the 3.6 mV/ps edge that sets theta_rot,
 is the largest term and the next lever, in lo_gen. The review's estimate (T6: about +0.6 dB from the
 LO path) agrees for the direct path. Run: `make lo-jitter` at commit f3a46a2. Not counted: the

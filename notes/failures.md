@@ -476,6 +476,7 @@ of the tree with one change each, noise bench by hand at ss_hot, high range), bi
   slope, the stages added in power. Result (ss_hot, schematic): retimed stages 2.00 as/rtHz direct
   (-153.1 dBc/Hz a carrier), 3.76 as/rtHz rotated (-147.6; the delay stage alone 3.21 as/rtHz);
   with the crossbar and the divider stand-in as if not retimed 2.88 and 4.29 as/rtHz. Added to the
-  frozen -146.45 (a = 0.5 halves each carrier's share): -146.0 direct, -145.0 rotated. The first
+  frozen -146.45 (a = 0.5 halves each carrier's share): -146.0 direct, -145.0 rotated; with the
+  quad's C_L halved (frozen -147.06): -146.54 direct, -145.47 rotated. The first
   rebuild's record above ("6.0 fs/rtHz") is 6.0 as/rtHz: 14.7 nV/rtHz over 2.45 mV/ps; its -143.5
   dBc/Hz (single-sideband, the same as the noise bench's measure for a phase noise) stands.
