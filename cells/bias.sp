@@ -28,9 +28,9 @@
 * ---- unit-current reference (VB) ----
 * I_ref = (VDD - V(vbx)) / R_ref = (1.2 - 0.27) / 111k = 8.6 uA at tt: one unit of the high range,
 * 2.2 mA full scale (2.20 at tt, 1.88 ss_hot, 1.79 ss_cold, 2.60 ff_cold: bias + dac_array at DC, code
-* 0). Raised from 7.8 uA (2.0 mA) for the noise floor's margin at ss_hot (notes/failures.md, Noise floor):
-* the full scale is the carrier's lever (architecture: 3 mA for the -150 stretch) and costs 0.24 mW
-* at tt. The rppd's corner cancels in I_FS R_L (quad's loads are rppd), and I_FS R_L stays within
+* 0). Raised from 7.8 uA (2.0 mA) for the noise floor's margin at ss_hot (notes/failures.md, Noise
+* floor): the full scale is the carrier's lever (architecture: 3 mA for the -150 stretch) and costs
+* 0.24 mW at tt. The rppd's corner cancels in I_FS R_L (quad's loads are rppd), and I_FS R_L stays within
 * 0.28 V at every corner (0.279 V at ff_cold). The supply's -5 % at the slow corners is 6.5 % of
 * this current and is not cancelled: no reference here is independent of VDD and of the rppd.
 * rppd 260 ohm/sq (cornerRES.lib res_typ): 0.5 um wide, 214 um long (meandered in layout).
