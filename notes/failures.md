@@ -464,7 +464,10 @@ of the tree with one change each, noise bench by hand at ss_hot, high range), bi
   ss_hot): quad's C_L MOS capacitor halved (32u to 16u, about 0.4 to 0.3 pF with the switch drains):
   carrier at XP-XN 135.8 to 145.9 mV at tt, 117.3 to 125.8 mV at ss_hot (+0.6 dB, the same 3.947
   nV/rtHz), largest step per code 0.470 to 0.474 deg (target 0.55): the second pole and the limiter
-  keep the harmonics off the first switching point. Kept.
+  keep the harmonics off the first switching point. Kept. Then, at commit 69c2a27 (signoff sim,
+  schematic): phase_per_code 0.480 deg (its bench's stand-in at 2.0 mA; 0.475 before), function
+  0.049 deg at tt and 0.102 at ss_hot, rotation 42.83-42.87 and 47.44-47.52 deg, power 19.57 mW at
+  tt, carrier_quadrature 0.068 (tt) and 0.020 deg (ss_hot), edge_step 0.416 deg at ss_cold.
 - **The LO chain frozen as a whole read its early stages through their gains** (T13,
   tb/blocks/lo_gen_jitter_tb.sp, ss_hot). With the retiming latch held transparent (its clock held
   at CK = 0.9, CKB = 0.6 V) and every stage at its crossing, LOIP - LOIN read 46.9 nV/rtHz direct and
