@@ -601,3 +601,63 @@ word's settled phase, and each node's edges against their own steady grid (ps la
   Against today's 15.7 CPU-min a corner the bench grows by about 3 CPU-min a corner (12 in CI's
   four runs); the aim of 15.7 is not met: the ten step words and four trim words are 15 whole-circuit
   words with the lead-in, about 14 CPU-s a simulated ns at 8 ps.
+
+## Noise floor (review T6, T13)
+
+Runs: signoff sim noise (build/signoff/noise_i1, every corner and range), probes in build/xe* (a copy
+of the tree with one change each, noise bench by hand at ss_hot, high range), bias + dac_array at DC
+(build/xb); not committed.
+
+- **noise_high at ss_hot had 0.95 dB of margin** (-145.95 dBc/Hz against -145; carrier 109.4 mV,
+  3.902 nV/rtHz). The contributor table (.noise's per-device summary, now written by every run of the
+  bench) splits the frozen density: dac_array's 255 unit sinks 47.8 %, quad's R_L 34.3 %, R_S 17.1 %,
+  sample_ff 0.6 %, lo_gen and bias under 0.02 %. The full scale sagged to 1.72 mA at ss_hot (bias +
+  dac_array at DC: 2.01 tt, 1.72 ss_hot, 1.63 ss_cold, 2.37 ff_cold). Of its 14.5 %, about 9 points
+  are the rppd's +10 % at wcs, which cancels in I_FS R_L (R_L is the same rppd), and 5.5 points the
+  supply's -5 % over VDD - VGS; the carrier lost 1.6 dB against tt: 0.6 dB from I_FS R_L, 1.0 dB in
+  the switching and the poles. Tried (noise bench, ss_hot, high range):
+  - I_FS forced to 1.98 mA at ss_hot (R_ref shorter, that corner only): carrier 122.2 mV (+0.96 dB),
+    noise +0.16 dB: -146.75 dBc/Hz. The carrier grows as I_FS^0.8: the quad's switches under the
+    0.30 V LO at ss_hot.
+  - every CML tail +27 % (VBN's resistor shorter): carrier 117.1 mV, -146.54 dBc/Hz: the LO's
+    amplitude is the other lever, and it costs lo_gen's 10 mA.
+  - a tail current with less supply dependence: VBN's 100 uA mirrored (PMOS x10) from an L=10 diode
+    at 0.29 V instead of drawn through the resistor into the 0.57 V tail device: tails at 81 % of tt
+    at ss_hot (77 % as built), 77 % at ss_cold, 126 % at ff_cold (the NMOS copy's VDS differs from its
+    diode's by 0.4 V, +10 % at tt). About +0.1 dB; not kept.
+  - a full scale held against the rppd's corner: not available from this bias. Any on-chip V/R moves
+    with R (a bandgap over rppd too); a self-biased loop or an amplifier is outside this bias's rules
+    (and the locked limits carry no start-up row). Held against the supply: the same V/R with V
+    independent of VDD, which needs a voltage reference.
+  - R_S halved and C_S doubled (the same pole; ladder model R_L 120, C_L 0.4 pF): R_S's share of the
+    noise falls from 17 % to 9 % (-0.25 dB) and the carrier at XP-XN by 1.2 dB (C_S loads lp): no.
+  Fix: the full scale raised to 2.2 mA at tt (R_ref 214 um, 8.6 uA a unit): 1.88 mA at ss_hot, 1.79
+  ss_cold, 2.60 ff_cold; I_FS R_L at most 0.279 V (ff_cold) against the plan's 0.28 V; +0.24 mW at
+  tt. The architecture names the full scale as the noise lever (3 mA for the -150 stretch). Result
+  (schematic, commit e69ca79): noise_high -149.03 tt, -146.45 ss_hot, -147.96 ss_cold, -151.35
+  ff_cold (1.45 dB of margin at ss_hot); noise_low -145.46, -142.85, -144.41, -147.87.
+- **The LO chain's jitter took most of that margin back** (T13, below: about -146.0 dBc/Hz direct and
+  -145.0 rotated at ss_hot with it counted). The first pole at lp/ln (about 61 ps) took 2.8 dB of the
+  fundamental. Tried (tt, quad + limiter bench with its stand-in trimmed to 2.2 mA; noise bench at
+  ss_hot): quad's C_L MOS capacitor halved (32u to 16u, about 0.4 to 0.3 pF with the switch drains):
+  carrier at XP-XN 135.8 to 145.9 mV at tt, 117.3 to 125.8 mV at ss_hot (+0.6 dB, the same 3.947
+  nV/rtHz), largest step per code 0.470 to 0.474 deg (target 0.55): the second pole and the limiter
+  keep the harmonics off the first switching point. Kept. Then, at commit 69c2a27 (signoff sim,
+  schematic): phase_per_code 0.480 deg (its bench's stand-in at 2.0 mA; 0.475 before), function
+  0.049 deg at tt and 0.102 at ss_hot, rotation 42.83-42.87 and 47.44-47.52 deg, power 19.57 mW at
+  tt, carrier_quadrature 0.068 (tt) and 0.020 deg (ss_hot), edge_step 0.416 deg at ss_cold.
+- **The LO chain frozen as a whole read its early stages through their gains** (T13,
+  tb/blocks/lo_gen_jitter_tb.sp, ss_hot). With the retiming latch held transparent (its clock held
+  at CK = 0.9, CKB = 0.6 V) and every stage at its crossing, LOIP - LOIN read 46.9 nV/rtHz direct and
+  106.6 nV/rtHz rotated, 90 % of it from the crossbar and the divider stand-in, carried to the LO with
+  the stages' small-signal gains (about 8 from the crossbar's input); over the LO's 4.28 mV/ps that is
+  -138.3 dBc/Hz in the noise bench's measure, which is no edge's timing: the LO's edge is limited,
+  not eight times the crossbar's. (Held at the clock's crossing, the first version read 862 nV/rtHz:
+  the latch linearised at gm R about 1.) Fix: each stage's own noise at its own output over its own
+  slope, the stages added in power. Result (ss_hot, schematic): retimed stages 2.00 as/rtHz direct
+  (-153.1 dBc/Hz a carrier), 3.76 as/rtHz rotated (-147.6; the delay stage alone 3.21 as/rtHz);
+  with the crossbar and the divider stand-in as if not retimed 2.88 and 4.29 as/rtHz. Added to the
+  frozen -146.45 (a = 0.5 halves each carrier's share): -146.0 direct, -145.0 rotated; with the
+  quad's C_L halved (frozen -147.06): -146.54 direct, -145.47 rotated. The first
+  rebuild's record above ("6.0 fs/rtHz") is 6.0 as/rtHz: 14.7 nV/rtHz over 2.45 mV/ps; its -143.5
+  dBc/Hz (single-sideband, the same as the noise bench's measure for a phase noise) stands.
