@@ -4,7 +4,7 @@
 *   .model seqm d_cosim ...   the mapper and its word sequence (tb/cosim/mapper_seq.sv), with
 *                              delay=1p so that Verilog time is the analog time
 *   .param t_ck, t_rst          when the 5 GHz clock starts and when RSTB rises (s)
-*   .param range_hi             1 = high range (2 mA full scale), 0 = low
+*   .param range_hi             1 = high range (2.2 mA full scale), 0 = low
 *
 * Sources (architecture, "Benches"): the 5 GHz clock, 0.3 V peak-to-peak a side about 0.75 V,
 * 25 ps edges, 50 ohm a side, held still (CKP low, CKN high) until t_ck while the table loads;

@@ -8,7 +8,7 @@
 * gates set by bench DC sources through rppd; ammeters vic/vis read a = I(IC)/(I(IC)+I(IS)).
 * Each code is its own transient (3.8 ns); phase = lag of the rising crossings of OP-ON after the
 * rising crossings of LOIP-LOIN, averaged over the four periods from 2.0 ns, in degrees (0..360).
-* The stand-in's reference rppd is trimmed (alter) to I_FS = 2.0 mA (range_hi=1) or 1.0 mA.
+* The stand-in's reference rppd is trimmed (alter) to I_FS = 2.2 mA (range_hi=1) or 1.1 mA.
 * Prints per code: phase, a, spread of the four crossings, OP-ON peak, highest V(IC) and V(IS)
 * (off-switch margin); per adjacent pair: deg per 1/255 of a; at code 128: the carrier at XP-XN
 * (fundamental and peak), supply current per block, common modes, headroom, LO edge constant.
@@ -76,10 +76,10 @@ set prevph = 0
 set preva = 0
 set maxstep = 0
 set wc = 0
-* trim the stand-in's reference resistor (rppd length, by alter) so that I_FS is 2.0 mA (high
-* range) or 1.0 mA (low) at this corner, as bias is meant to deliver
-let itgt = 1e-3*(1 + rhi)
-let lref = 23.8e-6
+* trim the stand-in's reference resistor (rppd length, by alter) so that I_FS is 2.2 mA (high
+* range) or 1.1 mA (low) at this corner, as bias is meant to deliver
+let itgt = 1.1e-3*(1 + rhi)
+let lref = 21.6e-6
 let n = 0
 while n < 4
   op

@@ -30,13 +30,13 @@ blocks' own; this page fixes only what crosses a port. Budgets and the plan are 
 |---|---|---|---|
 | CKP CKN | bench → lo_gen | 5 GHz, 0.3 V p-p per side, common mode 0.75 V, 25 ps edges, 50 ohm a side | clock pairs of the divider's and the two retiming latches (four 48 um gates a line) and of the reset chain |
 | RSTB | bench → lo_gen | CMOS 0..VDD, active low | retimed to CK inside lo_gen; after release the divider starts in one defined state (R11) |
-| ROTL ROTLB SGIL SGILB SGQL SGQLB | sample_ff → lo_gen | CMOS 0..VDD, complementary | change on SCLK falling; each port is one CMOS inverter gate in lo_gen (4u/8u for ROTL/ROTLB, 2u/4u for the others) |
+| ROTL ROTLB SGIL SGILB SGQL SGQLB | sample_ff → lo_gen | CMOS 0..VDD, complementary | change on SCLK falling; each port drives lo_gen's select switch gates directly, from one inverter of sample_ff's (ROTL and ROTLB about 135 fF each, the SG lines about 22 fF each) |
 | LOIP LOIN LOQP LOQN | lo_gen → quad | CML, 216 ohm and 2.1 mA a pair (0.45 V if fully switched). As built (tb/blocks/lo_gen_tb.sp, quad as load, a = 0.5): tt high VDD − 0.014, low VDD − 0.40, crossing VDD − 0.216, 10-90 % rise 128 ps, fall 100 ps; swing 0.30 V at ss_hot, 0.32 V at ss_cold, 0.46 V at ff_cold | each line drives one quad switch gate plus wire; carrier at XP-XN 109 mV at ss_hot (noise bench), 131 mV at tt (notes/failures.md, lo_gen round 2) |
 | VBN | bias → lo_gen, limiter | gate of the CML tail mirror | reference device sg13_lv_nmos w=4u l=0.5u ng=2 carries 100 uA at tt; a tail of n·100 uA is n such devices (own instances or ng); lo_gen takes it through 2.7 kohm into 1.6 pF of its own (a local copy, no DC current) |
 | VB | bias → dac_array | gate of the unit sinks | RC filtered (corner ≤ 200 kHz); range set by RANGE |
 | VSW | bias → sample_ff | rail of the steering-gate drivers (high level of DS/DSB) | source follower off a replica; ≈ VGS(steering) + VDS(sink) |
-| RANGE | bench → bias | CMOS; 1 = high range (2.0 mA full scale), 0 = low (1.0 mA) | benches set it from the parameter range_hi |
-| SCLK | mapper clock → sample_ff | CMOS, 200 MHz, through a kit buffer | one clock tree inside sample_ff |
+| RANGE | bench → bias | CMOS; 1 = high range (2.2 mA full scale at tt), 0 = low (1.1 mA) | benches set it from the parameter range_hi |
+| SCLK | mapper clock → sample_ff | CMOS, 200 MHz, through a kit buffer | one clock tree inside sample_ff; the pin also drives the slaves' PMOS gates directly |
 | D7..D0 ROT SGI SGQ | mapper → sample_ff | CMOS through kit buffers | change on SCLK rising |
 | DS7..DS0 DSB7..DSB0 | sample_ff → dac_array | 0..VSW, DS and DSB cross high (make before break) | DS[k] drives 2^k steering gates on the cos side |
 | IC IS | dac_array → quad | current into the quad's sources, ≥ VDSAT(steer) + VDSAT(sink) + 0.05 V at the LO crossing (R6) | ≤ 0.8 pF each (R9) |
