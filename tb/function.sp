@@ -19,9 +19,11 @@
 .param t_ck=0.1n t_rst=0.7n range_hi=1
 .include tb/harness.sp
 
+* 8 ps largest step (4 ps before): at tt and ss_hot the quarter error and the rotation moved by at
+* most 0.01 and 0.06 deg, for 16-20 % less CPU (notes/failures.md, 'Benches cut for CI's time')
 .control
 save v(op) v(on) v(xdut.xlo.dip) v(xdut.xlo.din) v(ckp) v(ckn) v(rstb) v(sclk) i(vdd) v(xdut.ic) v(xdut.is)
-tran 1p 41.9n 0 4p
+tran 1p 41.9n 0 8p
 let vout = v(op) - v(on)
 let vi = v(xdut.xlo.dip) - v(xdut.xlo.din)
 let vck = v(ckp) - v(ckn)

@@ -3,10 +3,11 @@
 * bias + dac_array at DC (architecture, "Benches": the whole-circuit version, tb/mismatch_whole.sp,
 * `make mismatch-whole`, costs 51 CPU-min for the row's 80 samples). RANGE comes from a bench level
 * through the kit's buffer. IC and IS are held by bench sources at the quad's common-source voltage,
-* which is what the quad presents to dac_array: 0.622 V in the high range and 0.665 V in the low range
+* which is what the quad presents to dac_array: 0.568 V in the high range and 0.615 V in the low range
 * (the mean of V(IC) and V(IS) over the eight read windows of the function bench at tt, phasor/post.py
-* function ic_mean_v and is_mean_v: 0.6222 and 0.6222 V high, 0.6646 and 0.6646 V low with
-* --at range_hi=0; the common source of a quad pair at the carrier's mean). These sources are the
+* function ic_mean_v and is_mean_v: 0.5685 and 0.5685 V high, 0.6148 and 0.6148 V low with
+* --at range_hi=0, signoff sim with the 2.2 mA full scale and the quad's halved C_L; the common
+* source of a quad pair at the carrier's mean). These sources are the
 * ammeters. Each steering gate is held by a bench source either at the VSW that bias makes in this
 * run (read from the first operating point; the gates draw no DC current, so VSW does not depend on
 * the code) or at VSS, as sample_ff's drivers leave them between edges. Operating points, in this
@@ -20,7 +21,7 @@
 * Each run is one mismatch sample (signoff draws the seed); range_hi selects the range. No figure if
 * an operating point fell back to ngspice's transient method (phasor/post.py operating_point).
 .param range_hi=1
-.param vq={range_hi > 0.5 ? 0.622 : 0.665}
+.param vq={range_hi > 0.5 ? 0.568 : 0.615}
 
 vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}

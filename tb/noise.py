@@ -23,8 +23,8 @@ estimate: the clocked circuit is frozen in the state it has at a zero crossing o
    the run's final voltage, so that the operating point's first Newton iteration starts at the
    solution with every latch where the run left it (a run that needs gmin or source stepping,
    which drops nodesets, gives no figure); .op, then .noise of V(XP, XN) at 20 MHz (.options sparse:
-   KLU breaks .noise). With SGI = SGQ = 0 the divider's reset state (LOIN and LOQN high, build/runs/
-   noise_r1_tt) puts the I current on XP and the Q current on XN, the zero-crossing state. The state reached is checked, not assumed:
+   KLU breaks .noise). With SGI = SGQ = 0 the divider's reset state (LOIN and LOQN high, read in
+   a run by hand at tt) puts the I current on XP and the Q current on XN, the zero-crossing state. The state reached is checked, not assumed:
    valid only if every node of sample_ff's flip-flops is within 10 % of a rail, every CML latch of
    the divider and reset is resolved (|QP - QN| > 0.15 V), I(IC) - I(IS) is one unit within 25 %,
    |V(XP) - V(XN)| < 10 mV and V(XP) < V(XN) (the larger current on XP). Otherwise no figure.
@@ -152,10 +152,11 @@ def printed(log):
 
 
 def run(folder, header, range_hi):
-    """The transient: carrier amplitude, then the frozen state (every node at the end)."""
+    """The transient: carrier amplitude, then the frozen state (every node at the end). Largest step
+    8 ps (4 ps before): at ss_hot, high range, noise_dbc moved from -147.06 to -147.0 dBc/Hz."""
     text = (f"* dill-phasor noise bench: carrier at XP-XN, code {CODE}, then the freeze\n{header}"
             f"{circuit(range_hi, 'run')}"
-            f".control\nsave all\ntran 1p {T_END:.4g} {T_CARRIER:.4g} 4p\nset filetype=binary\nwrite run.raw\n"
+            f".control\nsave all\ntran 1p {T_END:.4g} {T_CARRIER:.4g} 8p\nset filetype=binary\nwrite run.raw\n"
             ".endc\n.end\n")
     kit.simulate(folder, "run", text)
     names, kinds, data = read_raw(folder / "run.raw")

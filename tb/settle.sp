@@ -19,9 +19,11 @@
 .param t_ck=0.1n t_rst=0.7n range_hi=1
 .include tb/harness.sp
 
+* 8 ps largest step (4 ps before): at ss_hot settle_ns moved by under 1 ps and edge_kick_deg from
+* 0.049 to 0.040, for 22 % less CPU (notes/failures.md, 'Benches cut for CI's time')
 .control
 save v(op) v(on) v(xdut.xlo.dip) v(xdut.xlo.din) v(sclk) v(xdut.ds7) v(xdut.sgil) v(xdut.vsw)
-tran 1p 21.85n 0 4p
+tran 1p 21.85n 0 8p
 let vout = v(op) - v(on)
 let vi = v(xdut.xlo.dip) - v(xdut.xlo.din)
 wrdata settle.dat vout vi v(sclk) v(xdut.ds7) v(xdut.sgil) v(xdut.vsw)

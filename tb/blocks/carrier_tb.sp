@@ -157,7 +157,9 @@ xwon on 0 cparasitic c=20f
 .nodeset v(vb)=0.27 v(xbias.vbx)=0.27
 .nodeset v(xlo.dip)=1.2 v(xlo.din)=0.7 v(xlo.dqp)=0.7 v(xlo.dqn)=1.2 v(is)=1.1
 
-.tran 1p {t_stop} 0 4p
+* 8 ps largest step (4 ps before): at tt the quadrature read 0.0652 against 0.0655 deg, theta_rot
+* 45.95 against 45.87 deg, the duty terms within 0.003 deg, for 38 % less CPU
+.tran 1p {t_stop} 0 8p
 .control
 save v(op) v(on) v(xp) v(xn) v(xlo.dip) v(xlo.din) v(xlo.dqp) v(xlo.dqn) v(rotl) v(sgil) v(sgql) v(seli) v(selq)
 run

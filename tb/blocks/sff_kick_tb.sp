@@ -12,14 +12,14 @@
 * DAC stand-in: per bit one sink of the units' total size (w=40u l=10u ng=4, m=2^k) on bias's VB and
 * its steering pair (w=2.88u l=0.13u ng=2, m=2^k), gates on DS[k] and DSB[k], with dac_array's wire
 * estimate (cells/dac_array.py) on each line; IC and IS held by bench sources at the quad's mean
-* common-source voltage (function bench, tt, high range: 0.57 V). lo_gen's select switch gates as
+* common-source voltage (function bench, tt, high range: 0.568 V). lo_gen's select switch gates as
 * loads: ROTL and ROTLB two 48 um gates each, the SG lines one 16 um gate each.
 * Prints, for each same-word edge e (1: 8.5 ns, 2: 18.5 ns): vsw_kick_mv_e{e}, the largest excursion of
 * V(VSW) in the 2.5 ns after the edge from its value 0.1 ns before it, and line_kick_mv_e{e}, that of
 * the on line (DS7 for 170, DSB7 for 85); then sff_kick_mv, the largest of the four.
 
 .param range_hi=1
-.param vq=0.57
+.param vq=0.568
 
 vddb vddb 0 {vdd}
 vdds vdds 0 {vdd}

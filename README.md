@@ -66,17 +66,20 @@ sample_ff takes word 0 early (the operating point's flip-flops hold no word); it
 4 ns, and from then on it keeps its 200 MHz grid (falling edges at 0.8, 6.6, 11.6 ns ...). Word k leaves sample_ff on SCLK's falling edge k and is read over the 1.8 ns (four or
 five carrier periods) before edge k + 1; the run ends 1.8 ns into its last word's read. A window
 whose two halves read phases more than 0.1° apart is still moving and gives no figure
-(phasor/measure.py `phase`).
+(phasor/measure.py `phase`). The whole-circuit benches and the carrier and sff_kick benches take 8 ps
+as their largest step (4 ps before: notes/failures.md, 'Benches cut for CI's time', for what it
+moved); quad_phase takes 1 ps.
 
 | bench | runs | simulated | corners (runs in CI) |
 |---|---|---|---|
 | function | whole circuit, mapper co-simulated: two nominal entries, the eight sector words k·128 | 41.9 ns | tt, ss_hot, ss_cold, ff_cold (4) |
-| settle | whole circuit: words 191, 704, 704, 192, 192 (steps J−1 → J+512 and w → w+512, each followed by the same word again) | 26.9 ns | ss_hot, ss_cold (2) |
-| junction (command, tb/junction.py) | a block transient (bias, lo_gen, quad, limiter, PA-driver load; the DAC replaced by bench sinks of dac_array's unit sizes with m = 2^k, gates at bias's VSW) reads each curve at three codes and predicts the entries' codes; a whole-circuit trim reads four words, two codes bracketing each curve's predictions, which calibrate the block's curves; the LUT builder picks the five entries (each within half a code of its target, between the trim's codes, else no figure); a whole-circuit step transient of words 446–450 | 29.0 ns block; 22.9 + 27.9 ns whole | 4 corners (4) |
+| settle | whole circuit: words 191, 704, 704, 192 (steps J−1 → J+512 and w → w+512; the same-word edge 704 → 704 gives edge_kick_deg) | 21.85 ns | 4 corners (4): settling at the slow ones, edge_kick at every one |
+| junction (command, tb/junction.py) | both junction types (review T2): a block transient (bias, lo_gen, quad, limiter, PA-driver load; the DAC replaced by bench sinks of dac_array's unit sizes with m = 2^k, gates at bias's VSW) reads four curves at three codes each (direct and rotated at J = 192, where ROT alone changes; at J = 64, where ROT and the Q carrier's polarity change) and predicts the entries' codes; a whole-circuit trim reads one word a curve, which moves each block curve onto the whole circuit (its slope the block's; every target within its trim code ± 4 codes); the LUT builder picks both junctions' entries (each within half a code of its target on the calibrated curve, else no figure); a whole-circuit step transient of a lead-in word, words 446–450 and 318–322; step_deg the larger group's step | 49.5 ns block; 21.9 + 56.9 ns whole | 4 corners (4) |
 | noise (command, tb/noise.py) | one transient: carrier amplitude over six periods from 4.0 ns (RSTB high), then RSTB low, the clock stopping with CKP high at 7.4 ns; every node's final voltage seeds .op, then .noise at 20 MHz | 8.4 ns, .op, .noise | 4 corners × 2 ranges (8) |
-| mismatch | DC: bias + dac_array, IC and IS held at the quad's common source (0.622 V high, 0.665 V low: the function bench's mean at tt), steering gates at bias's VSW or VSS; code 0 and each code 2^k | 10 operating points | tt, 40 seeds × 2 ranges (80) |
-| quad_phase | block: quad + limiter, binary stand-in DAC, 29 codes (project row phase_per_code) | 29 × 3.8 ns | tt (1) |
-| carrier | block: bias, lo_gen, quad, limiter, PA-driver load; the DAC a full-scale sink steered to IC or IS; the eight carrier states, each with the idle carrier in both polarities (16 windows of 4.0 ns, 6.0 ns after the sink's switch; Results, Carrier states) | 67 ns | tt, ss_hot, and seeds 1–4 at tt (6); ss_cold and ff_cold by `signoff sim` |
+| mismatch | DC: bias + dac_array, IC and IS held at the quad's common source (0.568 V high, 0.615 V low: the function bench's mean at tt), steering gates at bias's VSW or VSS; code 0 and each code 2^k | 10 operating points | tt, 40 seeds × 2 ranges (80) |
+| quad_phase | block: quad + limiter, binary stand-in DAC (trimmed to 2.2 mA), 29 codes (project row phase_per_code) | 29 × 3.8 ns | tt (1) |
+| sff_kick | block: bias + sample_ff + a stand-in of the DAC's steering gates (one device a bit, m = 2^k, dac_array's line wire), lo_gen's select gates; VSW and an on gate line after two same-word SCLK edges (project row sff_kick, the guard of the change-only pulse; the fault of its change detector) | 21.4 ns | ss_hot (1) |
+| carrier | block: bias, lo_gen, quad, limiter, PA-driver load, selects from 1 kΩ sources; the DAC a full-scale sink steered to IC or IS; the eight carrier states, each with the idle carrier in both polarities (16 windows of 4.0 ns, 6.0 ns after the sink's switch; Results, Carrier states) | 67 ns | tt, ss_hot, and seeds 1–4 at tt (6); ss_cold and ff_cold by `signoff sim` |
 
 Kept out of CI, as make targets: `make mismatch-whole` (tb/mismatch_whole.sp, the whole circuit
 clocked with the carrier held, two codes, 12.6 ns a seed) and `make mismatch-draws`
@@ -86,7 +89,7 @@ clocked with the carrier held, two codes, 12.6 ns a seed) and `make mismatch-dra
 
 Every figure here is from the **schematic** (no layout is drawn yet), at reltol 1e-3 unless a line
 says otherwise. "CI run" is `signoff run signoff/dill_phasor.toml` in a fresh clone, as `.ci/run`
-runs it (`git clone <repository> /tmp/ci_final2 && cd /tmp/ci_final2 && time bash .ci/run` with an
+runs it (`git clone <repository> <folder> && cd <folder> && time bash .ci/run` with an
 empty HOME, 2026-12-21, commit 4bbeb69, verdict SIGNOFF OPEN; its table is
 build/signoff/dill_phasor/spec/table.md). "CI run b7275b4" is the last whole run with the first-cut
 lo_gen; where a figure moved, the list below says why.
@@ -194,10 +197,10 @@ tables/mos_tt.csv at the unit's 7.8 µA) and 0.27 V at ss_cold (0.110 + 0.114, t
 
 | block | mA | budget | run |
 |---|---|---|---|
-| lo_gen | 10.11 | 10.5 | tb/blocks/lo_gen_tb.sp, quad as load (build/lo3/lo_gen_tt; 12.9 at ff_cold; the first rebuild drew 8.75, the first cut 8.66) |
+| lo_gen | 10.11 | 10.5 | tb/blocks/lo_gen_tb.sp, quad as load (by hand at commit 4bbeb69's circuit; 12.9 at ff_cold; the first rebuild drew 8.75, the first cut 8.66) |
 | quad (DAC full scale) | 2.00 | 2 | tb/blocks/quad_phase_tb.sp (signoff sim quad_phase) |
 | limiter | 3.49 | 3.5 | tb/blocks/quad_phase_tb.sp |
-| bias | 0.287 | 0.3 | tb/blocks/dac_tb.sp (build/runs/dac_tb_tt_hi) |
+| bias | 0.287 | 0.3 | tb/blocks/dac_tb.sp (by hand, tt, high range) |
 | sample_ff | 0.289 | 0.5 | tb/blocks/dac_tb.sp, at 200 MS/s of codes |
 
 **R9**: C(IC) = C(IS) = 0.71 pF at code 128, tt (tb/blocks/dac_cap_tb.sp: bias + dac_array, with

@@ -1,7 +1,7 @@
 # Design failures
 
 Each failure met while designing dill-phasor: what was seen, its cause, and the fix. Grouped by
-block; the runs named are in build/runs/ (not committed) and were made with the block benches in
+block; the runs were made by hand (their folders not kept) with the block benches in
 tb/blocks/ at tt unless a corner is named.
 
 ## Sizing tables
@@ -83,7 +83,7 @@ tb/blocks/ at tt unless a corner is named.
 
 ### Rebuild: CML after the divider (polarity crossbar, delay stage, ROT select in the driver)
 
-Runs are build/runs/, build/x/ (sizing sweeps), build/final/ (not committed); lo_gen_tb is
+Runs by hand, sizing sweeps among them (their folders not kept); lo_gen_tb is
 tb/blocks/lo_gen_tb.sp, the carrier bench tb/blocks/carrier_tb.sp (limiter output).
 
 - **The carrier states spread by degrees under mismatch** (review T1; first cut, lo_gen_tb, 8
@@ -94,25 +94,24 @@ tb/blocks/lo_gen_tb.sp, the carrier bench tb/blocks/carrier_tb.sp (limiter outpu
   balance, AC at 2.5 GHz) on the first-cut divider (0.6 mA, 1 kohm, 25 fF nodes): 0.12 V of swing
   at tt. With the divider at 1.0-1.5 mA a latch the pairs fit at tt, but at ss_hot its high level
   stayed 60-80 mV under VDD (swing 0.25-0.30 V, 3-5 mV/ps at the crossing), and with 24u/0.26u
-  pairs everywhere within 9 mA the LO swung 0.21 V p-p at tt and 0.12 V at ss_hot (build/x/
-  stage_b9). Cause: a node's slope is about I/C; a 6 um2 gate at L=0.26 is ~56 fF, so every node
+  pairs everywhere within 9 mA the LO swung 0.21 V p-p at tt and 0.12 V at ss_hot (by
+  hand). Cause: a node's slope is about I/C; a 6 um2 gate at L=0.26 is ~56 fF, so every node
   with fanout 2 at ~1 mA is a 50-70 ps pole and the stages' gain at 2.5 GHz falls under 1 at
   ss_hot. A pair's time error is sigma(Vos) C/I, with sigma ~ 1/sqrt(area) and C = C0 + c area:
   flat about c area = C0 (24u/0.26u on a 1.5 mA divider: 2.2 mV / 6.5 mV/ps = 0.34 ps; 16u/0.2u on
   1.2 mA: 3.2 / 8.8 = 0.36 ps). Fix: pairs at L=0.2 sized for speed at that optimum: crossbar and
   delay 16u/0.2u, driver 32u/0.2u direct and 64u/0.2u rotated; divider 1.2 mA, 486 ohm.
 - **The kit's length spread makes L=0.13 pairs no better.** Each device's L is drawn with sigma
-  2 nm; at 20 uA/um that is 2.3 mV of VTH at L=0.13, 0.56 mV at 0.2 and ~0 at 0.26 (build/x/dl).
+  2 nm; at 20 uA/um that is 2.3 mV of VTH at L=0.13, 0.56 mV at 0.2 and ~0 at 0.26.
   A 24u/0.13u pair (4.5 mV) is as fast as a 32u/0.2u one (2.2 mV) is slow: no gain in time error;
   L=0.13 pairs also leave the driver's tail 0.01 V over VDSAT at ss_cold. L=0.2 kept.
 - **A retimed crossbar (a latch clocked as the master for I, as the slave for Q) did not switch.**
   The aim: LO edges from the clock, not from the divider's slope. Its tail sat at 0.22 V (the
   clock pair under the 0.75 V clock, a select switch, the crossbar), 8u/0.2u track pairs could not
   steer 1.2 mA with the divider's +-0.37 V, and its latch did not restore the swing: LO 0.115 V p-p
-  at ss_hot (build/x/stage_s1); with 16u/0.13u track pairs 0.15 V (build/x/q5S1). Not kept.
+  at ss_hot; with 16u/0.13u track pairs 0.15 V. Not kept.
 - **A passive RC delay** (rppd in series and a MOS capacitor in place of the delay stage, its
-  1.2 mA moved to the crossbars) loaded the crossbar output: LO 0.22 V p-p at tt, 0.12 V at ss_hot
-  (build/x/rc1). Not kept.
+  1.2 mA moved to the crossbars) loaded the crossbar output: LO 0.22 V p-p at tt, 0.12 V at ss_hot Not kept.
 - **Slow select edges read as unsettled windows.** Carrier bench, 8 seeds: 4 runs gave no figure,
   the next ROT change showing in a window's last periods 0.25 ns before ROTL reached mid-level.
   Cause: ROTL and ROTLB each drove two 48 um switch gates (~150 fF with the 30 fF wire) from a kit
@@ -134,11 +133,11 @@ tb/blocks/lo_gen_tb.sp, the carrier bench tb/blocks/carrier_tb.sp (limiter outpu
   the first cut drove its CML drivers with CMOS edges (a converter's gain); CML stages at 0.3-0.45 V
   swing have a gain of 1-1.5 at 2.5 GHz at ss_hot, so the LO keeps the divider's triangular shape,
   and with the crossing held at VDD - I R/2 a soft LO has less amplitude. Tried at ss_hot (XP-XN p-p
-  at a = 0.5, first cut 0.235 V, rebuild 0.173 V; build/x/q4*): a larger crossbar swing 0.179;
+  at a = 0.5, first cut 0.235 V, rebuild 0.173 V): a larger crossbar swing 0.179;
   a wider driver pair 0.175; a larger driver load 0.185; a cross-coupled pair in the crossbar
   0.176 and, regenerative, 0.169; crossbar at 1.5 mA 0.170; divider 1.6 mA with a 20u/0.13u
   crossbar, 48u driver pair and 217 ohm (about +2 mA) 0.196-0.206. With square 0.35 V inputs the
-  driver and quad give 0.211 (build/x/dt*), so the loss is in the chain's gain, not the driver.
+  driver and quad give 0.211, so the loss is in the chain's gain, not the driver.
   Open: the all-CML path within 9 mA does not restore the first cut's LO at the slow corners.
   (Answered in round 2 below: a retiming latch and a 2.1 mA driver.)
 - **The carrier states at the limiter output are set by the quad and the limiter under mismatch.**
@@ -160,7 +159,7 @@ tb/blocks/lo_gen_tb.sp, the carrier bench tb/blocks/carrier_tb.sp (limiter outpu
 
 ### Round 2: a retiming latch after the crossbar (noise at ss_hot, carrier-state terms)
 
-Runs in build/lo3 (signoff sim) and build/x (probes: lo_gen + quad at a = 0.5, the quad's output
+Runs: signoff sim and probes by hand (lo_gen + quad at a = 0.5, the quad's output
 fundamental, which reads 1.6 % under the noise bench's carrier; perturbation copies), not committed.
 
 - **noise_high missed at ss_hot: -143.75 dBc/Hz against -145** (first rebuild; first cut -145.09).
@@ -288,7 +287,7 @@ fundamental, which reads 1.6 % under the noise bench's carrier; perturbation cop
   then converges at once (10 s at tt) with no stepping. Its first try read no node: the raw file
   names nodes v(NODE), which the reader skipped; it now unwraps them.
 - **With the divider held in reset by RSTB, SGI = 1 put both carriers on XN** (V(XP) - V(XN) =
-  +0.24 V, LOIN and LOQN high; build/runs/noise_r1_tt). Fix: SGI = SGQ = 0 (quadrant 0, the same
+  +0.24 V, LOIN and LOQN high). Fix: SGI = SGQ = 0 (quadrant 0, the same
   amplitude at a = 0.5); the checks then read V(XP) - V(XN) = -0.94 mV and I(IC) - I(IS) = 0.998
   unit at tt, and noise_dbc = -147.47 (high range), -142.17 at ss_cold (low range).
 - **One mismatch sample missed its operating point** (seed 30, low range, tt): Newton, gmin and
@@ -377,11 +376,24 @@ fundamental, which reads 1.6 % under the noise bench's carrier; perturbation cop
   about the same. A four-sample sigma has a relative standard error of about 40 %; the twenty-seed
   run (`make carrier-seeds`) is the record, and a row that CI's four draws meet is still listed as
   missed when the twenty miss it (signoff/pending, carrier_terms_20_seeds).
+- **Both junction types and the kick row would have put the run over 180 CPU-minutes again.** The
+  settle bench at four corners (edge_kick) added about 10 CPU-min and the junction's second group
+  about 13 (junction section below): about 185-200 against the last fresh-clone runs' 160-178.
+  Fix: 8 ps as the largest step of the function, settle, noise and carrier benches, as the junction
+  bench had shown (12 ps had cost more and moved phases by 0.1 deg). Measured, signoff sim on the
+  same circuit, 4 ps against 8 ps: function at tt quarter error 0.052 and 0.052 deg, rotation
+  42.84-42.86 and 42.85-42.88, power 19.30 and 19.30 mW (10.3 CPU-min at 8 ps); at ss_hot 0.090 and
+  0.097 deg, rotation 47.32-47.43 and 47.39-47.48 (9.9 CPU-min); settle at ss_hot settle_ns 1.88/1.68
+  and 1.879/1.681 ns, edge_kick_deg 0.049 and 0.040 (5.2 CPU-min against 6.7); noise at ss_hot,
+  high range, -147.06 and -147.0 dBc/Hz (1.7 CPU-min; the 4 ps run before sample_ff's changes
+  were merged, so this pair is not the same circuit); carrier at tt iq_quad_err 0.0655 and 0.0652
+  deg, theta_rot 45.87 and 45.95, duty terms within 0.003 deg (1.3 CPU-min against 2.1). These
+  runs shared the machine with three others, so their CPU times read high by up to about 10 %.
 
 ## Carrier-state bench (tb/blocks/carrier_tb.sp, phasor/carrier.py)
 
 - **The idle carrier moved the active one by degrees.** With the whole full scale on IS (the Q
-  carrier alone), toggling SGI moved the output 3.4 deg at tt (build/carrier/sw_tt): the idle I
+  carrier alone), toggling SGI moved the output 3.4 deg at tt: the idle I
   pair still commutates its LO into the loads, and that feedthrough flips with its select. Eight
   windows with the idle select held would read it as a duty term: I- minus I+ came out 176.7 deg
   (-3.3 deg) at tt with the idle Q held at Q+, against -0.1 deg once it is cancelled. Fix: every
@@ -429,7 +441,7 @@ fundamental, which reads 1.6 % under the noise bench's carrier; perturbation cop
 Probed with the settle bench's circuit and a save list of about 60 nodes (unit source nodes of a
 bit-7 and the bit-0 unit, IC/IS, VSW, the pulsed rail, VB, VBN and lo_gen's copy of it, the CML
 tails, the select lines inside and outside lo_gen, every stage of the I and Q LO chains, XP/XN),
-schematic, not committed (build/diag). Each output crossing's phase error was read against the
+schematic, its folder not kept. Each output crossing's phase error was read against the
 word's settled phase, and each node's edges against their own steady grid (ps late or early).
 
 - **A falling SCLK edge that keeps the word moved the output phase** (the first whole circuit:
@@ -563,7 +575,7 @@ word's settled phase, and each node's edges against their own steady grid (ps la
 - **At ss_hot the whole circuit's phase drifts for tens of nanoseconds after the start**, with no
   word change: one entry (rotated 199) read in seven consecutive words of one transient gave
   65.005, 65.187, 65.269, 65.314, 65.344, 65.365 and 65.383 degrees (reads ending 6.75 .. 36.75 ns),
-  each window still by the 0.1 degree halves check (build/exp/drift_ss_hot, not committed). At tt one
+  each window still by the 0.1 degree halves check (by hand, its folder not kept). At tt one
   entry read 0.017 degree apart 5 ns later. Every whole-circuit read carries this: the junction's
   trim words (6-22 ns) and step words (11-57 ns) see different parts of the tail, which enters the
   calibration (0.18 degree between the first two words) and adds about 0.02-0.08 degree to each step
@@ -604,9 +616,9 @@ word's settled phase, and each node's edges against their own steady grid (ps la
 
 ## Noise floor (review T6, T13)
 
-Runs: signoff sim noise (build/signoff/noise_i1, every corner and range), probes in build/xe* (a copy
-of the tree with one change each, noise bench by hand at ss_hot, high range), bias + dac_array at DC
-(build/xb); not committed.
+Runs: signoff sim noise (every corner and range), probes by hand (a copy
+of the tree with one change each, noise bench by hand at ss_hot, high range), bias + dac_array at DC;
+their folders not kept.
 
 - **noise_high at ss_hot had 0.95 dB of margin** (-145.95 dBc/Hz against -145; carrier 109.4 mV,
   3.902 nV/rtHz). The contributor table (.noise's per-device summary, now written by every run of the
