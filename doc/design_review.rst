@@ -159,27 +159,37 @@ records.
    * - T2: the transistor junction row sees one junction type
      - words 318-322 (ROT and a polarity change) not stepped; 0.597 deg at ss_hot there
      - medium
-     - open (next step): both junction types in one transient, two codes either side of each
-     - to be: the junction bench's step_deg as the larger of the two groups
-     - open; the ROT-only type alone is stepped today (0.42-0.62 deg, CI run 4bbeb69). The first-order
-       steps that the carrier states add at both types are printed by the carrier bench (T11)
+     - both junction types in one transient: the block transient reads four curves (direct and
+       rotated at J = 192 and J = 64), one whole-circuit trim word a curve calibrates each, the LUT
+       builder picks both junctions' entries, and one step transient runs a lead-in word, words
+       446-450 and 318-322 (tb/junction.py)
+     - junction bench, row edge_step: step_deg the larger of step_rot_deg (446-450) and step_pol_deg
+       (318-322); tests/test_junction.py (the pick tolerance at half a code)
+     - CI_T2
    * - T3: settling misses the slow corners through three effects
      - ss_hot: about 1 deg kept 2.1-2.9 ns after 128 to 640; ss_cold: the junction step dips to
        -3.2 deg at 1.9 ns while VSW droops 26 mV
      - high
-     - open (next step): the node that sets the tail found from each step's phase error against time,
-       with probes of the unit source node, IC/IS, VSW, VBN, the tails, the pulsed rail and the selects
-     - settle bench, row settling, at a target of 1.6 ns
-     - open: 1.91 and 2.11 ns at ss_hot and ss_cold (CI run 4bbeb69; first cut 2.65/2.05 and
-       2.64/2.44), missed against 2.0 (signoff/pending)
+     - probed (notes/failures.md, settling): the junction step's tail was the unit source nodes and
+       IC/IS recovering behind a slow rising gate-line edge (the pull-up PMOS back-biased, VSW
+       drooping 28 mV); the polarity step's tail is the LO chain's own ISI (a 180 deg polarity
+       change skips one retiming-latch launch). Fixes in sample_ff: the follower rail pulsed only on
+       a code change, the select lines one inverter from the flip-flop straight onto lo_gen's switch
+       gates, the hold PMOS's well at VSW, 20 pF on VSW at the drivers
+     - settle bench (words 191, 704, 704, 192), row settling at every slow corner, the project's
+       target 1.6 ns (signoff/pending settling_target)
+     - CI_T3
    * - T4: a falling SCLK edge with no word change moves the phase
      - 640 to 640 and 704 to 704: 0.37 and 0.71 deg at ss_hot, 0.61 and 0.77 deg at ss_cold
      - medium
-     - open (next step): at the source (the pulsed rail, the clock tree's coupling into VSW or the
-       gate lines)
-     - to be: the settle bench prints the largest excursion after a same-word edge; a project row
-       holds it at 0.2 deg at most
-     - open: not measured with the rebuilt lo_gen
+     - at the source: the pulsed rail returned about 120 fC to VSW at the end of every pulse (+12 mV
+       at ss_hot, 1.3-1.6 ns after the edge); sample_ff now pulses it only when a code bit changes
+       (each bit's D xor Q, ORed, latched as SCLK falls)
+     - settle bench: edge_kick_deg after the same-word edge 704 -> 704, project row edge_kick (0.2 deg)
+       at every corner; block bench sff_kick (VSW and an on gate line, row sff_kick at 3 mV, ss_hot)
+       with the fault tests/faults/sff_change_flag_inverted.patch (Q and QB exchanged at the change
+       detector's XORs), which the row must catch
+     - CI_T4
    * - T5: slow-corner figures are read from windows that have not settled
      - windows from 2.5 ns after the edge while ss_hot settles in 2.9 ns
      - medium
@@ -191,12 +201,13 @@ records.
    * - T6: the noise pass at ss_hot lies inside the estimate's own error
      - 0.09 dB of margin at ss_hot, high range
      - medium
-     - open: the retimed lo_gen's square LO restored the carrier (fix of a regression, not this
-       finding's fix); at least 1 dB of margin by design and a contributor table are the next step's
-     - noise bench, rows noise_high and noise_low at every corner
-     - noise_high -145.95 dBc/Hz at ss_hot (0.95 dB of margin; carrier 109.4 mV), -148.51 at tt
-       (CI run 4bbeb69); the first rebuild of lo_gen had missed it (-143.75). No contributor table
-       yet
+     - the full scale raised to 2.2 mA at tt (the reference resistor 214 um; its sag at ss_hot is
+       mostly the rppd's +10 %, which the quad's rppd loads cancel in the carrier, the rest the
+       supply's -5 %: no reference here is independent of both) and the quad's C_L halved (16u/0.5u):
+       carrier +0.6 dB at every corner; the analog core 19.53 mW at tt (signoff sim function, tt)
+     - noise bench, rows noise_high and noise_low at every corner; every run writes contributors.txt
+       (README, Noise contributors: the ten largest at ss_hot)
+     - CI_T6
    * - T7: the function row is blind to quadrature error and input clock duty
      - every function word sits at a = 0.5, the bisector of its two carriers
      - medium
@@ -273,11 +284,13 @@ records.
      - direct path: crossbar (0.5 mA), retiming latch (1.4 mA), driver (2.1 mA); rotated path: the same
        with the delay stage (0.4 mA) before the driver; the retiming latch launches its edges from the
        clock, so the stages before it should leave the LO edges
-     - tb/blocks/lo_gen_jitter_tb.sp (LO chain frozen at its crossing, .noise at 20 MHz, ss_hot)
-     - first rebuild (no latch): 6.0 fs/rtHz, -143.5 dBc/Hz, as large as the frozen floor. With the
-       retiming latch the deck does not apply (the latch frozen at the clock's crossing is linearised
-       at gm R about 1 and reads 862 nV/rtHz, an artefact); open: a deck with the latch frozen
-       transparent
+     - tb/blocks/lo_gen_jitter_tb.sp (make lo-jitter): the retiming latch frozen transparent, each
+       stage's own noise over its own slope, ss_hot
+     - 2.00 as/rtHz direct and 3.76 as/rtHz rotated for the stages that launch the edge (-153.1 and
+       -147.6 dBc/Hz a carrier; the delay stage alone 3.21 as/rtHz); added to the frozen -147.06 dBc/Hz
+       at a = 0.5 (signoff sim noise, ss_hot, commit 69c2a27) about -146.5 direct and -145.5 rotated:
+       0.5 dB of margin for the rotated carrier with its jitter counted (signoff/pending
+       lo_jitter_t13; the first rebuild's record, "6.0 fs/rtHz", should have read 6.0 as/rtHz)
    * - T14: a stacked CML select has no headroom at ss_cold, and switched tails kick VBN
      - a series select leaves the tail 0 V above VDSAT; three tails draw 31 fC each from VBN
      - high
