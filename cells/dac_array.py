@@ -1,5 +1,5 @@
-"""Write the dac_array subcircuit of cells/dac_array.sp: 255 unit instances on a grid, dummies and
-estimated wire loads.
+"""Write the dac_array subcircuit of cells/dac_array.sp: 255 unit instances on a grid and estimated
+wire loads (the dummy units of the floorplan are drawn, not simulated).
 
     python3 cells/dac_array.py          # rewrites the generated part of cells/dac_array.sp
 
@@ -74,12 +74,8 @@ def netlist():
         for (r, c), v in sorted(grid.items()):
             if v == k:
                 out.append(f"xu_r{r:02d}c{c:02d} VB DS{k} DSB{k} IC IS VSS dac_unit")
-    out.append("* dummies: one in the shared row, and row 16")
-    for (r, c), v in sorted(grid.items()):
-        if v == "D":
-            out.append(f"xd_r{r:02d}c{c:02d} VSS dac_dummy")
-    for c in range(COLS):
-        out.append(f"xd_r16c{c:02d} VSS dac_dummy")
+    # The dummy units (one in the shared row, row 16) are drawn, not simulated: every terminal at
+    # VSS, they carry nothing, and their 51 devices were 4 % of each whole-circuit run's devices.
     out.append("* estimated wire loads (see cells/dac_array.py for the floorplan they assume)")
     for k in range(7, -1, -1):
         um = line_length_um(grid, k)

@@ -162,9 +162,9 @@ records.
      - both junction types in one transient: the block transient reads four curves (direct and
        rotated at J = 192 and J = 64), one whole-circuit trim word a curve calibrates each, the LUT
        builder picks both junctions' entries, and one step transient runs a lead-in word, words
-       446-450 and 318-322 (tb/junction.py)
+       446-450 and 318-321 (tb/junction.py)
      - junction bench, row edge_step: step_deg the larger of step_rot_deg (446-450) and step_pol_deg
-       (318-322); tests/test_junction.py (the pick tolerance at half a code)
+       (318-321); tests/test_junction.py (the pick tolerance at half a code)
      - CI_T2
    * - T3: settling misses the slow corners through three effects
      - ss_hot: about 1 deg kept 2.1-2.9 ns after 128 to 640; ss_cold: the junction step dips to

@@ -39,8 +39,8 @@ the phase of that entry in quadrant 0.
    target (pick_miss: half the step to the neighbouring code on the target's side).
 4. Step: a third transient, the whole circuit, loads those ten entries and steps the words 256+190 ..
    256+194 (junction rot one quadrant on: words 446-450, the row's nominal words) and then 256+62 ..
-   256+66 (junction pol one quadrant on: words 318-322); carrier quadrant 1 at junction rot and 0 and
-   1 at junction pol. Word 446 is run once before them as a lead-in and not read (LEAD: the run's
+   256+65 (junction pol one quadrant on: words 318-321, two either side of J = 320); carrier
+   quadrant 1 at junction rot and 0 and 1 at junction pol. Word 446 is run once before them as a lead-in and not read (LEAD: the run's
    first read falls while lo_gen still creeps at ss_hot). The jump from word 450 to word 318 is no
    step; word 318 is read like any other word, over the 1.8 ns before the next edge, and a window
    still moving gives no figure.
@@ -129,6 +129,11 @@ TRIM_REACH = 4
 # over that window): a window holding four crossings read halves 0.04 degree apart, one that held a
 # fifth crossing 0.1 ps inside its start read 0.12 apart, and the bench gave no figure.
 LEAD = 1
+# Words stepped at each junction, from J-2: junction rot's five are the edge_step row's nominal words
+# (446-450); junction pol's four are two codes either side (318-321), which review T2 asks for. A
+# fifth there cost 1.2 CPU-min a corner, and at ff_cold the bench took 21.2 CPU-min with it
+# (whole run in a fresh clone, commit 51b7668) against 20 for any run.
+STEP_WORDS = {"rot": 5, "pol": 4}
 # Largest time step of every transient (ps). 8 ps: against 4 ps, the whole circuit's four trim words
 # of the single-junction bench at tt read within 0.013 degree and its step transient's five words
 # within 0.014 degree (step_deg 0.4108 against 0.4175), for 22 and 16 % less CPU; 12 ps took longer
@@ -509,7 +514,7 @@ def main(argv=None):
 
     # 4. Step transient one quadrant on: a lead-in word (the first group word, not read), junction
     # rot's five words, then junction pol's.
-    groups = {jn: [256 * QUADRANT + i for i in words_of(jn)] for jn in JUNCTIONS}
+    groups = {jn: [256 * QUADRANT + i for i in words_of(jn)][:STEP_WORDS[jn]] for jn in JUNCTIONS}
     words = groups["rot"] + groups["pol"]
     seq = words[:LEAD] + words
     vvp = compile_seq(folder, "step", svh(table, seq))

@@ -74,7 +74,7 @@ moved); quad_phase takes 1 ps.
 |---|---|---|---|
 | function | whole circuit, mapper co-simulated: two nominal entries, the eight sector words k·128 | 41.9 ns | tt, ss_hot, ss_cold, ff_cold (4) |
 | settle | whole circuit: words 191, 704, 704, 192 (steps J−1 → J+512 and w → w+512; the same-word edge 704 → 704 gives edge_kick_deg) | 21.85 ns | 4 corners (4): settling at the slow ones, edge_kick at every one |
-| junction (command, tb/junction.py) | both junction types (review T2): a block transient (bias, lo_gen, quad, limiter, PA-driver load; the DAC replaced by bench sinks of dac_array's unit sizes with m = 2^k, gates at bias's VSW) reads four curves at three codes each (direct and rotated at J = 192, where ROT alone changes; at J = 64, where ROT and the Q carrier's polarity change) and predicts the entries' codes; a whole-circuit trim reads one word a curve, which moves each block curve onto the whole circuit (its slope the block's; every target within its trim code ± 4 codes); the LUT builder picks both junctions' entries (each within half a code of its target on the calibrated curve, else no figure); a whole-circuit step transient of a lead-in word, words 446–450 and 318–322; step_deg the larger group's step | 49.5 ns block; 21.9 + 56.9 ns whole | 4 corners (4) |
+| junction (command, tb/junction.py) | both junction types (review T2): a block transient (bias, lo_gen, quad, limiter, PA-driver load; the DAC replaced by bench sinks of dac_array's unit sizes with m = 2^k, gates at bias's VSW) reads four curves at three codes each (direct and rotated at J = 192, where ROT alone changes; at J = 64, where ROT and the Q carrier's polarity change) and predicts the entries' codes; a whole-circuit trim reads one word a curve, which moves each block curve onto the whole circuit (its slope the block's; every target within its trim code ± 4 codes); the LUT builder picks both junctions' entries (each within half a code of its target on the calibrated curve, else no figure); a whole-circuit step transient of a lead-in word, words 446–450 and 318–321; step_deg the larger group's step | 49.5 ns block; 21.9 + 51.9 ns whole | 4 corners (4) |
 | noise (command, tb/noise.py) | one transient: carrier amplitude over six periods from 4.0 ns (RSTB high), then RSTB low, the clock stopping with CKP high at 7.4 ns; every node's final voltage seeds .op, then .noise at 20 MHz | 8.4 ns, .op, .noise | 4 corners × 2 ranges (8) |
 | mismatch | DC: bias + dac_array, IC and IS held at the quad's common source (0.568 V high, 0.615 V low: the function bench's mean at tt), steering gates at bias's VSW or VSS; code 0 and each code 2^k | 10 operating points | tt, 40 seeds × 2 ranges (80) |
 | quad_phase | block: quad + limiter, binary stand-in DAC (trimmed to 2.2 mA), 29 codes (project row phase_per_code) | 29 × 3.8 ns | tt (1) |
