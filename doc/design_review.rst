@@ -11,7 +11,8 @@ directions for rebuilding the LO path, with a behavioural model and no circuit s
 Figures are from the schematic (no layout is drawn yet) unless a row says otherwise, and each names
 the run that made it. "CI run 4bbeb69" is the whole ``signoff run signoff/dill_phasor.toml`` in a
 fresh clone as ``.ci/run`` runs it (2026-12-21, commit 4bbeb69, verdict SIGNOFF OPEN), with the
-retimed lo_gen; "CI run b7275b4" and "CI run eba827a" are earlier whole runs with the first-cut
+retimed lo_gen; "CI run 8683eed" the same, later that day, with the rebuilt sample_ff, the 2.2 mA
+full scale and both junction types (verdict SIGNOFF OPEN); "CI run b7275b4" and "CI run eba827a" are earlier whole runs with the first-cut
 lo_gen (2026-12-21), "CI run 1" the first (2026-12-20, commit a04cb85). Severity: *high* breaks a
 binding row or the product's use, *medium* hides or distorts a figure, *low* concerns the project's
 records.
@@ -165,7 +166,12 @@ records.
        446-450 and 318-321 (tb/junction.py)
      - junction bench, row edge_step: step_deg the larger of step_rot_deg (446-450) and step_pol_deg
        (318-321); tests/test_junction.py (the pick tolerance at half a code)
-     - CI_T2
+     - step_deg (step_rot_deg, step_pol_deg) 0.451 (0.451, 0.425), 0.434 (0.434, 0.366), 0.396 (0.396, 0.392) and
+       0.468 (0.411, 0.468) deg at tt, ss_hot, ss_cold, ff_cold (CI run 8683eed); the first-order steps that the carrier states add at both types are printed by the
+       carrier bench (T11). Read back on the whole circuit in quadrant 0 (``make junction-verify``),
+       the picks land within half a code at tt but not at ss_hot, where the whole circuit's phase
+       drifts for tens of nanoseconds after its start (signoff/pending junction_picks_ss_hot,
+       whole_circuit_drift_ss_hot)
    * - T3: settling misses the slow corners through three effects
      - ss_hot: about 1 deg kept 2.1-2.9 ns after 128 to 640; ss_cold: the junction step dips to
        -3.2 deg at 1.9 ns while VSW droops 26 mV
@@ -178,7 +184,11 @@ records.
        gates, the hold PMOS's well at VSW, 20 pF on VSW at the drivers
      - settle bench (words 191, 704, 704, 192), row settling at every slow corner, the project's
        target 1.6 ns (signoff/pending settling_target)
-     - CI_T3
+     - settle_ns 1.87 and 1.67 ns at ss_hot, 1.47 and 1.67 ns at ss_cold (CI run 8683eed; CI run
+       4bbeb69: 1.91 and 2.11 at both): the locked 2.0 ns met, the 1.6 ns target missed at both slow
+       corners (one recorded attempt; signoff/pending settling_target: the polarity step's tail is
+       the LO chain's ISI, the delay stage's and the quad's poles, which also set theta_rot and the
+       phase per code)
    * - T4: a falling SCLK edge with no word change moves the phase
      - 640 to 640 and 704 to 704: 0.37 and 0.71 deg at ss_hot, 0.61 and 0.77 deg at ss_cold
      - medium
@@ -189,7 +199,10 @@ records.
        at every corner; block bench sff_kick (VSW and an on gate line, row sff_kick at 3 mV, ss_hot)
        with the fault tests/faults/sff_change_flag_inverted.patch (Q and QB exchanged at the change
        detector's XORs), which the row must catch
-     - CI_T4
+     - edge_kick_deg 0.058, 0.056, 0.031, 0.028 at tt, ss_hot, ss_cold, ff_cold (CI run 8683eed), each
+       the tail of the step before it 4.5-4.9 ns after the edge; nothing moves within 2 ns of the
+       edge. sff_kick 1.10 mV at ss_hot (CI run 8683eed); with the fault 6.59 mV, the row fails (the
+       run's faults check)
    * - T5: slow-corner figures are read from windows that have not settled
      - windows from 2.5 ns after the edge while ss_hot settles in 2.9 ns
      - medium
@@ -197,7 +210,10 @@ records.
        differ by more than 0.1 deg gives no figure (phasor/measure.py, phasor/carrier.py)
      - tests/test_measure.py and tests/test_post.py (a moving window is refused); every whole-circuit
        and carrier run
-     - fixed: every window of CI run 4bbeb69 passed the halves check at every corner
+     - fixed: every window of CI runs 4bbeb69 and 8683eed passed the halves check at every corner. A
+       slower effect passes it: at ss_hot the whole circuit's phase creeps for tens of nanoseconds
+       after its start (0.38 deg over 30 ns with no word change; signoff/pending
+       whole_circuit_drift_ss_hot), so reads taken at different times in a run carry part of it
    * - T6: the noise pass at ss_hot lies inside the estimate's own error
      - 0.09 dB of margin at ss_hot, high range
      - medium
@@ -207,7 +223,11 @@ records.
        carrier +0.6 dB at every corner; the analog core 19.53 mW at tt (signoff sim function, tt)
      - noise bench, rows noise_high and noise_low at every corner; every run writes contributors.txt
        (README, Noise contributors: the ten largest at ss_hot)
-     - CI_T6
+     - noise_high -149.63, -147.00, -148.56, -151.95 dBc/Hz at tt, ss_hot, ss_cold, ff_cold, noise_low
+       -146.06, -143.41, -145.00, -148.47 (CI run 8683eed): 2.0 dB of margin at the worst (ss_hot, high
+       range), against 0.95 in CI run 4bbeb69. The ten largest contributors at ss_hot are in the
+       README (the 255 unit sinks 48.7 %, the quad's R_L 33.6 %, R_S 16.8 %). With the LO chain's
+       jitter counted (T13) the rotated carrier keeps about 0.5 dB (signoff/pending lo_jitter_t13)
    * - T7: the function row is blind to quadrature error and input clock duty
      - every function word sits at a = 0.5, the bisector of its two carriers
      - medium
@@ -239,10 +259,12 @@ records.
        noise in one transient, the carrier bench's windows cut to lo_gen's settling, four carrier seeds
        in CI
      - the whole ``.ci/run`` in a fresh clone, CPU time per ngspice run read from /proc (README, R5)
-     - CI run 4bbeb69: 178.0 CPU-min (user and system of .ci/run), 23.9 min on 8 cores; largest run
-       15.9 CPU-min (junction, ss_cold); met with 2 CPU-min of margin, where two fresh-clone runs of
-       the same benches differed by up to 11 % a bench (e2f0459: 180.9); signoff/pending ci_budget
-       stays open
+     - CI run 8683eed: 170.6 CPU-min (user and system of .ci/run), 25.3 min on 8 cores; largest run
+       19.8 CPU-min (junction, ff_cold), with both junction types, the settle bench at four corners
+       and 8 ps as the benches' largest step (CI run 4bbeb69: 178.0, largest 15.9; the fresh clone of
+       51b7668 between them: 177.6, its junction at ff_cold 21.2 and so over 20). Met, with a thin
+       margin where two fresh-clone runs of the same benches have differed by up to 11 % a bench;
+       signoff/pending ci_budget stays open
    * - T10: the review table's place
      - the specification keeps it in doc/design_review.rst; the project had docs/review.md
      - low

@@ -49,6 +49,9 @@ that every failure stands in `signoff/pending`, the one list of what is not met 
     make test    # the tests: pytest, then signoff run on every configuration in signoff/
     make carrier-seeds      # the carrier-state bench under 20 mismatch seeds at typical
     make -j2 carrier-sens   # theta_rot and quadrature sensitivities about each corner
+    make crossings          # each block's shortest bench at six points between the corners (doc/crossings.md)
+    make noise-contrib      # the noise bench at ss_hot with its ten largest contributors
+    make lo-jitter          # the LO chain's jitter per stage at ss_hot (T13)
 
 `make build` compiles the mapper for d_cosim and the LUT builder; `make tables` regenerates the
 sizing tables (tables/, from phasor/tables.py); `make r1` sweeps the static phase per code (R1).
@@ -89,38 +92,49 @@ clocked with the carrier held, two codes, 12.6 ns a seed) and `make mismatch-dra
 
 Every figure here is from the **schematic** (no layout is drawn yet), at reltol 1e-3 unless a line
 says otherwise. "CI run" is `signoff run signoff/dill_phasor.toml` in a fresh clone, as `.ci/run`
-runs it (`git clone <repository> <folder> && cd <folder> && time bash .ci/run` with an
-empty HOME, 2026-12-21, commit 4bbeb69, verdict SIGNOFF OPEN; its table is
-build/signoff/dill_phasor/spec/table.md). "CI run b7275b4" is the last whole run with the first-cut
-lo_gen; where a figure moved, the list below says why.
+runs it (`git clone <repository> <folder> && cd <folder> && time bash .ci/run` with an empty HOME,
+beside the specification's folder so that the lock is compared, 2026-12-21, commit 8683eed, verdict
+SIGNOFF OPEN, exit 0; its table is build/signoff/dill_phasor/spec/table.md). "CI run 4bbeb69" is the last whole
+run before the work on settling, the kick, the noise margin and both junction types; where a figure
+moved, the list below says why.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | run | status |
 |---|---|---|---|---|---|---|---|
-| function_typical, quarter_err_deg | ≤ 5 (tt) | 0.051 | | | | CI run | met |
-| function, quarter_err_deg | ≤ 10 | 0.051 | 0.086 | 0.090 | 0.041 | CI run | met |
-| power, power_mw (high range) | ≤ 24 (tt) | 19.28 | 14.29 | 13.96 | 25.86 | CI run (function bench) | met at tt, where the row holds (core budget 20 mW at tt) |
-| rotation, rotation_deg (4 values) | 20–70 | 42.92–42.94 | 47.37–47.49 | 45.27–45.32 | 39.95–40.03 | CI run | met |
-| edge_step, step_deg | ≤ 1.0 | 0.418 | 0.451 | 0.624 | 0.593 | CI run | met (schematic DAC array; the row asks for the extracted one) |
-| settling, settle_ns (J−1 → J+512, w → w+512) | ≤ 2.0 (ss) | | 1.91, 2.11 | 1.91, 2.11 | | CI run | **missed** (pending) |
-| noise_high, noise_dbc | ≤ −145 | −148.51 | −145.95 | −147.45 | −150.83 | CI run | met |
-| noise_low, noise_dbc | ≤ −139 | −144.99 | −142.23 | −143.94 | −147.43 | CI run | met |
-| unit_mismatch, sigma of unit_dev_pct, 40 samples | ≤ 0.5 | 0.317 (high), 0.378 (low) | | | | CI run (DC bench) | met |
-| phase_per_code (project row, S1), max_deg_per_code | ≤ 0.55 (tt) | 0.475 | | | | CI run (quad + limiter block bench) | met |
-| carrier_quadrature (project row, T7), iq_quad_err_deg | ≤ 0.5 | 0.078 | 0.034 | 0.092 | 0.060 | CI run (tt, ss_hot); `signoff sim carrier` (ss_cold, ff_cold) | met |
-| carrier sigma rows (project rows, T1, T11), seeds 1–4 | ≤ 0.3 / 0.7 | see Carrier states | | | | CI run | duty I, ROT skew, rotated I/Q skew **missed** (pending) |
-| noise_stretch (stretch) | ≤ −150 | −148.51 | −145.95 | −147.45 | −150.83 | CI run | missed; a stretch row gates nothing |
+| function_typical, quarter_err_deg | ≤ 5 (tt) | 0.045 |  |  |  | CI run | met |
+| function, quarter_err_deg | ≤ 10 | 0.045 | 0.102 | 0.090 | 0.040 | CI run | met |
+| power, power_mw (high range) | ≤ 24 (tt) | 19.53 | 14.51 | 14.18 | 26.16 | CI run (function bench) | met at tt, where the row holds (core budget 20 mW at tt) |
+| rotation, rotation_deg (4 values) | 20–70 | 42.77–42.80 | 47.30–47.42 | 45.27–45.33 | 39.52–39.57 | CI run | met |
+| edge_step, step_deg (larger of 446–450 and 318–321) | ≤ 1.0 | 0.451 (0.451, 0.425) | 0.434 (0.434, 0.366) | 0.396 (0.396, 0.392) | 0.468 (0.411, 0.468) | CI run | met (schematic DAC array; the row asks for the extracted one) |
+| settling, settle_ns (J−1 → J+512, w → w+512) | ≤ 2.0 (ss); target 1.6 |  | 1.87, 1.67 | 1.47, 1.67 |  | CI run | met; the 1.6 ns target missed at ss_hot and ss_cold (pending settling_target) |
+| edge_kick (project row, T4), edge_kick_deg | ≤ 0.2 | 0.058 | 0.056 | 0.031 | 0.028 | CI run (settle bench) | met |
+| noise_high, noise_dbc | ≤ −145 | −149.63 | −147.00 | −148.56 | −151.95 | CI run | met, ≥ 2.0 dB of margin |
+| noise_low, noise_dbc | ≤ −139 | −146.06 | −143.41 | −145.00 | −148.47 | CI run | met |
+| unit_mismatch, sigma of unit_dev_pct, 40 samples | ≤ 0.5 | 0.309 (high), 0.369 (low) | | | | CI run (DC bench) | met |
+| phase_per_code (project row, S1), max_deg_per_code | ≤ 0.55 (tt) | 0.475 | | | | CI run (quad + limiter block bench, stand-in at 2.2 mA) | met |
+| carrier_quadrature (project row, T7), iq_quad_err_deg | ≤ 0.5 | 0.065 | 0.024 | | | CI run (tt, ss_hot); ss_cold and ff_cold not run since CI run 4bbeb69's circuit (0.092, 0.060 there) | met |
+| carrier sigma rows (project rows, T1, T11), seeds 1–4 | ≤ 0.3 / 0.7 | see Carrier states | | | | CI run | the four duty terms, ROT skew and direct I/Q skew **missed** (pending) |
+| sff_kick (project row, T4), sff_kick_mv | ≤ 3 (ss_hot) | | 1.10 | | | CI run (block bench); 6.59 with the planted fault | met |
+| noise_stretch (stretch) | ≤ −150 | −149.63 | −147.00 | −148.56 | −151.95 | CI run | missed; a stretch row gates nothing |
 | edge_step_model, model_agreement, logic_bench, logic_reset, flow_* , logic_power, evm_stretch | | | | | | | not built (pending) |
 
-What moved against CI run b7275b4 (first-cut lo_gen), and why:
-- **lo_gen was rebuilt twice** (notes/failures.md, lo_gen): all CML after the divider (a polarity
-  crossbar, a delay stage, the driver as the ROT select), then a retiming latch per carrier after
-  the crossbar and a 2.1 mA driver. Function: 0.04–0.09° at every corner (0.110, 1.119, 0.756,
-  0.112); rotation 40.0–47.5° (34.3–66.2); power 19.28 mW at tt (17.50); noise_high at ss_hot
-  −145.95 dBc/Hz (−145.12; the first rebuild read −143.75, its LO too soft at the slow corners);
-  R6 headroom lower (below); edge_step 0.42–0.62° (0.54–0.65).
-- **settling** 1.91 and 2.11 ns at both slow corners (2.65/2.05 at ss_hot, 2.64/2.44 at ss_cold);
-  still missed, not yet worked on (review T3, T4).
-- **carrier-state bench added** (rows carrier_*, below); the whole run's cost is in R5.
+What moved against CI run 4bbeb69, and why (notes/failures.md has each cause and fix):
+- **sample_ff** (review T3, T4): the follower rail is pulsed only when a code bit changes (each
+  bit's D xor Q, ORed and latched as SCLK falls), so a same-word edge no longer returns the rail's
+  charge to VSW (+12 mV at ss_hot before); the select lines are one inverter from the flip-flop
+  straight onto lo_gen's select switch gates (lo_gen's six select inverters removed); the hold
+  PMOS's n-well is at VSW; 20 pF of MOS capacitance on VSW at the drivers. Settling 1.87/1.67 ns at
+  ss_hot and 1.47/1.67 at ss_cold (1.91/2.11 at both), edge_kick 0.03–0.06° (0.37–0.77° in the first
+  whole circuit); the 1.6 ns target is still missed at both slow corners (pending).
+- **bias and quad** (review T6): the full scale is 2.2 mA at tt (2.0), the quad's C_L halved
+  (16u/0.5u): noise_high −147.00 dBc/Hz at ss_hot (−145.95), 2.0 dB of margin; power 19.53 mW at tt
+  (19.28); phase_per_code 0.475° (0.475).
+- **junction bench** (review T2): both junction types, words 446–450 and 318–321 in one transient;
+  step_deg 0.40–0.47° (0.42–0.62, one type).
+- **8 ps largest step** in the function, settle, noise and carrier benches (4 ps): figures within
+  0.01–0.08° of the 4 ps runs (notes/failures.md, 'Benches cut for CI's time'); the CI budget (R5).
+- **sff_kick block bench and its fault** (added): VSW and an on gate line after same-word edges,
+  1.10 mV at ss_hot against 3; the planted slip (Q and QB exchanged at the change detector) reads
+  6.59 mV and fails the row.
 
 **Unit mismatch: the DC bench against the whole-circuit deck.** ngspice draws each instance's
 mismatch in the order the netlist expands, so one seed gives the DC deck (bias + dac_array) other
@@ -144,64 +158,57 @@ co-simulated, one word a code, tt, high range): 0.448° a code at most (codes 17
 target 0.55°. The whole span 75–180 has not been run yet (pending). The quad + limiter block bench
 reads 0.475° (row phase_per_code).
 
-**R5, cost.** The CI run took **178.0 CPU-min** (user 177.1 and system 0.9 min of `.ci/run`, pytest
-and the build included) and 23.9 min of wall time on 8 cores, against a budget of 180 CPU-min for the
-whole run and 20 for any one run; its largest run is the junction at ss_cold, 15.9 CPU-min. The
-margin is thin: the run before it (fresh clone of e2f0459, the same whole-circuit benches) took
-180.9 CPU-min, and the same whole-circuit runs differed between the two by up to 11 % (noise 19.5
-against 21.6 in all); a fresh clone of cbaebe7 (documentation changes only since 4bbeb69) beside the specification's
-folder, so that the lock was compared too (LOCK PASS), took 160.0 CPU-min (user 159.3, system 0.8)
-and 21.3 min on the same machine: the same runs cost 10 % less there. signoff/pending keeps
-ci_budget open with the next cuts. The whole circuit
-costs about 17 CPU-s a simulated ns (junction step transient: 7.6 CPU-min for 26.9 ns at tt; 4 ps
-maximum step; 90 % of the time is device evaluation).
+**R5, cost.** The CI run took **170.6 CPU-min** (user 169.7 and system 0.9 min of `.ci/run`, pytest
+and the build included) and 25.3 min of wall time on 8 cores, against a budget of 180 CPU-min for the
+whole run and 20 for any one run; its largest run is the junction at ff_cold, 19.8 CPU-min. The
+fresh clone of 51b7668 before it (the junction's second group of five words, the dummy units still
+in the schematic) took 177.6 CPU-min, its junction at ff_cold 21.2 CPU-min: over 20, so the second
+group was cut to its four words (318–321), two either side, and the dummies left the schematic.
+The whole circuit costs about 14 CPU-s a simulated ns at the 8 ps largest step (junction step
+transient: 11.9 CPU-min for 51.9 ns at tt, the poll below). The margin is thin again: the same runs
+have differed by up to 11 % between fresh clones (R5 of CI run 4bbeb69), and signoff/pending keeps
+ci_budget open.
 
 | bench | simulated a run | runs | CPU-min a run, CI run | CI run, in all |
 |---|---|---|---|---|
-| function | 41.9 ns | 4 | tt 12.2, ss_hot 11.9, ss_cold 12.4, ff_cold 12.0 | 48.4 |
-| junction | block 29.0 ns, trim 21.9 ns, step 26.9 ns | 4 | tt 15.7, ss_hot 15.6, ss_cold 15.9, ff_cold 15.5 | 62.6 |
-| settle | 26.9 ns | 2 | ss_hot 8.3, ss_cold 8.4 | 16.7 |
-| noise | 8.4 ns, .op, .noise | 8 | 2.5–2.9 | 21.6 |
-| mismatch | DC, 10 operating points | 80 | about 0.08 (4.6 s) | 6.2 |
-| quad_phase | 29 × 3.8 ns, block | 1 | tt 3.8 | 3.8 |
-| carrier | 67 ns, block | 6 | tt 2.5, ss_hot 2.5, seeds 1–4 2.5–2.6 | 15.2 |
+| function | 41.9 ns | 4 | tt 9.4, ss_hot 9.2, ss_cold 9.6, ff_cold 10.5 | 38.8 |
+| junction | block 49.5 ns, trim 21.9 ns, step 51.9 ns | 4 | tt 18.1, ss_hot 17.6, ss_cold 18.6, ff_cold 19.8 | 74.1 |
+| settle | 21.85 ns | 4 | tt 5.0, ss_hot 5.1, ss_cold 5.3, ff_cold 5.7 | 21.1 |
+| noise | 8.4 ns, .op, .noise | 8 | 1.6–2.1 | 14.4 |
+| mismatch | DC, 10 operating points | 80 | about 0.07 (4.2 s) | 5.6 |
+| quad_phase | 29 × 3.8 ns, block | 1 | tt 3.5 | 3.5 |
+| carrier | 67 ns, block | 6 | 1.2–1.3 | 7.6 |
+| sff_kick | 21.4 ns, block | 1 + 1 | ss_hot 0.9; the fault's run 0.9 | 1.8 |
 
 "CPU-min a run, CI run": each ngspice process's user and system time in the CI run, read from
-/proc every 2 s (a process's last 2 s can be missed). The counted runs add to 174.6 CPU-min; the
-rest of the 178.0 is Python (posts, the junction's command, pytest), Icarus and signoff.
+/proc every 2 s (a process's last 2 s can be missed). The counted runs add to 166.9 CPU-min; the
+rest of the 170.6 is Python (posts, the junction's command, pytest), Icarus and signoff.
 
-Where the time went, against the first whole run (CI run eba827a, 421 CPU-min): every whole-circuit
-transient loads the table in picoseconds of Verilog time, starts the clock and SCLK at 0.1 ns and
-RSTB at 0.7 ns, takes word 0 on an early SCLK edge (0.95 ns) with a 4 ns first SCLK period, reads
-each word over 1.8 ns, and ends 1.8 ns into the last word's read; the junction's trim became a
-block transient (bench sinks) and four whole-circuit words; the settle bench lost one word; the
-noise bench reads the carrier and freezes in one transient; the mismatch row is a DC bench. The
-carrier bench (added here) reads 16 windows of 4.0 ns, its CMOS lines driven from 1 kohm sources,
-with its nominal quadrature row at tt and ss_hot and its sigma rows on four seeds (notes/failures.md).
-
-What else would cut it, in order: (1) the junction's block transient given way to the model's
-table once the model is built (architecture: codes predicted from the model), about 1.3 CPU-min a
-corner; (2) the carrier bench's windows set one by one to what each select change needs (1.2-2.1 ns
-to 0.05 degree at ss_hot, against 4.0 ns for all), and lo_gen's slow settling after a select
-(issue of settling, T3) cut; (3) quad_phase at fewer codes (29 today).
+Against CI run 4bbeb69 (178.0): the settle bench runs at four corners for the edge_kick row (+4.4
+in all), the junction steps both junction types (+11.5), and the function, settle, noise and
+carrier benches take 8 ps as their largest step (function 48.4 → 38.8, noise 21.6 → 14.4, carrier
+15.2 → 7.6). What else would cut it, in order: (1) the junction's block transient and trim given
+way to the model's table once the model is built (architecture: codes predicted from the model),
+about 6 CPU-min a corner; (2) the carrier bench's windows set one by one to what each select change
+needs; (3) quad_phase at fewer codes (29 today).
 
 **R6, headroom at the LO crossing** (function bench, min over the eight words' reads and the edges
-between them, CI run): V(IC), V(IS) ≥ 0.521, 0.528 V at tt; 0.411, 0.413 V at ss_cold
-(0.480, 0.481 at ss_hot; 0.578, 0.568 at ff_cold); the larger LO's lower crossing (VDD − 0.22 V at
-tt, VDD − 0.15 V in the first rebuild) took about 0.06 V (CI run, first-cut lo_gen: 0.579, 0.479,
-0.547, 0.616 V). The line VDSAT(steering) + VDSAT(sink) + 0.05 V is 0.34 V at tt (0.137 + 0.149 from
-tables/mos_tt.csv at the unit's 7.8 µA) and 0.27 V at ss_cold (0.110 + 0.114, tables/mos_ss_cold.csv).
+between them, CI run): V(IC), V(IS) ≥ 0.513, 0.510 V at tt; 0.405, 0.401 V at ss_cold (0.472,
+0.473 at ss_hot; 0.556, 0.565 at ff_cold); CI run 4bbeb69 read 0.521, 0.528 V at tt and 0.411,
+0.413 V at ss_cold, and the 2.2 mA full scale took about 0.01 V. The line VDSAT(steering) +
+VDSAT(sink) + 0.05 V is 0.35 V at tt (0.137 + 0.148 from tables/mos_tt.csv at the unit's 8.6 µA)
+and 0.27 V at ss_cold (0.110 + 0.114, tables/mos_ss_cold.csv, at 7.8 µA).
 
 **R7, supply current per block at tt, high range** (transients of the block benches; the sum,
-16.2 mA, is 19.4 mW against 19.28 mW of the whole circuit in the function bench):
+16.4 mA, is 19.6 mW against 19.53 mW of the whole circuit in the CI run's function bench):
 
 | block | mA | budget | run |
 |---|---|---|---|
-| lo_gen | 10.11 | 10.5 | tb/blocks/lo_gen_tb.sp, quad as load (by hand at commit 4bbeb69's circuit; 12.9 at ff_cold; the first rebuild drew 8.75, the first cut 8.66) |
-| quad (DAC full scale) | 2.00 | 2 | tb/blocks/quad_phase_tb.sp (signoff sim quad_phase) |
+| lo_gen | 10.11 | 10.5 | tb/blocks/lo_gen_tb.sp, quad as load (by hand at commit 4bbeb69's circuit; 12.9 at ff_cold; the first rebuild drew 8.75, the first cut 8.66); not run again since its select inverters went (they drew no static current) |
+| quad (DAC full scale) | 2.20 | 2.2 | bias + dac_array at DC (signoff sim mismatch, tt, the full scale ifs_ma: 2.18-2.21 mA over 40 seeds) |
 | limiter | 3.49 | 3.5 | tb/blocks/quad_phase_tb.sp |
-| bias | 0.287 | 0.3 | tb/blocks/dac_tb.sp (by hand, tt, high range) |
-| sample_ff | 0.289 | 0.5 | tb/blocks/dac_tb.sp, at 200 MS/s of codes |
+| bias | 0.29 | 0.3 | tb/blocks/dac_tb.sp (by hand, tt, high range, before the 2.2 mA full scale: 0.287) |
+| sample_ff | 0.29 | 0.5 | tb/blocks/dac_tb.sp, at 200 MS/s of codes (before the change-only pulse; not run again) |
 
 **R9**: C(IC) = C(IS) = 0.71 pF at code 128, tt (tb/blocks/dac_cap_tb.sp: bias + dac_array, with
 the wire estimate of 0.18 pF a bus); the extracted value waits for the layout.
@@ -276,8 +283,8 @@ ROT-dependent delays at most 0.3 degrees, the direct and rotated I/Q skew at mos
 carrier-seeds` runs 20 seeds and summarises them; `make -j2 carrier-sens` measures theta_rot per
 10 mV and per 10 K and the quadrature error per 1 % of clock duty about each corner.
 
-Under mismatch, 20 seeds at tt (`make carrier-seeds`, schematic, the present lo_gen; sigma in
-degrees). Two draws of the same circuit: "A" with the bench as it is, "B" with kit buffers on its
+Under mismatch, 20 seeds at tt (`make carrier-seeds`, schematic, the lo_gen of commit 4bbeb69,
+before its select inverters went; not run again since; sigma in degrees). Two draws of the same circuit: "A" with the bench as it is, "B" with kit buffers on its
 CMOS lines (taken out for CI's time), which changes the order in which ngspice draws each instance's
 mismatch, so seeds 1-20 draw other devices; first cut: 19 seeds of the same bench with the
 first-cut lo_gen:
@@ -293,10 +300,13 @@ first-cut lo_gen:
 | added junction step at word 192, largest of quadrants 1-3: mean, largest | 11.8, 21.3 | 1.9, 3.6 | 3.1, 6.9 | |
 | added junction step at word 64, same | 7.1, 14.9 | 1.4, 3.1 | 1.4, 5.3 | |
 
-CI runs seeds 1-4 of draw A: its four-sample sigmas (duty I 0.82 and 0.95, Q 0.23 and 0.26; ROT
-skew 1.60; ROT by polarity 0.13 and 0.04; I/Q skew 0.19 and 1.59) meet three rows by the luck of
-four draws, which twenty miss (signoff/pending lists both; a four-sample sigma has a relative
-standard error of about 40 %).
+CI runs seeds 1-4 of the bench as it is. In CI run 8683eed (the select lines now drive lo_gen's
+switch gates directly, which changes ngspice's draw order again) its four-sample sigmas read duty
+I 1.02 and 1.14, Q 0.80 and 0.87; ROT skew 2.43; ROT by polarity 0.13 and 0.07; I/Q skew 2.03 and
+0.63; CI run 4bbeb69's four read duty I 0.82 and 0.95, Q 0.23 and 0.26, ROT skew 1.60, I/Q skew
+0.19 and 1.59. Each set meets some rows by the luck of four draws that twenty miss (signoff/pending
+lists the rows that fail in CI and, apart, the twenty-seed record; a four-sample sigma has a
+relative standard error of about 40 %).
 On the whole circuit (`make function-seeds`, seeds 1-4, tt) the quarter errors read 0.45, 1.02,
 1.71 and 0.80 degrees (nominal 0.05; first cut 4.29, 9.57, 4.73, 12.82; first rebuild 1.45, 0.27,
 2.87, 2.49), and a die's rotation spreads over its quadrants by 0.18, 0.66, 0.53 and 0.34 degrees

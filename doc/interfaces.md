@@ -31,7 +31,7 @@ blocks' own; this page fixes only what crosses a port. Budgets and the plan are 
 | CKP CKN | bench → lo_gen | 5 GHz, 0.3 V p-p per side, common mode 0.75 V, 25 ps edges, 50 ohm a side | clock pairs of the divider's and the two retiming latches (four 48 um gates a line) and of the reset chain |
 | RSTB | bench → lo_gen | CMOS 0..VDD, active low | retimed to CK inside lo_gen; after release the divider starts in one defined state (R11) |
 | ROTL ROTLB SGIL SGILB SGQL SGQLB | sample_ff → lo_gen | CMOS 0..VDD, complementary | change on SCLK falling; each port drives lo_gen's select switch gates directly, from one inverter of sample_ff's (ROTL and ROTLB about 135 fF each, the SG lines about 22 fF each) |
-| LOIP LOIN LOQP LOQN | lo_gen → quad | CML, 216 ohm and 2.1 mA a pair (0.45 V if fully switched). As built (tb/blocks/lo_gen_tb.sp, quad as load, a = 0.5): tt high VDD − 0.014, low VDD − 0.40, crossing VDD − 0.216, 10-90 % rise 128 ps, fall 100 ps; swing 0.30 V at ss_hot, 0.32 V at ss_cold, 0.46 V at ff_cold | each line drives one quad switch gate plus wire; carrier at XP-XN 109 mV at ss_hot (noise bench), 131 mV at tt (notes/failures.md, lo_gen round 2) |
+| LOIP LOIN LOQP LOQN | lo_gen → quad | CML, 216 ohm and 2.1 mA a pair (0.45 V if fully switched). As built (tb/blocks/lo_gen_tb.sp, quad as load, a = 0.5): tt high VDD − 0.014, low VDD − 0.40, crossing VDD − 0.216, 10-90 % rise 128 ps, fall 100 ps; swing 0.30 V at ss_hot, 0.32 V at ss_cold, 0.46 V at ff_cold | each line drives one quad switch gate plus wire; carrier at XP-XN 124.8 mV at ss_hot, 151.0 mV at tt (noise bench, high range, CI run 8683eed; 109 and 131 mV before the 2.2 mA full scale and the quad's halved C_L) |
 | VBN | bias → lo_gen, limiter | gate of the CML tail mirror | reference device sg13_lv_nmos w=4u l=0.5u ng=2 carries 100 uA at tt; a tail of n·100 uA is n such devices (own instances or ng); lo_gen takes it through 2.7 kohm into 1.6 pF of its own (a local copy, no DC current) |
 | VB | bias → dac_array | gate of the unit sinks | RC filtered (corner ≤ 200 kHz); range set by RANGE |
 | VSW | bias → sample_ff | rail of the steering-gate drivers (high level of DS/DSB) | source follower off a replica; ≈ VGS(steering) + VDS(sink) |

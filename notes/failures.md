@@ -389,6 +389,18 @@ fundamental, which reads 1.6 % under the noise bench's carrier; perturbation cop
   were merged, so this pair is not the same circuit); carrier at tt iq_quad_err 0.0655 and 0.0652
   deg, theta_rot 45.87 and 45.95, duty terms within 0.003 deg (1.3 CPU-min against 2.1). These
   runs shared the machine with three others, so their CPU times read high by up to about 10 %.
+- **The fresh-clone run of 51b7668 failed (SIGNOFF FAIL) and its junction ran over 20 CPU-min.**
+  Seen: `.ci/run` in a fresh clone, 177.6 CPU-min; the carrier bench's four-seed sigma rows of duty
+  Q (direct 0.80, rotated 0.87 deg) and of the direct I/Q skew (2.03) failed with no pending row,
+  and the rotated I/Q skew's pending row had nothing under it (0.63 against 0.7); the junction took
+  21.2 CPU-min at ff_cold (block 1.2, trim 5.5, step 14.6). Cause: the select lines now drive
+  lo_gen's switch gates without its inverters, which changed the order of ngspice's mismatch draws,
+  and seeds 1-4 drew other devices (as in 'Four seeds are a weak sigma' above); the junction's
+  second group of five words. Fix: the pending rows follow the rows that CI's four draws miss (the
+  twenty-seed record stays in carrier_terms_20_seeds); junction pol's group is its four words
+  318-321, two either side of J = 320 (the locked row names five words only for 446-450), and the
+  dummy units left the schematic (51 devices, about 4 % of a whole-circuit run's). The fresh clone
+  of 8683eed: SIGNOFF OPEN, 170.6 CPU-min, the junction at most 19.8 (ff_cold).
 
 ## Carrier-state bench (tb/blocks/carrier_tb.sp, phasor/carrier.py)
 
