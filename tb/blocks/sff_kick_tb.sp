@@ -17,6 +17,10 @@
 * Prints, for each same-word edge e (1: 8.5 ns, 2: 18.5 ns): vsw_kick_mv_e{e}, the largest excursion of
 * V(VSW) in the 2.5 ns after the edge from its value 0.1 ns before it, and line_kick_mv_e{e}, that of
 * the on line (DS7 for 170, DSB7 for 85); then sff_kick_mv, the largest of the four.
+* The second edge comes 5 ns after the step 170 -> 85, whose own recovery of VSW is not over then:
+* without the change-only pulse's fault its excursion reads 0.47-2.1 mV over the corners (by hand,
+* phasor.kit, cells of 8683eed), the first edge's 0.02-0.99 mV; the tail of the step is in the
+* figure, so the row's 3 mV bounds the kick with that tail, not the kick alone.
 
 .param range_hi=1
 .param vq=0.568
