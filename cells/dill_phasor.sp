@@ -1,17 +1,4 @@
-* dill-phasor analog top: the six leaf blocks and the wires between them.
-* Included by the whole-circuit benches (tb/*.sp); not a listed cell, so its leaf blocks are the
-* ones that signoff simulates (cells/<block>.sp, or their extracted views once drawn).
-*
-* Ports: supplies, the 5 GHz differential clock, the divider's reset, the mapper's clock and its
-* eleven outputs (CMOS, through the kit's buffers in every bench), the range pin, the output pair.
-* Wire loads between blocks are estimates from the floor plan (dac_array in the middle, quad beside
-* its IC/IS edge, lo_gen across the quad from it, sample_ff along the array's gate-line edge):
-*   LO lines lo_gen -> quad: 30 fF a line, counted in quad (its gate-side wire)
-*   select lines sample_ff -> lo_gen, about 300 um: 30 fF each
-*   DS/DSB lines sample_ff -> dac_array edge, about 40 um: 5 fF each (the lines inside the array are
-*   dac_array's own)
-*   XP/XN quad -> limiter, about 40 um: counted in quad's output load
-*   VB, VSW, VBN from bias: counted in the receiving blocks
+* dill-phasor analog top: the six leaf blocks and the wires between them
 .subckt dill_phasor VDD VSS CKP CKN RSTB SCLK RANGE D7 D6 D5 D4 D3 D2 D1 D0 ROT SGI SGQ OP ON
 xbias RANGE VB VSW VBN VDD VSS bias
 xsff SCLK D7 D6 D5 D4 D3 D2 D1 D0 ROT SGI SGQ DS7 DS6 DS5 DS4 DS3 DS2 DS1 DS0
@@ -20,13 +7,14 @@ xlo CKP CKN RSTB ROTL ROTLB SGIL SGILB SGQL SGQLB VBN LOIP LOIN LOQP LOQN VDD VS
 xdac VB DS7 DS6 DS5 DS4 DS3 DS2 DS1 DS0 DSB7 DSB6 DSB5 DSB4 DSB3 DSB2 DSB1 DSB0 IC IS VSS dac_array
 xquad IC IS LOIP LOIN LOQP LOQN XP XN VDD VSS quad
 xlim XP XN VBN OP ON VDD VSS limiter
-* inter-block wires
+* select lines, 300 um: 30 fF
 xwrot ROTL VSS cparasitic c=30f
 xwrotb ROTLB VSS cparasitic c=30f
 xwsgi SGIL VSS cparasitic c=30f
 xwsgib SGILB VSS cparasitic c=30f
 xwsgq SGQL VSS cparasitic c=30f
 xwsgqb SGQLB VSS cparasitic c=30f
+* DS/DSB to the array edge, 40 um: 5 fF
 xwds7 DS7 VSS cparasitic c=5f
 xwds6 DS6 VSS cparasitic c=5f
 xwds5 DS5 VSS cparasitic c=5f

@@ -1,17 +1,4 @@
-* dill-phasor whole-circuit harness, included by the decks that run the whole modulator with the
-* phase mapper co-simulated (tb/function.sp, tb/settle.sp; tb/junction.py writes the same harness).
-* The including deck defines:
-*   .model seqm d_cosim ...   the mapper and its word sequence (tb/cosim/mapper_seq.sv), with
-*                              delay=1p so that Verilog time is the analog time
-*   .param t_ck, t_rst          when the 5 GHz clock starts and when RSTB rises (s)
-*   .param range_hi             1 = high range (2.2 mA full scale), 0 = low
-*
-* Sources (architecture, "Benches"): the 5 GHz clock, 0.3 V peak-to-peak a side about 0.75 V,
-* 25 ps edges, 50 ohm a side, held still (CKP low, CKN high) until t_ck while the table loads;
-* SCLK and the mapper's eleven outputs through dac bridges (100 ps edges) and the kit's buffers on
-* their own supply; RSTB and RANGE from the kit's buffers too. OP and ON are each loaded by one
-* input of the PA driver (tb/pa_load.sp) and 20 fF of wire. VDD feeds the analog core alone, so
-* its current is the core's.
+* dill-phasor whole-circuit harness: sources, mapper bridges, core and its PA-driver load
 .include cells/dill_phasor.sp
 .include tb/pa_load.sp
 
@@ -51,9 +38,7 @@ xbsgq sgq a_sgq vddd 0 sg13g2_buf_1
 
 * The analog core
 xdut vdd 0 ckp ckn rstb sclk range d7 d6 d5 d4 d3 d2 d1 d0 rot sgi sgq op on dill_phasor
-* A first guess for the unit-current reference (VB: 0.22 V low range, 0.3 V high, at tt): with
-* mismatch, Newton and gmin stepping can miss the operating point without it (phasor/post.py
-* operating_point).
+* first guess for VB
 .nodeset v(xdut.vb)=0.27 v(xdut.xbias.vbx)=0.27
 
 * Its load: the PA driver's input pair, with 20 fF of wire a side
