@@ -14,6 +14,7 @@
 #   make crossings       each block's shortest bench once at six points outside CI's corners
 #   make noise-contrib   the noise bench at ss_hot, high range, by hand, with its ten largest contributors
 #   make lo-jitter       the LO chain's jitter per stage at ss_hot (tb/blocks/lo_gen_jitter_tb.sp, T13)
+#   make drift           one word held for 42 ns at ss_hot, the slow bias nodes probed (start-up drift)
 PYTHON ?= python3
 IVERILOG ?= iverilog
 SIGNOFF ?= signoff
@@ -24,7 +25,7 @@ RTL := rtl/phase_mapper.sv
 SEQ := tb/cosim/mapper_seq.sv
 COSIM := $(patsubst tb/cosim/%.svh,build/cosim/%.vvp,$(wildcard tb/cosim/*.svh))
 
-.PHONY: all build sim test pytest signoff tables r1 function-seeds mismatch-whole mismatch-draws carrier-seeds carrier-sens junction-verify crossings noise-contrib lo-jitter clean
+.PHONY: all build sim test pytest signoff tables r1 drift function-seeds mismatch-whole mismatch-draws carrier-seeds carrier-sens junction-verify crossings noise-contrib lo-jitter clean
 all: build
 
 build: $(COSIM) build/model/lut_build.vvp
@@ -112,3 +113,8 @@ junction-verify: build
 # (about an hour of CPU). Not for every change: once a block's design has settled.
 crossings:
 	$(PYTHON) tb/crossings.py -j 2
+
+# One word held for eight SCLK periods at ss_hot, the slow bias nodes probed (tb/drift.sp: the
+# whole circuit's start-up drift, notes/failures.md); about 9 CPU-min, outside CI.
+drift: build
+	$(PYTHON) -m phasor.kit tb/drift.sp --corner ss_hot --stdcells --cells --out build/runs/drift_ss_hot

@@ -591,8 +591,25 @@ word's settled phase, and each node's edges against their own steady grid (ps la
   entry read 0.017 degree apart 5 ns later. Every whole-circuit read carries this: the junction's
   trim words (6-22 ns) and step words (11-57 ns) see different parts of the tail, which enters the
   calibration (0.18 degree between the first two words) and adds about 0.02-0.08 degree to each step
-  of increasing lag; the function bench's eight words span 6-42 ns. Not yet traced: the node behind
-  it (VB's 6.6 us filter, VSW, VBN, lo_gen's tails) is the next step, with the settling work (T3, T5).
+  of increasing lag; the function bench's eight words span 6-42 ns.
+  **Traced** (`make drift`: tb/drift.sp, one entry, rotated code 199, held for eight SCLK periods,
+  ss_hot, schematic, commit e010a88's circuit; each read the 1.8 ns before an SCLK fall): the phase
+  read 60.285, 60.341, 60.390, 60.422, 60.449, 60.470, 60.488, 60.501 degrees (6.78 .. 41.78 ns).
+  Over the same reads VSW rose 689.1 -> 699.3 mV (the first word's load from the operating point
+  drew it down), lo_gen's local tail gate vbl fell 585.0 -> 583.6 mV and VBN 583.8 -> 583.4 mV, the
+  driver's tail node rose 281.6 -> 283.4 mV; VB, IC, IS and the quad's common mode moved by 0.3 mV
+  or less. Two diagnostic runs of the first 21.9 ns (bench copies, not product): with VSW held at
+  699.5 mV by a stiff source the phase still read 60.262, 60.325, 60.378, 60.412 (VSW is not it);
+  with vbl tied to VBN it read 60.433, 60.481, 60.512, 60.530, 0.15 degree higher at the start and
+  drifting 0.097 instead of 0.137 degree. So the drift is lo_gen's tail bias settling to its
+  switching average after the clock starts: the operating point is taken with the 5 GHz clock
+  still, and the tails' drains, once switching, pull VBN and vbl (through their gate-drain
+  capacitance) by about 1 mV, which settles with the bias nodes' time constants (VBN's reference,
+  1.5 kohm into its 2 pF and the tails' gates, and lo_gen's 2.7 kohm, 1.6 pF filter behind it: about
+  10-15 ns at ss_hot); about 0.12 degree a mV of vbl. On silicon the clock runs and the nodes sit at
+  their average, so this is a start-up tail of every bench, not a pattern effect. Not fixed: a
+  stiffer VBN (more reference current) or a bench that lets the clock run longer before its first
+  read would each cut it; neither is done (signoff/pending whole_circuit_drift_ss_hot).
 - **The block transient's windows after a curve end were still moving at ss_hot**: with 3.2 ns holds
   the states after rotated Q- code 255 and after a change of ROT, SGQ and code read halves 0.09 and
   0.11 degree apart (the idle side's node takes its current back slowly). Fix: 4 ns holds after
