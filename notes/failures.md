@@ -401,6 +401,13 @@ fundamental, which reads 1.6 % under the noise bench's carrier; perturbation cop
   318-321, two either side of J = 320 (the locked row names five words only for 446-450), and the
   dummy units left the schematic (51 devices, about 4 % of a whole-circuit run's). The fresh clone
   of 8683eed: SIGNOFF OPEN, 170.6 CPU-min, the junction at most 19.8 (ff_cold).
+- **trtol 7 in the function bench** (`set xtrtol=7`: ngspice lowers trtol from 7 to 1 when the
+  circuit holds an XSPICE device, here the mapper's bridges): at tt (signoff sim function, schematic,
+  commit e010a88's circuit, the same machine load) 7.68 against 9.47 CPU-min (-19 %); quarter_err
+  0.0457 against 0.0453 deg, rotation 42.943-42.965 against 42.774-42.802 deg (+0.17 deg, the
+  truncation error of the larger steps). Taken for the function bench only, whose rows (quarter
+  error at most 5 and 10 deg, rotation 20-70 deg) are far from it; not for the junction, settle or
+  model benches, whose rows read differences of a few tenths of a degree.
 
 ## Carrier-state bench (tb/blocks/carrier_tb.sp, phasor/carrier.py)
 
