@@ -14,8 +14,13 @@
 #   make crossings       each block's shortest bench once at six points outside CI's corners
 #   make noise-contrib   the noise bench at ss_hot, high range, by hand, with its ten largest contributors
 #   make lo-jitter       the LO chain's jitter per stage at ss_hot (tb/blocks/lo_gen_jitter_tb.sp, T13)
+#   make layout   draw the DAC unit array (layout/dac_array.py, KLayout and the kit's PCells): build/gds
+#   make layout-png      doc/dac_array.png from the drawn array
+#   make gradient        bit-weight error under a 1 mV threshold gradient, common-centroid against row-by-row
 PYTHON ?= python3
 IVERILOG ?= iverilog
+KLAYOUT ?= klayout
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SIGNOFF ?= signoff
 JOBS ?= 3
 CONFIGS := $(wildcard signoff/*.toml)
@@ -24,7 +29,7 @@ RTL := rtl/phase_mapper.sv
 SEQ := tb/cosim/mapper_seq.sv
 COSIM := $(patsubst tb/cosim/%.svh,build/cosim/%.vvp,$(wildcard tb/cosim/*.svh))
 
-.PHONY: all build sim test pytest signoff tables r1 function-seeds mismatch-whole mismatch-draws carrier-seeds carrier-sens junction-verify crossings noise-contrib lo-jitter clean
+.PHONY: all build layout layout-png gradient sim test pytest signoff tables r1 function-seeds mismatch-whole mismatch-draws carrier-seeds carrier-sens junction-verify crossings noise-contrib lo-jitter clean
 all: build
 
 build: $(COSIM) build/model/lut_build.vvp
@@ -43,10 +48,21 @@ sim: build
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+signoff: build layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
 
 test: pytest signoff
+
+# The array is drawn every time (about 5 s): a fault's patch to the script must reach the GDS.
+layout:
+	@mkdir -p build/gds
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -rd out=build/gds/dac_array.gds -r layout/dac_array.py
+
+layout-png: layout
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -rd gds=build/gds/dac_array.gds -rd png=doc/dac_array.png -r layout/plot.py
+
+gradient:
+	$(PYTHON) layout/gradient.py
 
 tables:
 	$(PYTHON) -m phasor.tables --jobs 4

@@ -1,9 +1,12 @@
-* dac_cap_tb: capacitance at IC and IS of bias + dac_array at code 128, schematic with its wire estimate (R9)
+* dac_cap_tb: capacitance at IC and IS of bias + dac_array at code 128 (R9)
 *
-* python3 -m phasor.kit tb/blocks/dac_cap_tb.sp --corner tt. The steering gates sit at their DC
-* levels (0 or VSW = 0.72 V; DC sources hold them at AC ground, as sample_ff's drivers nearly do),
+* signoff run signoff/dac_array.toml simulates it with the extracted array (bench dac_cap, row
+* c_bus: the larger of C(IC), C(IS) at most 0.8 pF); python3 -m phasor.kit tb/blocks/dac_cap_tb.sp
+* --corner tt runs the schematic, which carries no wire load since the array is drawn. The steering
+* gates sit at their DC levels (0 or VSW = 0.72 V; DC sources hold them at AC ground, as sample_ff's
+* drivers nearly do),
 * IC and IS at 0.6 V (about their mean in the function bench at tt); an AC volt on one node at
-* 2.5 GHz, C = -Im(I) / (2 pi f). The extracted value comes once dac_array is drawn.
+* 2.5 GHz, C = -Im(I) / (2 pi f); printed in pF.
 .include ${ROOT}/cells/bias.sp
 .include ${ROOT}/cells/dac_array.sp
 .param range_hi=1
@@ -34,12 +37,15 @@ vis is 0 dc 0.6 ac 0
 xdac vb ds7 ds6 ds5 ds4 ds3 ds2 ds1 ds0 dsb7 dsb6 dsb5 dsb4 dsb3 dsb2 dsb1 dsb0 ic is 0 dac_array
 .control
 ac lin 1 2.5e9 2.5e9
-let cic = -imag(i(vic))/(2*pi*2.5e9)
-print cic
+let cic_pf = -1e12*imag(i(vic))/(2*pi*2.5e9)
+print cic_pf
 alter vic ac = 0
 alter vis ac = 1
 ac lin 1 2.5e9 2.5e9
-let cis = -imag(i(vis))/(2*pi*2.5e9)
-print cis
+let cis_pf = -1e12*imag(i(vis))/(2*pi*2.5e9)
+print cis_pf
+* the larger of the two (cic_pf lives in the first AC run's plot, ac1)
+let c_bus_pf = 0.5*(ac1.cic_pf + cis_pf) + 0.5*abs(ac1.cic_pf - cis_pf)
+print c_bus_pf
 .endc
 .end
