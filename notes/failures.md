@@ -685,3 +685,38 @@ their folders not kept.
   quad's C_L halved (frozen -147.06): -146.54 direct, -145.47 rotated. The first
   rebuild's record above ("6.0 fs/rtHz") is 6.0 as/rtHz: 14.7 nV/rtHz over 2.45 mV/ps; its -143.5
   dBc/Hz (single-sideband, the same as the noise bench's measure for a phase noise) stands.
+
+## DAC unit array drawn (layout/dac_array.py)
+
+- **The IC and IS buses coupled 0.56 pF to each other.** First drawing: the two buses as Metal4
+  lines 0.5 um wide, 0.3 um apart, along every row over the steering pairs (16 x 208 um each).
+  Extracted (signoff run signoff/dac_array.toml, bench dac_cap, code 128, 2.5 GHz): C(IC) 1.456 pF,
+  C(IS) 1.455 pF at tt against 0.8 (schematic with its wire estimate: 0.71), of which 0.560 pF IC-IS,
+  0.165 to VSS, 0.107 to the units' x nodes, 0.049 to VB. Cause: the bench holds the other bus at AC
+  ground, as the quad nearly does, so lateral coupling between the buses counts in full. Fix: Metal5
+  lines 0.3 um wide, 4.4 um apart (one over the drains, one reached by a Metal4 riser over the gate
+  tracks), exchanged on every other row so each bus has the same length and neighbours; TopMetal1
+  spines. Result: C(IC) 1.012, C(IS) 1.014 pF at tt (1.006-1.014 over the four corners), IC-IS 0.071.
+- **Not met: C(IC), C(IS) <= 0.8 pF.** What is left on IC (extraction of the drawn array, tt):
+  0.223 pF to VSS, 0.101 to the 255 x nodes (0.4 fF a unit: the drain strip between its two source
+  strips, its via stack next to the source bar), 0.071 to IS, 0.053 to the gate lines, 0.054 to VB,
+  over the devices' 0.5 pF. The VSS part is mostly fringe: Magic's IHP deck puts 27.5 aF/um on each
+  edge of a Metal5 line to the substrate (7.1 aF/um^2 of area), 0.057 fF/um for a thin line whatever
+  its width, so 16 rows x 208 um of bus cost 0.19 pF alone. The lever is the bus's length: the next
+  drawing mirrors every other row so that two rows' steering pairs face each other and share one IC
+  and one IS line (8 lines a bus instead of 16: about -0.1 pF), and brings the x node's via stack
+  away from the source bar; estimated 0.75-0.85 pF, so the row stays pending until drawn and extracted.
+- **DRC on the 3x3 patch (two rules):** M2.b, 0.18 um between the upper drain stack's Metal2 pad and
+  the Metal2 pad of the gate's Via1 (fix: the gate stub is its own pad); M3.c1 (Via2 with no Metal3 round it), from the
+  patch's ring taking the plan's bits instead of dummies (fix: ring positions are always dummies).
+  Clean since then, on the patch and the whole array.
+- **The extracted array costs 3.4 times the schematic's devices.** Magic extracts each finger as a
+  device (the sink's four 10 um fingers, each steering device's two) and keeps the 69 ring dummies
+  and the one in row M (all terminals on VSS; LVS drops them, so the schematic keeps none): 2,592
+  devices against 765. Device evaluation is 90 % of a whole-circuit run, so every bench that holds
+  dac_array gets dearer: the mismatch bench's DC runs about 15 s a run against 4.2 s. Next step: the
+  project's own extracted netlist (signoff's `extracted` key) with each unit's fingers merged back
+  into its ng device (ad/as summed, every capacitor kept) and the all-VSS dummies dropped, which
+  matches the schematic and holds all of Magic's capacitance.
+- **The gradient run's operating point failed under KLU:** ngspice refused bias's .nodeset ("KLU mode
+  cannot create a new element") and every op aborted. Fix: `.options sparse` in that deck.
