@@ -14,7 +14,9 @@
 #   make crossings       each block's shortest bench once at six points outside CI's corners
 #   make noise-contrib   the noise bench at ss_hot, high range, by hand, with its ten largest contributors
 #   make lo-jitter       the LO chain's jitter per stage at ss_hot (tb/blocks/lo_gen_jitter_tb.sp, T13)
-#   make layout   draw the DAC unit array (layout/dac_array.py, KLayout and the kit's PCells): build/gds
+#   make layout   draw the DAC unit array (layout/dac_array.py, KLayout and the kit's PCells): build/gds;
+#                 extract it (Magic, signoff extract) and merge its fingers (layout/extracted.py):
+#                 build/layout/dac_array.spice, the netlist that every bench holding dac_array simulates
 #   make layout-png      doc/dac_array.png from the drawn array
 #   make gradient        bit-weight error under a 1 mV threshold gradient, common-centroid against row-by-row
 PYTHON ?= python3
@@ -53,10 +55,14 @@ signoff: build layout
 
 test: pytest signoff
 
-# The array is drawn every time (about 5 s): a fault's patch to the script must reach the GDS.
+# The array is drawn and extracted every time (about 20 s): a fault's patch to the script must reach
+# the GDS and the netlist. `signoff extract` runs with the merged netlist's path empty, so that it
+# writes Magic's own; layout/extracted.py merges that.
 layout:
 	@mkdir -p build/gds
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -rd out=build/gds/dac_array.gds -r layout/dac_array.py
+	$(SIGNOFF) extract -D merged= signoff/dac_array.toml dac_array
+	$(PYTHON) layout/extracted.py build/extracted/dac_array.spice build/layout/dac_array.spice
 
 layout-png: layout
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -rd gds=build/gds/dac_array.gds -rd png=doc/dac_array.png -r layout/plot.py

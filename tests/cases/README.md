@@ -11,6 +11,7 @@ a comment line, so this file is where they say that they are generated.
 | mismatch_good.dat, mismatch_truncated.dat, mismatch_garbled.dat, mismatch_swapped.dat | the mismatch post | tests/test_post.py |
 | function_good.dat, function_garbled.dat | the function post | tests/test_post.py |
 | settle_good.dat, settle_garbled.dat | the settle post | tests/test_post.py |
+| extracted_unit.spice (written by hand: one unit's ten device lines as Magic extracted them from the first drawing of dac_array, two of them all-VSS dummy fingers, and three capacitors) | layout/extracted.py | tests/test_extracted.py |
 
 Binary raw files (tb/noise.py's reader) are written by the tests into a temporary folder from
 `make_cases.raw_bytes()` and are not committed.
