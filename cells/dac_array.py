@@ -8,8 +8,9 @@ The unit subcircuits (dac_unit, dac_dummy) and the file's header are hand-writte
 marker line; this script keeps them and rewrites only what follows the marker.
 
 Floorplan (layout/dac_array.py draws it and imports this placement): 16 columns x 16 rows of unit
-cells, 13.0 um x 48.8 um each (sink: 4 fingers of 10 um x 10 um stacked, its steering pair above it,
-eight gate-track slots on top), and a ring of dummy units round them. Every row of rows 0..15 holds
+cells, 13.0 um x 48.8 um each (sink: 4 fingers of 10 um x 10 um stacked, eight gate-track slots above
+it, its steering pair at the top; odd rows mirrored, so that row pairs share their IC and IS lines),
+and a ring of dummy units round them. Every row of rows 0..15 holds
 one bit, so that each gate line runs only along the rows of its own bit; rows are ordered so that
 each bit's centroid is the array's centre (bit 4 and the shared row sit on either side of it):
     rows 0..15: 7 6 7 5 7 6 7 4 | M 7 6 7 5 7 6 7

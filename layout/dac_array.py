@@ -8,22 +8,26 @@
 The placement (which bit each unit belongs to) is cells/dac_array.py's, imported here; this script
 adds the drawing: a unit pitch of PX x PY um, a ring of dummy units, the buses.
 
-Unit cell (13 x 48.8 um, sink below, steering pair above):
+Unit cell (13 x 48.8 um, sink below, gate tracks above it, steering pair at the top):
   sink       sg13_lv_nmos w=40u l=10u ng=4 turned 90 degrees: four 10 x 10 um fingers stacked in y,
              its S/D strips horizontal (S0 D1 S2 D3 S4, bottom up); gate fingers joined by a poly bar
              on the left, contacted to a Metal1 line, Via1 to the VB column (Metal2, 0.4 um).
   VSS        Metal2 column 3 um wide over the sink, Via1 on S0, S2, S4 and the substrate tap.
-  x          the sink's drain D1, D3 to the steering pair's sources: Metal2 column, Metal1 bar.
+  x          the sink's drain D1, D3 to the steering pair's sources: Metal2 column, Metal1 bar at the
+             unit's top edge.
   xc, xd     sg13_lv_nmos w=2.88u l=0.13u ng=2 each, drain in the middle (one strip on IC / IS),
-             gates joined by poly above, Via1-Via2 up to the unit's two Metal3 gate tracks.
-  IC, IS     Metal5 lines (0.3 um) along every row, 4.4 um apart (at 0.3 um the two buses
-             coupled 0.56 pF: notes/failures.md): a stacked via from each drain to the near track,
-             or a Metal4 riser over the gate tracks to the far one; the two exchange places on
-             every other row, so each bus has the same length, risers and neighbours (8 rows on
-             either track); a TopMetal1 spine each, one either side of the array's centre line.
-  gate lines eight Metal3 track slots at the top of each unit (row M needs DS3..DS0, DSB3..DSB0;
-             the other rows use the first two); each row's tracks run left to a Metal2 spine per
-             net in a channel left of the ring, whose bottom ends are the ports (drivers below).
+             gates joined by poly below, Via1 and a Metal2 stub down to the unit's two Metal3 tracks.
+  gate lines eight Metal3 track slots between the sink and the steering pair (row M needs DS3..DS0,
+             DSB3..DSB0; the other rows use the first two); each row's tracks run left to a Metal2
+             spine per net in a channel left of the ring, whose bottom ends are the ports (drivers below).
+  rows       odd rows are drawn mirrored, so that rows 2p and 2p + 1 face each other with their steering
+             pairs, their drains 2.94 um apart (the first drawing had every row alike: notes/failures.md).
+  IC, IS     one Metal5 line (0.3 um) each per pair of rows, one over either row's drains: a stacked via
+             from the drain under its own line, a Metal4 riser to the facing row's line; IC has the
+             lower line in even pairs, the upper in odd ones, so each bus has the same length, risers
+             and neighbours (8 lines each; 128 risers on IC, 127 on IS: row M has its dummy). A Metal4
+             spine each at x = 12 um in the two middle columns joins its lines and drops to a
+             TopMetal1 port under the straps.
 Dummy units (ring, and the one in row M) have the same devices with every terminal on VSS: the sink
 gate tied to S0 in Metal1, D1 and D3 on the VSS column, the steering pair shorted to x, x on S2.
 Straps: VB (Metal3) under the bottom ring row; VSS (Metal3 + Metal4) under it and over the top ring.
@@ -44,13 +48,13 @@ _spec.loader.exec_module(plan)
 PX, PY = plan.PITCH_X_UM, plan.PITCH_Y_UM     # unit pitch: the plan's numbers follow the drawing
 XS, YS = 1.0, 0.3                              # sink diffusion's lower-left corner in the unit
 SD = 10.38                                     # sink S/D strip pitch (PCell: l + contact row)
-YD = 42.75                                     # steering pair diffusion bottom
+YD = 42.75                                     # steering pair diffusion edge, before the mirror
+GY = 90.8                                      # the steering group's mirror: y -> GY - y (ys)
 XC, XD = 6.3, 9.0                              # xc, xd PCell origins
-YDR = YD + 0.72                                # steering drain via stack (drain strip centre)
-BUS_Y = (YDR, 47.9)                            # IC/IS Metal5 track centres (0.3 um wide)
-TRK0, TRK = 45.0, 0.5                          # Metal3 gate slot 0 centre, slot pitch (0.25 wide)
+YDR = GY - (YD + 0.72)                         # steering drain via stack (drain strip centre)
+TRK0, TRK = 45.7, 0.5                          # Metal3 gate slot 0 centre, slot pitch downwards
 CH_PITCH = 0.8                                 # gate spine pitch in the channel (0.4 wide)
-SPINE_DX, SPINE_W = 6.5, 1.64                  # IC/IS TopMetal1 spines: offset from the centre, width
+SPINE_X, SPINE_W = 12.0, 1.64                  # IC/IS Metal4 spines' x in their unit; TopMetal1 port stub width
 
 L = {"act": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "m1": (8, 0), "v1": (19, 0),
      "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0), "m4": (50, 0), "v4": (66, 0),
@@ -59,8 +63,10 @@ LABEL = {"m2": (10, 25), "m3": (30, 25), "m4": (50, 25), "m5": (67, 25), "tm1": 
 PIN = {"m2": (10, 2), "m3": (30, 2), "m4": (50, 2), "m5": (67, 2), "tm1": (126, 2)}
 
 def sink_centre(r, c, rows=range(plan.ROWS), cols=range(plan.COLS)):
-    """Centre of unit (r, c)'s sink in the drawn block, um (the ring is column/row -1)."""
-    return ((c - cols[0] + 1) * PX + XS + 5.0, (r - rows[0] + 1) * PY + YS + 20.91)
+    """Centre of unit (r, c)'s sink in the drawn block, um (the ring is column/row -1); odd rows
+    are drawn mirrored, their sinks at the top of the unit."""
+    y = YS + 20.91
+    return ((c - cols[0] + 1) * PX + XS + 5.0, (r - rows[0] + 1) * PY + (PY - y if r % 2 else y))
 
 
 def box(layer, x1, y1, x2, y2, cell=None):
@@ -93,13 +99,19 @@ def strip_y(k):
     return YS + SD * k + 0.15          # centre of sink S/D strip k (0..4)
 
 
+def ys(y):
+    """The steering group's y: drawn at the y of a pair above the tracks (as first drawn), and put
+    mirrored at the unit's top (GY - y), so that the gate tracks lie below it, over the sink."""
+    return GY - y
+
+
 def unit(name, active, tracks=(0, 1), swap=False):
     """One unit cell. active: a live unit on VB, G, GB, IC, IS; else a dummy (all on VSS).
-    tracks: the Metal3 slots of its G and GB; swap: IC on the upper Metal4 track."""
+    tracks: the Metal3 slots of its G and GB; swap: IC on the far line (over the facing row's drains)."""
     u = ly.create_cell(name)
     u.insert(pya.DCellInstArray(SINK.cell_index(), pya.DTrans(1, False, XS + 10, YS)))
     for x0 in (XC, XD):
-        u.insert(pya.DCellInstArray(STEER.cell_index(), pya.DTrans(x0, YD)))
+        u.insert(pya.DCellInstArray(STEER.cell_index(), pya.DTrans(0, True, x0, ys(YD))))
     fingers = [YS + 5.34 + SD * i for i in range(4)]
     # sink gate: poly bar joining the four fingers on the left, contacts, Metal1 line
     box("poly", XS - 0.72, YS + 0.34, XS - 0.18, YS + 41.48, u)
@@ -119,49 +131,71 @@ def unit(name, active, tracks=(0, 1), swap=False):
             box("m1", 1.45, strip_y(k) - 0.15, 4.15, strip_y(k) + 0.15, u)
             for xv in (1.75, 2.8, 3.85):
                 via("v1", xv, strip_y(k), u)
-    # substrate tap under the VSS column, above the sink
-    box("act", 2.0, YD, 3.6, YD + 1.44, u)
-    box("psd", 1.97, YD - 0.03, 3.63, YD + 1.47, u)
-    box("m1", 2.0, YD, 3.6, YD + 1.44, u)
+    # substrate tap under the VSS column, beside the steering pair
+    box("act", 2.0, ys(YD), 3.6, ys(YD + 1.44), u)
+    box("psd", 1.97, ys(YD - 0.03), 3.63, ys(YD + 1.47), u)
+    box("m1", 2.0, ys(YD), 3.6, ys(YD + 1.44), u)
     for xc in (2.3, 2.8, 3.3):
         for yc in (YD + 0.3, YD + 1.14):
-            box("cont", xc - 0.08, yc - 0.08, xc + 0.08, yc + 0.08, u)
-        via("v1", xc, YD + 0.72, u)
+            box("cont", xc - 0.08, ys(yc) - 0.08, xc + 0.08, ys(yc) + 0.08, u)
+        via("v1", xc, ys(YD + 0.72), u)
     # x: the sink's drains (dummy: S2) up a Metal2 column to the steering sources' Metal1 bar
-    box("m2", 4.9, strip_y(1) - 0.2, 5.3, 42.4 + 0.2, u)
+    box("m2", 4.9, strip_y(1) - 0.2, 5.3, ys(42.4) + 0.2, u)
     for k in ((1, 3) if active else (2,)):
         box("m1", 4.95, strip_y(k) - 0.15, 5.25, strip_y(k) + 0.15, u)
         via("v1", 5.1, strip_y(k), u)
-    box("m1", 4.85, 42.25, XD + 1.25, 42.55, u)
-    via("v1", 5.1, 42.4, u)
+    box("m1", 4.85, ys(42.25), XD + 1.25, ys(42.55), u)
+    via("v1", 5.1, ys(42.4), u)
     for x0 in (XC, XD):
-        for xs in (0.07, 1.09):                             # source strips down to the bar
-            box("m1", x0 + xs, 42.25, x0 + xs + 0.16, YD + 0.2, u)
-        # gates: poly bar above, one contact, Metal1 pad
-        box("poly", x0 + 0.34, 44.3, x0 + 0.98, 44.7, u)
-        box("cont", x0 + 0.58, 44.44, x0 + 0.74, 44.6, u)
-        box("m1", x0 + 0.46, 44.39, x0 + 0.86, 44.65, u)
+        for xs in (0.07, 1.09):                             # source strips to the bar
+            box("m1", x0 + xs, ys(42.25), x0 + xs + 0.16, ys(YD + 0.2), u)
+        # gates: poly bar below the device, one contact, Metal1 pad
+        box("poly", x0 + 0.34, ys(44.3), x0 + 0.98, ys(44.7), u)
+        box("cont", x0 + 0.58, ys(44.44), x0 + 0.74, ys(44.6), u)
+        box("m1", x0 + 0.46, ys(44.39), x0 + 0.86, ys(44.65), u)
     if not active:
         for x0 in (XC, XD):                                 # drain and gate shorted to the sources
-            box("m1", x0 + 0.58, 42.25, x0 + 0.74, YD, u)
-            box("m1", x0 - 0.35, 42.25, x0 - 0.19, 44.65, u)
-            box("m1", x0 - 0.35, 44.39, x0 + 0.86, 44.65, u)
+            box("m1", x0 + 0.58, ys(42.25), x0 + 0.74, ys(YD), u)
+            box("m1", x0 - 0.35, ys(42.25), x0 - 0.19, ys(44.65), u)
+            box("m1", x0 - 0.35, ys(44.39), x0 + 0.86, ys(44.65), u)
         return u
     for i, x0 in enumerate((XC, XD)):                       # i = 0: xc (G, IC); 1: xd (GB, IS)
         xd_ = x0 + 0.66
-        yb = BUS_Y[i ^ int(swap)]                           # the near track, or the far one
+        far = bool(i) != bool(swap)                         # xd on the far line, unless swapped
+        yb = YDR + (2 * (PY - YDR) if far else 0.0)         # far: over the facing row's drains
         box("m1", x0 + 0.51, YDR - 0.15, x0 + 0.81, YDR + 0.15, u)
         via("v1", xd_, YDR, u)
         via("v2", xd_, YDR, u)
         via("v3", xd_, YDR, u)
         box("m4", xd_ - 0.195, YDR - 0.195, xd_ + 0.195, yb + 0.195, u)
         via("v4", xd_, yb, u, track=True)
-        yt = TRK0 + TRK * tracks[i]                         # gate stub left of the device,
-        box("m1", x0 - 0.4, 44.39, x0 + 0.86, 44.65, u)     # clear of the bus riser above it
-        via("v1", x0 - 0.2, 44.52, u, track=True)           # the Metal2 stub is its pad
-        box("m2", x0 - 0.4, 44.37, x0, yt + 0.2, u)
+        yt = TRK0 - TRK * tracks[i]                         # gate stub left of the device, down
+        box("m1", x0 - 0.4, ys(44.39), x0 + 0.86, ys(44.65), u)  # to its track below
+        via("v1", x0 - 0.2, ys(44.52), u, track=True)       # the Metal2 stub is its pad
+        box("m2", x0 - 0.4, yt - 0.2, x0, ys(44.37), u)
         via("v2", x0 - 0.2, yt, u, track=True)
     return u
+
+
+def bus_lines(p, y0):
+    """IC's and IS's line of the pair of rows (2p, 2p + 1) whose lower row starts at y0: the lower
+    line over the lower row's drains, the upper over the mirrored upper row's."""
+    lo, hi = y0 + YDR, y0 + 2 * PY - YDR
+    return {"IC": lo, "IS": hi} if p % 2 == 0 else {"IC": hi, "IS": lo}
+
+
+def swapped(r):
+    """Does row r's xc (IC) drain take the far line? Its near line is the lower one in an even
+    (unmirrored) row, the upper in an odd one; IC has the lower line in even pairs."""
+    ic_lower = (r // 2) % 2 == 0
+    near_lower = r % 2 == 0
+    return ic_lower != near_lower
+
+
+def track_y(r, slot, yr):
+    """The y of a gate slot's Metal3 track in row r, whose unit cells start at yr."""
+    yl = TRK0 - TRK * slot
+    return yr + (PY - yl if r % 2 else yl)
 
 
 def draw(rows, cols, grid):
@@ -188,10 +222,14 @@ def draw(rows, cols, grid):
             else:
                 shared = plan.ROW_BITS[r] == "M"
                 slot = 2 * (3 - v) if shared else 0
-                key = ("A", (slot, slot + 1), r % 2 == 1)
+                key = ("A", (slot, slot + 1), swapped(r))
                 nets.setdefault("DS%d" % v, (set(), slot))[0].add(r)
                 nets.setdefault("DSB%d" % v, (set(), slot + 1))[0].add(r)
-            top.insert(pya.DCellInstArray(cell_for(key).cell_index(), pya.DTrans(X(c), Y(r))))
+            if r % 2:                          # odd rows mirrored: steering pairs face in pairs
+                t = pya.DTrans(0, True, X(c), Y(r) + PY)
+            else:
+                t = pya.DTrans(X(c), Y(r))
+            top.insert(pya.DCellInstArray(cell_for(key).cell_index(), t))
     # VB columns join the bottom strap; VSS columns join both straps (Metal3 + Metal4, 8 um)
     ybot = -14.0
     box("m3", 0, ybot, width, ybot + 2.0)                               # VB strap
@@ -213,18 +251,29 @@ def draw(rows, cols, grid):
         if 0 < i < nc + 1:          # VB: live columns, through the bottom ring and row M's dummy
             box("m2", x + 0.35, ybot, x + 0.75, Y(rows[-1]) + PY)
             via("v2", x + 0.55, ybot + 1.0, top)
-    # IC and IS: Metal5 along each live row, a TopMetal1 spine either side of the centre line
-    xmid = width / 2
-    spines = {"IC": xmid - SPINE_DX, "IS": xmid + SPINE_DX}
-    for r in rows:
-        y = Y(r)
-        for i, net in enumerate(("IC", "IS")):
-            yb = y + BUS_Y[i ^ (r % 2)]
-            box("m5", PX, yb - 0.15, width - PX, yb + 0.15)
-            box("tv1", spines[net] - 0.21, yb - 0.21, spines[net] + 0.21, yb + 0.21)
-            box("m5", spines[net] - 0.31, yb - 0.31, spines[net] + 0.31, yb + 0.31)
+    # IC and IS: one Metal5 line each per pair of rows (2p, 2p + 1), over the two rows' drains
+    # (2.94 um apart), from the first column's drains to the last's; IC takes the lower line in even
+    # pairs and the upper one in odd pairs, so each bus has the same length, risers and neighbours.
+    # A Metal4 spine each at the same place in the two middle columns (x = 12 um in the unit, over
+    # no Metal2: the first drawing's TopMetal1 spines lay over a VB column and cost 84 aF/um), down
+    # to a TopMetal1 stub under the straps that is the port.
+    xl, xr = X(cols[0]) + XC + 0.46, X(cols[-1]) + XD + 0.86
+    mid = cols[len(cols) // 2]
+    spines = {"IC": X(mid - 1) + SPINE_X, "IS": X(mid) + SPINE_X}
+    ytop = {}
+    for p in sorted({r // 2 for r in rows}):
+        for net, yb in bus_lines(p, Y(2 * p)).items():
+            box("m5", xl, yb - 0.15, xr, yb + 0.15)
+            via("v4", spines[net], yb, top, track=True)
+            ytop[net] = max(ytop.get(net, yb), yb)
+    ystub = -1.5                               # below the bottom ring row: to TopMetal1
     for net, x in spines.items():
-        box("tm1", x - SPINE_W / 2, ybot - 4.0, x + SPINE_W / 2, Y(rows[-1]) + PY)
+        box("m4", x - 0.15, ystub - 0.35, x + 0.15, ytop[net] + 0.2)
+        box("m4", x - 0.35, ystub - 0.35, x + 0.35, ystub + 0.35)
+        box("v4", x - 0.095, ystub - 0.095, x + 0.095, ystub + 0.095)
+        box("m5", x - 0.31, ystub - 0.31, x + 0.31, ystub + 0.31)
+        box("tv1", x - 0.21, ystub - 0.21, x + 0.21, ystub + 0.21)
+        box("tm1", x - SPINE_W / 2, ybot - 4.0, x + SPINE_W / 2, ystub + 0.82)
         label(net, "tm1", x, ybot - 3.0, SPINE_W)
     # gate lines: each row's tracks run left over the ring column to the net's Metal2 spine
     order = sorted(nets, key=lambda n: (n.startswith("DSB"), -int(n.lstrip("DSB"))))
@@ -233,10 +282,10 @@ def draw(rows, cols, grid):
         xs = xch + CH_PITCH * j
         used, slot = nets[net]
         for r in used:
-            yt = Y(r) + TRK0 + TRK * slot
+            yt = track_y(r, slot, Y(r))
             box("m3", xs - 0.2, yt - 0.125, width - PX, yt + 0.125)
             via("v2", xs, yt, top, track=True)
-        box("m2", xs - 0.2, ybot - 4.0, xs + 0.2, max(Y(r) for r in used) + TRK0 + TRK * slot + 0.2)
+        box("m2", xs - 0.2, ybot - 4.0, xs + 0.2, max(track_y(r, slot, Y(r)) for r in used) + 0.2)
         label(net, "m2", xs, ybot - 3.0, 0.4)
     label("VB", "m3", width / 2, ybot + 1.0, 2.0)
     label("VSS", "m3", width / 2, ybot + 7.0, 8.0)
