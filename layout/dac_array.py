@@ -18,8 +18,9 @@ Unit cell (13 x 48.8 um, sink below, gate tracks above it, steering pair at the 
   xc, xd     sg13_lv_nmos w=2.88u l=0.13u ng=2 each, drain in the middle (one strip on IC / IS),
              gates joined by poly below, Via1 and a Metal2 stub down to the unit's two Metal3 tracks.
   gate lines eight Metal3 track slots between the sink and the steering pair (row M needs DS3..DS0,
-             DSB3..DSB0; the other rows use the first two); each row's tracks run left to a Metal2
-             spine per net in a channel left of the ring, whose bottom ends are the ports (drivers below).
+             DSB3..DSB0; the other rows use slots 0 and 4, so that DS and DSB are not neighbours);
+             each row's tracks run left to a Metal2 spine per net in a channel left of the ring (1.6 um
+             pitch), whose bottom ends are the ports (drivers below).
   rows       odd rows are drawn mirrored, so that rows 2p and 2p + 1 face each other with their steering
              pairs, their drains 2.94 um apart (the first drawing had every row alike: notes/failures.md).
   IC, IS     one Metal5 line (0.3 um) each per pair of rows, one over either row's drains: a stacked via
@@ -53,7 +54,12 @@ GY = 90.8                                      # the steering group's mirror: y 
 XC, XD = 6.3, 9.0                              # xc, xd PCell origins
 YDR = GY - (YD + 0.72)                         # steering drain via stack (drain strip centre)
 TRK0, TRK = 45.7, 0.5                          # Metal3 gate slot 0 centre, slot pitch downwards
-CH_PITCH = 0.8                                 # gate spine pitch in the channel (0.4 wide)
+CH_PITCH = 1.6                                 # gate spine pitch in the channel (0.4 wide): at 0.8
+                                               # neighbours coupled 88 fF (notes/failures.md)
+# Gate slots (0 nearest the steering gates, 0.5 um apart): a bit's DS and DSB, which always move
+# apart, never on neighbouring slots (at 0.25 um DS7 and DSB7 coupled 338 fF along their 8 rows)
+ROW_SLOTS = {"DS": 0, "DSB": 4}                # rows of one bit
+M_SLOTS = ["DS3", "DS1", "DSB3", "DSB1", "DS2", "DS0", "DSB2", "DSB0"]   # row M
 SPINE_X, SPINE_W = 12.0, 1.64                  # IC/IS Metal4 spines' x in their unit; TopMetal1 port stub width
 
 L = {"act": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "m1": (8, 0), "v1": (19, 0),
@@ -209,7 +215,7 @@ def draw(rows, cols, grid):
 
     def cell_for(key):
         if key not in cache:
-            name = "dummy" if key[0] == "D" else "unit_g%d%s" % (key[1][0], "_swap" if key[2] else "")
+            name = "dummy" if key[0] == "D" else "unit_g%d%d%s" % (key[1] + ("_swap" if key[2] else "",))
             cache[key] = unit(name, key[0] == "A", *key[1:])
         return cache[key]
 
@@ -221,10 +227,13 @@ def draw(rows, cols, grid):
                 key = ("D",)
             else:
                 shared = plan.ROW_BITS[r] == "M"
-                slot = 2 * (3 - v) if shared else 0
-                key = ("A", (slot, slot + 1), swapped(r))
-                nets.setdefault("DS%d" % v, (set(), slot))[0].add(r)
-                nets.setdefault("DSB%d" % v, (set(), slot + 1))[0].add(r)
+                if shared:
+                    sg, sgb = M_SLOTS.index("DS%d" % v), M_SLOTS.index("DSB%d" % v)
+                else:
+                    sg, sgb = ROW_SLOTS["DS"], ROW_SLOTS["DSB"]
+                key = ("A", (sg, sgb), swapped(r))
+                nets.setdefault("DS%d" % v, (set(), sg))[0].add(r)
+                nets.setdefault("DSB%d" % v, (set(), sgb))[0].add(r)
             if r % 2:                          # odd rows mirrored: steering pairs face in pairs
                 t = pya.DTrans(0, True, X(c), Y(r) + PY)
             else:
