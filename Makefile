@@ -14,6 +14,7 @@
 #   make crossings       each block's shortest bench once at six points outside CI's corners
 #   make noise-contrib   the noise bench at ss_hot, high range, by hand, with its ten largest contributors
 #   make lo-jitter       the LO chain's jitter per stage at ss_hot (tb/blocks/lo_gen_jitter_tb.sp, T13)
+#   make gds      draw the DAC unit array alone (build/gds/dac_array.gds)
 #   make layout   draw the DAC unit array (layout/dac_array.py, KLayout and the kit's PCells): build/gds;
 #                 extract it (Magic, signoff extract) and merge its fingers (layout/extracted.py):
 #                 build/layout/dac_array.spice, the netlist that every bench holding dac_array simulates
@@ -31,7 +32,7 @@ RTL := rtl/phase_mapper.sv
 SEQ := tb/cosim/mapper_seq.sv
 COSIM := $(patsubst tb/cosim/%.svh,build/cosim/%.vvp,$(wildcard tb/cosim/*.svh))
 
-.PHONY: all build layout layout-png gradient sim test pytest signoff tables r1 function-seeds mismatch-whole mismatch-draws carrier-seeds carrier-sens junction-verify crossings noise-contrib lo-jitter clean
+.PHONY: all build gds layout layout-png gradient sim test pytest signoff tables r1 function-seeds mismatch-whole mismatch-draws carrier-seeds carrier-sens junction-verify crossings noise-contrib lo-jitter clean
 all: build
 
 build: $(COSIM) build/model/lut_build.vvp
@@ -55,12 +56,15 @@ signoff: build layout
 
 test: pytest signoff
 
-# The array is drawn and extracted every time (about 20 s): a fault's patch to the script must reach
-# the GDS and the netlist. `signoff extract` runs with the merged netlist's path empty, so that it
-# writes Magic's own; layout/extracted.py merges that.
-layout:
+# The array is drawn (gds, about 5 s: a layout fault's build, so that its patch reaches the GDS) and
+# extracted (layout, about 20 s) every time. `signoff extract` runs with the merged netlist's path
+# empty, so that it writes Magic's own (and refuses a layout that does not match the schematic);
+# layout/extracted.py merges that.
+gds:
 	@mkdir -p build/gds
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -rd out=build/gds/dac_array.gds -r layout/dac_array.py
+
+layout: gds
 	$(SIGNOFF) extract -D merged= signoff/dac_array.toml dac_array
 	$(PYTHON) layout/extracted.py build/extracted/dac_array.spice build/layout/dac_array.spice
 

@@ -720,3 +720,55 @@ their folders not kept.
   matches the schematic and holds all of Magic's capacitance.
 - **The gradient run's operating point failed under KLU:** ngspice refused bias's .nodeset ("KLU mode
   cannot create a new element") and every op aborted. Fix: `.options sparse` in that deck.
+
+## dac_array's own extracted netlist, the row pairs, the drawn gate lines and settling
+
+- **Magic's flat netlist cost 2-4 times the schematic in every bench holding dac_array** (2,592
+  devices: every finger its own device, 552 all-VSS dummy fingers). Fix: layout/extracted.py (run by
+  `make layout` after `signoff extract -D merged=`) merges each device's fingers (same gate, bulk, l,
+  finger width and drain/source nets) into one ng device, sums as/ad/ps/pd per net, drops devices
+  whose four terminals are one net and keeps every capacitor; signoff's `extracted` key points both
+  configurations at build/layout/dac_array.spice. Result: 765 devices, LVS matched, all 19.59 pF of
+  Magic's capacitance kept (signoff run signoff/dac_array.toml --only lvs,pex). The merged areas
+  equal the kit's ng rule exactly (sink as 10.6p ad 7.6p ps 62.12u pd 41.52u; steering as 0.9792p
+  ad 0.5472p ps 7.12u pd 3.64u). tb/layout/finger_merge.sp (tt, by hand): merged, four fingers and
+  the schematic's form give the same DC current to 7 digits (8.608065 uA sink, 49.89412 uA
+  steering); mismatch over 200 seeds x 2 copies: sink 0.300 / 0.295 / 0.282 %, steering 7.17 / 6.65 /
+  7.63 % (the kit draws delvto as 3.9 mV/sqrt(w l) of each instance: four 10 um fingers average to
+  one 40 um device's draw). The mismatch bench with the merged array (signoff sim ... mismatch
+  --corner tt --samples 8, build/lay2_mm): unit_dev_pct sigma 0.420 % (low range), 0.344 % (high),
+  against the schematic's 0.369 / 0.309 % of 40 samples; the first drawing's 0.165 / 0.152 % with
+  Magic's netlist were 4 samples. CPU 106.6 s for 16 runs (6.7 s a run; Magic's netlist 17 s).
+- **C(IC), C(IS) over 0.8 pF (1.012 / 1.014 pF, first drawing): fixed by row pairs.** Odd rows
+  mirrored so that two rows' steering pairs face each other and share one IC and one IS Metal5 line
+  (8 lines a bus, 2.94 um apart, each over one row's drains; the other row's drains reach it by a
+  2.94 um Metal4 riser; IC on the lower line in even pairs, the upper in odd ones); the TopMetal1
+  spines (84 aF/um over 790 um, one of them over a VB column) became Metal4 spines over no Metal2
+  (61 aF/um); the lines end at the last drains. Magic's wiring on IC from 502 to 338 fF (VSS 112,
+  x nodes 108, IS 61, VB 23, gate lines 34); most of the x-node part is the steering PCell's own
+  drain-source Metal1. Result (signoff run signoff/dac_array.toml, bench dac_cap, merged extracted
+  netlist): C(IC) 0.771 / 0.769 / 0.764 / 0.771 pF, C(IS) 0.767 / 0.766 / 0.760 / 0.768 pF at tt /
+  ss_hot / ss_cold / ff_cold (at most 0.8). DRC clean, LVS matched. The drains-exchanged fault now
+  shorts IC to IS (the unit's risers meet the facing unit's) and is caught by lvs; its build draws
+  the GDS alone (`make gds`), as `make layout`'s extraction refuses that layout and a failed build is
+  no catch.
+- **The drawn DS/DSB lines loaded sample_ff's drivers and VSW 2-4 times the estimate.** A bit's DS
+  and DSB tracks lay on neighbouring slots (0.25 um apart) along all its rows: DS7-DSB7 338 fF,
+  anti-phase on every code step; the gate spines in the channel at 0.8 um pitch coupled neighbours
+  88 fF. DS7 carried 629 fF of wiring against the 168 fF that sample_ff's drivers were sized for
+  (cells/dac_array.py's first estimate). At every code change the drivers' boost and then VSW's PMOS
+  charged the lines: VSW sagged 44 mV at ss_cold (schematic 9 mV) and rose back over tens of ns; the
+  phase rang 60 degrees over 2 ns and crept 2.5 degrees in the window read (no settle figure at
+  ss_cold; at ss_hot the start-up window crept 0.12 degrees, VSW 13 mV low from the first word).
+  The bus capacitance is not it: the schematic with 0.48 pF more on IC and IS (cparasitic, bench
+  copy) read 1.875 / 1.676 ns at ss_cold, the schematic 1.874 / 1.675. Fix in the drawing: DS on
+  slot 0, DSB on slot 4 (row M reordered so that no DS/DSB pair are neighbours), channel pitch
+  1.6 um: DS7 316 fF (DS7-DSB7 52 fF). Result with the extracted array: settle_ns 2.274 / 1.675,
+  edge_kick 0.034 deg at ss_hot; 2.275 / 1.675, 0.030 deg at ss_cold (schematic 1.873 / 1.675 both);
+  VSW sags 20 mV at ss_cold. Not met: step 1 (code change) settles in 2.27 ns against 2; what
+  remains is sample_ff's drive against the drawn lines (316 fF + 2^k gates on DS7 against its 168 fF
+  estimate), which is that block's to resize, not the array's. Probed at ss_cold (bench copies of
+  the settle deck, build/lay2_diag): VB moves 0.3 mV in both; IC and IS follow the currents; the slow
+  nodes are VSW and the DS/DSB lines: in step 1 DS0 (row M, its driver sized for 30 fF, drawn 137 fF:
+  it lies between DS2 and DSB2 there, 0.25 um apart) overshoots to 0.89 V on the boost, and falls to
+  0 only 2.4 ns after the edge (schematic 1.2 ns); DSB7 reaches 0 0.4 ns later than in the schematic.
