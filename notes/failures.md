@@ -770,5 +770,5 @@ their folders not kept.
   estimate), which is that block's to resize, not the array's. Probed at ss_cold (bench copies of
   the settle deck, build/lay2_diag): VB moves 0.3 mV in both; IC and IS follow the currents; the slow
   nodes are VSW and the DS/DSB lines: in step 1 DS0 (row M, its driver sized for 30 fF, drawn 137 fF:
-  it lies between DS2 and DSB2 there, 0.25 um apart) overshoots to 0.89 V on the boost, and falls to
+  it lies between DS2 and DSB2 there, 0.25 um apart) reads 0.89 V on the boost (0.4 ns average), falls to
   0 only 2.4 ns after the edge (schematic 1.2 ns); DSB7 reaches 0 0.4 ns later than in the schematic.
