@@ -765,7 +765,7 @@ their folders not kept.
   slot 0, DSB on slot 4 (row M reordered so that no DS/DSB pair are neighbours), channel pitch
   1.6 um: DS7 316 fF (DS7-DSB7 52 fF). Result with the extracted array: settle_ns 2.274 / 1.675,
   edge_kick 0.034 deg at ss_hot; 2.275 / 1.675, 0.030 deg at ss_cold (schematic 1.873 / 1.675 both);
-  1.481 / 1.280 ns, 0.060 deg at tt (the first drawing with Magic's netlist: 2.68 / 1.28, 0.124);
+  1.481 / 1.280 ns, 0.060 deg at tt (the first drawing with Magic's netlist: 1.28 and 2.68 ns, 0.124 deg);
   VSW sags 20 mV at ss_cold. Not met: step 1 (code change) settles in 2.27 ns against 2; what
   remains is sample_ff's drive against the drawn lines (316 fF + 2^k gates on DS7 against its 168 fF
   estimate), which is that block's to resize, not the array's. Probed at ss_cold (bench copies of
