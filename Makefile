@@ -15,8 +15,16 @@
 #   make noise-contrib   the noise bench at ss_hot, high range, by hand, with its ten largest contributors
 #   make lo-jitter       the LO chain's jitter per stage at ss_hot (tb/blocks/lo_gen_jitter_tb.sp, T13)
 #   make drift           one word held for 42 ns at ss_hot, the slow bias nodes probed (start-up drift)
+#   make gds      draw the DAC unit array alone (build/gds/dac_array.gds)
+#   make layout   draw the DAC unit array (layout/dac_array.py, KLayout and the kit's PCells): build/gds;
+#                 extract it (Magic, signoff extract) and merge its fingers (layout/extracted.py):
+#                 build/layout/dac_array.spice, the netlist that every bench holding dac_array simulates
+#   make layout-png      doc/dac_array.png from the drawn array
+#   make gradient        bit-weight error under a 1 mV threshold gradient, common-centroid against row-by-row
 PYTHON ?= python3
 IVERILOG ?= iverilog
+KLAYOUT ?= klayout
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SIGNOFF ?= signoff
 JOBS ?= 3
 CONFIGS := $(wildcard signoff/*.toml)
@@ -25,7 +33,7 @@ RTL := rtl/phase_mapper.sv
 SEQ := tb/cosim/mapper_seq.sv
 COSIM := $(patsubst tb/cosim/%.svh,build/cosim/%.vvp,$(wildcard tb/cosim/*.svh))
 
-.PHONY: all build sim test pytest signoff tables r1 drift function-seeds mismatch-whole mismatch-draws carrier-seeds carrier-sens junction-verify crossings noise-contrib lo-jitter clean
+.PHONY: all build gds layout layout-png gradient sim test pytest signoff tables r1 drift function-seeds mismatch-whole mismatch-draws carrier-seeds carrier-sens junction-verify crossings noise-contrib lo-jitter clean
 all: build
 
 build: $(COSIM) build/model/lut_build.vvp
@@ -44,10 +52,28 @@ sim: build
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+signoff: build layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
 
 test: pytest signoff
+
+# The array is drawn (gds, about 5 s: a layout fault's build, so that its patch reaches the GDS) and
+# extracted (layout, about 20 s) every time. `signoff extract` runs with the merged netlist's path
+# empty, so that it writes Magic's own (and refuses a layout that does not match the schematic);
+# layout/extracted.py merges that.
+gds:
+	@mkdir -p build/gds
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -rd out=build/gds/dac_array.gds -r layout/dac_array.py
+
+layout: gds
+	$(SIGNOFF) extract -D merged= signoff/dac_array.toml dac_array
+	$(PYTHON) layout/extracted.py build/extracted/dac_array.spice build/layout/dac_array.spice
+
+layout-png: layout
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -rd gds=build/gds/dac_array.gds -rd png=doc/dac_array.png -r layout/plot.py
+
+gradient:
+	$(PYTHON) layout/gradient.py
 
 tables:
 	$(PYTHON) -m phasor.tables --jobs 4

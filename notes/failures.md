@@ -709,3 +709,91 @@ their folders not kept.
   quad's C_L halved (frozen -147.06): -146.54 direct, -145.47 rotated. The first
   rebuild's record above ("6.0 fs/rtHz") is 6.0 as/rtHz: 14.7 nV/rtHz over 2.45 mV/ps; its -143.5
   dBc/Hz (single-sideband, the same as the noise bench's measure for a phase noise) stands.
+
+## DAC unit array drawn (layout/dac_array.py)
+
+- **The IC and IS buses coupled 0.56 pF to each other.** First drawing: the two buses as Metal4
+  lines 0.5 um wide, 0.3 um apart, along every row over the steering pairs (16 x 208 um each).
+  Extracted (signoff run signoff/dac_array.toml, bench dac_cap, code 128, 2.5 GHz): C(IC) 1.456 pF,
+  C(IS) 1.455 pF at tt against 0.8 (schematic with its wire estimate: 0.71), of which 0.560 pF IC-IS,
+  0.165 to VSS, 0.107 to the units' x nodes, 0.049 to VB. Cause: the bench holds the other bus at AC
+  ground, as the quad nearly does, so lateral coupling between the buses counts in full. Fix: Metal5
+  lines 0.3 um wide, 4.4 um apart (one over the drains, one reached by a Metal4 riser over the gate
+  tracks), exchanged on every other row so each bus has the same length and neighbours; TopMetal1
+  spines. Result: C(IC) 1.012, C(IS) 1.014 pF at tt (1.006-1.014 over the four corners), IC-IS 0.071.
+- **Not met: C(IC), C(IS) <= 0.8 pF.** What is left on IC (extraction of the drawn array, tt):
+  0.223 pF to VSS, 0.101 to the 255 x nodes (0.4 fF a unit: the drain strip between its two source
+  strips, its via stack next to the source bar), 0.071 to IS, 0.053 to the gate lines, 0.054 to VB,
+  over the devices' 0.5 pF. The VSS part is mostly fringe: Magic's IHP deck puts 27.5 aF/um on each
+  edge of a Metal5 line to the substrate (7.1 aF/um^2 of area), 0.057 fF/um for a thin line whatever
+  its width, so 16 rows x 208 um of bus cost 0.19 pF alone. The lever is the bus's length: the next
+  drawing mirrors every other row so that two rows' steering pairs face each other and share one IC
+  and one IS line (8 lines a bus instead of 16: about -0.1 pF), and brings the x node's via stack
+  away from the source bar; estimated 0.75-0.85 pF, so the row stays pending until drawn and extracted.
+- **DRC on the 3x3 patch (two rules):** M2.b, 0.18 um between the upper drain stack's Metal2 pad and
+  the Metal2 pad of the gate's Via1 (fix: the gate stub is its own pad); M3.c1 (Via2 with no Metal3 round it), from the
+  patch's ring taking the plan's bits instead of dummies (fix: ring positions are always dummies).
+  Clean since then, on the patch and the whole array.
+- **The extracted array costs 3.4 times the schematic's devices.** Magic extracts each finger as a
+  device (the sink's four 10 um fingers, each steering device's two) and keeps the 69 ring dummies
+  and the one in row M (all terminals on VSS; LVS drops them, so the schematic keeps none): 2,592
+  devices against 765. Device evaluation is 90 % of a whole-circuit run, so every bench that holds
+  dac_array gets dearer: the mismatch bench's DC runs about 15 s a run against 4.2 s. Next step: the
+  project's own extracted netlist (signoff's `extracted` key) with each unit's fingers merged back
+  into its ng device (ad/as summed, every capacitor kept) and the all-VSS dummies dropped, which
+  matches the schematic and holds all of Magic's capacitance.
+- **The gradient run's operating point failed under KLU:** ngspice refused bias's .nodeset ("KLU mode
+  cannot create a new element") and every op aborted. Fix: `.options sparse` in that deck.
+
+## dac_array's own extracted netlist, the row pairs, the drawn gate lines and settling
+
+- **Magic's flat netlist cost 2-4 times the schematic in every bench holding dac_array** (2,592
+  devices: every finger its own device, 552 all-VSS dummy fingers). Fix: layout/extracted.py (run by
+  `make layout` after `signoff extract -D merged=`) merges each device's fingers (same gate, bulk, l,
+  finger width and drain/source nets) into one ng device, sums as/ad/ps/pd per net, drops devices
+  whose four terminals are one net and keeps every capacitor; signoff's `extracted` key points both
+  configurations at build/layout/dac_array.spice. Result: 765 devices, LVS matched, all 19.59 pF of
+  Magic's capacitance kept (signoff run signoff/dac_array.toml --only lvs,pex). The merged areas
+  equal the kit's ng rule exactly (sink as 10.6p ad 7.6p ps 62.12u pd 41.52u; steering as 0.9792p
+  ad 0.5472p ps 7.12u pd 3.64u). tb/layout/finger_merge.sp (tt, by hand): merged, four fingers and
+  the schematic's form give the same DC current to 7 digits (8.608065 uA sink, 49.89412 uA
+  steering); mismatch over 200 seeds x 2 copies: sink 0.300 / 0.295 / 0.282 %, steering 7.17 / 6.65 /
+  7.63 % (the kit draws delvto as 3.9 mV/sqrt(w l) of each instance: four 10 um fingers average to
+  one 40 um device's draw). The mismatch bench with the merged array (signoff sim ... mismatch
+  --corner tt --samples 8, build/lay2_mm): unit_dev_pct sigma 0.420 % (low range), 0.344 % (high),
+  against the schematic's 0.369 / 0.309 % of 40 samples; the first drawing's 0.165 / 0.152 % with
+  Magic's netlist were 4 samples. CPU 106.6 s for 16 runs (6.7 s a run; Magic's netlist 17 s).
+- **C(IC), C(IS) over 0.8 pF (1.012 / 1.014 pF, first drawing): fixed by row pairs.** Odd rows
+  mirrored so that two rows' steering pairs face each other and share one IC and one IS Metal5 line
+  (8 lines a bus, 2.94 um apart, each over one row's drains; the other row's drains reach it by a
+  2.94 um Metal4 riser; IC on the lower line in even pairs, the upper in odd ones); the TopMetal1
+  spines (84 aF/um over 790 um, one of them over a VB column) became Metal4 spines over no Metal2
+  (61 aF/um); the lines end at the last drains. Magic's wiring on IC from 502 to 338 fF (VSS 112,
+  x nodes 108, IS 61, VB 23, gate lines 34); most of the x-node part is the steering PCell's own
+  drain-source Metal1. Result (signoff run signoff/dac_array.toml, bench dac_cap, merged extracted
+  netlist): C(IC) 0.771 / 0.769 / 0.764 / 0.771 pF, C(IS) 0.767 / 0.766 / 0.760 / 0.768 pF at tt /
+  ss_hot / ss_cold / ff_cold (at most 0.8). DRC clean, LVS matched. The drains-exchanged fault now
+  shorts IC to IS (the unit's risers meet the facing unit's) and is caught by lvs; its build draws
+  the GDS alone (`make gds`), as `make layout`'s extraction refuses that layout and a failed build is
+  no catch.
+- **The drawn DS/DSB lines loaded sample_ff's drivers and VSW 2-4 times the estimate.** A bit's DS
+  and DSB tracks lay on neighbouring slots (0.25 um apart) along all its rows: DS7-DSB7 338 fF,
+  anti-phase on every code step; the gate spines in the channel at 0.8 um pitch coupled neighbours
+  88 fF. DS7 carried 629 fF of wiring against the 168 fF that sample_ff's drivers were sized for
+  (cells/dac_array.py's first estimate). At every code change the drivers' boost and then VSW's PMOS
+  charged the lines: VSW sagged 44 mV at ss_cold (schematic 9 mV) and rose back over tens of ns; the
+  phase rang 60 degrees over 2 ns and crept 2.5 degrees in the window read (no settle figure at
+  ss_cold; at ss_hot the start-up window crept 0.12 degrees, VSW 13 mV low from the first word).
+  The bus capacitance is not it: the schematic with 0.48 pF more on IC and IS (cparasitic, bench
+  copy) read 1.875 / 1.676 ns at ss_cold, the schematic 1.874 / 1.675. Fix in the drawing: DS on
+  slot 0, DSB on slot 4 (row M reordered so that no DS/DSB pair are neighbours), channel pitch
+  1.6 um: DS7 316 fF (DS7-DSB7 52 fF). Result with the extracted array: settle_ns 2.274 / 1.675,
+  edge_kick 0.034 deg at ss_hot; 2.275 / 1.675, 0.030 deg at ss_cold (schematic 1.873 / 1.675 both);
+  1.481 / 1.280 ns, 0.060 deg at tt (the first drawing with Magic's netlist: 1.28 and 2.68 ns, 0.124 deg);
+  VSW sags 20 mV at ss_cold. Not met: step 1 (code change) settles in 2.27 ns against 2; what
+  remains is sample_ff's drive against the drawn lines (316 fF + 2^k gates on DS7 against its 168 fF
+  estimate), which is that block's to resize, not the array's. Probed at ss_cold (bench copies of
+  the settle deck, build/lay2_diag): VB moves 0.3 mV in both; IC and IS follow the currents; the slow
+  nodes are VSW and the DS/DSB lines: in step 1 DS0 (row M, its driver sized for 30 fF, drawn 137 fF:
+  it lies between DS2 and DSB2 there, 0.25 um apart) reads 0.89 V on the boost (0.4 ns average), falls to
+  0 only 2.4 ns after the edge (schematic 1.2 ns); DSB7 reaches 0 0.4 ns later than in the schematic.
