@@ -32,14 +32,14 @@ xqbp QB s2 VDD VDD sg13_lv_pmos w={wqp} l=0.13u
 
 * Steering driver: Y = A, 0..VSW; make before break
 .subckt sff_sdrv A Y YO VSW VPU VDD VSS wp=10u ngp=2 wu=4u ngu=1 wd=1u wdo=2u ngd=1 pn=1u pp=2u
-+ qn=0.5u qp=1u
++ qn=0.5u qp=1u ngi=1
 * inverters a1..a3: about FO4
-xpn a1 A VSS VSS sg13_lv_nmos w={pn} l=0.13u
-xpp a1 A VDD VDD sg13_lv_pmos w={pp} l=0.13u
-xqn a2 a1 VSS VSS sg13_lv_nmos w={qn} l=0.13u
-xqp a2 a1 VDD VDD sg13_lv_pmos w={qp} l=0.13u
-xrn a3 a2 VSS VSS sg13_lv_nmos w={pn/2} l=0.13u
-xrp a3 a2 VDD VDD sg13_lv_pmos w={pp} l=0.13u
+xpn a1 A VSS VSS sg13_lv_nmos w={pn} l=0.13u ng={ngi}
+xpp a1 A VDD VDD sg13_lv_pmos w={pp} l=0.13u ng={ngi}
+xqn a2 a1 VSS VSS sg13_lv_nmos w={qn} l=0.13u ng={ngi}
+xqp a2 a1 VDD VDD sg13_lv_pmos w={qp} l=0.13u ng={ngi}
+xrn a3 a2 VSS VSS sg13_lv_nmos w={pn/2} l=0.13u ng={ngi}
+xrp a3 a2 VDD VDD sg13_lv_pmos w={pp} l=0.13u ng={ngi}
 * follower from the pulsed rail: 130 uA/um
 xun VPU a2 Y VSS sg13_lv_nmos w={wu} l=0.13u ng={ngu}
 * finish and hold at VSW, well at VSW
@@ -130,17 +130,17 @@ xg5n gm2 chl VSS VSS sg13_lv_nmos w=2u l=0.13u
 xg1p pgb nck VDD VDD sg13_lv_pmos w=1u l=0.13u
 xg2p pgb ckd VDD VDD sg13_lv_pmos w=1u l=0.13u
 xg5p pgb chl VDD VDD sg13_lv_pmos w=1u l=0.13u
-xg3n pg pgb VSS VSS sg13_lv_nmos w=2u l=0.13u
-xg3p pg pgb VDD VDD sg13_lv_pmos w=4u l=0.13u
-xg4n pgh pg VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
-xg4p pgh pg VDD VDD sg13_lv_pmos w=12u l=0.13u ng=3
-* header: 5 mA peak, 143 uA/um
-xhd vpu pgh VDD VDD sg13_lv_pmos w=60u l=0.13u ng=12
+xg3n pg pgb VSS VSS sg13_lv_nmos w=3u l=0.13u
+xg3p pg pgb VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
+xg4n pgh pg VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
+xg4p pgh pg VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4
+* header: 9 mA peak, 143 uA/um
+xhd vpu pgh VDD VDD sg13_lv_pmos w=100u l=0.13u ng=20
 * idle return to VSW: 25 uA/um
 xhi vpu pg VSW VDD sg13_lv_pmos w=4u l=0.13u
 xw_vpu vpu VSS cparasitic c=30f
-* VSW decoupling: 20 pF
-xcsw VSS VSW VSS VSS sg13_lv_nmos w=480u l=5u ng=48
+* VSW decoupling: 40 pF
+xcsw VSS VSW VSS VSS sg13_lv_nmos w=960u l=5u ng=96
 
 * flip-flops
 xf7 D7 ck nck SCLK q7 qb7 VDD VSS sff_dff
@@ -155,39 +155,39 @@ xfr ROT ck nck SCLK qr qbr VDD VSS sff_dff wqn=2u wqp=4u
 xfi SGI ck nck SCLK qi qbi VDD VSS sff_dff wqn=2u wqp=4u
 xfq SGQ ck nck SCLK qq qbq VDD VSS sff_dff wqn=2u wqp=4u
 
-* steering drivers: sized to line load (k=7 270 fF)
-xd7 q7 DS7 DSB7 VSW vpu VDD VSS sff_sdrv wp=50u ngp=10 wu=20u ngu=4 wd=18u wdo=36u ngd=8
-+ pn=5.7u pp=11u qn=2.5u qp=5u
-xb7 qb7 DSB7 DS7 VSW vpu VDD VSS sff_sdrv wp=50u ngp=10 wu=20u ngu=4 wd=18u wdo=36u ngd=8
-+ pn=5.7u pp=11u qn=2.5u qp=5u
-xd6 q6 DS6 DSB6 VSW vpu VDD VSS sff_sdrv wp=29u ngp=6 wu=12u ngu=3 wd=11u wdo=21u ngd=5
-+ pn=3.3u pp=6.6u qn=1.5u qp=2.9u
-xb6 qb6 DSB6 DS6 VSW vpu VDD VSS sff_sdrv wp=29u ngp=6 wu=12u ngu=3 wd=11u wdo=21u ngd=5
-+ pn=3.3u pp=6.6u qn=1.5u qp=2.9u
-xd5 q5 DS5 DSB5 VSW vpu VDD VSS sff_sdrv wp=18u ngp=4 wu=7.2u ngu=2 wd=6.5u wdo=13u ngd=3
-+ pn=2u pp=4.1u qn=0.9u qp=1.8u
-xb5 qb5 DSB5 DS5 VSW vpu VDD VSS sff_sdrv wp=18u ngp=4 wu=7.2u ngu=2 wd=6.5u wdo=13u ngd=3
-+ pn=2u pp=4.1u qn=0.9u qp=1.8u
-xd4 q4 DS4 DSB4 VSW vpu VDD VSS sff_sdrv wp=9.8u ngp=2 wu=3.9u ngu=1 wd=3.5u wdo=7.1u ngd=2
-+ pn=1.1u pp=2.2u qn=0.5u qp=1u
-xb4 qb4 DSB4 DS4 VSW vpu VDD VSS sff_sdrv wp=9.8u ngp=2 wu=3.9u ngu=1 wd=3.5u wdo=7.1u ngd=2
-+ pn=1.1u pp=2.2u qn=0.5u qp=1u
-xd3 q3 DS3 DSB3 VSW vpu VDD VSS sff_sdrv wp=9.3u ngp=2 wu=3.7u ngu=1 wd=3.3u wdo=6.7u ngd=2
-+ pn=1u pp=2.1u qn=0.5u qp=1u
-xb3 qb3 DSB3 DS3 VSW vpu VDD VSS sff_sdrv wp=9.3u ngp=2 wu=3.7u ngu=1 wd=3.3u wdo=6.7u ngd=2
-+ pn=1u pp=2.1u qn=0.5u qp=1u
-xd2 q2 DS2 DSB2 VSW vpu VDD VSS sff_sdrv wp=8.3u ngp=2 wu=3.3u ngu=1 wd=3u wdo=6u ngd=2
-+ pn=0.94u pp=1.9u qn=0.5u qp=1u
-xb2 qb2 DSB2 DS2 VSW vpu VDD VSS sff_sdrv wp=8.3u ngp=2 wu=3.3u ngu=1 wd=3u wdo=6u ngd=2
-+ pn=0.94u pp=1.9u qn=0.5u qp=1u
-xd1 q1 DS1 DSB1 VSW vpu VDD VSS sff_sdrv wp=7.4u ngp=2 wu=3u ngu=1 wd=2.7u wdo=5.3u ngd=2
-+ pn=0.84u pp=1.7u qn=0.5u qp=1u
-xb1 qb1 DSB1 DS1 VSW vpu VDD VSS sff_sdrv wp=7.4u ngp=2 wu=3u ngu=1 wd=2.7u wdo=5.3u ngd=2
-+ pn=0.84u pp=1.7u qn=0.5u qp=1u
-xd0 q0 DS0 DSB0 VSW vpu VDD VSS sff_sdrv wp=5.7u ngp=2 wu=2.3u ngu=1 wd=2.1u wdo=4.1u ngd=1
-+ pn=0.65u pp=1.3u qn=0.5u qp=1u
-xb0 qb0 DSB0 DS0 VSW vpu VDD VSS sff_sdrv wp=5.7u ngp=2 wu=2.3u ngu=1 wd=2.1u wdo=4.1u ngd=1
-+ pn=0.65u pp=1.3u qn=0.5u qp=1u
+* steering drivers: sized to the drawn line loads (k=7 435 fF)
+xd7 q7 DS7 DSB7 VSW vpu VDD VSS sff_sdrv wp=80.6u ngp=17 wu=32.2u ngu=7 wd=29u wdo=58u ngd=13
++ pn=9.18u pp=18.4u qn=4.03u qp=8.06u ngi=4
+xb7 qb7 DSB7 DS7 VSW vpu VDD VSS sff_sdrv wp=80.6u ngp=17 wu=32.2u ngu=7 wd=29u wdo=58u ngd=13
++ pn=9.18u pp=18.4u qn=4.03u qp=8.06u ngi=4
+xd6 q6 DS6 DSB6 VSW vpu VDD VSS sff_sdrv wp=47.4u ngp=10 wu=19u ngu=4 wd=17.1u wdo=34.1u ngd=8
++ pn=5.4u pp=10.8u qn=2.37u qp=4.74u ngi=3
+xb6 qb6 DSB6 DS6 VSW vpu VDD VSS sff_sdrv wp=47.4u ngp=10 wu=19u ngu=4 wd=17.1u wdo=34.1u ngd=8
++ pn=5.4u pp=10.8u qn=2.37u qp=4.74u ngi=3
+xd5 q5 DS5 DSB5 VSW vpu VDD VSS sff_sdrv wp=28.7u ngp=6 wu=11.5u ngu=3 wd=10.3u wdo=20.7u ngd=5
++ pn=3.27u pp=6.54u qn=1.44u qp=2.87u ngi=2
+xb5 qb5 DSB5 DS5 VSW vpu VDD VSS sff_sdrv wp=28.7u ngp=6 wu=11.5u ngu=3 wd=10.3u wdo=20.7u ngd=5
++ pn=3.27u pp=6.54u qn=1.44u qp=2.87u ngi=2
+xd4 q4 DS4 DSB4 VSW vpu VDD VSS sff_sdrv wp=15.7u ngp=4 wu=6.3u ngu=2 wd=5.67u wdo=11.3u ngd=3
++ pn=1.79u pp=3.59u qn=0.787u qp=1.57u ngi=1
+xb4 qb4 DSB4 DS4 VSW vpu VDD VSS sff_sdrv wp=15.7u ngp=4 wu=6.3u ngu=2 wd=5.67u wdo=11.3u ngd=3
++ pn=1.79u pp=3.59u qn=0.787u qp=1.57u ngi=1
+xd3 q3 DS3 DSB3 VSW vpu VDD VSS sff_sdrv wp=27u ngp=6 wu=10.8u ngu=3 wd=9.73u wdo=19.5u ngd=5
++ pn=3.08u pp=6.16u qn=1.35u qp=2.7u ngi=2
+xb3 qb3 DSB3 DS3 VSW vpu VDD VSS sff_sdrv wp=27u ngp=6 wu=10.8u ngu=3 wd=9.73u wdo=19.5u ngd=5
++ pn=3.08u pp=6.16u qn=1.35u qp=2.7u ngi=2
+xd2 q2 DS2 DSB2 VSW vpu VDD VSS sff_sdrv wp=26.5u ngp=6 wu=10.6u ngu=3 wd=9.53u wdo=19.1u ngd=5
++ pn=3.02u pp=6.04u qn=1.32u qp=2.65u ngi=2
+xb2 qb2 DSB2 DS2 VSW vpu VDD VSS sff_sdrv wp=26.5u ngp=6 wu=10.6u ngu=3 wd=9.53u wdo=19.1u ngd=5
++ pn=3.02u pp=6.04u qn=1.32u qp=2.65u ngi=2
+xd1 q1 DS1 DSB1 VSW vpu VDD VSS sff_sdrv wp=26.1u ngp=6 wu=10.4u ngu=3 wd=9.4u wdo=18.8u ngd=5
++ pn=2.98u pp=5.95u qn=1.31u qp=2.61u ngi=2
+xb1 qb1 DSB1 DS1 VSW vpu VDD VSS sff_sdrv wp=26.1u ngp=6 wu=10.4u ngu=3 wd=9.4u wdo=18.8u ngd=5
++ pn=2.98u pp=5.95u qn=1.31u qp=2.61u ngi=2
+xd0 q0 DS0 DSB0 VSW vpu VDD VSS sff_sdrv wp=25.6u ngp=6 wu=10.2u ngu=3 wd=9.2u wdo=18.4u ngd=5
++ pn=2.91u pp=5.83u qn=1.28u qp=2.56u ngi=2
+xb0 qb0 DSB0 DS0 VSW vpu VDD VSS sff_sdrv wp=25.6u ngp=6 wu=10.2u ngu=3 wd=9.2u wdo=18.4u ngd=5
++ pn=2.91u pp=5.83u qn=1.28u qp=2.56u ngi=2
 
 * select drivers: ROTL 135 fF, SG 22 fF
 xsr qbr ROTL VDD VSS sff_cdrv wn=8u wp=16u ngn=2 ngp=4
