@@ -797,3 +797,21 @@ their folders not kept.
   nodes are VSW and the DS/DSB lines: in step 1 DS0 (row M, its driver sized for 30 fF, drawn 137 fF:
   it lies between DS2 and DSB2 there, 0.25 um apart) reads 0.89 V on the boost (0.4 ns average), falls to
   0 only 2.4 ns after the edge (schematic 1.2 ns); DSB7 reaches 0 0.4 ns later than in the schematic.
+
+## sample_ff resized to the drawn gate lines
+- **Settling missed with the extracted array** (2.274 and 2.275 ns at ss_hot and ss_cold, limit 2.0;
+  the schematic 1.873 and 1.874): the drawn DS/DSB lines carry more wire than the schematic's
+  estimate that sample_ff's drivers were sized for. From the project's extraction (wire only, the
+  gates come with the devices): DS7/DSB7 316/333 fF (estimate 168), bit 6 198/205, bit 5 125/129,
+  bit 4 70/72, and the shared row's bits 3-0 96-140 fF each (estimate 30-44: their spines run from
+  the array's bottom edge to its middle row). With 2^k gates of about 0.8 fF the loads are 435,
+  256, 155, 85, 146, 143, 141 and 138 fF against the 270, 158, 97, 53, 50, 45, 40 and 31 fF the
+  drivers had; DS0 reached 0 V about 2.4 ns after the edge (1.2 ns on the schematic) and VSW sagged
+  20 mV at ss_cold (9 mV).
+- **Fix:** every steering driver scaled to its bit's drawn load from bit 7's ratios (PMOS 50 um,
+  follower 20 um, pull-down 18 um a 270 fF; fingers of 5 um at most, the inverters too, where
+  bit 7's 11 um PMOS had one finger), the pulsed header 60 -> 100 um with its two stages, and the
+  VSW capacitor at the drivers 20 -> 40 pF (the rising lines' last charge comes from VSW).
+  settle_ns with the extracted array: 1.873 / 1.675 ns at ss_hot and 1.874 / 1.675 ns at ss_cold;
+  edge_kick 0.056 and 0.026 deg (signoff sim settle, commit 4962397). sff_kick's stand-in now carries
+  the drawn line loads and the extraction's VB and IC/IS wire: 0.716 mV at ss_hot (limit 3).
