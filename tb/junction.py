@@ -137,7 +137,9 @@ STEP_WORDS = {"rot": 5, "pol": 4}
 # Largest time step of every transient (ps). 8 ps: against 4 ps, the whole circuit's four trim words
 # of the single-junction bench at tt read within 0.013 degree and its step transient's five words
 # within 0.014 degree (step_deg 0.4108 against 0.4175), for 22 and 16 % less CPU; 12 ps took longer
-# than 8 (notes/failures.md).
+# than 8 (notes/failures.md). The whole-circuit transients (trim and step) set trtol back to 7
+# (ngspice lowers it to 1 for the mapper's XSPICE bridges): the trim and the step then carry the
+# same truncation error, which the calibration takes out.
 TMAX_PS = 8
 
 # Whole-circuit timing (ps): the mapper is reset until RESET_PS and loads an entry every 4 ps
@@ -199,6 +201,7 @@ def deck(title, header, vvp, n_entries, n_words, out):
 .include {ROOT}/tb/harness.sp
 .control
 save v(op) v(on) v(xdut.xlo.dip) v(xdut.xlo.din) v(sclk)
+set xtrtol=7
 tran 1p {t_end:.4g} 0 {TMAX_PS}p
 let vout = v(op) - v(on)
 let vi = v(xdut.xlo.dip) - v(xdut.xlo.din)
