@@ -1,13 +1,4 @@
 * dill-phasor mismatch comparison deck: the DC measurement of tb/mismatch.sp on the draws of tb/mismatch_whole.sp
-*
-* Not in CI: `make mismatch-draws`. ngspice draws each instance's mismatch in the order the netlist
-* expands, so a seed gives the DC deck (bias + dac_array) other unit currents than the whole-circuit
-* deck. This deck keeps every instance of tb/mismatch_whole.sp in its order, with the same seed giving
-* the same draws, but takes dac_array's gates and IC/IS from bench sources, as tb/mismatch.sp does, and
-* measures the same DC operating points, for bit 0 alone (each operating point of the whole circuit
-* takes about 6 s); sample_ff, lo_gen and the quad stay in place, unconnected to
-* dac_array. It separates what the method changes (DC against the clocked, carrier-held transient) from
-* what the draws change. Writes mismatch.dat as tb/mismatch.sp; post: phasor/post.py mismatch.
 .include tb/pa_load.sp
 .param range_hi=1
 .param vq={range_hi > 0.5 ? 0.622 : 0.665}

@@ -1,24 +1,4 @@
 * dill-phasor whole-circuit mismatch deck: DAC unit-current deviation before table correction, carrier clock held
-*
-* Not in CI: `make mismatch-whole` runs it in place of the DC deck tb/mismatch.sp (signoff sim with
-* -D mismatch=mismatch_whole, the row's 40 seeds a range); its result is recorded in the README.
-*
-* bias + sample_ff + dac_array + quad + lo_gen, as in the top, with a 0 V ammeter in each of IC and
-* IS between dac_array and quad. The 5 GHz clock is held (CKP low, CKN high), so the divider is
-* still and one switch of each quad pair conducts: the circuit is quiet and the run takes long
-* steps. Two codes are clocked in through sample_ff (SCLK 200 MHz, inputs from the kit's buffers):
-* 128, then 129, which moves the bit-0 unit from IS to IC while both sides carry half of full scale
-* (a side carrying a unit or two takes tens of ns to settle). Code j is captured on SCLK's falling
-* edge j; I(IC) and I(IS) are averaged from 4.0 ns to 4.9 ns after it (a is within 1e-4 LSB of its
-* final value by 4 ns at tt, build/runs/int_mismatch_tt), and a = I(IC) / (I(IC) + I(IS)) is taken
-* for each code, so that a slow common drift of the full scale (VB, VSW) cancels. All 255 units
-* conduct into IC or IS at every code, so the mean unit is 1/255 of a's span: the bit-0 unit's
-* weight against it is 255 (a(129) - a(128)). Each run is one mismatch sample (signoff draws the
-* seed); range_hi selects the range. Two codes rather than nine (each bit's weight): 12.6 ns instead
-* of 47.6 ns of transient a sample, for the 80 seeded runs of the row (R5); the bit weights for the
-* model come from its own unseeded run.
-* Prints (post: phasor/post.py mismatch_whole): unit_dev_pct = 100 (I(bit 0) / (I(all) / 255) - 1) = 100 (255 (a(129) - a(128)) - 1);
-* ifs_ma, the full-scale current I(IC) + I(IS) at code 128.
 .include tb/pa_load.sp
 .param range_hi=1
 

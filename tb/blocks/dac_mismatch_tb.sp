@@ -1,21 +1,4 @@
 * dac_mismatch_tb: first look at DAC unit mismatch (bit 0 against the mean unit), low range, tt
-*
-* A hand-written header loads the kit's mismatch sections (mos_tt_mismatch: every MOS instance draws
-* its own VT and beta offsets, AVT 3.9 mV.um, Abeta 0.5 %.um for sg13_lv_nmos), so this deck is not
-* run through phasor.kit's corner header. One seed per run, N = 1..8, fixed; the seed line below is
-* rewritten per run:
-*   for n in 1 2 3 4 5 6 7 8; do python3 -c "import sys; from phasor import kit;
-*     d = open('tb/blocks/dac_mismatch_tb.sp').read().replace('.option seed=1', '.option seed=' + sys.argv[1]);
-*     print(kit.run(d, 'build/runs/dac_mismatch_s' + sys.argv[1], 'dac_mismatch_tb', timeout=7200))" $n |
-*     grep -E '^(unit_dev_pct|i_bit0)'; done
-* Circuit: bias + sample_ff + dac_array, inputs through the kit's sg13g2_buf_1, IC and IS into the
-* quad stand-in of dac_tb (static, at the LO crossing). SCLK at 50 MHz (slow: quiet, long steps):
-* codes 128, 129, 255 are captured at 11, 31, 51 ns and read over the last 1.8 ns of their cycles.
-* Bit 0 is read near midscale, where the stand-in's source node is fast (a single unit alone on IC
-* would leave that node discharging for tens of ns), as the change of a = I(IC)/(I(IC) + I(IS)) from
-* code 128 to 129: the total cancels the common drift of every unit current (VB and VSW after a step),
-* which the phase does not see either. unit_dev_pct = 100 (I(bit 0)/(I(all)/255) - 1)
-* = 100 (255 (a(129) - a(128)) - 1). Also printed: i_bit0 = I(IC, 129) - I(IC, 128) and the totals.
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ

@@ -1,25 +1,4 @@
 * dac_tb: bias + sample_ff + dac_array, inputs through kit buffers, IC/IS into a quad stand-in
-*
-* Run: python3 -m phasor.kit tb/blocks/dac_tb.sp --stdcells --corner tt --param range_hi=1 \
-*        --out build/runs/dac_tb_tt_hi        (range_hi = 0 for the low range; no default here)
-*
-* What it does: SCLK (200 MHz, 100 ps edges, 50 ohm source) and the mapper's 11 outputs (PWL with
-* 100 ps edges, 50 ohm, changing 0.3 ns after SCLK rises) reach the core through the kit's
-* sg13g2_buf_1. sample_ff captures them on SCLK falling (first at 3.5 ns, then every 5 ns). Codes, one
-* per SCLK cycle n = 0..13: 0 0 255 128 129 130 132 136 144 160 192 127 128 255; ROT toggles every
-* cycle, SGI every 2, SGQ every 4. Bit weights are read near midscale (128 + 2^k against 128; bit 7:
-* 255 against 127), where the quad stand-in's source node is fast (a single unit alone on IC would
-* leave that node discharging for tens of ns), from a = I(IC)/(I(IC) + I(IS)) as w_k = 255 (a(128+2^k)
-* - a(128)): the total cancels the drift common to all units (VSW, VB), which the phase does not see.
-* IC and IS each feed a stand-in for the quad at its LO crossing: two sg13_lv_nmos
-* w=80u l=0.13u ng=16 with gates at VDD - 0.15 V, drains on 125 ohm rppd loads; lo_gen's selects are
-* each loaded by a CMOS inverter (1u/2u) and 10 fF of wire.
-* Prints: I(IC) and I(IS) at the end of each cycle (full scale, bit weights), VB VSW VBN, V(IC) at
-* code 255 against the headroom line, the settling of I(IC) from SCLK falling (0 -> 255 and
-* 127 -> 128, to +-0.5 LSB) and of a = I(IC)/(I(IC)+I(IS)) at 127 -> 128 (to +-0.5/255), the delays
-* of DS7/DSB7/SGIL from SCLK falling and the DS7/DSB7 crossing level, and each block's average
-* supply current over cycles 2..13 (this code sequence).
-* A measurement that fails stops the run (a missing vector is an error in the log).
 
 .include cells/bias.sp
 .include cells/dac_array.sp

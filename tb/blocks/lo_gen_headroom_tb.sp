@@ -1,11 +1,4 @@
 * lo_gen headroom: each CML tail's drain-source voltage over its VDSAT at the LO crossing (T14)
-*
-* Run: python3 -m phasor.kit tb/blocks/lo_gen_headroom_tb.sp --corner ss_cold --out build/runs/lo_gen_hr_ss_cold
-* The lo_gen block bench's circuit (clock, VBN reference, selects through kit inverters, the quad as
-* load) runs 3 ns direct (ROT = 0), then 3 ns rotated (ROT = 1). For each tail device (divider
-* master and slave, crossbar, retiming latch, delay stage, driver; I carrier) it prints VDS - VDSAT (VDSAT from the
-* kit's model, vdss) at the LOIP-LOIN rising crossings in the last period of each half, the worse
-* of two crossings, and its minimum over that period; and the driver's select-switch drop.
 
 .include cells/lo_gen.sp
 .include cells/quad.sp

@@ -1,51 +1,4 @@
 * lo_gen jitter estimate (T13): the noise of the LO chain after the divider, with the retiming latch
-* frozen transparent, over the LO's slope, as a phase-noise density at 20 MHz
-*
-* Run: python3 -m phasor.kit tb/blocks/lo_gen_jitter_tb.sp --corner ss_hot --out build/runs/lo_gen_jit_ss_hot
-* (make lo-jitter). ngspice has no periodic noise analysis; this is an estimate, made so.
-*
-* Why this state: the I carrier's LO edge is launched when CKP rises and the retiming latch (xti, clocked
-* as the divider's master) turns transparent; its input from the crossbar has crossed about 25 ps
-* before (tt). During the edge the latch is transparent (its clock pair steered to the track pair,
-* the latch pair off) and the delay stage and driver are at their crossings. Frozen at the clock's
-* crossing instead, the latch's cross-coupled pair is linearised at gm R about 1 and the deck reads an
-* artefact (862 nV/rtHz at ss_hot with the first version of this deck).
-*
-* 1. Frozen chain: one carrier's path as lo_gen builds it, from lo_gen's own subcircuits: polarity
-*    crossbar (lo_xbar, SG = 0) -> retiming latch (lo_tlatch) with its clock held transparent (CK =
-*    0.9 V, CKB = 0.6 V through the bench's 50 ohm) -> delay stage (lo_dly) and driver (lo_drv) -> the
-*    quad's LO lines as load (its sinks at about half the full scale each). The divider is not in it:
-*    the crossbar's inputs sit at the divider's crossing, fed through the divider's own loads (607 ohm
-*    rppd) with half the divider's tail a side (4 tail units each, gate at the chain's VBN copy), so
-*    that the crossbar sees the divider's output impedance and common mode; the divider's own latch
-*    devices are not in the stand-in. The chain's VBN copy is lo_gen's (2.7 kohm into 1.6 pF). At that
-*    balanced point every stage is linear. .op, then for each stage .noise at 20 MHz at its own
-*    output with ngspice's per-device summary, and the density of that stage's own devices there
-*    (own_<stage>_<path>_nv_rthz), direct (ROT = 0) and rotated (ROT = 1). Valid only if LOIP - LOIN
-*    and the latch's outputs are within 2 mV of balance.
-*    Why per stage: the chain frozen as a whole carries the earlier stages' noise to the LO with the
-*    product of the stages' small-signal gains (about 8 from the crossbar's input), while the LO's
-*    edge is limited; the crossbar and the stand-in read 90 % of LOIP - LOIN's 47 nV/rtHz that way
-*    (direct, ss_hot), which over the LO's slope is no edge's timing. Each stage's own noise over its
-*    own output slope is its jitter (the review's "noise at a crossing over its slope"), and the
-*    stages add in power.
-* 2. Transient of the whole lo_gen (the lo_gen block bench's circuit, quad as load, selects through
-*    kit-style inverters): each stage's slope at its rising crossings (mean of four; dqn - dqp for the
-*    divider, xip - xin, tip - tin, rip - rin, LOIP - LOIN), direct in the first 4 ns and rotated (ROT
-*    rises at 4 ns) in the next 4 ns.
-* Prints, per path (dir, rot) and stage: slope_<stage>_<path>_v_ps and jitter_<stage>_<path>_as_rthz
-* (attoseconds per rtHz); lo_noise_<path>_nv_rthz (the whole frozen chain's density at LOIP - LOIN,
-* for reference); jitter_retimed_<path>_as_rthz, the stages that launch the edge from the clock
-* (retiming latch, delay stage, driver) added in power, and jitter_with_upstream_<path>_as_rthz with
-* the crossbar and the divider stand-in too (an upper bound: the latch lets a sixth to a third of their
-* edge errors through, notes/failures.md); lo_pn_..._dbc = 10 log10(w_c^2 S_t / 2): what the noise
-* bench's measure, noise_dbc = 10 log10(S_xx / (A^2 / 2)), reads for a carrier whose phase has this
-* timing noise (a phase noise of one-sided density S_phi = w_c^2 S_t puts A^2 S_phi / 4 at each
-* sideband of the one-sided S_xx: S_phi / 2, the single-sideband L(f)). At a = 0.5 the output's phase
-* is the mean of the I and Q carriers' (independent chains of the same design), which halves this
-* power (-3 dB) at the limiter input. White noise at a crossing is read here at 20 MHz only; the
-* edges sample it, which folds the stage's whole band into the low offsets (a factor of about the
-* noise bandwidth over the carrier frequency): not counted.
 
 .include cells/lo_gen.sp
 .include cells/quad.sp

@@ -1,10 +1,4 @@
 * quad_bench_parts: stand-ins and loads shared by the quad benches (kit devices only)
-*
-* quad_dac    DAC stand-in: binary-weighted sinks with steering pairs (dac_array is designed
-*             elsewhere); the range parameter range_hi (1: 2 mA, 0: 1 mA) must be set by the deck.
-* quad_lo     one LO line: a bench source through 50 ohm rppd into 0.8 pF of MOS capacitance.
-* quad_vbn    VBN as bias makes it: 100 uA into the reference device w=4u l=0.5u ng=2.
-* quad_paload the PA-driver input that loads OP/ON: NMOS pair W 10u L 0.13u, 1 mA tail, 200 ohm.
 
 * DAC stand-in. D0..D7 set bit k to the cos side (IC), DB0..DB7 to the sin side (IS); levels 0/VSW.
 .subckt quad_dac IC IS D0 D1 D2 D3 D4 D5 D6 D7 DB0 DB1 DB2 DB3 DB4 DB5 DB6 DB7 VDD VSS

@@ -1,18 +1,4 @@
 * quad_noise_tb: noise floor estimate at XP-XN, 20 MHz offset, switches frozen (R10)
-*
-* python3 -m phasor.kit tb/blocks/quad_noise_tb.sp --corner ss_hot --param range_hi=1
-* (range_hi has no default: 1 = 2.2 mA full scale, 0 = 1.1 mA).
-* The same circuit as quad_phase_tb at code 128 (a = 0.5: IC - IS = one unit), with the
-* stand-in's reference trimmed to I_FS = 2.2 / 1.1 mA at the corner (bias's tt full scale; bias
-* itself gives 1.88 mA at ss_hot, which tb/noise.py reads):
-* 1. transient with the LO running: A = the carrier's fundamental at XP-XN (peak), four periods;
-* 2. LO frozen at the zero-crossing state (the sources' DC values: LOIP and LOQN high, so the I
-*    current flows to XP and the Q current to XN), .op, then .noise of V(XP,XN) at 20 MHz.
-* noise_dbc = 10*log10(S/(A^2/2)), S the one-sided density. This is an estimate: ngspice has no
-* periodic noise analysis, and the switches are held still. Valid only if |V(XP)-V(XN)| < 10 mV
-* and I(IC) - I(IS) is about one unit (8.6 uA high range); else ERROR and no figure.
-* Also prints each group's share of S (R_L, R_S, switches, MOS capacitors, stand-in sinks,
-* steering, VB reference). Sparse solver: KLU breaks .noise.
 
 .include cells/quad.sp
 .include cells/limiter.sp
