@@ -1,5 +1,5 @@
 # dill-phasor: build, simulate, test.
-#   make build    compile the mapper for ngspice's d_cosim (Icarus) and the LUT builder
+#   make build    compile the mapper for ngspice's d_cosim (Icarus), the LUT builder and the model
 #   make sim      the function bench at typical (signoff sim, schematic)
 #   make test     pytest, then signoff run on every configuration in signoff/
 #   make tables   regenerate the sizing tables (ngspice, four corners)
@@ -27,13 +27,17 @@ COSIM := $(patsubst tb/cosim/%.svh,build/cosim/%.vvp,$(wildcard tb/cosim/*.svh))
 .PHONY: all build sim test pytest signoff tables r1 function-seeds mismatch-whole mismatch-draws carrier-seeds carrier-sens junction-verify crossings noise-contrib lo-jitter clean
 all: build
 
-build: $(COSIM) build/model/lut_build.vvp
+build: $(COSIM) build/model/lut_build.vvp build/model/phasor_model.vvp
 
 build/cosim/%.vvp: tb/cosim/%.svh $(RTL) $(SEQ)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -I tb/cosim -DSEQ_FILE='"$*.svh"' -o $@ $(RTL) $(SEQ)
 
 build/model/lut_build.vvp: model/lut_build.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -o $@ $<
+
+build/model/phasor_model.vvp: model/phasor_model.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -o $@ $<
 

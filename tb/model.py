@@ -1,0 +1,630 @@
+"""dill-phasor model bench (a signoff command bench): the real-number model (model/phasor_model.sv)
+with its parameters from block simulations at the run's corner, the table for that corner, and the
+model's rows: agree_deg (model_agreement), edge_step_deg (edge_step_model), evm_pct (evm_stretch).
+
+Block simulations (each through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in $SIGNOFF_DIR; nothing cached
+or shared between runs):
+1. Bit currents, DC (tb/mismatch.sp, the mismatch bench's deck): bias + dac_array, every bit's
+   weight in mean units (phasor/post.py bit_currents, bit_weights).
+2. Carrier states (carrier_deck): bias, lo_gen, quad, limiter and the PA driver's input, the DAC
+   replaced by bench sinks of dac_array's unit sizes (m = 2^k, gates at bias's VSW), as in the
+   junction bench; lo_gen's selects from the kit's buffers. Four windows (ROT, SGI, SGQ) = 000, 100,
+   111, 011 at code 128 show every LO state (I and Q, direct and rotated, each polarity) on the LO
+   lines: the lags of their rising and falling differential crossings against the divider's I
+   output and their 10-90 % edge (phasor/model_fit.py lo_state), which give the model each state's
+   duty, delay and theta_rot. Unseeded runs also read the output phase in each window and compare
+   it with the model's (block_agree_deg, a check of the model's parts on the block, not a row).
+3. Quad + limiter (quad_deck): the same bench sinks, the LO from bench pulses at lo_gen's measured
+   levels and edge through 50 ohm of rppd a line, a reference pulse at the I LO's timing. An .ac of
+   the frozen circuit (a differential test current at the quad's load nodes, 2.5 to 17.5 GHz) gives
+   H at the carrier's harmonics 1..7 (the two poles with the limiter's input). Unseeded runs add one
+   transient at each of codes 0, 64, 128, 192, 255 with the I LO in each polarity (10 runs): the
+   fundamental of XP - XN in the two polarities separates each carrier's share (model_fit separate),
+   the codes 0 and 255 give each carrier's feedthrough, the others its share against its weight;
+   the limiter's delay from XP - XN's zero crossing to OP - ON's against XP - XN's amplitude gives
+   the AM-to-PM (model_fit ampm_fit).
+4. Unseeded only: ONE whole-circuit transient (whole_deck: the top with the kit's buffers on every
+   digital input, words from bench sources, as tb/noise.py feeds them) at eight codes, one in each
+   segment at a = 89/255 or 166/255, in the order of rising phase, each held WORD_PS and read over
+   the READ_S before the next capture (the last one's likewise), every window's halves within 0.1
+   degree (phasor/measure.py phase); the settling after each change (phasor/measure.py settling,
+   within 1 degree, from SCLK falling at sample_ff) gives the model's settling time constant.
+
+Then the model: its static curves (2 ROT x 4 carrier quadrants x 256 codes), the LUT builder
+(model/lut_build.sv) over carrier quadrant 0's curves for the whole table, and every word's phase
+through that table. Prints:
+- edge_step_deg: the largest step between consecutive words within eight words either side of the
+  four quadrant edges (words 0, 256, 512, 768) and of the eight junctions (the table's two, in each
+  quadrant), the model's words (phasor/model_fit.py worst_step). Seeded runs (mismatch samples) take
+  their own bit currents and LO states, and the neutral quad terms (the model's header says which).
+- agree_deg (unseeded): the largest difference between the whole circuit's eight phases and the
+  model's, after one common offset (model_fit agreement).
+- evm_pct (unseeded): the model's EVM (model/phasor_model.sv).
+- cpu_<deck>_s for each simulation (user + system of its process) and cpu_ngspice_s, their sum.
+Exits non-zero on any failed simulation or check.
+
+Run by signoff (command bench, cell lists its blocks); by hand: python3 tb/model.py --corner tt
+(writes build/runs/model_tt).
+"""
+import argparse
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+import numpy as np  # noqa: E402
+
+from phasor import kit  # noqa: E402
+from phasor import model_fit as mf  # noqa: E402
+from phasor.measure import MeasureError, lags_in, phase, read_wrdata, settling, wrap  # noqa: E402
+from phasor.post import bit_currents, bit_weights, sclk_falls  # noqa: E402
+
+TMAX_PS = 8              # largest time step of every transient, as the whole-circuit benches
+T_CK_PS, RSTB_PS = 100, 600   # the carrier clock starts, and RSTB rises RSTB_PS later (tb/harness.sp)
+PERIOD = 400e-12
+READ_S = 1.6e-9          # a read: the last four carrier periods of a window
+
+# Carrier-state decks: windows (ROT, SGI, SGQ, code, hold), each read over the last READ_S of its
+# hold; the first ends at its hold (the divider starts about 1.5 ns in). The code stays at 128: after
+# a code step of 84 codes the output still moved 0.16 degree between the halves of a read ending
+# 3.5 ns after it at tt (the sinks and VB), so the current's part is the quad deck's, each code a
+# transient of its own. A polarity change settles within 0.01 degree in 2.2 ns at tt: 2.6 ns after
+# one, 3.2 ns after a ROT change.
+# Unseeded runs: every (ROT, SGI, SGQ), in a Gray order: the pairs that differ in SGI alone separate
+# the carriers' shares at a = 0.5 in each ROT (the model's calibration of the quad deck's gains on
+# lo_gen's own LO), every LO state shows, and the output against XP - XN's harmonics joins the
+# limiter's fit. Seeded runs: the LO states only, in four windows.
+CARRIER_CODE = 128
+FLIP, ROTATE = 3.4e-9, 3.6e-9
+CARRIER_FULL = [(0, 0, 0, 128, 5.0e-9), (0, 1, 0, 128, FLIP), (0, 1, 1, 128, FLIP), (0, 0, 1, 128, FLIP),
+                (1, 0, 1, 128, ROTATE), (1, 1, 1, 128, FLIP), (1, 1, 0, 128, FLIP), (1, 0, 0, 128, FLIP)]
+CARRIER_SHORT = [(0, 0, 0, 128, 5.0e-9), (1, 0, 0, 128, ROTATE), (1, 1, 1, 128, FLIP), (0, 1, 1, 128, ROTATE)]
+
+# Quad deck: codes, each with the I LO in both polarities, each (code, polarity) a transient of
+# QUAD_TRUN from its own operating point, read over QUAD_READ; the I LO and the reference start at LO_TD.
+QUAD_CODES = [0, 64, 128, 192, 255]
+QUAD_TRUN = 3.8e-9
+QUAD_READ = (2.0e-9, 3.6e-9)
+LO_TD = 50e-12
+
+# Whole circuit: eight (ROT, carrier quadrant, code), one in each segment, in the order of rising
+# phase (the direct carrier is centred on 45 + 90 k, the rotated one on 90 (k + 1)); a = 0.35 or 0.65.
+AGREE_STATES = [(0, 0, 89), (1, 0, 166), (0, 1, 166), (1, 1, 89),
+                (0, 2, 89), (1, 2, 166), (0, 3, 166), (1, 3, 89)]
+FIRST_FALL_PS = 800      # sample_ff takes word 0 here (as tb/cosim/mapper_seq.sv)
+SECOND_FALL_PS = 4600    # ... and word 1 here; word 0 is read over the READ_S before it
+WORD_PS = 3300           # then one word every WORD_PS
+EDGE_PS = 100            # the bench sources' edges (the harness's bridges: 100 ps)
+# SCLK rises RISE_PS after each capture (not half a period later) and the next word's lines change
+# EDGE_PS after that: the rising edge and the lines' change kick the output by 0.3-0.7 degree for
+# about 1 ns (seen at tt with the rise at mid-period, 1.65 ns, where the kick fell into the read);
+# so early, the kick decays with the capture's own settling, before the read.
+RISE_PS = 500
+
+SIGNS = {0: (0, 0), 1: (1, 0), 2: (1, 1), 3: (0, 1)}  # carrier quadrant -> (SGI, SGQ)
+QUADRANT = {v: k for k, v in SIGNS.items()}
+CPU = {}
+
+
+def simulate(folder, name, text):
+    """kit.simulate, and the CPU time (user + system, s) of its ngspice process, printed."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    kit.simulate(folder, name, text)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    CPU[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    print(f"cpu_{name}_s = {CPU[name]:.1f}")
+
+
+def run_vvp(args, what):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    proc = subprocess.run(["vvp", "-n"] + [str(a) for a in args], capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    CPU["vvp_" + what] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    out = proc.stdout + proc.stderr
+    if proc.returncode != 0 or "error" in out.lower():
+        raise RuntimeError(f"{what} failed: {out[-400:]}")
+    return out
+
+
+# ---------------------------------------------------------------- 1. bit currents (DC)
+def dc_deck(header):
+    body = (ROOT / "tb" / "mismatch.sp").read_text()
+    return "* dill-phasor model: bit currents at DC (tb/mismatch.sp)\n" + header + body + "\n.end\n"
+
+
+def bit_weights_of(folder):
+    _, ifs0, ibit, iall = bit_currents(folder / "mismatch.dat")
+    return bit_weights(ibit, iall), ifs0
+
+
+# ---------------------------------------------------------------- shared bench parts
+def sinks(gate):
+    """Bench sinks of dac_array's unit sizes (bit k: one sink w=40u l=10u and one steering pair
+    w=2.88u l=0.13u, each m = 2^k, on bias's VB), their steering drains on icb/isb, with ammeters to
+    the quad's pins and the bus estimate of cells/dac_array.py. gate(k, side) gives the source value
+    of bit k's gate to IC (side 1) or IS (side 0), 0 or vswl (bias's VSW, set after the first
+    operating point)."""
+    lines = []
+    for k in range(8):
+        m = 2 ** k
+        lines += [f"xsk{k} s{k} vb 0 0 sg13_lv_nmos w=40u l=10u ng=4 m={m}",
+                  f"xsc{k} icb g{k} s{k} 0 sg13_lv_nmos w=2.88u l=0.13u ng=2 m={m}",
+                  f"xsd{k} isb gb{k} s{k} 0 sg13_lv_nmos w=2.88u l=0.13u ng=2 m={m}",
+                  f"vg{k} g{k} 0 {gate(k, 1)}", f"vgb{k} gb{k} 0 {gate(k, 0)}"]
+    lines += ["vic icb ic 0", "vis isb is 0", "xwic ic 0 cparasitic c=183f", "xwis is 0 cparasitic c=183f"]
+    return lines
+
+
+def supplies():
+    return [f".include {ROOT}/tb/pa_load.sp", ".param range_hi=1 vswl=0.7",
+            "vdd vdd 0 {vdd}", "vddd vddd 0 {vdd}", "vddpa vddpa 0 {vdd}",
+            "vrange range_s 0 {range_hi * vdd}", "xbrange range range_s vddd 0 sg13g2_buf_1",
+            "xbias range vb vsw vbn vdd 0 bias", ".nodeset v(vb)=0.27 v(xbias.vbx)=0.27"]
+
+
+def output_stage():
+    return ["xquad ic is loip loin loqp loqn xp xn vdd 0 quad",
+            "xlim xp xn vbn op on vdd 0 limiter",
+            "xpa op on vddpa 0 pa_load", "xwop op 0 cparasitic c=20f", "xwon on 0 cparasitic c=20f"]
+
+
+def vsw_control():
+    """Steering gates at the VSW that bias makes in this run."""
+    return "op\nlet vsw_v = v(vsw)\necho \"vsw_v = $&vsw_v\"\nalterparam vswl = $&vsw_v\nreset\n"
+
+
+def pwl_steps(levels, ends, high="vdd", edge=30e-12):
+    """A bench level (0 or high) per window, stepping at each window's end with 30 ps edges."""
+    pts = [f"0 {{{levels[0]}*{high}}}"]
+    for t, a, b in zip(ends, levels, levels[1:]):
+        pts.append(f"{t * 1e9:.5g}n {{{a}*{high}}} {(t + edge) * 1e9:.5g}n {{{b}*{high}}}")
+    return "pwl(" + " ".join(pts) + ")"
+
+
+# ---------------------------------------------------------------- 2. carrier states
+def window_ends(windows):
+    return list(np.cumsum([wd[4] for wd in windows]))
+
+
+def carrier_deck(header, windows):
+    """bias, lo_gen, quad, limiter, PA-driver input; bench sinks whose gates step with the windows'
+    codes (30 ps edges, at bias's VSW); lo_gen's selects from the kit's buffers."""
+    ends = window_ends(windows)
+    lines = supplies() + [
+        f"vckp ckp_s 0 pulse(0.6 0.9 {T_CK_PS}p 25p 25p 75p 200p)",
+        f"vckn ckn_s 0 pulse(0.9 0.6 {T_CK_PS}p 25p 25p 75p 200p)",
+        "rckp ckp_s ckp 50", "rckn ckn_s ckn 50",
+        f"vrstb rstb_s 0 pwl(0 0 {T_CK_PS + RSTB_PS}p 0 {T_CK_PS + RSTB_PS + 50}p {{vdd}})",
+        "xbrstb rstb rstb_s vddd 0 sg13g2_buf_1"]
+    for i, name in enumerate(("rot", "sgi", "sgq")):
+        lv = [wd[i] for wd in windows]
+        lines += [f"v{name} {name}_s 0 {pwl_steps(lv, ends)}",
+                  f"v{name}b {name}b_s 0 {pwl_steps([1 - x for x in lv], ends)}"]
+    lines += ["xbrotl rotl rot_s vddd 0 sg13g2_buf_1", "xbrotlb rotlb rotb_s vddd 0 sg13g2_buf_1",
+              "xbsgil sgil sgi_s vddd 0 sg13g2_buf_1", "xbsgilb sgilb sgib_s vddd 0 sg13g2_buf_1",
+              "xbsgql sgql sgq_s vddd 0 sg13g2_buf_1", "xbsgqlb sgqlb sgqb_s vddd 0 sg13g2_buf_1"]
+    lines += [f"xw{n} {n} 0 cparasitic c=30f" for n in ("rotl", "rotlb", "sgil", "sgilb", "sgql", "sgqlb")]
+    lines += ["xlo ckp ckn rstb rotl rotlb sgil sgilb sgql sgqlb vbn loip loin loqp loqn vdd 0 lo_gen"]
+    lines += sinks(lambda k, side: pwl_steps([((wd[3] >> k) & 1) ^ (1 - side) for wd in windows], ends, "vswl"))
+    lines += output_stage()
+    t_end = ends[-1] + 0.45e-9
+    return ("* dill-phasor model: carrier states, lo_gen + quad + limiter with bench sinks\n" + header
+            + "\n".join(lines) + "\n.control\n" + vsw_control()
+            + "save v(op) v(on) v(xp) v(xn) v(xlo.dip) v(xlo.din) v(loip) v(loin) v(loqp) v(loqn)\n"
+            + f"tran 1p {t_end:.5g} 0 {TMAX_PS}p\n"
+            + "let vout = v(op) - v(on)\nlet vi = v(xlo.dip) - v(xlo.din)\nlet vx = v(xp) - v(xn)\n"
+            + "let vli = v(loip) - v(loin)\nlet vlq = v(loqp) - v(loqn)\n"
+            + "wrdata carrier.dat vout vi vx vli vlq v(loip)\n.endc\n.end\n")
+
+
+def circ_mean(values):
+    return float(np.degrees(np.angle(np.mean(np.exp(1j * np.radians(values))))) % 360.0)
+
+
+def carrier_windows(folder, windows, with_output):
+    """Per window: the I and Q LO states (rise, fall, edge), LOIP's levels, and with_output the XP - XN phasor and
+    harmonics and the output's lag. Returns (per-window list of dicts, LO states averaged over the
+    windows each appears in: {(carrier, rot, pol): (rise, fall, edge)})."""
+    t, w = read_wrdata(folder / "carrier.dat", ["vout", "vi", "vx", "vli", "vlq", "loip"])
+    per, seen = [], {}
+    for (rot, sgi, sgq, code, _), end in zip(windows, window_ends(windows)):
+        t0, t1 = end - READ_S, end
+        keep = (t >= t0) & (t < t1)
+        d = {"lo_i": mf.lo_state(t, w["vli"], w["vi"], t0, t1), "lo_q": mf.lo_state(t, w["vlq"], w["vi"], t0, t1),
+             "levels": (float(np.max(w["loip"][keep])), float(np.min(w["loip"][keep])))}
+        seen.setdefault(("I", rot, sgi), []).append(d["lo_i"])
+        seen.setdefault(("Q", rot, sgq), []).append(d["lo_q"])
+        if with_output:
+            d["p"] = mf.window_phasor(t, w["vx"], w["vi"], t0, t1)
+            d["x"] = mf.harmonics(t, w["vx"], w["vi"], t0, t1)
+            d["out"] = phase(t, w["vout"], w["vi"], t0, t1)
+        per.append(d)
+    if len(seen) != 8:
+        raise MeasureError(f"{len(seen)} of the eight LO states were read")
+    lo = {k: (circ_mean([s[0] for s in v]), circ_mean([s[1] for s in v]), float(np.mean([s[2] for s in v])))
+          for k, v in seen.items()}
+    return per, lo
+
+
+def flipped(state):
+    """An LO state of the other polarity as this one: rise and fall half a period back."""
+    rise, fall, edge = state
+    return ((rise + 180.0) % 360.0, (fall + 180.0) % 360.0, edge)
+
+
+def shares(windows, per):
+    """Pairs of windows that differ only in SGI: each carrier's share of the fundamental at XP - XN
+    (model_fit separate) with the LO state it had (I: the two windows' states averaged, the other
+    polarity brought back by half a period; Q: its state). Returns {(carrier, rot): [(a, share, lo)]}
+    with a the carrier's weight at the pair's code."""
+    out = {}
+    index = {wd[:4]: k for k, wd in enumerate(windows)}
+    for (rot, sgi, sgq, code), k in index.items():
+        if sgi != 0:
+            continue
+        k1 = index.get((rot, 1, sgq, code))
+        if k1 is None:
+            raise MeasureError(f"window {(rot, sgi, sgq, code)} has no pair with the I carrier inverted")
+        s_i, s_q = mf.separate(per[k]["p"], per[k1]["p"])
+        li0, li1 = per[k]["lo_i"], flipped(per[k1]["lo_i"])
+        lo_i = (circ_mean([li0[0], li1[0]]), circ_mean([li0[1], li1[1]]), 0.5 * (li0[2] + li1[2]))
+        lo_q = tuple(0.5 * (a + b) for a, b in zip(per[k]["lo_q"], per[k1]["lo_q"]))
+        # the Q line moves a few degrees with the I carrier's polarity (the quad's gate-drain coupling
+        # to an output that turns by about 90 degrees: -5.3 degrees in ROT 1 at tt); the two are averaged
+        if abs(wrap(per[k]["lo_q"][0] - per[k1]["lo_q"][0])) > 10.0:
+            raise MeasureError(f"ROT {rot} code {code}: the Q LO moved {wrap(per[k]['lo_q'][0] - per[k1]['lo_q'][0]):.2f} deg "
+                               "with the I carrier's polarity")
+        lo_q = (circ_mean([per[k]["lo_q"][0], per[k1]["lo_q"][0]]), circ_mean([per[k]["lo_q"][1], per[k1]["lo_q"][1]]), lo_q[2])
+        a = code / 255.0
+        out.setdefault(("I", rot), []).append((a, s_i, lo_i))
+        out.setdefault(("Q", rot), []).append((1.0 - a, s_q, lo_q))
+    return out
+
+
+# ---------------------------------------------------------------- 3. quad + limiter
+def quad_deck(header, lo_hi, lo_lo, edge, sweep):
+    """Quad + limiter, the bench sinks, the LO from bench pulses at lo_gen's levels (lo_hi, lo_lo:
+    LOIP's high and low in the carrier deck, V) and 10-90 % edge (s; linear ramps edge / 0.8 long)
+    through 50 ohm of rppd a line, Q a quarter period after I; a reference pulse at the I LO's
+    timing. First .ac of the frozen circuit (the operating point: LOIP, LOQP low, LOIN, LOQN high),
+    a differential test current at the quad's load nodes: H at 2.5 GHz x 1..7 (V(XP) - V(XN) per
+    ampere sunk from lp less ln). With sweep, one transient a (code, I polarity) of QUAD_CODES."""
+    ramp = edge / 0.8
+    pw = 200e-12 - ramp   # high for half a period between the mid-level crossings
+    lines = supplies() + sinks(lambda k, side: f"{{{'b' + str(k) if side else '(1-b' + str(k) + ')'}*vswl}}")
+    lines += [".param " + " ".join(f"b{k}={(128 >> k) & 1}" for k in range(8)) + f" tdi={LO_TD * 1e12:.1f}p",
+              f".param lo_hi={lo_hi:.5f} lo_lo={lo_lo:.5f} ramp={ramp * 1e12:.3f}p pw={pw * 1e12:.3f}p",
+              "vsip sip 0 pulse({lo_lo} {lo_hi} {tdi} {ramp} {ramp} {pw} 400p)",
+              "vsin sin 0 pulse({lo_hi} {lo_lo} {tdi} {ramp} {ramp} {pw} 400p)",
+              f"vsqp sqp 0 pulse({{lo_lo}} {{lo_hi}} {(LO_TD + 100e-12) * 1e12:.1f}p {{ramp}} {{ramp}} {{pw}} 400p)",
+              f"vsqn sqn 0 pulse({{lo_hi}} {{lo_lo}} {(LO_TD + 100e-12) * 1e12:.1f}p {{ramp}} {{ramp}} {{pw}} 400p)",
+              "xrip sip loip 0 rppd w=10u l=1.65u", "xrin sin loin 0 rppd w=10u l=1.65u",
+              "xriq sqp loqp 0 rppd w=10u l=1.65u", "xrqn sqn loqn 0 rppd w=10u l=1.65u",
+              f"vref ref 0 pulse(-1 1 {LO_TD * 1e12:.1f}p {{ramp}} {{ramp}} {{pw}} 400p)",
+              "iinj xquad.lp xquad.ln dc 0 ac 0.5"]
+    lines += output_stage()
+    ctl = [vsw_control(), "ac lin 7 2.5g 17.5g", "let hre = real(v(xp) - v(xn))", "let him = imag(v(xp) - v(xn))",
+           "wrdata quad_h.dat hre him", "destroy all"]
+    if sweep:
+        ctl.append("save v(op) v(on) v(xp) v(xn) v(loip) v(loin) v(loqp) v(loqn) v(ref) vic#branch vis#branch")
+        for code in QUAD_CODES:
+            for pol in (0, 1):
+                ctl += [*[f"alterparam b{k}={(code >> k) & 1}" for k in range(8)],
+                        f"alterparam tdi={(LO_TD + pol * 200e-12) * 1e12:.1f}p", "reset",
+                        f"tran 1p {QUAD_TRUN:.4g} 0 {TMAX_PS}p",
+                        "let vout = v(op) - v(on)", "let vx = v(xp) - v(xn)",
+                        "let vli = v(loip) - v(loin)", "let vlq = v(loqp) - v(loqn)",
+                        "let iic = -vic#branch", "let iis = -vis#branch",
+                        f"wrdata quad_{code}_{pol}.dat vout vx vli vlq v(ref) iic iis", "destroy all"]
+    return ("* dill-phasor model: quad + limiter, bench LO, bench sinks\n" + header
+            + "\n".join(lines) + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n")
+
+
+def quad_sweep(folder):
+    """Per run (code, pol): the weight a, the XP - XN phasor and harmonics, the output's lag; the bench
+    LO's states at code 128 (polarity 0); each carrier's shares {carrier: [(a, share)]} (model_fit
+    separate), the feedthrough in the share at a = 0."""
+    runs, lo_i, bench_lo = {}, {}, None
+    t0, t1 = QUAD_READ
+    for code in QUAD_CODES:
+        for pol in (0, 1):
+            t, w = read_wrdata(folder / f"quad_{code}_{pol}.dat", ["vout", "vx", "vli", "vlq", "ref", "iic", "iis"])
+            keep = (t >= t0) & (t < t1)
+            ic, is_ = float(np.mean(w["iic"][keep])), float(np.mean(w["iis"][keep]))
+            if ic < -1e-6 or is_ < -1e-6 or ic + is_ <= 0:
+                raise MeasureError(f"code {code}: I(IC) = {ic:.4g} A, I(IS) = {is_:.4g} A")
+            runs[(code, pol)] = {"a": max(ic, 0.0) / (ic + is_), "p": mf.window_phasor(t, w["vx"], w["ref"], t0, t1),
+                                 "x": mf.harmonics(t, w["vx"], w["ref"], t0, t1),
+                                 "out": phase(t, w["vout"], w["ref"], t0, t1)}
+            li = mf.lo_state(t, w["vli"], w["ref"], t0, t1)
+            if pol == 0:
+                lo_i[code] = li
+                if code == CARRIER_CODE:  # the bench LO as loaded at the carrier deck's code
+                    bench_lo = {"I": li, "Q": mf.lo_state(t, w["vlq"], w["ref"], t0, t1)}
+            elif abs(wrap(li[0] - lo_i[code][0] - 180.0)) > 10.0:
+                # (the line's load moves it by a few degrees where its pair carries no current)
+                raise MeasureError(f"code {code}: the I LO's other polarity is {wrap(li[0] - lo_i[code][0]):.2f} deg "
+                                   "from the first, not about 180")
+    if bench_lo is None:
+        raise MeasureError(f"the quad deck ran no code {CARRIER_CODE}")
+    share = {code: mf.separate(runs[(code, 0)]["p"], runs[(code, 1)]["p"]) for code in QUAD_CODES}
+    a = {code: 0.5 * (runs[(code, 0)]["a"] + runs[(code, 1)]["a"]) for code in QUAD_CODES}
+    gains = {"I": sorted((a[c], share[c][0]) for c in QUAD_CODES),
+             "Q": sorted((1.0 - a[c], share[c][1]) for c in QUAD_CODES)}
+    return runs, bench_lo, gains
+
+
+def quad_h(folder):
+    """H_h, h = 1..7 (complex, V/A) from the .ac; fails unless its frequencies are 2.5 GHz x h."""
+    t, w = read_wrdata(folder / "quad_h.dat", ["hre", "him"])
+    if len(t) != 7 or np.max(np.abs(t / (2.5e9 * np.arange(1, 8)) - 1)) > 1e-6:
+        raise MeasureError(f"the .ac gave frequencies {t.tolist()}, not 2.5 GHz x 1..7")
+    h = w["hre"] + 1j * w["him"]
+    if not np.all(np.isfinite(h)) or abs(h[0]) < 1.0:
+        raise MeasureError(f"H at the carrier is {abs(h[0]):.3g} ohm: the test current did not reach the loads")
+    return h
+
+
+# ---------------------------------------------------------------- 4. whole circuit
+def whole_timing():
+    """Capture (SCLK falling) times in ps of the eight words, and the run's end."""
+    falls = [FIRST_FALL_PS] + [SECOND_FALL_PS + WORD_PS * k for k in range(len(AGREE_STATES) - 1)]
+    return falls, falls[-1] + WORD_PS + 450
+
+
+def whole_deck(header):
+    falls, t_end = whole_timing()
+    # SCLK: high from 100 ps to the first fall (as the harness), then from RISE_PS after each fall to the next
+    pts = [(0, 0), (T_CK_PS, 0), (T_CK_PS + EDGE_PS, 1), (falls[0], 1), (falls[0] + EDGE_PS, 0)]
+    for prev, f in zip(falls, falls[1:]):
+        pts += [(prev + RISE_PS, 0), (prev + RISE_PS + EDGE_PS, 1), (f, 1), (f + EDGE_PS, 0)]
+    sclk = "pwl(" + " ".join(f"{t}p {{{v}*vdd}}" for t, v in pts) + ")"
+    # each word's lines change EDGE_PS after the SCLK rise before its capture (the mapper's clock to Q)
+    change = [prev + RISE_PS + 2 * EDGE_PS for prev in falls[:-1]]
+
+    def line(levels):
+        p = [f"0 {{{levels[0]}*vdd}}"]
+        for t, a, b in zip(change, levels, levels[1:]):
+            p.append(f"{t}p {{{a}*vdd}} {t + EDGE_PS}p {{{b}*vdd}}")
+        return "pwl(" + " ".join(p) + ")"
+
+    lines = [f".include {ROOT}/tb/pa_load.sp", f".include {ROOT}/cells/dill_phasor.sp", ".param range_hi=1",
+             "vdd vdd 0 {vdd}", "vddd vddd 0 {vdd}", "vddpa vddpa 0 {vdd}",
+             f"vckp ckp_s 0 pulse(0.6 0.9 {T_CK_PS}p 25p 25p 75p 200p)",
+             f"vckn ckn_s 0 pulse(0.9 0.6 {T_CK_PS}p 25p 25p 75p 200p)",
+             "rckp ckp_s ckp 50", "rckn ckn_s ckn 50",
+             f"vrstb rstb_s 0 pwl(0 0 {T_CK_PS + RSTB_PS}p 0 {T_CK_PS + RSTB_PS + 50}p {{vdd}})",
+             "vrange range_s 0 {range_hi * vdd}",
+             "xbrstb rstb rstb_s vddd 0 sg13g2_buf_1", "xbrange range range_s vddd 0 sg13g2_buf_1",
+             f"vsclk sclk_s 0 {sclk}", "xbsclk sclk sclk_s vddd 0 sg13g2_buf_4"]
+    for k in range(8):
+        lines += [f"vd{k} d{k}_s 0 {line([(c >> k) & 1 for _, _, c in AGREE_STATES])}",
+                  f"xbd{k} d{k} d{k}_s vddd 0 sg13g2_buf_1"]
+    for name, idx in (("rot", None), ("sgi", 0), ("sgq", 1)):
+        lv = [r if idx is None else SIGNS[q][idx] for r, q, _ in AGREE_STATES]
+        lines += [f"v{name} {name}_s 0 {line(lv)}", f"xb{name} {name} {name}_s vddd 0 sg13g2_buf_1"]
+    lines += ["xdut vdd 0 ckp ckn rstb sclk range d7 d6 d5 d4 d3 d2 d1 d0 rot sgi sgq op on dill_phasor",
+              ".nodeset v(xdut.vb)=0.27 v(xdut.xbias.vbx)=0.27",
+              "xpa op on vddpa 0 pa_load", "xwop op 0 cparasitic c=20f", "xwon on 0 cparasitic c=20f"]
+    return ("* dill-phasor model: whole circuit at eight codes, words from bench sources through kit buffers\n"
+            + header + "\n".join(lines) + "\n.control\n"
+            + "save v(op) v(on) v(xdut.xlo.dip) v(xdut.xlo.din) v(sclk)\n"
+            + f"tran 1p {t_end}p 0 {TMAX_PS}p\n"
+            + "let vout = v(op) - v(on)\nlet vi = v(xdut.xlo.dip) - v(xdut.xlo.din)\n"
+            + "wrdata whole.dat vout vi v(sclk)\n.endc\n.end\n")
+
+
+def whole_phases(folder, supply):
+    """Each word's phase (read over the READ_S before the next capture; the last one's over the READ_S
+    ending WORD_PS after its capture), and each change's settling time and step."""
+    t, w = read_wrdata(folder / "whole.dat", ["vout", "vi", "sclk"])
+    falls = sclk_falls(t, w["sclk"], supply)
+    n = len(AGREE_STATES)
+    if len(falls) != n:
+        raise MeasureError(f"SCLK fell {len(falls)} times, expected {n}")
+    ends = list(falls[1:]) + [falls[-1] + WORD_PS * 1e-12]
+    ph = [phase(t, w["vout"], w["vi"], e - READ_S, e) for e in ends]
+    settle = []
+    for k in range(1, n):
+        times, lag = lags_in(t, w["vout"], w["vi"], ends[k - 1] - READ_S, ends[k])
+        s = settling(times, lag, falls[k], ph[k], before=ph[k - 1])
+        settle.append((s, float(wrap(ph[k] - ph[k - 1]))))
+    return ph, settle
+
+
+# ---------------------------------------------------------------- the model
+def write_params(path, weights, lo, h, quad, tau_s):
+    """The model's parameter file (model/phasor_model.sv reads it): bit weights, LO states, H, and in
+    unseeded runs the quad deck's LO and shares, the carrier deck's shares at a = 0.5 and the limiter."""
+    lines = ["# dill-phasor model parameters, written by tb/model.py from this run's block simulations"]
+    lines += [f"weight {k} {wk:.7f}" for k, wk in enumerate(weights)]
+    for (c, r, p), (rise, fall, edge) in sorted(lo.items()):
+        lines.append(f"lo {c} {r} {p} {rise:.5f} {fall:.5f} {edge * 1e12:.3f}")
+    lines += [f"h {k + 1} {v.real:.6g} {v.imag:.6g}" for k, v in enumerate(h)]
+    if quad is not None:
+        bench_lo, gains, carrier_shares, (tau_l, d0, d1, pref, _) = quad
+        for c, (rise, fall, edge) in bench_lo.items():
+            lines.append(f"bench_lo {c} {rise:.5f} {fall:.5f} {edge * 1e12:.3f}")
+        for c, points in gains.items():
+            lines += [f"gain {c} {a:.6f} {z.real:.6g} {z.imag:.6g}" for a, z in points]
+        for (c, r), points in sorted(carrier_shares.items()):
+            for a, z, (rise, fall, edge) in points:
+                lines.append(f"share {c} {r} {a:.6f} {z.real:.6g} {z.imag:.6g} {rise:.5f} {fall:.5f} {edge * 1e12:.3f}")
+        lines.append(f"limiter {tau_l * 1e12:.2f} {d0:.5f} {d1:.5f} {pref:.6f}")
+    if tau_s is not None:
+        lines.append(f"settle {tau_s * 1e12:.3f}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_curves(path):
+    """{(rot, cq, code): (a, phase, amp)} from the model's curves file."""
+    out = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        r, q, c, a, ph, amp = line.split()
+        out[(int(r), int(q), int(c))] = (float(a), float(ph), float(amp))
+    if len(out) != 2048:
+        raise MeasureError(f"{path}: {len(out)} static phases, expected 2048")
+    return out
+
+
+def read_table(path):
+    try:
+        rows = [tuple(int(x) for x in l.split()) for l in Path(path).read_text().splitlines() if l.strip()]
+    except ValueError:
+        raise MeasureError(f"{path}: an unparsed table line") from None
+    if any(len(r) != 4 for r in rows):
+        raise MeasureError(f"{path}: a table line without four fields")
+    return rows
+
+
+def read_words(path):
+    ph = {}
+    for line in Path(path).read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            w, p = line.split()
+            ph[int(w)] = float(p)
+    if sorted(ph) != list(range(1024)):
+        raise MeasureError(f"{path}: not the 1024 words")
+    return np.array([ph[w] for w in range(1024)])
+
+
+def model_table(folder, params):
+    """Run the model's curves, the LUT builder over them, and return (curves, table)."""
+    vvp = ROOT / "build" / "model" / "phasor_model.vvp"
+    lut = ROOT / "build" / "model" / "lut_build.vvp"
+    for f in (vvp, lut):
+        if not f.is_file():
+            raise RuntimeError(f"{f} is not built (make build)")
+    out = run_vvp([vvp, f"+params={params}", f"+curves={folder / 'curves.txt'}", f"+lut={folder / 'lut_curves.txt'}"],
+                  "curves")
+    print(out.strip(), file=sys.stderr)
+    out = run_vvp([lut, f"+curves={folder / 'lut_curves.txt'}", f"+out={folder / 'table.txt'}"], "lut_build")
+    print(out.strip(), file=sys.stderr)
+    return read_curves(folder / "curves.txt"), read_table(folder / "table.txt")
+
+
+def model_words(folder, params, evm):
+    vvp = ROOT / "build" / "model" / "phasor_model.vvp"
+    args = [vvp, f"+params={params}", f"+curves={folder / 'curves.txt'}", f"+table={folder / 'table.txt'}",
+            f"+words={folder / 'words.txt'}"] + (["+evm=1"] if evm else [])
+    out = run_vvp(args, "words")
+    figures = {}
+    for line in out.splitlines():
+        m = re.fullmatch(r"(\w+) = ([-+0-9.eE]+)", line.strip())
+        if m:
+            figures[m.group(1)] = float(m.group(2))
+    return read_words(folder / "words.txt"), figures
+
+
+def edge_step(words, table):
+    """The largest step within eight words of the four quadrant edges and the eight junctions."""
+    jl, jh = mf.junctions(table)
+    centres = [256 * q for q in range(4)] + [256 * q + j for q in range(4) for j in (jl, jh)]
+    return mf.worst_step(words, centres, span=8), (jl, jh)
+
+
+# ---------------------------------------------------------------- the block simulations
+def blocks(folder, header, seeded):
+    """Runs the block simulations and writes the model's parameters (without settling). Returns
+    (params path, weights, lo, h, quad terms or None, the carrier deck's windows and reads)."""
+    simulate(folder, "dc", dc_deck(header))
+    weights, ifs = bit_weights_of(folder)
+    print(f"ifs_ma = {ifs * 1e3:.5f}")
+    for k, wk in enumerate(weights):
+        print(f"bit_weight_{k} = {wk:.6f}")
+    windows = CARRIER_SHORT if seeded else CARRIER_FULL
+    simulate(folder, "carrier", carrier_deck(header, windows))
+    per, lo = carrier_windows(folder, windows, with_output=not seeded)
+    for (c, r, p), (rise, fall, edge) in sorted(lo.items()):
+        tag = f"{c.lower()}{'n' if p else 'p'}_{'rot' if r else 'dir'}"
+        print(f"lo_{tag}_rise_deg = {rise:.4f}")
+        print(f"lo_{tag}_duty_deg = {wrap(fall - rise - 180.0):.4f}")
+        print(f"lo_{tag}_edge_ps = {edge * 1e12:.2f}")
+    lo_hi = float(np.mean([d["levels"][0] for d in per]))
+    lo_lo = float(np.mean([d["levels"][1] for d in per]))
+    edge = float(np.mean([e for _, _, e in lo.values()]))
+    print(f"lo_high_v = {lo_hi:.4f}")
+    print(f"lo_low_v = {lo_lo:.4f}")
+    simulate(folder, "quad", quad_deck(header, lo_hi, lo_lo, edge, sweep=not seeded))
+    h = quad_h(folder)
+    for k, v in enumerate(h):
+        print(f"h{k + 1}_ohm = {abs(v):.4f}")
+        print(f"h{k + 1}_deg = {math.degrees(np.angle(v)):.3f}")
+    quad = None
+    if not seeded:
+        runs, bench_lo, gains = quad_sweep(folder)
+        limiter = mf.limiter_fit([r["x"] for r in runs.values()] + [d["x"] for d in per],
+                                 [r["out"] for r in runs.values()] + [d["out"] for d in per])
+        print(f"limiter_pole_ps = {limiter[0] * 1e12:.1f}")
+        print(f"limiter_ampm_deg_per_v = {limiter[2]:.3f}")
+        print(f"limiter_fit_rms_deg = {limiter[4]:.4f}")
+        quad = (bench_lo, gains, shares(windows, per), limiter)
+    params = folder / "params.txt"
+    write_params(params, weights, lo, h, quad, None)
+    return params, weights, lo, h, quad, (windows, per)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--corner", default="tt", help="by hand only; under signoff the corner is signoff's")
+    args = ap.parse_args(argv)
+    folder, header, supply = kit.command_bench("model", args.corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    seeded = seed not in ("", "0")
+    print(f"model_seeded = {1 if seeded else 0}")
+    params, weights, lo, h, quad, (windows, per) = blocks(folder, header, seeded)
+
+    tau = None
+    if not seeded:
+        simulate(folder, "whole", whole_deck(header))
+        ph, settle = whole_phases(folder, supply)
+        taus = []
+        for k, (s, step) in enumerate(settle, 1):
+            print(f"settle_word{k}_ns = {s * 1e9:.4f}")
+            if abs(step) > 1.0:
+                taus.append(mf.settle_tau(s, step))
+        tau = max(taus)
+        print(f"settle_tau_ps = {tau * 1e12:.2f}")
+        write_params(params, weights, lo, h, quad, tau)
+
+    curves, table = model_table(folder, params)
+    words, figs = model_words(folder, params, evm=not seeded)
+    (step, centre, word), (jl, jh) = edge_step(words, table)
+    print(f"junction_low_word = {jl}")
+    print(f"junction_high_word = {jh}")
+    print(f"edge_step_at_word = {word}")
+    if not seeded:
+        # how well the model reproduces the carrier deck it was fitted to (not a row)
+        worst, _, _ = mf.agreement([curves[(r, QUADRANT[(si, sq)], c)][1] for r, si, sq, c, _ in windows],
+                                   [d["out"] for d in per])
+        print(f"block_fit_deg = {worst:.4f}")
+        model_ph = [curves[s][1] for s in AGREE_STATES]
+        worst, off, res = mf.agreement(model_ph, ph)
+        for (r, q, c), m, wph, d in zip(AGREE_STATES, model_ph, ph, res):
+            tag = f"{'rot' if r else 'dir'}_q{q}_c{c}"
+            print(f"whole_{tag}_deg = {wph:.4f}")
+            print(f"model_{tag}_deg = {m:.4f}")
+            print(f"diff_{tag}_deg = {d:.4f}")
+        print(f"agree_offset_deg = {off:.4f}")
+        print(f"agree_deg = {worst:.4f}")
+        print(f"evm_pct = {figs['evm_pct']:.4f}")
+    print(f"edge_step_deg = {step:.4f}")
+    print(f"cpu_ngspice_s = {sum(v for k, v in CPU.items() if not k.startswith('vvp_')):.1f}")
+    print(f"cpu_vvp_s = {sum(v for k, v in CPU.items() if k.startswith('vvp_')):.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (MeasureError, RuntimeError, subprocess.CalledProcessError) as error:
+        print(f"model: no figure: {error}", file=sys.stderr)
+        sys.exit(1)
