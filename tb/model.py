@@ -83,7 +83,9 @@ CARRIER_CODE = 128
 FLIP, ROTATE = 3.4e-9, 3.6e-9
 CARRIER_FULL = [(0, 0, 0, 128, 5.0e-9), (0, 1, 0, 128, FLIP), (0, 1, 1, 128, FLIP), (0, 0, 1, 128, FLIP),
                 (1, 0, 1, 128, ROTATE), (1, 1, 1, 128, FLIP), (1, 1, 0, 128, FLIP), (1, 0, 0, 128, FLIP)]
-CARRIER_SHORT = [(0, 0, 0, 128, 5.0e-9), (1, 0, 0, 128, ROTATE), (1, 1, 1, 128, FLIP), (0, 1, 1, 128, ROTATE)]
+# (in the short deck the LO lines are read after a ROT change: the Q line still moved 0.103 degree
+# between the halves of a read ending 3.6 ns after one at tt, lo_gen's VBN copy; 4.2 ns there)
+CARRIER_SHORT = [(0, 0, 0, 128, 5.0e-9), (1, 0, 0, 128, 4.2e-9), (1, 1, 1, 128, FLIP), (0, 1, 1, 128, 4.2e-9)]
 
 # Quad deck: codes, each with the I LO in both polarities, each (code, polarity) a transient of
 # QUAD_TRUN from its own operating point, read over QUAD_READ; the I LO and the reference start at LO_TD.

@@ -685,3 +685,52 @@ their folders not kept.
   quad's C_L halved (frozen -147.06): -146.54 direct, -145.47 rotated. The first
   rebuild's record above ("6.0 fs/rtHz") is 6.0 as/rtHz: 14.7 nV/rtHz over 2.45 mV/ps; its -143.5
   dBc/Hz (single-sideband, the same as the noise bench's measure for a phase noise) stands.
+
+## Real-number model and its bench (tb/model.py, model/phasor_model.sv)
+
+All figures schematic, tt, by hand (python3 tb/model.py's functions, build/runs/model_tt) unless a
+line says otherwise.
+- **The quad + limiter bench alone did not carry lo_gen's rotated state.** First model: LO states
+  from lo_gen's lines (code 128, four select windows), the quad's gain and feedthrough against the
+  weight from a bench-LO quad + limiter deck. The model's theta_rot followed the LO lines (46.9
+  degrees) while the output's was 42.7 (block_agree 2.26 degrees at code 128: the direct states
+  +2.25, the rotated -2.25). The LO waveforms' shapes (a clipped switching function of each line's
+  own waveform) moved it by 0.3-1 degree only. Fix: the carrier deck (lo_gen's own LO, code 128,
+  every ROT and polarity) calibrates the bench's gain of each carrier and ROT by a complex factor
+  (I: x 0.915 at 10.6 degrees direct, x 0.946 at 6.9 rotated): block fit 0.28 degree at code 128.
+- **Code steps in one transient settle for nanoseconds.** A carrier deck that stepped the bench sinks'
+  code (1, 85, 170, 254) in one transient read halves 0.16 degree apart 3.5 ns after a step of 84
+  codes (the sinks, VB): the current's part is the quad deck's, each code a transient from its own
+  operating point, and the carrier deck keeps code 128. An I polarity flip at code 128 turns the
+  output by 90 degrees and still moved 0.19 degree in the read ending 2.6 ns after it: 3.4 ns after a
+  flip, 3.6 after a ROT change.
+- **The SCLK rising edge kicked the read.** Whole circuit at eight codes, 3.3 ns a word, SCLK rising
+  mid-period: word 5 read halves 0.17 degree apart; the phase after each capture showed 0.3-0.7
+  degree at 1.9 ns (the rising edge and the lines' change at sample_ff's inputs) decaying in about
+  1 ns. Fix: SCLK rises 0.5 ns after each capture, the lines change 0.1 ns later: every window passed
+  (settling to 1 degree 0.99-1.29 ns after the capture, 307 CPU-s for 28.6 ns).
+- **The feedthrough at a = 0 is not the feedthrough in use.** The quad deck's I share at code 0 (the
+  I pair without current) is 15 % of the full-scale fundamental and lies along the Q carrier (its
+  source node floats and follows the LO). Taken as the feedthrough at every weight, the model's
+  phase per code near a = 0.5 is about 12 % below the whole circuit's, and the agreement at codes
+  89 and 166 reads 2.05 degrees (direct +2.0, rotated -2.05 after one offset); the intercept of a
+  quadratic through the points with current gave 2.20, no feedthrough 1.41. **Not fixed**: the
+  model_agreement row (0.5 degree) is missed at tt. What is known: the model reproduces the quad
+  deck at its five codes and the carrier deck at code 128 (0.28 degree), and misses the whole
+  circuit at a = 0.35 and 0.65 by a split between the direct and the rotated states; the LO lines
+  move with the output's phase (the Q line by -5.3 degrees when the I carrier's polarity turns the
+  output by 90 degrees at ROT 1), so the LO states read at code 128 are not those at other codes.
+  Next: the gain against the weight with lo_gen's LO (each code a transient of its own, about 5 ns
+  each with the divider's start) in place of the bench LO, and the LO states at the codes used.
+- **signoff sim signoff/dill_phasor.toml model --corner tt --samples 2 -j 2** (commit after 66644d3,
+  schematic): unseeded agree_deg 2.147 (row missed), evm_pct 0.053, edge_step_deg 0.656 (nominal
+  table), 391.8 CPU-s of ngspice (whole circuit 325.6, carrier 43.4, quad 17.8, DC 5.0) and 15.7 of
+  Icarus; sample 1 edge_step_deg 7.41 (26.7 + 5.8 CPU-s); sample 2 gave no figure: its short carrier
+  deck read the Q LO line after a ROT change over a window still moving (halves 0.106 degree apart,
+  3.6 ns after the change; lo_gen's VBN copy). Fix: 4.2 ns after each ROT change in the short deck
+  (not rerun). Sample 1's LO lines show duty terms of +1.9 to +2.5 degrees direct and +5.4 to +6.1
+  rotated, all of one sign (the unseeded deck: within 0.11), and its model breaks the quadrant
+  symmetry by about 5 degrees at the lower junction (rotated carrier quadrant 3 against 0 less 90):
+  junction steps of 3.2-7.4 degrees in every quadrant. Whether those duty terms are the sample's
+  mismatch or the short deck's reading is not settled (the unseeded short deck did not pass its
+  halves check to compare).
