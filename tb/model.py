@@ -8,21 +8,22 @@ or shared between runs):
    weight in mean units (phasor/post.py bit_currents, bit_weights).
 2. Carrier states (carrier_deck): bias, lo_gen, quad, limiter and the PA driver's input, the DAC
    replaced by bench sinks of dac_array's unit sizes (m = 2^k, gates at bias's VSW), as in the
-   junction bench; lo_gen's selects from the kit's buffers. Four windows (ROT, SGI, SGQ) = 000, 100,
-   111, 011 at code 128 show every LO state (I and Q, direct and rotated, each polarity) on the LO
-   lines: the lags of their rising and falling differential crossings against the divider's I
-   output and their 10-90 % edge (phasor/model_fit.py lo_state), which give the model each state's
-   duty, delay and theta_rot. Unseeded runs also read the output phase in each window and compare
-   it with the model's (block_agree_deg, a check of the model's parts on the block, not a row).
-3. Quad + limiter (quad_deck): the same bench sinks, the LO from bench pulses at lo_gen's measured
-   levels and edge through 50 ohm of rppd a line, a reference pulse at the I LO's timing. An .ac of
-   the frozen circuit (a differential test current at the quad's load nodes, 2.5 to 17.5 GHz) gives
-   H at the carrier's harmonics 1..7 (the two poles with the limiter's input). Unseeded runs add one
-   transient at each of codes 0, 64, 128, 192, 255 with the I LO in each polarity (10 runs): the
-   fundamental of XP - XN in the two polarities separates each carrier's share (model_fit separate),
-   the codes 0 and 255 give each carrier's feedthrough, the others its share against its weight;
-   the limiter's delay from XP - XN's zero crossing to OP - ON's against XP - XN's amplitude gives
-   the AM-to-PM (model_fit ampm_fit).
+   junction bench; lo_gen's selects from the kit's buffers; code 128 throughout. Every window shows
+   lo_gen's LO lines: the lags of their rising and falling differential crossings against the
+   divider's I output and their 10-90 % edge (phasor/model_fit.py lo_state) give the model each LO
+   state's duty, delay and theta_rot. Unseeded runs: all eight (ROT, SGI, SGQ) (CARRIER_FULL); the
+   pairs that differ in SGI alone give each carrier's share of XP - XN's fundamental in each ROT
+   (the calibration of the quad deck's gain on lo_gen's own LO), and the output against XP - XN's
+   harmonics joins the limiter's fit. Seeded runs: four windows (CARRIER_SHORT), the LO states only.
+3. Quad + limiter (quad_deck): the bench sinks, the LO from bench pulses at lo_gen's measured levels
+   and edge through 50 ohm of rppd a line, a reference pulse at the I LO's timing. An .ac of the
+   frozen circuit (a differential test current at the quad's load nodes, 2.5 to 17.5 GHz) gives H
+   at the carrier's harmonics 1..7 (the two poles with the limiter's input), in every run. Unseeded
+   runs add one transient at each of codes 0, 64, 128, 192, 255 with the I LO in each polarity (10
+   runs, each from its own operating point): the two polarities separate each carrier's share
+   (model_fit separate), code 0 and 255 give each carrier's feedthrough, the others its gain against
+   its weight; with the carrier deck's windows they give the limiter's pole and AM-to-PM
+   (model_fit limiter_fit).
 4. Unseeded only: ONE whole-circuit transient (whole_deck: the top with the kit's buffers on every
    digital input, words from bench sources, as tb/noise.py feeds them) at eight codes, one in each
    segment at a = 89/255 or 166/255, in the order of rising phase, each held WORD_PS and read over
@@ -38,7 +39,8 @@ through that table. Prints:
   quadrant), the model's words (phasor/model_fit.py worst_step). Seeded runs (mismatch samples) take
   their own bit currents and LO states, and the neutral quad terms (the model's header says which).
 - agree_deg (unseeded): the largest difference between the whole circuit's eight phases and the
-  model's, after one common offset (model_fit agreement).
+  model's, after one common offset (model_fit agreement); block_fit_deg, the same against the
+  carrier deck the model was fitted to (a check of the fit, not a row).
 - evm_pct (unseeded): the model's EVM (model/phasor_model.sv).
 - cpu_<deck>_s for each simulation (user + system of its process) and cpu_ngspice_s, their sum.
 Exits non-zero on any failed simulation or check.
