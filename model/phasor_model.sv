@@ -12,8 +12,13 @@
 //    bit currents in mean units, from the DC bench); the I carrier's weight a = I_C / (I_C + I_S),
 //    the Q carrier's 1 - a.
 // 2. LO. Carrier quadrant q sets (SGI, SGQ) = (0,0) (1,0) (1,1) (0,1); each carrier's LO in state
-//    (ROT, its polarity) rises through zero at theta_r and falls at theta_f (lo_gen's lines, measured
-//    against the divider's I output), so its duty, its delay and theta_rot are those lo_gen makes.
+//    (ROT, quadrant) rises through zero at theta_r and falls at theta_f (lo_gen's lines as loaded by
+//    the quad, measured against the divider's I output), so its duty, its delay and theta_rot are
+//    those lo_gen makes. The quad pulls the lines: each switch's gate-drain capacitance feeds the
+//    drain signal back into lo_gen's 216-ohm driver, so a line lags more where the output leads its
+//    carrier (quadrants 1 and 3 for I, 0 and 2 for Q: about 5 degrees between the two at tt) and
+//    moves with the weight; the state is read in each quadrant and is affine in the I weight a
+//    between the weights it was read at (lo_at).
 //    The quad pair steers its current over the middle of the LO edge: a trapezoid s(theta) of +-1 with
 //    transitions t_sw = K_SW x the LO's 10-90 % time, whose harmonics are
 //      c_h = sinc(h pi t_sw / T) (exp(-j h theta_r) - exp(-j h theta_f)) / (j pi h),  h = 1..7,
@@ -26,9 +31,9 @@
 //    levels and edge, bench sinks at codes 0, 64, 128, 192, 255, each with the I LO in both
 //    polarities: the pairs separate the carriers' shares S_k(a) of the fundamental):
 //      u = S_k(a) / (2j c1_bench,k) = a G_k(a) exp(-j phi_k(a)) H_1 + kappa_k,
-//    kappa_k (4.) from the share at a = 0. The carrier deck (lo_gen's own LO, code 128, every ROT
-//    and polarity) calibrates G_k of each ROT: its share there over the quad deck's, a complex factor
-//    (how lo_gen's LO, not the bench's, drives the pair: its edges and common mode).
+//    kappa_k (4.) from the share at a = 0. The carrier deck (lo_gen's own LO, every ROT and quadrant
+//    at two codes) calibrates G_k of each ROT by a complex factor, affine in a between the two
+//    (calibrate: how lo_gen's LO, not the bench's, drives the pair).
 // 4. Feedthrough. Each switch pair couples its LO to the output whatever its current: a fundamental
 //    F_k = kappa_k 2j c_1(LO state of k).
 // 5. Limiter. x(theta) = sum_h 2 Re{(X_Ih + X_Qh) exp(j h theta)} + Im{(F_I + F_Q) exp(j theta)} is
@@ -70,8 +75,10 @@ module phasor_model;
   localparam int  NPT = 8;             // most bench points per carrier
 
   real    w[8];
-  real    lo_r[2][2][2], lo_f[2][2][2], lo_e[2][2][2];  // [carrier I=0 Q=1][ROT][polarity]
-  bit     lo_ok[2][2][2];
+  // lo_gen's LO states [carrier I=0 Q=1][ROT][carrier quadrant][point], each at the I weight lo_a
+  localparam int NLO = 4;              // most weights an LO state is read at
+  real    lo_a[2][2][4][NLO], lo_r[2][2][4][NLO], lo_f[2][2][4][NLO], lo_e[2][2][4][NLO];
+  integer nlo[2][2][4];
   real    h_re[8], h_im[8];
   bit     h_ok[8];
   // the quad deck: its LO (polarity 0) and each carrier's shares [carrier][point]: weight a, S (V)
@@ -79,9 +86,11 @@ module phasor_model;
   bit     blo_ok[2];
   real    pa[2][NPT], pre[2][NPT], pim[2][NPT];
   integer np[2];
-  // the carrier deck's shares per carrier and ROT (up to NPT), with the LO state each had
-  real    ca[2][2][NPT], cre[2][2][NPT], cim[2][2][NPT], clr[2][2][NPT], clf[2][2][NPT], cle[2][2][NPT];
-  integer nc[2][2];
+  // the carrier deck's windows: ROT, carrier quadrant, I weight, XP - XN's fundamental (sine basis)
+  localparam int NWIN = 32;
+  integer wr[NWIN], wq[NWIN];
+  real    wa[NWIN], wre[NWIN * 8], wim[NWIN * 8];     // X_h (coefficients of exp(j h theta)), h = 1, 3, 5, 7
+  integer nwin;
   real    am_tau, am_d0, am_d1, am_pref;
   bit     am_ok;
   real    tau_ps;
@@ -89,7 +98,9 @@ module phasor_model;
   // derived
   real    g_mag[2][NPT], g_ph[2][NPT];                   // |G|, phi (rad) at pa (points 1..)
   real    kap_re[2], kap_im[2];                          // feedthrough per carrier
-  real    cal_mag[2][2], cal_ph[2][2];                   // calibration per carrier and ROT
+  // calibration per carrier and ROT at the carrier deck's I weights cal_a (points 0 .. ncal - 1)
+  real    cal_a[2][2][NLO], cal_mag[2][2][NLO * 8], cal_ph[2][2][NLO * 8];   // [..][harmonic h]
+  integer ncal[2][2];
   bit     have_shares;
   real    curve_ph[2][4][256], curve_amp[2][4][256], curve_a[2][4][256];
 
@@ -120,21 +131,71 @@ module phasor_model;
     im = -s * dr / (PI * h);
   endtask
 
-  // G(a) exp(-j phi(a)) of carrier k with ROT r: the quad deck's, linear in a between its points
-  // (1 .. n-1), held beyond them, times the carrier deck's calibration of that carrier and ROT;
-  // neutral (1, 0) without them.
-  task automatic gain_of(input integer k, input integer r, input real a, output real mag, output real ph);
-    integer i, n;
+  // Points x_0 < x_1 < .. < x_{n-1} (n <= NLO, in xs[0..3]): the segment i and fraction u of x in
+  // it, so that y = y_i + u (y_{i+1} - y_i) is the polyline through the points, its end segments
+  // extended (affine beyond them); n = 1: i = 0, u = 0 (the one value).
+  task automatic segment(input integer n, input real x0, input real x1, input real x2, input real x3,
+                         input real x, output integer i, output real u);
+    real xs[4];
+    xs[0] = x0; xs[1] = x1; xs[2] = x2; xs[3] = x3;
+    i = 0;
+    u = 0.0;
+    if (n < 2) return;
+    while (i < n - 2 && x > xs[i + 1]) i++;
+    u = (x - xs[i]) / (xs[i + 1] - xs[i]);
+  endtask
+
+  // lo_gen's LO state of carrier k in ROT r and carrier quadrant q at the I weight a: its rise and
+  // fall lags (degrees) and 10-90 % edge (ps), affine in a between the weights it was read at (the
+  // quad's drain signal, which pulls the line through the switches' gate-drain capacitance, is
+  // affine in a).
+  task automatic lo_at(input integer k, input integer r, input integer q, input real a,
+                       output real rise, output real fall, output real edg);
+    integer i;
     real u;
+    segment(nlo[k][r][q], lo_a[k][r][q][0], lo_a[k][r][q][1], lo_a[k][r][q][2], lo_a[k][r][q][3], a, i, u);
+    if (nlo[k][r][q] < 2) begin
+      rise = lo_r[k][r][q][0];
+      fall = lo_f[k][r][q][0];
+      edg = lo_e[k][r][q][0];
+      return;
+    end
+    rise = lo_r[k][r][q][i] + u * wrap(lo_r[k][r][q][i + 1] - lo_r[k][r][q][i]);
+    fall = lo_f[k][r][q][i] + u * wrap(lo_f[k][r][q][i + 1] - lo_f[k][r][q][i]);
+    edg = lo_e[k][r][q][i] + u * (lo_e[k][r][q][i + 1] - lo_e[k][r][q][i]);
+  endtask
+
+  // The response of carrier k (weight ak) with ROT r at harmonic h and the I weight ai, as a
+  // magnitude and a lag (rad): the quad deck's |G| and h phi (G and phi linear in ak between its
+  // points 1 .. n-1, held beyond them), times the carrier deck's calibration of that carrier, ROT
+  // and harmonic (odd h), affine in ai between the carrier deck's weights; neutral (1, 0) without them.
+  task automatic gain_of(input integer k, input integer r, input integer h, input real ak, input real ai,
+                         output real mag, output real ph);
+    integer i;
+    real u, cm, cp;
     if (!have_shares) begin
       mag = 1.0;
       ph = 0.0;
       return;
     end
-    bench_gain(k, a, mag, ph);
-    mag = mag * cal_mag[k][r];
-    ph = ph + cal_ph[k][r];
+    bench_gain(k, ak, mag, ph);
+    ph = h * ph;
+    if (h % 2 == 0) return;
+    segment(ncal[k][r], cal_a[k][r][0], cal_a[k][r][1], cal_a[k][r][2], cal_a[k][r][3], ai, i, u);
+    if (ncal[k][r] < 2) begin
+      cm = cal_mag[k][r][(0) * 8 + h];
+      cp = cal_ph[k][r][(0) * 8 + h];
+    end else begin
+      cm = cal_mag[k][r][(i) * 8 + h] + u * (cal_mag[k][r][(i + 1) * 8 + h] - cal_mag[k][r][(i) * 8 + h]);
+      cp = cal_ph[k][r][(i) * 8 + h] + u * wrap_rad(cal_ph[k][r][(i + 1) * 8 + h] - cal_ph[k][r][(i) * 8 + h]);
+    end
+    mag = mag * cm;
+    ph = ph + cp;
   endtask
+
+  function automatic real wrap_rad(input real x);  // radians into (-pi, pi]
+    return x - 2.0 * PI * $floor((x + PI) / (2.0 * PI));
+  endfunction
 
   task automatic bench_gain(input integer k, input real a, output real mag, output real ph);
     integer i, n;
@@ -191,9 +252,9 @@ module phasor_model;
   // The static phase (lag, degrees) and |P| of a carrier state and code.
   task automatic static_phase(input integer rot, input integer q, input integer code,
                               output real lag, output real amp, output real a_i);
-    real ic, is_, ak, mag, ph, cr, ci, hr, hi, tr, ti, c1r, c1i;
+    real ic, is_, ak, mag, ph, cr, ci, hr, hi, tr, ti, c1r, c1i, lr, lf, le;
     real x0, x1, lo, hi_t, mid, xm, den_l;
-    integer pk, k, h, n_up, i;
+    integer k, h, n_up, i;
     hi_t = 0.0;
     ic = 0.0;
     is_ = 0.0;
@@ -207,20 +268,20 @@ module phasor_model;
     fi = 0.0;
     for (k = 0; k < 2; k++) begin
       ak = k ? 1.0 - a_i : a_i;                  // the I carrier takes a, the Q carrier 1 - a
-      pk = k ? (q >> 1) & 1 : ((q >> 1) ^ q) & 1;  // SGQ = q[1], SGI = q[1] ^ q[0]
-      gain_of(k, rot, ak, mag, ph);
+      lo_at(k, rot, q, a_i, lr, lf, le);
       for (h = 1; h <= NH; h++) begin
-        lo_harm(h, lo_r[k][rot][pk], lo_f[k][rot][pk], lo_e[k][rot][pk], cr, ci);
-        // c_h exp(-j h phi) H_h
-        tr = cr * $cos(h * ph) + ci * $sin(h * ph);
-        ti = ci * $cos(h * ph) - cr * $sin(h * ph);
+        gain_of(k, rot, h, ak, a_i, mag, ph);
+        lo_harm(h, lr, lf, le, cr, ci);
+        // c_h |G_h| exp(-j phi_h) H_h
+        tr = cr * $cos(ph) + ci * $sin(ph);
+        ti = ci * $cos(ph) - cr * $sin(ph);
         hr = tr * h_re[h] - ti * h_im[h];
         hi = tr * h_im[h] + ti * h_re[h];
         xr[h] += ak * mag * hr;
         xi[h] += ak * mag * hi;
       end
       if (have_shares) begin  // F_k = kappa_k 2j c_1
-        lo_harm(1, lo_r[k][rot][pk], lo_f[k][rot][pk], lo_e[k][rot][pk], c1r, c1i);
+        lo_harm(1, lr, lf, le, c1r, c1i);
         fr += kap_re[k] * (-2.0 * c1i) - kap_im[k] * (2.0 * c1r);
         fi += kap_re[k] * (2.0 * c1r) + kap_im[k] * (-2.0 * c1i);
       end
@@ -278,15 +339,16 @@ module phasor_model;
 
   // ---- parameters ----
   task automatic read_params(input string path);
-    integer fd, n, lineno, k, r, p, h;
+    integer fd, n, lineno, k, r, p, h, q;
     string line, key, cs;
-    real v1, v2, v3, v4, v5, v6;
+    real v1, v2, v3, v4, v5, v6, x1r, x1i, x3r, x3i, x5r, x5i, x7r, x7i;
     fd = $fopen(path, "r");
     if (fd == 0) fail({"cannot open ", path});
     for (k = 0; k < 8; k++) w[k] = -1.0;
     np[0] = 0;
     np[1] = 0;
-    for (k = 0; k < 2; k++) for (r = 0; r < 2; r++) nc[k][r] = 0;
+    for (k = 0; k < 2; k++) for (r = 0; r < 2; r++) for (q = 0; q < 4; q++) nlo[k][r][q] = 0;
+    nwin = 0;
     lineno = 0;
     while (!$feof(fd)) begin
       line = "";
@@ -298,13 +360,19 @@ module phasor_model;
         if ($sscanf(line, "%s %d %f", key, k, v1) != 3 || k < 0 || k > 7) fail($sformatf("%s:%0d: unparsed: %s", path, lineno, line));
         w[k] = v1;
       end else if (key == "lo") begin
-        if ($sscanf(line, "%s %s %d %d %f %f %f", key, cs, r, p, v1, v2, v3) != 7 || (cs != "I" && cs != "Q") || r < 0 || r > 1 || p < 0 || p > 1)
+        // (the fields first, then their checks: Icarus may read r and q in the condition before $sscanf sets them)
+        n = $sscanf(line, "%s %s %d %d %f %f %f %f", key, cs, r, q, v4, v1, v2, v3);
+        if (n != 8 || (cs != "I" && cs != "Q") || r < 0 || r > 1 || q < 0 || q > 3)
           fail($sformatf("%s:%0d: unparsed: %s", path, lineno, line));
         k = (cs == "Q");
-        lo_r[k][r][p] = v1;
-        lo_f[k][r][p] = v2;
-        lo_e[k][r][p] = v3;
-        lo_ok[k][r][p] = 1;
+        p = nlo[k][r][q];
+        if (p >= NLO) fail($sformatf("%s:%0d: more than %0d LO states of one carrier, ROT and quadrant", path, lineno, NLO));
+        if (p > 0 && v4 <= lo_a[k][r][q][p - 1]) fail($sformatf("%s:%0d: LO states must rise in a", path, lineno));
+        lo_a[k][r][q][p] = v4;
+        lo_r[k][r][q][p] = v1;
+        lo_f[k][r][q][p] = v2;
+        lo_e[k][r][q][p] = v3;
+        nlo[k][r][q]++;
       end else if (key == "h") begin
         if ($sscanf(line, "%s %d %f %f", key, h, v1, v2) != 4 || h < 1 || h > NH) fail($sformatf("%s:%0d: unparsed: %s", path, lineno, line));
         h_re[h] = v1;
@@ -327,18 +395,19 @@ module phasor_model;
         pim[k][np[k]] = v3;
         np[k]++;
         have_shares = 1;
-      end else if (key == "share") begin
-        if ($sscanf(line, "%s %s %d %f %f %f %f %f %f", key, cs, r, v1, v2, v3, v4, v5, v6) != 9 || (cs != "I" && cs != "Q") || r < 0 || r > 1)
+      end else if (key == "window") begin
+        n = $sscanf(line, "%s %d %d %f %f %f %f %f %f %f %f %f", key, r, q, v1, x1r, x1i, x3r, x3i, x5r, x5i, x7r, x7i);
+        if (n != 12 || r < 0 || r > 1 || q < 0 || q > 3)
           fail($sformatf("%s:%0d: unparsed: %s", path, lineno, line));
-        k = (cs == "Q");
-        if (nc[k][r] >= NPT) fail("too many carrier-deck shares");
-        ca[k][r][nc[k][r]] = v1;
-        cre[k][r][nc[k][r]] = v2;
-        cim[k][r][nc[k][r]] = v3;
-        clr[k][r][nc[k][r]] = v4;
-        clf[k][r][nc[k][r]] = v5;
-        cle[k][r][nc[k][r]] = v6;
-        nc[k][r]++;
+        if (nwin >= NWIN) fail("too many carrier-deck windows");
+        wr[nwin] = r;
+        wq[nwin] = q;
+        wa[nwin] = v1;
+        wre[nwin * 8 + 1] = x1r; wim[nwin * 8 + 1] = x1i;
+        wre[nwin * 8 + 3] = x3r; wim[nwin * 8 + 3] = x3i;
+        wre[nwin * 8 + 5] = x5r; wim[nwin * 8 + 5] = x5i;
+        wre[nwin * 8 + 7] = x7r; wim[nwin * 8 + 7] = x7i;
+        nwin++;
       end else if (key == "limiter") begin
         if ($sscanf(line, "%s %f %f %f %f", key, v4, v1, v2, v3) != 5 || v4 < 0.0) fail($sformatf("%s:%0d: unparsed: %s", path, lineno, line));
         am_tau = v4;
@@ -355,25 +424,29 @@ module phasor_model;
     end
     $fclose(fd);
     for (k = 0; k < 8; k++) if (w[k] <= 0.0) fail($sformatf("no weight for bit %0d", k));
-    for (k = 0; k < 2; k++) for (r = 0; r < 2; r++) for (p = 0; p < 2; p++)
-      if (!lo_ok[k][r][p]) fail($sformatf("no LO state for carrier %0d ROT %0d polarity %0d", k, r, p));
+    for (k = 0; k < 2; k++) for (r = 0; r < 2; r++) for (q = 0; q < 4; q++)
+      if (nlo[k][r][q] == 0) fail($sformatf("no LO state for carrier %0d ROT %0d quadrant %0d", k, r, q));
     for (h = 1; h <= NH; h++) if (!h_ok[h]) fail($sformatf("no H for harmonic %0d", h));
     // the quad and carrier decks' terms come as a set
     if (have_shares)
       for (k = 0; k < 2; k++) begin
         if (np[k] < 3 || !blo_ok[k]) fail($sformatf("carrier %0d has %0d gain points or no bench LO: need 3 and it", k, np[k]));
         if (pa[k][0] > 0.01) fail("the first gain point of a carrier must be its feedthrough (a near 0)");
-        for (r = 0; r < 2; r++) if (nc[k][r] == 0) fail($sformatf("no carrier-deck share for carrier %0d ROT %0d", k, r));
       end
     if (have_shares != am_ok) fail("the shares and the limiter come together");
+    if (have_shares && nwin < 8) fail($sformatf("%0d carrier-deck windows: the calibration needs the four quadrants in each ROT", nwin));
   endtask
 
   // Quad deck, carrier k (its bench LO's c_1), shares S_i at weights a_i, the first at a = 0:
   //   u_i = S_i / (2j c_1) = a_i G(a_i) exp(-j phi(a_i)) H_1 + kappa,
   // kappa (the feedthrough) from the first two points (the first with G taken as the second's),
   // G(a_i) exp(-j phi(a_i)) = (u_i - kappa) / (a_i H_1).
-  // Carrier deck, carrier k in ROT r, its share S at weight a with lo_gen's LO state of that window:
-  //   calibration = (S / (2j c_1) - kappa) / (a G(a) exp(-j phi(a)) H_1).
+  // Carrier deck (lo_gen's own LO): in ROT r at the I weight a the four carrier quadrants' windows
+  // give four fundamentals P_q = 2j c_1(LO_I,q) u_I + 2j c_1(LO_Q,q) u_Q, each carrier's LO state
+  // that of its quadrant (lo_at); u_I and u_Q by least squares (the four quadrants differ in the
+  // carriers' polarities and in how each line is pulled), and each carrier's calibration
+  //   cal_k(r, a) = (u_k - kappa_k) / (a_k G_k(a_k) exp(-j phi_k(a_k)) H_1)
+  // (how lo_gen's LO, not the bench's, drives the pair), affine in a between the deck's weights.
   task automatic to_u(input real sr, input real si, input real rise, input real fall, input real edg,
                       output real ur, output real ui);
     real cr, ci, den;
@@ -384,6 +457,90 @@ module phasor_model;
   endtask
 
   real    ur[NPT], ui[NPT];
+
+  // The calibration of both carriers in ROT r at the I weight a, from the carrier deck's windows
+  // there, at each odd harmonic h: X_h(q) = c_h(LO_I,q) V_hI + c_h(LO_Q,q) V_hQ over the four
+  // quadrants by least squares, and cal_hk = (V_hk - kappa_k [h = 1]) / (a_k G_k exp(-j h phi_k) H_h).
+  task automatic calibrate(input integer r, input real a);
+    integer i, k, seen, n, h;
+    real lr, lf, le, ar[2], ai[2], m00, m11, m01r, m01i, b0r, b0i, b1r, b1i, det;
+    real u0r, u0i, u1r, u1i, vr, vi, mag, ph, gr, gi, d, ak, rr, ri, worst, pm;
+    for (h = 1; h <= NH; h = h + 2) begin
+      m00 = 0; m11 = 0; m01r = 0; m01i = 0; b0r = 0; b0i = 0; b1r = 0; b1i = 0;
+      seen = 0;
+      pm = 0;
+      for (i = 0; i < nwin; i++) begin
+        if (wr[i] == r && wa[i] <= a + 1e-9 && wa[i] >= a - 1e-9) begin
+        seen |= 1 << wq[i];
+        for (k = 0; k < 2; k++) begin   // A_k = c_h of carrier k's LO in this quadrant
+          lo_at(k, r, wq[i], a, lr, lf, le);
+          lo_harm(h, lr, lf, le, gr, gi);   // (an automatic array element as an output crashes Icarus)
+          ar[k] = gr;
+          ai[k] = gi;
+        end
+        // normal equations: M = A^H A, b = A^H X_h
+        m00 += ar[0] * ar[0] + ai[0] * ai[0];
+        m11 += ar[1] * ar[1] + ai[1] * ai[1];
+        m01r += ar[0] * ar[1] + ai[0] * ai[1];   // conj(A_0) A_1
+        m01i += ar[0] * ai[1] - ai[0] * ar[1];
+        b0r += ar[0] * wre[i * 8 + h] + ai[0] * wim[i * 8 + h];
+        b0i += ar[0] * wim[i * 8 + h] - ai[0] * wre[i * 8 + h];
+        b1r += ar[1] * wre[i * 8 + h] + ai[1] * wim[i * 8 + h];
+        b1i += ar[1] * wim[i * 8 + h] - ai[1] * wre[i * 8 + h];
+        pm += $sqrt(wre[i * 8 + h] * wre[i * 8 + h] + wim[i * 8 + h] * wim[i * 8 + h]);
+        end
+      end
+      if (seen != 15) fail($sformatf("ROT %0d a = %0.4f: the carrier deck did not run all four quadrants", r, a));
+      // [m00 m01; conj(m01) m11] V = b
+      det = m00 * m11 - (m01r * m01r + m01i * m01i);
+      if (det <= 1e-9 * m00 * m11) fail("the carrier deck's quadrants do not separate the carriers");
+      u0r = (m11 * b0r - (m01r * b1r - m01i * b1i)) / det;
+      u0i = (m11 * b0i - (m01r * b1i + m01i * b1r)) / det;
+      u1r = (m00 * b1r - (m01r * b0r + m01i * b0i)) / det;
+      u1i = (m00 * b1i - (m01r * b0i - m01i * b0r)) / det;
+      // the fit's worst residual over the quadrants, against the mean |X_h|
+      worst = 0;
+      n = 0;
+      for (i = 0; i < nwin; i++) begin
+        if (wr[i] == r && wa[i] <= a + 1e-9 && wa[i] >= a - 1e-9) begin
+        rr = wre[i * 8 + h];
+        ri = wim[i * 8 + h];
+        for (k = 0; k < 2; k++) begin
+          lo_at(k, r, wq[i], a, lr, lf, le);
+          lo_harm(h, lr, lf, le, gr, gi);
+          vr = k ? u1r : u0r;
+          vi = k ? u1i : u0i;
+          rr -= gr * vr - gi * vi;
+          ri -= gr * vi + gi * vr;
+        end
+        d = $sqrt(rr * rr + ri * ri);
+        if (d > worst) worst = d;
+        n++;
+        end
+      end
+      $display("phasor_model: ROT %0d a = %0.4f h = %0d: the two carriers fit the %0d quadrant windows within %0.3f %% of |X_h|",
+               r, a, h, n, 100.0 * worst * n / pm);
+      for (k = 0; k < 2; k++) begin
+        ak = k ? 1.0 - a : a;
+        vr = (k ? u1r : u0r) - (h == 1 ? kap_re[k] : 0.0);
+        vi = (k ? u1i : u0i) - (h == 1 ? kap_im[k] : 0.0);
+        bench_gain(k, ak, mag, ph);
+        gr = ak * mag * ($cos(h * ph) * h_re[h] + $sin(h * ph) * h_im[h]);   // a G exp(-j h phi) H_h
+        gi = ak * mag * ($cos(h * ph) * h_im[h] - $sin(h * ph) * h_re[h]);
+        d = gr * gr + gi * gi;
+        rr = (vr * gr + vi * gi) / d;
+        ri = (vi * gr - vr * gi) / d;
+        cal_mag[k][r][ncal[k][r] * 8 + h] = $sqrt(rr * rr + ri * ri);
+        cal_ph[k][r][ncal[k][r] * 8 + h] = -$atan2(ri, rr);
+        $display("phasor_model: carrier %s ROT %0d a = %0.4f h = %0d: calibration on lo_gen's LO x %0.4f, %0.3f deg",
+                 k ? "Q" : "I", r, a, h, cal_mag[k][r][ncal[k][r] * 8 + h], cal_ph[k][r][ncal[k][r] * 8 + h] * 180.0 / PI);
+      end
+    end
+    for (k = 0; k < 2; k++) begin
+      cal_a[k][r][ncal[k][r]] = a;
+      ncal[k][r]++;
+    end
+  endtask
 
   task automatic derive;
     integer k, r, i;
@@ -416,28 +573,22 @@ module phasor_model;
           fail("a carrier's phase against its LO is beyond 60 degrees: a sign or a reference is wrong");
       end
       $display("phasor_model: carrier %s feedthrough kappa = %0.4g %+0.4gj V", k ? "Q" : "I", kap_re[k], kap_im[k]);
-      for (r = 0; r < 2; r++) begin
-        // the mean of the factors of this carrier's and ROT's shares
-        nr = 0.0;
-        ni = 0.0;
-        for (i = 0; i < nc[k][r]; i++) begin
-          to_u(cre[k][r][i], cim[k][r][i], clr[k][r][i], clf[k][r][i], cle[k][r][i], vr, vi);
-          vr -= kap_re[k];
-          vi -= kap_im[k];
-          bench_gain(k, ca[k][r][i], mag, ph);
-          // the model's a G exp(-j phi) H_1
-          cr = ca[k][r][i] * mag * ($cos(ph) * h_re[1] + $sin(ph) * h_im[1]);
-          ci = ca[k][r][i] * mag * ($cos(ph) * h_im[1] - $sin(ph) * h_re[1]);
-          d = cr * cr + ci * ci;
-          nr += (vr * cr + vi * ci) / d / nc[k][r];
-          ni += (vi * cr - vr * ci) / d / nc[k][r];
-        end
-        cal_mag[k][r] = $sqrt(nr * nr + ni * ni);
-        cal_ph[k][r] = -$atan2(ni, nr);
-        $display("phasor_model: carrier %s ROT %0d calibration on lo_gen's LO: x %0.4f, %0.3f deg", k ? "Q" : "I", r,
-                 cal_mag[k][r], cal_ph[k][r] * 180.0 / PI);
-      end
     end
+    for (r = 0; r < 2; r++) begin
+      ncal[0][r] = 0;
+      ncal[1][r] = 0;
+    end
+    for (i = 0; i < nwin; i++) begin
+      // each (ROT, weight) once, at its first window; the weights of a ROT in rising order
+      r = wr[i];
+      if (ncal[0][r] > 0 && wa[i] <= cal_a[0][r][ncal[0][r] - 1] + 1e-9) begin
+        if (wa[i] < cal_a[0][r][ncal[0][r] - 1] - 1e-9) fail("carrier-deck windows must come in rising weight in each ROT");
+        continue;
+      end
+      if (ncal[0][r] >= NLO) fail("too many carrier-deck weights in one ROT");
+      calibrate(r, wa[i]);
+    end
+    for (k = 0; k < 2; k++) for (r = 0; r < 2; r++) if (ncal[k][r] == 0) fail($sformatf("no carrier-deck calibration for carrier %0d ROT %0d", k, r));
   endtask
 
   // ---- curves, lut_build's input ----
@@ -576,7 +727,8 @@ module phasor_model;
     real sr, si, mag, th, lagw, out_end, out_rd, dec_rd, dec_end, p;
     real rr, ri, qr, qi, accr, acci, rot, cr, sn, er, ei, e2, ref2;
     real r0_re[N_SYM], r0_im[N_SYM], r_re[N_SYM], r_im[N_SYM];
-    integer lfsr, m, k, n, j, wd, lo_n, hi_n;
+    integer lfsr, m, k, n, j, wd, lo_n, hi_n, fs;
+    string sym_path;
     if (tau_ps <= 0.0) fail("no settling time constant (settle line of +params) for the EVM");
     lfsr = 1;  // PRBS23, x^23 + x^18 + 1, fixed seed
     for (k = 0; k < N_SYM; k++) begin
@@ -648,6 +800,14 @@ module phasor_model;
       ei = r_re[k] * sn + r_im[k] * cr - r0_im[k];
       e2 += er * er + ei * ei;
       ref2 += r0_re[k] * r0_re[k] + r0_im[k] * r0_im[k];
+    end
+    if ($value$plusargs("symbols=%s", sym_path)) begin   // the constellation, for the datasheet's plot
+      fs = $fopen(sym_path, "w");
+      if (fs == 0) fail({"cannot write ", sym_path});
+      $fdisplay(fs, "# dill-phasor model (model/phasor_model.sv): symbol, received I Q (common rotation off), ideal I Q");
+      for (k = 2 * SPAN; k < N_SYM - 2 * SPAN; k++)
+        $fdisplay(fs, "%0d %0.6f %0.6f %0.6f %0.6f", k, r_re[k] * cr - r_im[k] * sn, r_re[k] * sn + r_im[k] * cr, r0_re[k], r0_im[k]);
+      $fclose(fs);
     end
     $display("evm_symbols = %0d", N_SYM - 4 * SPAN);
     $display("evm_rotation_deg = %0.4f", rot * 180.0 / PI);

@@ -7,15 +7,18 @@ or shared between runs):
 1. Bit currents, DC (tb/mismatch.sp, the mismatch bench's deck): bias + dac_array, every bit's
    weight in mean units (phasor/post.py bit_currents, bit_weights).
 2. Carrier states (carrier_deck): bias, lo_gen, quad, limiter and the PA driver's input, the DAC
-   replaced by bench sinks of dac_array's unit sizes (m = 2^k, gates at bias's VSW), as in the
-   junction bench; lo_gen's selects from the kit's buffers; code 128 throughout. Every window shows
-   lo_gen's LO lines: the lags of their rising and falling differential crossings against the
-   divider's I output and their 10-90 % edge (phasor/model_fit.py lo_state) give the model each LO
-   state's duty, delay and theta_rot. Unseeded runs: all eight (ROT, SGI, SGQ) (CARRIER_FULL); the
-   pairs that differ in SGI alone give each carrier's share of XP - XN's fundamental in each ROT
-   (the calibration of the quad deck's gain on lo_gen's own LO), and the output against XP - XN's
-   harmonics joins the limiter's fit. Seeded runs: four windows (CARRIER_SHORT), the LO states only.
-3. Quad + limiter (quad_deck): the bench sinks, the LO from bench pulses at lo_gen's measured levels
+   replaced by bench sinks of dac_array's unit sizes (m = 2^k) whose steering lines carry the
+   array's wire estimates and are driven by sample_ff's own line drivers (sinks); lo_gen's selects
+   from the kit's buffers. Every window shows lo_gen's LO lines as the quad loads and pulls them:
+   the lags of their rising and falling differential crossings against the divider's I output and
+   their 10-90 % edge (phasor/model_fit.py lo_state) give the model each LO state (carrier, ROT,
+   carrier quadrant, weight). Unseeded runs: all eight (ROT, SGI, SGQ) at codes 64 and 192, each
+   code a transient of its own (carrier_full, CARRIER_CODES); XP - XN's odd harmonics in the four
+   quadrants of a ROT and code separate the two carriers' responses (the model's calibration of
+   the quad deck on lo_gen's own LO, per harmonic), and the output against XP - XN's harmonics
+   joins the limiter's fit. Seeded runs: the lean deck (one sink and switch a side, code 128),
+   carrier quadrants 0 and 1 in each ROT (CARRIER_SEEDED), the LO states only.
+3. Quad + limiter (quad_deck): the bench sinks and their line drivers, the LO from bench pulses at lo_gen's measured levels
    and edge through 50 ohm of rppd a line, a reference pulse at the I LO's timing. An .ac of the
    frozen circuit (a differential test current at the quad's load nodes, 2.5 to 17.5 GHz) gives H
    at the carrier's harmonics 1..7 (the two poles with the limiter's input), in every run. Unseeded
@@ -41,7 +44,9 @@ through that table. Prints:
 - agree_deg (unseeded): the largest difference between the whole circuit's eight phases and the
   model's, after one common offset (model_fit agreement); block_fit_deg, the same against the
   carrier deck the model was fitted to (a check of the fit, not a row).
-- evm_pct (unseeded): the model's EVM (model/phasor_model.sv).
+- evm_pct (unseeded): the model's EVM (model/phasor_model.sv), and its constellation (symbols.txt).
+- model_rotation_deg: the model's rotated carrier less its direct one at code 128, the mean over
+  the carrier quadrants (model_rotation_q<k>_deg each), in every run.
 - cpu_<deck>_s for each simulation (user + system of its process) and cpu_ngspice_s, their sum.
 Exits non-zero on any failed simulation or check.
 
@@ -70,6 +75,7 @@ TMAX_PS = 8              # largest time step of every transient, as the whole-ci
 T_CK_PS, RSTB_PS = 100, 600   # the carrier clock starts, and RSTB rises RSTB_PS later (tb/harness.sp)
 PERIOD = 400e-12
 READ_S = 1.6e-9          # a read: the last four carrier periods of a window
+GUARD_S = 0.1e-9         # the carrier decks' reads end this long before the window's end
 
 # Carrier-state decks: windows (ROT, SGI, SGQ, code, hold), each read over the last READ_S of its
 # hold; the first ends at its hold (the divider starts about 1.5 ns in). The code stays at 128: after
@@ -81,13 +87,24 @@ READ_S = 1.6e-9          # a read: the last four carrier periods of a window
 # the carriers' shares at a = 0.5 in each ROT (the model's calibration of the quad deck's gains on
 # lo_gen's own LO), every LO state shows, and the output against XP - XN's harmonics joins the
 # limiter's fit. Seeded runs: the LO states only, in four windows.
-CARRIER_CODE = 128
-FLIP, ROTATE = 3.4e-9, 3.6e-9
-CARRIER_FULL = [(0, 0, 0, 128, 5.0e-9), (0, 1, 0, 128, FLIP), (0, 1, 1, 128, FLIP), (0, 0, 1, 128, FLIP),
-                (1, 0, 1, 128, ROTATE), (1, 1, 1, 128, FLIP), (1, 1, 0, 128, FLIP), (1, 0, 0, 128, FLIP)]
-# (in the short deck the LO lines are read after a ROT change: the Q line still moved 0.103 degree
-# between the halves of a read ending 3.6 ns after one at tt, lo_gen's VBN copy; 4.2 ns there)
-CARRIER_SHORT = [(0, 0, 0, 128, 5.0e-9), (1, 0, 0, 128, 4.2e-9), (1, 1, 1, 128, FLIP), (0, 1, 1, 128, 4.2e-9)]
+CARRIER_CODE = 128       # the quad deck's bench LO is read at this code
+FLIP, ROTATE = 3.8e-9, 3.6e-9
+
+
+def carrier_full(code):
+    """Every (ROT, SGI, SGQ) at one code, in a Gray order."""
+    return [(0, 0, 0, code, 5.0e-9), (0, 1, 0, code, FLIP), (0, 1, 1, code, FLIP), (0, 0, 1, code, FLIP),
+            (1, 0, 1, code, ROTATE), (1, 1, 1, code, FLIP), (1, 1, 0, code, FLIP), (1, 0, 0, code, FLIP)]
+
+
+# Unseeded runs: the full set at two codes, a = 0.25 and 0.75 (each code a transient of its own;
+# the model's LO states and calibration are affine in a between them, and extended beyond).
+CARRIER_CODES = (64, 192)
+# Seeded runs: carrier quadrants 0 and 1 in each ROT at code 128 (each line in both of the ways the
+# output pulls it); quadrants 2 and 3 are 0 and 1 with both lines half a period later (polarity is
+# the retiming latch's clock edge). SGI flips settle within 0.1 degree in 3.0 ns at tt, a ROT change
+# needs 4.2 ns (lo_gen's VBN copy).
+CARRIER_SEEDED = [(0, 0, 0, 128, 4.6e-9), (0, 1, 0, 128, 3.0e-9), (1, 1, 0, 128, 4.2e-9), (1, 0, 0, 128, 3.0e-9)]
 
 # Quad deck: codes, each with the I LO in both polarities, each (code, polarity) a transient of
 # QUAD_TRUN from its own operating point, read over QUAD_READ; the I LO and the reference start at LO_TD.
@@ -147,25 +164,50 @@ def bit_weights_of(folder):
 
 
 # ---------------------------------------------------------------- shared bench parts
-def sinks(gate):
+def line_drivers():
+    """sample_ff's steering-line drivers as it instantiates them (cells/sample_ff.sp: sff_sdrv, each
+    line's sizes), and the array's line wire estimates (cells/dac_array.sp, xw_ds*/xw_dsb*):
+    {line: driver parameters}, [wire lines]. Fails unless all sixteen lines are found."""
+    drv = {}
+    for line in (ROOT / "cells" / "sample_ff.sp").read_text().splitlines():
+        m = re.match(r"x[db]\d\s+\S+\s+(DSB?\d)\s+\S+\s+VSW\s+vpu\s+VDD\s+VSS\s+sff_sdrv\s+(.*)$", line)
+        if m:
+            drv[m.group(1)] = m.group(2).strip()
+    wires = [l for l in (ROOT / "cells" / "dac_array.sp").read_text().splitlines() if re.match(r"xw_dsb?\d\s", l)]
+    if len(drv) != 16 or len(wires) != 16:
+        raise RuntimeError(f"{len(drv)} line drivers in cells/sample_ff.sp and {len(wires)} line wires in "
+                           "cells/dac_array.sp, expected 16 of each")
+    return drv, wires
+
+
+def sinks(level):
     """Bench sinks of dac_array's unit sizes (bit k: one sink w=40u l=10u and one steering pair
     w=2.88u l=0.13u, each m = 2^k, on bias's VB), their steering drains on icb/isb, with ammeters to
-    the quad's pins and the bus estimate of cells/dac_array.py. gate(k, side) gives the source value
-    of bit k's gate to IC (side 1) or IS (side 0), 0 or vswl (bias's VSW, set after the first
-    operating point)."""
+    the quad's pins and the bus estimate of cells/dac_array.py. Their gate lines DS/DSB carry the
+    array's wire estimates and are driven as in the top: by sample_ff's own line drivers (sff_sdrv,
+    its sizes), held at bias's VSW by their PMOS (VPU at VSW, as between code changes) or pulled low.
+    The lines' impedance matters: the quad's common source (IC, IS) carries a 5 GHz ripple that the
+    steering switches couple into their gates; with ideal gate sources the carrier deck read the
+    rotated states 1.3 degrees and the direct ones 0.5 degree before the whole circuit (code 89, tt,
+    notes/failures.md). level(k, side) gives
+    the source value (0 or vdd) of the driver input of bit k's line to IC (side 1) or IS (side 0)."""
+    drv, wires = line_drivers()
     lines = []
     for k in range(8):
         m = 2 ** k
         lines += [f"xsk{k} s{k} vb 0 0 sg13_lv_nmos w=40u l=10u ng=4 m={m}",
-                  f"xsc{k} icb g{k} s{k} 0 sg13_lv_nmos w=2.88u l=0.13u ng=2 m={m}",
-                  f"xsd{k} isb gb{k} s{k} 0 sg13_lv_nmos w=2.88u l=0.13u ng=2 m={m}",
-                  f"vg{k} g{k} 0 {gate(k, 1)}", f"vgb{k} gb{k} 0 {gate(k, 0)}"]
+                  f"xsc{k} icb ds{k} s{k} 0 sg13_lv_nmos w=2.88u l=0.13u ng=2 m={m}",
+                  f"xsd{k} isb dsb{k} s{k} 0 sg13_lv_nmos w=2.88u l=0.13u ng=2 m={m}",
+                  f"vda{k} da{k} 0 {level(k, 1)}", f"vdb{k} dba{k} 0 {level(k, 0)}",
+                  f"xdd{k} da{k} ds{k} dsb{k} vsw vsw vdd 0 sff_sdrv {drv[f'DS{k}']}",
+                  f"xdb{k} dba{k} dsb{k} ds{k} vsw vsw vdd 0 sff_sdrv {drv[f'DSB{k}']}"]
+    lines += [w.replace(" VSS ", " 0 ").replace(" DS", " ds").replace(" dsB", " dsb") for w in wires]
     lines += ["vic icb ic 0", "vis isb is 0", "xwic ic 0 cparasitic c=183f", "xwis is 0 cparasitic c=183f"]
     return lines
 
 
 def supplies():
-    return [f".include {ROOT}/tb/pa_load.sp", ".param range_hi=1 vswl=0.7",
+    return [f".include {ROOT}/tb/pa_load.sp", ".param range_hi=1",
             "vdd vdd 0 {vdd}", "vddd vddd 0 {vdd}", "vddpa vddpa 0 {vdd}",
             "vrange range_s 0 {range_hi * vdd}", "xbrange range range_s vddd 0 sg13g2_buf_1",
             "xbias range vb vsw vbn vdd 0 bias", ".nodeset v(vb)=0.27 v(xbias.vbx)=0.27"]
@@ -175,11 +217,6 @@ def output_stage():
     return ["xquad ic is loip loin loqp loqn xp xn vdd 0 quad",
             "xlim xp xn vbn op on vdd 0 limiter",
             "xpa op on vddpa 0 pa_load", "xwop op 0 cparasitic c=20f", "xwon on 0 cparasitic c=20f"]
-
-
-def vsw_control():
-    """Steering gates at the VSW that bias makes in this run."""
-    return "op\nlet vsw_v = v(vsw)\necho \"vsw_v = $&vsw_v\"\nalterparam vswl = $&vsw_v\nreset\n"
 
 
 def pwl_steps(levels, ends, high="vdd", edge=30e-12):
@@ -195,9 +232,11 @@ def window_ends(windows):
     return list(np.cumsum([wd[4] for wd in windows]))
 
 
-def carrier_deck(header, windows):
-    """bias, lo_gen, quad, limiter, PA-driver input; bench sinks whose gates step with the windows'
-    codes (30 ps edges, at bias's VSW); lo_gen's selects from the kit's buffers."""
+def carrier_deck(header, windows, data="carrier", lean=False):
+    """bias, lo_gen, quad, limiter, PA-driver input; bench sinks whose line drivers' inputs step with
+    the windows' codes (30 ps edges); lo_gen's selects from the kit's buffers. lean (the seeded runs'
+    deck, LO lines only, code 128): the sinks as one sink and steering switch a side (128 units to IC,
+    127 to IS) with the switches' gates on bias's VSW, no line drivers; the output stage as in use."""
     ends = window_ends(windows)
     lines = supplies() + [
         f"vckp ckp_s 0 pulse(0.6 0.9 {T_CK_PS}p 25p 25p 75p 200p)",
@@ -214,80 +253,75 @@ def carrier_deck(header, windows):
               "xbsgql sgql sgq_s vddd 0 sg13g2_buf_1", "xbsgqlb sgqlb sgqb_s vddd 0 sg13g2_buf_1"]
     lines += [f"xw{n} {n} 0 cparasitic c=30f" for n in ("rotl", "rotlb", "sgil", "sgilb", "sgql", "sgqlb")]
     lines += ["xlo ckp ckn rstb rotl rotlb sgil sgilb sgql sgqlb vbn loip loin loqp loqn vdd 0 lo_gen"]
-    lines += sinks(lambda k, side: pwl_steps([((wd[3] >> k) & 1) ^ (1 - side) for wd in windows], ends, "vswl"))
+    if lean:
+        if any(wd[3] != 128 for wd in windows):
+            raise RuntimeError("the lean carrier deck runs code 128 only")
+        lines += ["xskc sc vb 0 0 sg13_lv_nmos w=40u l=10u ng=4 m=128",
+                  "xscc ic vsw sc 0 sg13_lv_nmos w=2.88u l=0.13u ng=2 m=128",
+                  "xsks ss vb 0 0 sg13_lv_nmos w=40u l=10u ng=4 m=127",
+                  "xscs is vsw ss 0 sg13_lv_nmos w=2.88u l=0.13u ng=2 m=127",
+                  "xwic ic 0 cparasitic c=183f", "xwis is 0 cparasitic c=183f"]
+    else:
+        lines += sinks(lambda k, side: pwl_steps([((wd[3] >> k) & 1) ^ (1 - side) for wd in windows], ends))
     lines += output_stage()
     t_end = ends[-1] + 0.45e-9
     return ("* dill-phasor model: carrier states, lo_gen + quad + limiter with bench sinks\n" + header
-            + "\n".join(lines) + "\n.control\n" + vsw_control()
+            + "\n".join(lines) + "\n.control\n"
             + "save v(op) v(on) v(xp) v(xn) v(xlo.dip) v(xlo.din) v(loip) v(loin) v(loqp) v(loqn)\n"
             + f"tran 1p {t_end:.5g} 0 {TMAX_PS}p\n"
             + "let vout = v(op) - v(on)\nlet vi = v(xlo.dip) - v(xlo.din)\nlet vx = v(xp) - v(xn)\n"
             + "let vli = v(loip) - v(loin)\nlet vlq = v(loqp) - v(loqn)\n"
-            + "wrdata carrier.dat vout vi vx vli vlq v(loip)\n.endc\n.end\n")
+            + f"wrdata {data}.dat vout vi vx vli vlq v(loip)\n.endc\n.end\n")
 
 
 def circ_mean(values):
     return float(np.degrees(np.angle(np.mean(np.exp(1j * np.radians(values))))) % 360.0)
 
 
-def carrier_windows(folder, windows, with_output):
-    """Per window: the I and Q LO states (rise, fall, edge), LOIP's levels, and with_output the XP - XN phasor and
-    harmonics and the output's lag. Returns (per-window list of dicts, LO states averaged over the
-    windows each appears in: {(carrier, rot, pol): (rise, fall, edge)})."""
-    t, w = read_wrdata(folder / "carrier.dat", ["vout", "vi", "vx", "vli", "vlq", "loip"])
-    per, seen = [], {}
+def carrier_windows(folder, name, windows, with_output):
+    """Per window of {name}.dat: its (ROT, carrier quadrant, a), the I and Q LO states (rise, fall,
+    edge) as lo_gen makes them under the quad's load there, LOIP's levels, and with_output the
+    XP - XN phasor and harmonics and the output's lag."""
+    t, w = read_wrdata(folder / f"{name}.dat", ["vout", "vi", "vx", "vli", "vlq", "loip"])
+    per = []
     for (rot, sgi, sgq, code, _), end in zip(windows, window_ends(windows)):
-        t0, t1 = end - READ_S, end
+        # (the read stops GUARD_S before the next change: a crossing on the sources' breakpoint, where
+        # the time step is cut, read 0.25 degree off the others at tt)
+        t0, t1 = end - GUARD_S - READ_S, end - GUARD_S
         keep = (t >= t0) & (t < t1)
-        d = {"lo_i": mf.lo_state(t, w["vli"], w["vi"], t0, t1), "lo_q": mf.lo_state(t, w["vlq"], w["vi"], t0, t1),
+        d = {"rot": rot, "q": QUADRANT[(sgi, sgq)], "code": code, "a": code / 255.0,
+             "lo_i": mf.lo_state(t, w["vli"], w["vi"], t0, t1), "lo_q": mf.lo_state(t, w["vlq"], w["vi"], t0, t1),
              "levels": (float(np.max(w["loip"][keep])), float(np.min(w["loip"][keep])))}
-        seen.setdefault(("I", rot, sgi), []).append(d["lo_i"])
-        seen.setdefault(("Q", rot, sgq), []).append(d["lo_q"])
         if with_output:
             d["p"] = mf.window_phasor(t, w["vx"], w["vi"], t0, t1)
             d["x"] = mf.harmonics(t, w["vx"], w["vi"], t0, t1)
             d["out"] = phase(t, w["vout"], w["vi"], t0, t1)
         per.append(d)
-    if len(seen) != 8:
-        raise MeasureError(f"{len(seen)} of the eight LO states were read")
-    lo = {k: (circ_mean([s[0] for s in v]), circ_mean([s[1] for s in v]), float(np.mean([s[2] for s in v])))
-          for k, v in seen.items()}
-    return per, lo
+    return per
 
 
-def flipped(state):
-    """An LO state of the other polarity as this one: rise and fall half a period back."""
+def half_period(state):
+    """An LO state half a period later."""
     rise, fall, edge = state
     return ((rise + 180.0) % 360.0, (fall + 180.0) % 360.0, edge)
 
 
-def shares(windows, per):
-    """Pairs of windows that differ only in SGI: each carrier's share of the fundamental at XP - XN
-    (model_fit separate) with the LO state it had (I: the two windows' states averaged, the other
-    polarity brought back by half a period; Q: its state). Returns {(carrier, rot): [(a, share, lo)]}
-    with a the carrier's weight at the pair's code."""
-    out = {}
-    index = {wd[:4]: k for k, wd in enumerate(windows)}
-    for (rot, sgi, sgq, code), k in index.items():
-        if sgi != 0:
-            continue
-        k1 = index.get((rot, 1, sgq, code))
-        if k1 is None:
-            raise MeasureError(f"window {(rot, sgi, sgq, code)} has no pair with the I carrier inverted")
-        s_i, s_q = mf.separate(per[k]["p"], per[k1]["p"])
-        li0, li1 = per[k]["lo_i"], flipped(per[k1]["lo_i"])
-        lo_i = (circ_mean([li0[0], li1[0]]), circ_mean([li0[1], li1[1]]), 0.5 * (li0[2] + li1[2]))
-        lo_q = tuple(0.5 * (a + b) for a, b in zip(per[k]["lo_q"], per[k1]["lo_q"]))
-        # the Q line moves a few degrees with the I carrier's polarity (the quad's gate-drain coupling
-        # to an output that turns by about 90 degrees: -5.3 degrees in ROT 1 at tt); the two are averaged
-        if abs(wrap(per[k]["lo_q"][0] - per[k1]["lo_q"][0])) > 10.0:
-            raise MeasureError(f"ROT {rot} code {code}: the Q LO moved {wrap(per[k]['lo_q'][0] - per[k1]['lo_q'][0]):.2f} deg "
-                               "with the I carrier's polarity")
-        lo_q = (circ_mean([per[k]["lo_q"][0], per[k1]["lo_q"][0]]), circ_mean([per[k]["lo_q"][1], per[k1]["lo_q"][1]]), lo_q[2])
-        a = code / 255.0
-        out.setdefault(("I", rot), []).append((a, s_i, lo_i))
-        out.setdefault(("Q", rot), []).append((1.0 - a, s_q, lo_q))
-    return out
+def lo_states(per, seeded):
+    """The model's LO states {(carrier, ROT, carrier quadrant, a): (rise, fall, edge)}: each window's
+    own; seeded runs (quadrants 0 and 1 read) give quadrants 2 and 3 as 0 and 1 half a period later."""
+    lo = {}
+    for d in per:
+        lo[("I", d["rot"], d["q"], d["a"])] = d["lo_i"]
+        lo[("Q", d["rot"], d["q"], d["a"])] = d["lo_q"]
+        if seeded:
+            lo[("I", d["rot"], d["q"] + 2, d["a"])] = half_period(d["lo_i"])
+            lo[("Q", d["rot"], d["q"] + 2, d["a"])] = half_period(d["lo_q"])
+    per_state = {}
+    for (c, r, q, a) in lo:
+        per_state.setdefault((c, r, q), set()).add(a)
+    if len(per_state) != 16 or len({tuple(sorted(v)) for v in per_state.values()}) != 1:
+        raise MeasureError(f"LO states of {len(per_state)} of the 16 (carrier, ROT, quadrant), not at the same weights")
+    return lo
 
 
 # ---------------------------------------------------------------- 3. quad + limiter
@@ -300,7 +334,7 @@ def quad_deck(header, lo_hi, lo_lo, edge, sweep):
     ampere sunk from lp less ln). With sweep, one transient a (code, I polarity) of QUAD_CODES."""
     ramp = edge / 0.8
     pw = 200e-12 - ramp   # high for half a period between the mid-level crossings
-    lines = supplies() + sinks(lambda k, side: f"{{{'b' + str(k) if side else '(1-b' + str(k) + ')'}*vswl}}")
+    lines = supplies() + sinks(lambda k, side: f"{{{'b' + str(k) if side else '(1-b' + str(k) + ')'}*vdd}}")
     lines += [".param " + " ".join(f"b{k}={(128 >> k) & 1}" for k in range(8)) + f" tdi={LO_TD * 1e12:.1f}p",
               f".param lo_hi={lo_hi:.5f} lo_lo={lo_lo:.5f} ramp={ramp * 1e12:.3f}p pw={pw * 1e12:.3f}p",
               "vsip sip 0 pulse({lo_lo} {lo_hi} {tdi} {ramp} {ramp} {pw} 400p)",
@@ -312,7 +346,7 @@ def quad_deck(header, lo_hi, lo_lo, edge, sweep):
               f"vref ref 0 pulse(-1 1 {LO_TD * 1e12:.1f}p {{ramp}} {{ramp}} {{pw}} 400p)",
               "iinj xquad.lp xquad.ln dc 0 ac 0.5"]
     lines += output_stage()
-    ctl = [vsw_control(), "ac lin 7 2.5g 17.5g", "let hre = real(v(xp) - v(xn))", "let him = imag(v(xp) - v(xn))",
+    ctl = ["ac lin 7 2.5g 17.5g", "let hre = real(v(xp) - v(xn))", "let him = imag(v(xp) - v(xn))",
            "wrdata quad_h.dat hre him", "destroy all"]
     if sweep:
         ctl.append("save v(op) v(on) v(xp) v(xn) v(loip) v(loin) v(loqp) v(loqn) v(ref) vic#branch vis#branch")
@@ -447,18 +481,18 @@ def write_params(path, weights, lo, h, quad, tau_s):
     unseeded runs the quad deck's LO and shares, the carrier deck's shares at a = 0.5 and the limiter."""
     lines = ["# dill-phasor model parameters, written by tb/model.py from this run's block simulations"]
     lines += [f"weight {k} {wk:.7f}" for k, wk in enumerate(weights)]
-    for (c, r, p), (rise, fall, edge) in sorted(lo.items()):
-        lines.append(f"lo {c} {r} {p} {rise:.5f} {fall:.5f} {edge * 1e12:.3f}")
+    for (c, r, q, a), (rise, fall, edge) in sorted(lo.items()):
+        lines.append(f"lo {c} {r} {q} {a:.6f} {rise:.5f} {fall:.5f} {edge * 1e12:.3f}")
     lines += [f"h {k + 1} {v.real:.6g} {v.imag:.6g}" for k, v in enumerate(h)]
     if quad is not None:
-        bench_lo, gains, carrier_shares, (tau_l, d0, d1, pref, _) = quad
+        bench_lo, gains, per, (tau_l, d0, d1, pref, _) = quad
         for c, (rise, fall, edge) in bench_lo.items():
             lines.append(f"bench_lo {c} {rise:.5f} {fall:.5f} {edge * 1e12:.3f}")
         for c, points in gains.items():
             lines += [f"gain {c} {a:.6f} {z.real:.6g} {z.imag:.6g}" for a, z in points]
-        for (c, r), points in sorted(carrier_shares.items()):
-            for a, z, (rise, fall, edge) in points:
-                lines.append(f"share {c} {r} {a:.6f} {z.real:.6g} {z.imag:.6g} {rise:.5f} {fall:.5f} {edge * 1e12:.3f}")
+        for d in sorted(per, key=lambda d: (d["rot"], d["a"], d["q"])):
+            x = " ".join(f"{d['x'][h].real:.6g} {d['x'][h].imag:.6g}" for h in (1, 3, 5, 7))
+            lines.append(f"window {d['rot']} {d['q']} {d['a']:.6f} {x}")
         lines.append(f"limiter {tau_l * 1e12:.2f} {d0:.5f} {d1:.5f} {pref:.6f}")
     if tau_s is not None:
         lines.append(f"settle {tau_s * 1e12:.3f}")
@@ -517,7 +551,7 @@ def model_table(folder, params):
 def model_words(folder, params, evm):
     vvp = ROOT / "build" / "model" / "phasor_model.vvp"
     args = [vvp, f"+params={params}", f"+curves={folder / 'curves.txt'}", f"+table={folder / 'table.txt'}",
-            f"+words={folder / 'words.txt'}"] + (["+evm=1"] if evm else [])
+            f"+words={folder / 'words.txt'}"] + (["+evm=1", f"+symbols={folder / 'symbols.txt'}"] if evm else [])
     out = run_vvp(args, "words")
     figures = {}
     for line in out.splitlines():
@@ -543,11 +577,22 @@ def blocks(folder, header, seeded):
     print(f"ifs_ma = {ifs * 1e3:.5f}")
     for k, wk in enumerate(weights):
         print(f"bit_weight_{k} = {wk:.6f}")
-    windows = CARRIER_SHORT if seeded else CARRIER_FULL
-    simulate(folder, "carrier", carrier_deck(header, windows))
-    per, lo = carrier_windows(folder, windows, with_output=not seeded)
-    for (c, r, p), (rise, fall, edge) in sorted(lo.items()):
-        tag = f"{c.lower()}{'n' if p else 'p'}_{'rot' if r else 'dir'}"
+    if seeded:
+        windows = CARRIER_SEEDED
+        simulate(folder, "carrier", carrier_deck(header, windows, lean=True))
+        per = carrier_windows(folder, "carrier", windows, with_output=False)
+    else:
+        windows, per = [], []
+        for code in CARRIER_CODES:
+            wins = carrier_full(code)
+            simulate(folder, f"carrier_{code}", carrier_deck(header, wins, f"carrier_{code}"))
+            per += carrier_windows(folder, f"carrier_{code}", wins, with_output=True)
+            windows += wins
+    lo = lo_states(per, seeded)
+    for (c, r, q, a), (rise, fall, edge) in sorted(lo.items()):
+        if seeded and q > 1:
+            continue
+        tag = f"{c.lower()}_{'rot' if r else 'dir'}_q{q}_c{round(a * 255)}"
         print(f"lo_{tag}_rise_deg = {rise:.4f}")
         print(f"lo_{tag}_duty_deg = {wrap(fall - rise - 180.0):.4f}")
         print(f"lo_{tag}_edge_ps = {edge * 1e12:.2f}")
@@ -569,7 +614,7 @@ def blocks(folder, header, seeded):
         print(f"limiter_pole_ps = {limiter[0] * 1e12:.1f}")
         print(f"limiter_ampm_deg_per_v = {limiter[2]:.3f}")
         print(f"limiter_fit_rms_deg = {limiter[4]:.4f}")
-        quad = (bench_lo, gains, shares(windows, per), limiter)
+        quad = (bench_lo, gains, per, limiter)
     params = folder / "params.txt"
     write_params(params, weights, lo, h, quad, None)
     return params, weights, lo, h, quad, (windows, per)
@@ -600,6 +645,12 @@ def main(argv=None):
         write_params(params, weights, lo, h, quad, tau)
 
     curves, table = model_table(folder, params)
+    # the model's own rotation: the rotated carrier's static phase less the direct one's, at code 128
+    # (a = 0.5), in each carrier quadrant; model_rotation_deg is their mean
+    rotation = [wrap(curves[(1, q, 128)][1] - curves[(0, q, 128)][1]) for q in range(4)]
+    for q, r in enumerate(rotation):
+        print(f"model_rotation_q{q}_deg = {r:.4f}")
+    print(f"model_rotation_deg = {float(np.mean(rotation)):.4f}")
     words, figs = model_words(folder, params, evm=not seeded)
     (step, centre, word), (jl, jh) = edge_step(words, table)
     print(f"junction_low_word = {jl}")

@@ -734,3 +734,54 @@ line says otherwise.
   junction steps of 3.2-7.4 degrees in every quadrant. Whether those duty terms are the sample's
   mismatch or the short deck's reading is not settled (the unseeded short deck did not pass its
   halves check to compare).
+
+## Model agreement: the cause of the direct/rotated split (tb/model.py, model/phasor_model.sv)
+
+Schematic, tt, by hand (tb/model.py's decks through python3, build/probe/, not kept) unless a line
+says otherwise; the whole circuit's phases from build/model_tt2 (signoff, commit 5050619).
+- **The split was the model's, not the circuit's rotation.** The carrier deck at code 128 reads the
+  same rotation as the whole circuit (70.75 - 28.07 = 42.68 degrees, function bench 42.77); the
+  carrier bench's 45.95 is the rotation of one carrier alone (code 255/0), not of both at a = 0.5.
+  The eight agreement states are all direct on the high side of their segment's centre and all
+  rotated on the low side, so a phase-per-code error reads as a direct/rotated split: the model's
+  slope at a = 0.35 and 0.65 was 10-20 % low.
+- **Cause 1: the quad pulls lo_gen's lines, by quadrant.** lo_gen's lines drive 160 um switch
+  gates from 216 ohm; the switches' gate-drain capacitance feeds the drain signal back, so each
+  line moves with where the output lies against its own carrier: at code 128 the I line reads 39.2
+  degrees in carrier quadrants 0 and 2 and 44.0 in 1 and 3 (the Q line the other way round), and
+  it moves about 1 degree over a = 0.35 .. 0.65. The model took one state per (carrier, ROT,
+  polarity), averaged over the quadrants (41.6), so its two carriers stood 90 degrees apart where
+  lo_gen puts them 94.8 or 85.2 apart; its separation of the carriers (pairs differing in SGI)
+  then folded the other line's move into each share (the 0.915 calibration). A bench LO from 50
+  ohm does not show it, nor does a bench with one carrier. Fix: LO states per (carrier, ROT,
+  quadrant), read at codes 64 and 192 and affine in a between them (the drain signal is affine in
+  a); each ROT's four quadrant windows separate the two carriers by least squares with each
+  window's own LO states (fit within 0.06-0.13 % of |P| at the fundamental).
+- **Cause 2: harmonics.** With the fundamental calibrated alone (one complex factor, applied as
+  h phi at every harmonic), the model matched each window's |P| to 0.1 % and missed its output by
+  +-1.7 (direct) and +-2.5 (rotated) degrees, alternating with the quadrant: the third harmonic
+  (6 % of the fundamental after the limiter's pole) moves the zero crossing by degrees and the
+  trapezoid's c_3 with one delay does not carry it. Fix: the same least-squares calibration at
+  each odd harmonic (1, 3, 5, 7); the deck's windows rebuilt from their odd harmonics through the
+  limiter fit read within 0.16 degree of their outputs.
+- **Cause 3: ideal gate sources on the bench sinks.** After 1 and 2, the carrier deck itself read
+  the whole circuit's rotated states 1.3 degrees early and its direct ones 0.5 (code 89 and 166,
+  the same in all four quadrants; LO lines within 0.1-0.2 degree of the whole circuit's). Swapped
+  one at a time: the real dac_array with ideal gate sources read as the bench sinks (to 0.001
+  degree); the whole circuit with bench sinks in place of dac_array (41.597 / 145.874) and with
+  lo_gen's selects from kit buffers (145.885) read as the whole circuit (41.602 / 145.932); the
+  carrier deck with the gate sources through 2 kohm read 41.26 / 146.03. So the steering lines'
+  impedance: IC and IS carry a 5 GHz ripple (11-13 mV) that the switches couple into their gates,
+  and an ideal source on the gate changes the common-source node's load (more in the rotated
+  states, whose LO edges are slower: 127 ps against 110). Fix: the bench sinks' lines carry the
+  array's wire estimates and are driven by sample_ff's own line drivers (sff_sdrv, its sizes, VPU
+  at VSW), in the carrier and the quad decks. Cost: a carrier deck 43 -> 92 CPU-s, the quad deck
+  18 -> 73.
+- **A crossing on a breakpoint reads off.** A carrier window read up to the sources' step read its
+  last crossing 0.25 degree off the others (halves 0.13 apart, refused): the time step is cut at
+  the PWL breakpoint. Fix: reads end 0.1 ns before the window's end (GUARD_S).
+- **Icarus: an automatic array element as a task output crashes vvp** (segmentation fault, no
+  message), and $sscanf inside an if's condition with range checks on its outputs read stale
+  values. Fix: scalars as outputs, the fields read before they are checked.
+- Result of the three fixes, by hand against build/model_tt2's whole circuit (not a row run):
+  block_fit 0.10 degree, agreement 0.18 degree (the signoff runs are in the next section).
