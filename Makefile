@@ -14,6 +14,8 @@
 #   make crossings       each block's shortest bench once at six points outside CI's corners
 #   make noise-contrib   the noise bench at ss_hot, high range, by hand, with its ten largest contributors
 #   make lo-jitter       the LO chain's jitter per stage at ss_hot (tb/blocks/lo_gen_jitter_tb.sp, T13)
+#   make model-runs      the model bench at each corner (build/m_<corner>) and 4 mismatch samples at tt
+#   make plots           the model's datasheet plots (doc/model_*.png) from those runs
 PYTHON ?= python3
 IVERILOG ?= iverilog
 SIGNOFF ?= signoff
@@ -24,7 +26,7 @@ RTL := rtl/phase_mapper.sv
 SEQ := tb/cosim/mapper_seq.sv
 COSIM := $(patsubst tb/cosim/%.svh,build/cosim/%.vvp,$(wildcard tb/cosim/*.svh))
 
-.PHONY: all build sim test pytest signoff tables r1 function-seeds mismatch-whole mismatch-draws carrier-seeds carrier-sens junction-verify crossings noise-contrib lo-jitter clean
+.PHONY: all build sim test pytest signoff tables r1 function-seeds mismatch-whole mismatch-draws carrier-seeds carrier-sens junction-verify crossings noise-contrib lo-jitter model-runs plots clean
 all: build
 
 build: $(COSIM) build/model/lut_build.vvp build/model/phasor_model.vvp
@@ -60,6 +62,17 @@ tables:
 NOISE_CORNER ?= ss_hot
 noise-contrib:
 	$(PYTHON) tb/noise.py --corner $(NOISE_CORNER) --range-hi 1 --contributors 10
+
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold
+model-runs: build
+	@set -e; for c in $(MODEL_CORNERS); do \
+	  $(SIGNOFF) sim signoff/dill_phasor.toml model --corner $$c --samples 0 --out build/m_$$c; done
+	$(SIGNOFF) sim signoff/dill_phasor.toml model --corner tt --samples 4 -j 2 --out build/m_tt4
+
+plots:
+	$(PYTHON) model/plots.py --out doc --label "signoff sim model, build/m_<corner>" \
+	  $(foreach c,$(MODEL_CORNERS),--run $(c)=build/m_$(c)/spec/model/$(c)) \
+	  --samples $(wildcard build/m_tt4/spec/model/tt_sample_*)
 
 lo-jitter:
 	$(PYTHON) -m phasor.kit tb/blocks/lo_gen_jitter_tb.sp --corner $(NOISE_CORNER) --out build/runs/lo_gen_jit_$(NOISE_CORNER)

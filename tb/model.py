@@ -118,7 +118,9 @@ LO_TD = 50e-12
 AGREE_STATES = [(0, 0, 89), (1, 0, 166), (0, 1, 166), (1, 1, 89),
                 (0, 2, 89), (1, 2, 166), (0, 3, 166), (1, 3, 89)]
 FIRST_FALL_PS = 800      # sample_ff takes word 0 here (as tb/cosim/mapper_seq.sv)
-SECOND_FALL_PS = 4600    # ... and word 1 here; word 0 is read over the READ_S before it
+SECOND_FALL_PS = 5800    # ... and word 1 here; word 0 is read over the READ_S before it (at 4600
+                         # ss_hot and ss_cold refused it: the output still moved 0.4 degree at
+                         # 3.2 ns and 0.05 at 4.0 after the divider's start)
 WORD_PS = 3300           # then one word every WORD_PS
 EDGE_PS = 100            # the bench sources' edges (the harness's bridges: 100 ps)
 # SCLK rises RISE_PS after each capture (not half a period later) and the next word's lines change

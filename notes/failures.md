@@ -785,3 +785,20 @@ says otherwise; the whole circuit's phases from build/model_tt2 (signoff, commit
   values. Fix: scalars as outputs, the fields read before they are checked.
 - Result of the three fixes, by hand against build/model_tt2's whole circuit (not a row run):
   block_fit 0.10 degree, agreement 0.18 degree (the signoff runs are in the next section).
+- **signoff sim signoff/dill_phasor.toml model --corner tt --samples 0 --out build/m_tt** (commit
+  203f5bd, schematic): agree_deg 0.184 (row met; residuals -0.18 .. +0.15 after an offset of -0.43),
+  block_fit_deg 0.101, evm_pct 0.0996, edge_step_deg 0.685 (nominal table), model_rotation_deg
+  41.49. CPU 611 s (user + sys of signoff and its children): ngspice 581.8 (whole circuit 331.7,
+  carrier decks 85.0 and 92.4, quad deck 68.1, DC 4.5), Icarus about 15.
+- **The whole circuit's first word at the slow corners.** The same bench at ss_hot and ss_cold
+  gave no figure: word 0, read over the 1.6 ns before the second capture at 4.6 ns, still moved
+  (halves 0.27 and 0.13 degree apart; the output moved 0.4 degree at 3.2 ns and 0.05 at 4.0 ns
+  after the start). Fix: the second capture at 5.8 ns (about 14 CPU-s more a corner).
+- **Sample 1's one-signed duty terms are the sample's, not the short deck's.** The first model's
+  full carrier deck (all eight states, code 128) run with signoff's header and netlist of
+  build/model_tt2's sample 1 (the same seed, the same instances in the same order up to lo_gen)
+  read, state for state, what the short deck read: I and Q duty terms +1.87 .. +2.47 degrees direct
+  and +5.29 .. +6.09 rotated in every state and polarity (short deck: +1.89 .. +2.47 and +5.37 ..
+  6.07; the two agree within 0.09 where the short deck's window had settled). The short deck's
+  window after a ROT change had not (halves 1.3 degrees apart at 3.6 ns in that sample: the 4.2 ns
+  windows stand). Not diagnosed here: why one draw gives all four lines a duty term of one sign.
