@@ -29,10 +29,11 @@ or shared between runs):
    (model_fit limiter_fit).
 4. Unseeded only: ONE whole-circuit transient (whole_deck: the top with the kit's buffers on every
    digital input, words from bench sources, as tb/noise.py feeds them) at eight codes, one in each
-   segment at a = 89/255 or 166/255, in the order of rising phase, each held WORD_PS and read over
-   the READ_S before the next capture (the last one's likewise), every window's halves within 0.1
-   degree (phasor/measure.py phase); the settling after each change (phasor/measure.py settling,
-   within 1 degree, from SCLK falling at sample_ff) gives the model's settling time constant.
+   segment at a = 89/255 or 166/255 (AGREE_STATES: the four at one code, then the four at the other),
+   each held WORD_PS (CODE_STEP_PS after the code step) and read over the READ_S ending GUARD_S
+   before the next capture (the last one's likewise), every window's halves within 0.1 degree
+   (phasor/measure.py phase); the settling after each change (phasor/measure.py settling, within 1
+   degree, from SCLK falling at sample_ff) gives the model's settling time constant.
 
 Then the model: its static curves (2 ROT x 4 carrier quadrants x 256 codes), the LUT builder
 (model/lut_build.sv) over carrier quadrant 0's curves for the whole table, and every word's phase
@@ -113,15 +114,19 @@ QUAD_TRUN = 3.8e-9
 QUAD_READ = (2.0e-9, 3.6e-9)
 LO_TD = 50e-12
 
-# Whole circuit: eight (ROT, carrier quadrant, code), one in each segment, in the order of rising
-# phase (the direct carrier is centred on 45 + 90 k, the rotated one on 90 (k + 1)); a = 0.35 or 0.65.
-AGREE_STATES = [(0, 0, 89), (1, 0, 166), (0, 1, 166), (1, 1, 89),
-                (0, 2, 89), (1, 2, 166), (0, 3, 166), (1, 3, 89)]
+# Whole circuit: eight (ROT, carrier quadrant, code), one in each segment (the direct carrier is
+# centred on 45 + 90 k, the rotated one on 90 (k + 1)), a = 0.35 or 0.65: the four at code 89 first,
+# then the four at 166, each step 75-104 degrees forward. One code step only: after a step of 77
+# codes the output still moved 0.2-0.5 degree 2-3 ns after the capture at ss_hot (the sinks' source
+# nodes and VB), where a change of ROT and polarity alone settles within 0.01 degree in 2.1 ns.
+AGREE_STATES = [(0, 0, 89), (1, 1, 89), (0, 2, 89), (1, 3, 89),
+                (1, 0, 166), (0, 1, 166), (1, 2, 166), (0, 3, 166)]
 FIRST_FALL_PS = 800      # sample_ff takes word 0 here (as tb/cosim/mapper_seq.sv)
 SECOND_FALL_PS = 5800    # ... and word 1 here; word 0 is read over the READ_S before it (at 4600
                          # ss_hot and ss_cold refused it: the output still moved 0.4 degree at
                          # 3.2 ns and 0.05 at 4.0 after the divider's start)
-WORD_PS = 3300           # then one word every WORD_PS
+WORD_PS = 3300           # then one word every WORD_PS,
+CODE_STEP_PS = 5500      # but a word after a code step is held this long
 EDGE_PS = 100            # the bench sources' edges (the harness's bridges: 100 ps)
 # SCLK rises RISE_PS after each capture (not half a period later) and the next word's lines change
 # EDGE_PS after that: the rising edge and the lines' change kick the output by 0.3-0.7 degree for
@@ -413,8 +418,17 @@ def quad_h(folder):
 # ---------------------------------------------------------------- 4. whole circuit
 def whole_timing():
     """Capture (SCLK falling) times in ps of the eight words, and the run's end."""
-    falls = [FIRST_FALL_PS] + [SECOND_FALL_PS + WORD_PS * k for k in range(len(AGREE_STATES) - 1)]
-    return falls, falls[-1] + WORD_PS + 450
+    falls = [FIRST_FALL_PS, SECOND_FALL_PS]
+    for prev, state in zip(AGREE_STATES[1:], AGREE_STATES[2:]):
+        falls.append(falls[-1] + (CODE_STEP_PS if state[2] != prev[2] else WORD_PS))
+    return falls, falls[-1] + hold_ps(len(AGREE_STATES) - 1) + 450
+
+
+def hold_ps(k):
+    """How long word k is held before the next capture (the last one: before the run's end)."""
+    if k == 0:
+        return SECOND_FALL_PS - FIRST_FALL_PS
+    return CODE_STEP_PS if AGREE_STATES[k][2] != AGREE_STATES[k - 1][2] else WORD_PS
 
 
 def whole_deck(header):
@@ -460,14 +474,16 @@ def whole_deck(header):
 
 
 def whole_phases(folder, supply):
-    """Each word's phase (read over the READ_S before the next capture; the last one's over the READ_S
-    ending WORD_PS after its capture), and each change's settling time and step."""
+    """Each word's phase (read over the READ_S ending GUARD_S before the next capture; the last one's
+    likewise before its hold ends), and each change's settling time and step."""
     t, w = read_wrdata(folder / "whole.dat", ["vout", "vi", "sclk"])
     falls = sclk_falls(t, w["sclk"], supply)
     n = len(AGREE_STATES)
     if len(falls) != n:
         raise MeasureError(f"SCLK fell {len(falls)} times, expected {n}")
-    ends = list(falls[1:]) + [falls[-1] + WORD_PS * 1e-12]
+    # each read stops GUARD_S before the next capture (a crossing on the SCLK source's breakpoint, where
+    # the time step is cut, read 0.2 degree off the others at ss_hot and ss_cold)
+    ends = [f - GUARD_S for f in falls[1:]] + [falls[-1] + hold_ps(n - 1) * 1e-12 - GUARD_S]
     ph = [phase(t, w["vout"], w["vi"], e - READ_S, e) for e in ends]
     settle = []
     for k in range(1, n):
