@@ -125,7 +125,8 @@ FIRST_FALL_PS = 800      # sample_ff takes word 0 here (as tb/cosim/mapper_seq.s
 SECOND_FALL_PS = 5800    # ... and word 1 here; word 0 is read over the READ_S before it (at 4600
                          # ss_hot and ss_cold refused it: the output still moved 0.4 degree at
                          # 3.2 ns and 0.05 at 4.0 after the divider's start)
-WORD_PS = 3300           # then one word every WORD_PS,
+WORD_PS = 3800           # then one word every WORD_PS (3300 left a change of ROT and polarity still
+                         # moving 0.1 degree between the read's halves at ss_hot),
 CODE_STEP_PS = 5500      # but a word after a code step is held this long
 EDGE_PS = 100            # the bench sources' edges (the harness's bridges: 100 ps)
 # SCLK rises RISE_PS after each capture (not half a period later) and the next word's lines change
@@ -419,8 +420,8 @@ def quad_h(folder):
 def whole_timing():
     """Capture (SCLK falling) times in ps of the eight words, and the run's end."""
     falls = [FIRST_FALL_PS, SECOND_FALL_PS]
-    for prev, state in zip(AGREE_STATES[1:], AGREE_STATES[2:]):
-        falls.append(falls[-1] + (CODE_STEP_PS if state[2] != prev[2] else WORD_PS))
+    for k in range(1, len(AGREE_STATES) - 1):
+        falls.append(falls[-1] + hold_ps(k))
     return falls, falls[-1] + hold_ps(len(AGREE_STATES) - 1) + 450
 
 
