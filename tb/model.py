@@ -49,7 +49,8 @@ through that table. Prints:
 - model_rotation_deg: the model's rotated carrier less its direct one at code 128, the mean over
   the carrier quadrants (model_rotation_q<k>_deg each), in every run.
 - cpu_<deck>_s for each simulation (user + system of its process) and cpu_ngspice_s, their sum.
-Exits non-zero on any failed simulation or check.
+Exits non-zero on any failed simulation or check of a simulation's waveform; when the LUT builder
+makes no table of the model's curves it says why and leaves edge_step_deg and evm_pct unprinted.
 
 Run by signoff (command bench, cell lists its blocks); by hand: python3 tb/model.py --corner tt
 (writes build/runs/model_tt).
@@ -553,7 +554,10 @@ def read_words(path):
 
 
 def model_table(folder, params):
-    """Run the model's curves, the LUT builder over them, and return (curves, table)."""
+    """Run the model's curves (printing the model's rotation), the LUT builder over them, and return
+    (curves, table); table is None, with the reason on stderr, when the LUT builder can make no table
+    of these curves (a model broken by its parameters: the figures that need the table are then left
+    unprinted, and their rows fail as unmeasured, while the others are still read)."""
     vvp = ROOT / "build" / "model" / "phasor_model.vvp"
     lut = ROOT / "build" / "model" / "lut_build.vvp"
     for f in (vvp, lut):
@@ -562,9 +566,23 @@ def model_table(folder, params):
     out = run_vvp([vvp, f"+params={params}", f"+curves={folder / 'curves.txt'}", f"+lut={folder / 'lut_curves.txt'}"],
                   "curves")
     print(out.strip(), file=sys.stderr)
-    out = run_vvp([lut, f"+curves={folder / 'lut_curves.txt'}", f"+out={folder / 'table.txt'}"], "lut_build")
-    print(out.strip(), file=sys.stderr)
-    return read_curves(folder / "curves.txt"), read_table(folder / "table.txt")
+    curves = read_curves(folder / "curves.txt")
+    # the model's own rotation, printed before the table is built (a slip that breaks the table
+    # still shows here): the rotated carrier's static phase less the direct one's at code 128
+    # (a = 0.5), in each carrier quadrant; model_rotation_deg is their mean
+    rotation = [wrap(curves[(1, q, 128)][1] - curves[(0, q, 128)][1]) for q in range(4)]
+    for q, r in enumerate(rotation):
+        print(f"model_rotation_q{q}_deg = {r:.4f}")
+    print(f"model_rotation_deg = {float(np.mean(rotation)):.4f}")
+    try:
+        out = run_vvp([lut, f"+curves={folder / 'lut_curves.txt'}", f"+out={folder / 'table.txt'}"], "lut_build")
+        print(out.strip(), file=sys.stderr)
+        table = read_table(folder / "table.txt")
+        mf.junctions(table)
+    except (RuntimeError, MeasureError) as error:
+        print(f"model: no table: {error}", file=sys.stderr)
+        return curves, None
+    return curves, table
 
 
 def model_words(folder, params, evm):
@@ -664,17 +682,6 @@ def main(argv=None):
         write_params(params, weights, lo, h, quad, tau)
 
     curves, table = model_table(folder, params)
-    # the model's own rotation: the rotated carrier's static phase less the direct one's, at code 128
-    # (a = 0.5), in each carrier quadrant; model_rotation_deg is their mean
-    rotation = [wrap(curves[(1, q, 128)][1] - curves[(0, q, 128)][1]) for q in range(4)]
-    for q, r in enumerate(rotation):
-        print(f"model_rotation_q{q}_deg = {r:.4f}")
-    print(f"model_rotation_deg = {float(np.mean(rotation)):.4f}")
-    words, figs = model_words(folder, params, evm=not seeded)
-    (step, centre, word), (jl, jh) = edge_step(words, table)
-    print(f"junction_low_word = {jl}")
-    print(f"junction_high_word = {jh}")
-    print(f"edge_step_at_word = {word}")
     if not seeded:
         # how well the model reproduces the carrier deck it was fitted to (not a row)
         worst, _, _ = mf.agreement([curves[(r, QUADRANT[(si, sq)], c)][1] for r, si, sq, c, _ in windows],
@@ -689,8 +696,15 @@ def main(argv=None):
             print(f"diff_{tag}_deg = {d:.4f}")
         print(f"agree_offset_deg = {off:.4f}")
         print(f"agree_deg = {worst:.4f}")
-        print(f"evm_pct = {figs['evm_pct']:.4f}")
-    print(f"edge_step_deg = {step:.4f}")
+    if table is not None:
+        words, figs = model_words(folder, params, evm=not seeded)
+        (step, centre, word), (jl, jh) = edge_step(words, table)
+        print(f"junction_low_word = {jl}")
+        print(f"junction_high_word = {jh}")
+        print(f"edge_step_at_word = {word}")
+        if not seeded:
+            print(f"evm_pct = {figs['evm_pct']:.4f}")
+        print(f"edge_step_deg = {step:.4f}")
     print(f"cpu_ngspice_s = {sum(v for k, v in CPU.items() if not k.startswith('vvp_')):.1f}")
     print(f"cpu_vvp_s = {sum(v for k, v in CPU.items() if k.startswith('vvp_')):.1f}")
     return 0
