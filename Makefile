@@ -72,7 +72,7 @@ model-runs: build
 plots:
 	$(PYTHON) model/plots.py --out doc --label "signoff sim model, build/m_<corner>" \
 	  $(foreach c,$(MODEL_CORNERS),--run $(c)=build/m_$(c)/spec/model/$(c)) \
-	  --samples $(wildcard build/m_tt4/spec/model/tt_sample_*)
+	  --samples $(wildcard build/m_tt4/spec/model/tt_sample_*) --samples-label "tt mismatch samples"
 
 lo-jitter:
 	$(PYTHON) -m phasor.kit tb/blocks/lo_gen_jitter_tb.sp --corner $(NOISE_CORNER) --out build/runs/lo_gen_jit_$(NOISE_CORNER)

@@ -802,3 +802,39 @@ says otherwise; the whole circuit's phases from build/model_tt2 (signoff, commit
   6.07; the two agree within 0.09 where the short deck's window had settled). The short deck's
   window after a ROT change had not (halves 1.3 degrees apart at 3.6 ns in that sample: the 4.2 ns
   windows stand). Not diagnosed here: why one draw gives all four lines a duty term of one sign.
+- **Code steps in the whole circuit at the slow corners.** With the eight states in the order of
+  rising phase the code stepped (89 <-> 166) at every other word, and at ss_hot and ss_cold a read
+  1.9-3.3 ns after such a capture still moved 0.27 degree between its halves (the output 0.2-0.5
+  degree off its final phase 2-3 ns after the step: the sinks' source nodes and VB); a change of
+  ROT and polarity alone came within 0.03 degree in 2.2 ns at ss_hot. Fix: the four states at code
+  89 first, then the four at 166 (one code step, each step 75-104 degrees forward), the word after
+  the step held 5.5 ns, the others 3.8 ns (3.3 left a ROT change still moving 0.1 degree at
+  ss_hot); reads end 0.1 ns before each capture (the last crossing before the SCLK source's
+  breakpoint read 0.2 degree off the others). The first attempt put the long hold on the word
+  before the step (an index slip in whole_timing), found in the run's lag trace.
+- tt with 3.3 ns words and one code step (commit 3d68bf2, build/m_tt, the hold misplaced, every window
+  passed): agree_deg 0.179, evm_pct 0.098, edge_step_deg 0.685, model_rotation_deg 41.49; 656 CPU-s
+  (whole circuit 368.0, carrier decks 92.0 and 90.0, quad deck 70.8, DC 5.0, Icarus 16.3).
+- **signoff sim ... model --samples 0 at the slow and fast corners** (commit 02c1c77, build/m_<corner>,
+  schematic): ss_hot agree_deg 0.359, evm_pct 0.142, edge_step_deg 0.648, model_rotation_deg 46.99,
+  633 CPU-s (whole circuit 353.6); ss_cold 0.170, 0.082, 0.622, 45.05, 649 CPU-s (366.8); ff_cold
+  0.419, 0.393, 0.628, 39.44, 670 CPU-s (385.0). The row holds at every corner; ff_cold's margin
+  is the smallest: its rotated states read +0.34/+0.42 at code 89 and -0.37/-0.34 at 166 after the
+  offset, a slope the affine calibration between codes 64 and 192 leaves there.
+- **Seeded runs** (by hand: signoff's header of build/model_tt2's samples with seeds 1-4, the same
+  cells' netlist, tb/model.py's seeded path; build/seeded/): edge_step_deg 0.680, 0.921, 1.489,
+  1.679 (the row's 1.0 missed by seeds 3 and 4), model_rotation_deg 46.79, 46.87, 47.05, 47.14
+  (neutral quad terms: 5.3 degrees above the calibrated nominal model's 41.49). 31-36 CPU-s a run
+  (DC 4.7, lean carrier deck 21.0, quad .ac 1.8, Icarus 4.5, the rest Python), not the 18 aimed at.
+  The lean deck read seed 1's duty terms as the full deck did (1.85/2.02 direct, 5.43/5.61
+  rotated on I): the devices before and in lo_gen draw alike in both. The first model's 7.41 at
+  sample 1 came from its short deck's quadrants: it read quadrants 0 and 2 only and gave 1 and 3
+  the same LO states, where the quad pulls each line the other way there (a 9.6-degree wrong
+  spacing of the two carriers).
+- **The fault.** A doubled load of lo_dly (l=35u) moved the rotated I line by about 12 degrees only
+  (98.5 against 86.3 degrees, seed 1, its read not settled: halves 0.2 apart, no figure): the
+  stage is slew-limited (0.4 mA into about 75 fF), so R sets its settling more than its crossing,
+  and the rotation would have stayed within 20-70. The fault planted is a wiring slip instead: the
+  delay stage's pair on the wrong inputs; by hand, seeds 1 and 2: model_rotation_deg -130.43 and
+  -130.23 (row 20-70: fails by its figure; the LUT builder then makes no table, and the bench, which
+  exited 1 there, now prints the rotation first and leaves the table's figures out).
