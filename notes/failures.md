@@ -817,7 +817,7 @@ says otherwise; the whole circuit's phases from build/model_tt2 (signoff, commit
   (whole circuit 368.0, carrier decks 92.0 and 90.0, quad deck 70.8, DC 5.0, Icarus 16.3).
 - **signoff sim ... model --samples 0 at the slow and fast corners** (commit 02c1c77, build/m_<corner>,
   schematic): ss_hot agree_deg 0.359, evm_pct 0.142, edge_step_deg 0.648, model_rotation_deg 46.99,
-  633 CPU-s (whole circuit 353.6); ss_cold 0.170, 0.082, 0.622, 45.05, 649 CPU-s (366.8); ff_cold
+  632 CPU-s (whole circuit 353.6); ss_cold 0.170, 0.082, 0.622, 45.05, 649 CPU-s (366.8); ff_cold
   0.419, 0.393, 0.628, 39.44, 670 CPU-s (385.0). The row holds at every corner; ff_cold's margin
   is the smallest: its rotated states read +0.34/+0.42 at code 89 and -0.37/-0.34 at 166 after the
   offset, a slope the affine calibration between codes 64 and 192 leaves there.
@@ -838,3 +838,7 @@ says otherwise; the whole circuit's phases from build/model_tt2 (signoff, commit
   delay stage's pair on the wrong inputs; by hand, seeds 1 and 2: model_rotation_deg -130.43 and
   -130.23 (row 20-70: fails by its figure; the LUT builder then makes no table, and the bench, which
   exited 1 there, now prints the rotation first and leaves the table's figures out).
+- **signoff run ... --only faults is not a cheap check.** It starts with a clean run of every spec
+  row ("clean-spec": the function bench at the four corners at once, and the rest) before the
+  faults; stopped after about 4 minutes (its own process group). The fault above was checked by
+  hand only; CI's faults check runs it.
