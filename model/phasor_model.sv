@@ -32,8 +32,10 @@
 //    polarities: the pairs separate the carriers' shares S_k(a) of the fundamental):
 //      u = S_k(a) / (2j c1_bench,k) = a G_k(a) exp(-j phi_k(a)) H_1 + kappa_k,
 //    kappa_k (4.) from the share at a = 0. The carrier deck (lo_gen's own LO, every ROT and quadrant
-//    at two codes) calibrates G_k of each ROT by a complex factor, affine in a between the two
-//    (calibrate: how lo_gen's LO, not the bench's, drives the pair).
+//    at codes 64 and 192) calibrates each carrier's response in each ROT at each odd harmonic by a
+//    complex factor, affine in a between the two codes (calibrate: how lo_gen's LO, not the
+//    bench's, drives the pair, and the third harmonic's phase, which moves the zero crossing by
+//    degrees and which one delay phi does not carry); even harmonics keep the quad deck's G.
 // 4. Feedthrough. Each switch pair couples its LO to the output whatever its current: a fundamental
 //    F_k = kappa_k 2j c_1(LO state of k).
 // 5. Limiter. x(theta) = sum_h 2 Re{(X_Ih + X_Qh) exp(j h theta)} + Im{(F_I + F_Q) exp(j theta)} is
