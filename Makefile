@@ -1,5 +1,5 @@
 # dill-phasor: build, simulate, test.
-#   make build    compile the mapper for ngspice's d_cosim (Icarus) and the LUT builder
+#   make build    compile the mapper for ngspice's d_cosim (Icarus), the LUT builder and the model
 #   make sim      the function bench at typical (signoff sim, schematic)
 #   make test     pytest, then signoff run on every configuration in signoff/
 #   make tables   regenerate the sizing tables (ngspice, four corners)
@@ -21,6 +21,8 @@
 #                 build/layout/dac_array.spice, the netlist that every bench holding dac_array simulates
 #   make layout-png      doc/dac_array.png from the drawn array
 #   make gradient        bit-weight error under a 1 mV threshold gradient, common-centroid against row-by-row
+#   make model-runs      the model bench at each corner (build/m_<corner>) and 4 mismatch samples at tt
+#   make plots           the model's datasheet plots (doc/model_*.png) from those runs
 PYTHON ?= python3
 IVERILOG ?= iverilog
 KLAYOUT ?= klayout
@@ -33,16 +35,20 @@ RTL := rtl/phase_mapper.sv
 SEQ := tb/cosim/mapper_seq.sv
 COSIM := $(patsubst tb/cosim/%.svh,build/cosim/%.vvp,$(wildcard tb/cosim/*.svh))
 
-.PHONY: all build gds layout layout-png gradient sim test pytest signoff tables r1 drift function-seeds mismatch-whole mismatch-draws carrier-seeds carrier-sens junction-verify crossings noise-contrib lo-jitter clean
+.PHONY: all build gds layout layout-png gradient sim test pytest signoff tables r1 drift function-seeds mismatch-whole mismatch-draws carrier-seeds carrier-sens junction-verify crossings noise-contrib lo-jitter clean model-runs plots
 all: build
 
-build: $(COSIM) build/model/lut_build.vvp
+build: $(COSIM) build/model/lut_build.vvp build/model/phasor_model.vvp
 
 build/cosim/%.vvp: tb/cosim/%.svh $(RTL) $(SEQ)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -I tb/cosim -DSEQ_FILE='"$*.svh"' -o $@ $(RTL) $(SEQ)
 
 build/model/lut_build.vvp: model/lut_build.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -o $@ $<
+
+build/model/phasor_model.vvp: model/phasor_model.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -o $@ $<
 
@@ -83,6 +89,17 @@ tables:
 NOISE_CORNER ?= ss_hot
 noise-contrib:
 	$(PYTHON) tb/noise.py --corner $(NOISE_CORNER) --range-hi 1 --contributors 10
+
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold
+model-runs: build
+	@set -e; for c in $(MODEL_CORNERS); do \
+	  $(SIGNOFF) sim signoff/dill_phasor.toml model --corner $$c --samples 0 --out build/m_$$c; done
+	$(SIGNOFF) sim signoff/dill_phasor.toml model --corner tt --samples 4 -j 2 --out build/m_tt4
+
+plots:
+	$(PYTHON) model/plots.py --out doc --label "signoff sim model, build/m_<corner>" \
+	  $(foreach c,$(MODEL_CORNERS),--run $(c)=build/m_$(c)/spec/model/$(c)) \
+	  --samples $(wildcard build/m_tt4/spec/model/tt_sample_*) --samples-label "tt mismatch samples"
 
 lo-jitter:
 	$(PYTHON) -m phasor.kit tb/blocks/lo_gen_jitter_tb.sp --corner $(NOISE_CORNER) --out build/runs/lo_gen_jit_$(NOISE_CORNER)

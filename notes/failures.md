@@ -815,3 +815,160 @@ their folders not kept.
   settle_ns with the extracted array: 1.873 / 1.675 ns at ss_hot and 1.874 / 1.675 ns at ss_cold;
   edge_kick 0.056 and 0.026 deg (signoff sim settle, commit 4962397). sff_kick's stand-in now carries
   the drawn line loads and the extraction's VB and IC/IS wire: 0.716 mV at ss_hot (limit 3).
+
+## Real-number model and its bench (tb/model.py, model/phasor_model.sv)
+
+All figures schematic, tt, by hand (python3 tb/model.py's functions, build/runs/model_tt) unless a
+line says otherwise.
+- **The quad + limiter bench alone did not carry lo_gen's rotated state.** First model: LO states
+  from lo_gen's lines (code 128, four select windows), the quad's gain and feedthrough against the
+  weight from a bench-LO quad + limiter deck. The model's theta_rot followed the LO lines (46.9
+  degrees) while the output's was 42.7 (block_agree 2.26 degrees at code 128: the direct states
+  +2.25, the rotated -2.25). The LO waveforms' shapes (a clipped switching function of each line's
+  own waveform) moved it by 0.3-1 degree only. Fix: the carrier deck (lo_gen's own LO, code 128,
+  every ROT and polarity) calibrates the bench's gain of each carrier and ROT by a complex factor
+  (I: x 0.915 at 10.6 degrees direct, x 0.946 at 6.9 rotated): block fit 0.28 degree at code 128.
+- **Code steps in one transient settle for nanoseconds.** A carrier deck that stepped the bench sinks'
+  code (1, 85, 170, 254) in one transient read halves 0.16 degree apart 3.5 ns after a step of 84
+  codes (the sinks, VB): the current's part is the quad deck's, each code a transient from its own
+  operating point, and the carrier deck keeps code 128. An I polarity flip at code 128 turns the
+  output by 90 degrees and still moved 0.19 degree in the read ending 2.6 ns after it: 3.4 ns after a
+  flip, 3.6 after a ROT change.
+- **The SCLK rising edge kicked the read.** Whole circuit at eight codes, 3.3 ns a word, SCLK rising
+  mid-period: word 5 read halves 0.17 degree apart; the phase after each capture showed 0.3-0.7
+  degree at 1.9 ns (the rising edge and the lines' change at sample_ff's inputs) decaying in about
+  1 ns. Fix: SCLK rises 0.5 ns after each capture, the lines change 0.1 ns later: every window passed
+  (settling to 1 degree 0.99-1.29 ns after the capture, 307 CPU-s for 28.6 ns).
+- **The feedthrough at a = 0 is not the feedthrough in use.** The quad deck's I share at code 0 (the
+  I pair without current) is 15 % of the full-scale fundamental and lies along the Q carrier (its
+  source node floats and follows the LO). Taken as the feedthrough at every weight, the model's
+  phase per code near a = 0.5 is about 12 % below the whole circuit's, and the agreement at codes
+  89 and 166 reads 2.05 degrees (direct +2.0, rotated -2.05 after one offset); the intercept of a
+  quadratic through the points with current gave 2.20, no feedthrough 1.41. **Not fixed**: the
+  model_agreement row (0.5 degree) is missed at tt. What is known: the model reproduces the quad
+  deck at its five codes and the carrier deck at code 128 (0.28 degree), and misses the whole
+  circuit at a = 0.35 and 0.65 by a split between the direct and the rotated states; the LO lines
+  move with the output's phase (the Q line by -5.3 degrees when the I carrier's polarity turns the
+  output by 90 degrees at ROT 1), so the LO states read at code 128 are not those at other codes.
+  Next: the gain against the weight with lo_gen's LO (each code a transient of its own, about 5 ns
+  each with the divider's start) in place of the bench LO, and the LO states at the codes used.
+- **signoff sim signoff/dill_phasor.toml model --corner tt --samples 2 -j 2** (commit after 66644d3,
+  schematic): unseeded agree_deg 2.147 (row missed), evm_pct 0.053, edge_step_deg 0.656 (nominal
+  table), 391.8 CPU-s of ngspice (whole circuit 325.6, carrier 43.4, quad 17.8, DC 5.0) and 15.7 of
+  Icarus; sample 1 edge_step_deg 7.41 (26.7 + 5.8 CPU-s); sample 2 gave no figure: its short carrier
+  deck read the Q LO line after a ROT change over a window still moving (halves 0.106 degree apart,
+  3.6 ns after the change; lo_gen's VBN copy). Fix: 4.2 ns after each ROT change in the short deck
+  (not rerun). Sample 1's LO lines show duty terms of +1.9 to +2.5 degrees direct and +5.4 to +6.1
+  rotated, all of one sign (the unseeded deck: within 0.11), and its model breaks the quadrant
+  symmetry by about 5 degrees at the lower junction (rotated carrier quadrant 3 against 0 less 90):
+  junction steps of 3.2-7.4 degrees in every quadrant. Whether those duty terms are the sample's
+  mismatch or the short deck's reading is not settled (the unseeded short deck did not pass its
+  halves check to compare).
+
+## Model agreement: the cause of the direct/rotated split (tb/model.py, model/phasor_model.sv)
+
+Schematic, tt, by hand (tb/model.py's decks through python3, build/probe/, not kept) unless a line
+says otherwise; the whole circuit's phases from build/model_tt2 (signoff, commit 5050619).
+- **The split was the model's, not the circuit's rotation.** The carrier deck at code 128 reads the
+  same rotation as the whole circuit (70.75 - 28.07 = 42.68 degrees, function bench 42.77); the
+  carrier bench's 45.95 is the rotation of one carrier alone (code 255/0), not of both at a = 0.5.
+  The eight agreement states are all direct on the high side of their segment's centre and all
+  rotated on the low side, so a phase-per-code error reads as a direct/rotated split: the model's
+  slope at a = 0.35 and 0.65 was 10-20 % low.
+- **Cause 1: the quad pulls lo_gen's lines, by quadrant.** lo_gen's lines drive 160 um switch
+  gates from 216 ohm; the switches' gate-drain capacitance feeds the drain signal back, so each
+  line moves with where the output lies against its own carrier: at code 128 the I line reads 39.2
+  degrees in carrier quadrants 0 and 2 and 44.0 in 1 and 3 (the Q line the other way round), and
+  it moves about 1 degree over a = 0.35 .. 0.65. The model took one state per (carrier, ROT,
+  polarity), averaged over the quadrants (41.6), so its two carriers stood 90 degrees apart where
+  lo_gen puts them 94.8 or 85.2 apart; its separation of the carriers (pairs differing in SGI)
+  then folded the other line's move into each share (the 0.915 calibration). A bench LO from 50
+  ohm does not show it, nor does a bench with one carrier. Fix: LO states per (carrier, ROT,
+  quadrant), read at codes 64 and 192 and affine in a between them (the drain signal is affine in
+  a); each ROT's four quadrant windows separate the two carriers by least squares with each
+  window's own LO states (fit within 0.06-0.13 % of |P| at the fundamental).
+- **Cause 2: harmonics.** With the fundamental calibrated alone (one complex factor, applied as
+  h phi at every harmonic), the model matched each window's |P| to 0.1 % and missed its output by
+  +-1.7 (direct) and +-2.5 (rotated) degrees, alternating with the quadrant: the third harmonic
+  (6 % of the fundamental after the limiter's pole) moves the zero crossing by degrees and the
+  trapezoid's c_3 with one delay does not carry it. Fix: the same least-squares calibration at
+  each odd harmonic (1, 3, 5, 7); the deck's windows rebuilt from their odd harmonics through the
+  limiter fit read within 0.16 degree of their outputs.
+- **Cause 3: ideal gate sources on the bench sinks.** After 1 and 2, the carrier deck itself read
+  the whole circuit's rotated states 1.3 degrees early and its direct ones 0.5 (code 89 and 166,
+  the same in all four quadrants; LO lines within 0.1-0.2 degree of the whole circuit's). Swapped
+  one at a time: the real dac_array with ideal gate sources read as the bench sinks (to 0.001
+  degree); the whole circuit with bench sinks in place of dac_array (41.597 / 145.874) and with
+  lo_gen's selects from kit buffers (145.885) read as the whole circuit (41.602 / 145.932); the
+  carrier deck with the gate sources through 2 kohm read 41.26 / 146.03. So the steering lines'
+  impedance: IC and IS carry a 5 GHz ripple (11-13 mV) that the switches couple into their gates,
+  and an ideal source on the gate changes the common-source node's load (more in the rotated
+  states, whose LO edges are slower: 127 ps against 110). Fix: the bench sinks' lines carry the
+  array's wire estimates and are driven by sample_ff's own line drivers (sff_sdrv, its sizes, VPU
+  at VSW), in the carrier and the quad decks. Cost: a carrier deck 43 -> 92 CPU-s, the quad deck
+  18 -> 73.
+- **A crossing on a breakpoint reads off.** A carrier window read up to the sources' step read its
+  last crossing 0.25 degree off the others (halves 0.13 apart, refused): the time step is cut at
+  the PWL breakpoint. Fix: reads end 0.1 ns before the window's end (GUARD_S).
+- **Icarus: an automatic array element as a task output crashes vvp** (segmentation fault, no
+  message), and $sscanf inside an if's condition with range checks on its outputs read stale
+  values. Fix: scalars as outputs, the fields read before they are checked.
+- Result of the three fixes, by hand against build/model_tt2's whole circuit (not a row run):
+  block_fit 0.10 degree, agreement 0.18 degree (the signoff runs are in the next section).
+- **signoff sim signoff/dill_phasor.toml model --corner tt --samples 0 --out build/m_tt** (commit
+  203f5bd, schematic): agree_deg 0.184 (row met; residuals -0.18 .. +0.15 after an offset of -0.43),
+  block_fit_deg 0.101, evm_pct 0.0996, edge_step_deg 0.685 (nominal table), model_rotation_deg
+  41.49. CPU 611 s (user + sys of signoff and its children): ngspice 581.8 (whole circuit 331.7,
+  carrier decks 85.0 and 92.4, quad deck 68.1, DC 4.5), Icarus about 15.
+- **The whole circuit's first word at the slow corners.** The same bench at ss_hot and ss_cold
+  gave no figure: word 0, read over the 1.6 ns before the second capture at 4.6 ns, still moved
+  (halves 0.27 and 0.13 degree apart; the output moved 0.4 degree at 3.2 ns and 0.05 at 4.0 ns
+  after the start). Fix: the second capture at 5.8 ns (about 14 CPU-s more a corner).
+- **Sample 1's one-signed duty terms are the sample's, not the short deck's.** The first model's
+  full carrier deck (all eight states, code 128) run with signoff's header and netlist of
+  build/model_tt2's sample 1 (the same seed, the same instances in the same order up to lo_gen)
+  read, state for state, what the short deck read: I and Q duty terms +1.87 .. +2.47 degrees direct
+  and +5.29 .. +6.09 rotated in every state and polarity (short deck: +1.89 .. +2.47 and +5.37 ..
+  6.07; the two agree within 0.09 where the short deck's window had settled). The short deck's
+  window after a ROT change had not (halves 1.3 degrees apart at 3.6 ns in that sample: the 4.2 ns
+  windows stand). Not diagnosed here: why one draw gives all four lines a duty term of one sign.
+- **Code steps in the whole circuit at the slow corners.** With the eight states in the order of
+  rising phase the code stepped (89 <-> 166) at every other word, and at ss_hot and ss_cold a read
+  1.9-3.3 ns after such a capture still moved 0.27 degree between its halves (the output 0.2-0.5
+  degree off its final phase 2-3 ns after the step: the sinks' source nodes and VB); a change of
+  ROT and polarity alone came within 0.03 degree in 2.2 ns at ss_hot. Fix: the four states at code
+  89 first, then the four at 166 (one code step, each step 75-104 degrees forward), the word after
+  the step held 5.5 ns, the others 3.8 ns (3.3 left a ROT change still moving 0.1 degree at
+  ss_hot); reads end 0.1 ns before each capture (the last crossing before the SCLK source's
+  breakpoint read 0.2 degree off the others). The first attempt put the long hold on the word
+  before the step (an index slip in whole_timing), found in the run's lag trace.
+- tt with 3.3 ns words and one code step (commit 3d68bf2, build/m_tt, the hold misplaced, every window
+  passed): agree_deg 0.179, evm_pct 0.098, edge_step_deg 0.685, model_rotation_deg 41.49; 656 CPU-s
+  (whole circuit 368.0, carrier decks 92.0 and 90.0, quad deck 70.8, DC 5.0, Icarus 16.3).
+- **signoff sim ... model --samples 0 at the slow and fast corners** (commit 02c1c77, build/m_<corner>,
+  schematic): ss_hot agree_deg 0.359, evm_pct 0.142, edge_step_deg 0.648, model_rotation_deg 46.99,
+  632 CPU-s (whole circuit 353.6); ss_cold 0.170, 0.082, 0.622, 45.05, 649 CPU-s (366.8); ff_cold
+  0.419, 0.393, 0.628, 39.44, 670 CPU-s (385.0). The row holds at every corner; ff_cold's margin
+  is the smallest: its rotated states read +0.34/+0.42 at code 89 and -0.37/-0.34 at 166 after the
+  offset, a slope the affine calibration between codes 64 and 192 leaves there.
+- **Seeded runs** (by hand: signoff's header of build/model_tt2's samples with seeds 1-4, the same
+  cells' netlist, tb/model.py's seeded path; build/seeded/): edge_step_deg 0.680, 0.921, 1.489,
+  1.679 (the row's 1.0 missed by seeds 3 and 4), model_rotation_deg 46.79, 46.87, 47.05, 47.14
+  (neutral quad terms: 5.3 degrees above the calibrated nominal model's 41.49). 31-36 CPU-s a run
+  (DC 4.7, lean carrier deck 21.0, quad .ac 1.8, Icarus 4.5, the rest Python), not the 18 aimed at.
+  The lean deck read seed 1's duty terms as the full deck did (1.85/2.02 direct, 5.43/5.61
+  rotated on I): the devices before and in lo_gen draw alike in both. The first model's 7.41 at
+  sample 1 came from its short deck's quadrants: it read quadrants 0 and 2 only and gave 1 and 3
+  the same LO states, where the quad pulls each line the other way there (a 9.6-degree wrong
+  spacing of the two carriers).
+- **The fault.** A doubled load of lo_dly (l=35u) moved the rotated I line by about 12 degrees only
+  (98.5 against 86.3 degrees, seed 1, its read not settled: halves 0.2 apart, no figure): the
+  stage is slew-limited (0.4 mA into about 75 fF), so R sets its settling more than its crossing,
+  and the rotation would have stayed within 20-70. The fault planted is a wiring slip instead: the
+  delay stage's pair on the wrong inputs; by hand, seeds 1 and 2: model_rotation_deg -130.43 and
+  -130.23 (row 20-70: fails by its figure; the LUT builder then makes no table, and the bench, which
+  exited 1 there, now prints the rotation first and leaves the table's figures out).
+- **signoff run ... --only faults is not a cheap check.** It starts with a clean run of every spec
+  row ("clean-spec": the function bench at the four corners at once, and the rest) before the
+  faults; stopped after about 4 minutes (its own process group). The fault above was checked by
+  hand only; CI's faults check runs it.
