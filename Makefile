@@ -93,8 +93,8 @@ noise-contrib:
 MODEL_CORNERS := tt ss_hot ss_cold ff_cold
 model-runs: build
 	@set -e; for c in $(MODEL_CORNERS); do \
-	  $(SIGNOFF) sim signoff/dill_phasor.toml model --corner $$c --samples 0 --out build/m_$$c; done
-	$(SIGNOFF) sim signoff/dill_phasor.toml model --corner tt --samples 4 -j 2 --out build/m_tt4
+	  $(SIGNOFF) sim signoff/dill_phasor.toml model -D model_runs=yes --corner $$c --samples 0 --out build/m_$$c; done
+	$(SIGNOFF) sim signoff/dill_phasor.toml model -D model_runs=yes --corner tt --samples 4 -j 2 --out build/m_tt4
 
 plots:
 	$(PYTHON) model/plots.py --out doc --label "signoff sim model, build/m_<corner>" \

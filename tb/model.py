@@ -660,7 +660,14 @@ def blocks(folder, header, seeded):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner", default="tt", help="by hand only; under signoff the corner is signoff's")
+    ap.add_argument("--runs", choices=("yes", "no"), default="yes",
+                    help="no: the configuration's default in CI, whose budget cannot carry this bench")
     args = ap.parse_args(argv)
+    if args.runs == "no":
+        print("model bench not run: about 11 CPU-min a corner unseeded and 0.55 a mismatch sample "
+              "(62 CPU-min for the rows' 4 corners and 32 samples) do not fit CI's 180 CPU-min; "
+              "make model-runs runs it (-D model_runs=yes); signoff/pending lists its rows", file=sys.stderr)
+        return 1
     folder, header, supply = kit.command_bench("model", args.corner)
     folder.mkdir(parents=True, exist_ok=True)
     seed = os.environ.get("SIGNOFF_SEED", "")
