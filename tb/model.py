@@ -175,32 +175,73 @@ def bit_weights_of(folder):
 # ---------------------------------------------------------------- shared bench parts
 def line_drivers():
     """sample_ff's steering-line drivers as it instantiates them (cells/sample_ff.sp: sff_sdrv, each
-    line's sizes), and the array's line wire estimates (cells/dac_array.sp, xw_ds*/xw_dsb*):
-    {line: driver parameters}, [wire lines]. Fails unless all sixteen lines are found."""
+    line's sizes): {line: driver parameters}. Fails unless all sixteen lines are found."""
     drv = {}
     for line in (ROOT / "cells" / "sample_ff.sp").read_text().splitlines():
         m = re.match(r"x[db]\d\s+\S+\s+(DSB?\d)\s+\S+\s+VSW\s+vpu\s+VDD\s+VSS\s+sff_sdrv\s+(.*)$", line)
         if m:
             drv[m.group(1)] = m.group(2).strip()
-    wires = [l for l in (ROOT / "cells" / "dac_array.sp").read_text().splitlines() if re.match(r"xw_dsb?\d\s", l)]
-    if len(drv) != 16 or len(wires) != 16:
-        raise RuntimeError(f"{len(drv)} line drivers in cells/sample_ff.sp and {len(wires)} line wires in "
-                           "cells/dac_array.sp, expected 16 of each")
-    return drv, wires
+    if len(drv) != 16:
+        raise RuntimeError(f"{len(drv)} line drivers in cells/sample_ff.sp, expected 16")
+    return drv
+
+
+WIRE_NETS = [f"DS{k}" for k in range(8)] + [f"DSB{k}" for k in range(8)] + ["IC", "IS"]
+UNIT = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9}
+
+
+def drawn_wires(text):
+    """The drawn array's wire on each gate line and on IC, IS (F): the sum of the capacitors on that
+    net in the dac_array subcircuit of an extracted netlist (the one the bench simulates). Fails on
+    no dac_array subcircuit, a capacitor value it cannot read, or a net with none."""
+    body = re.search(r"^\.subckt\s+dac_array\b(.*?)^\.ends", text, re.S | re.M | re.I)
+    if not body:
+        raise RuntimeError("no dac_array subcircuit in the simulated netlist")
+    total = dict.fromkeys(WIRE_NETS, 0.0)
+    for line in body.group(1).splitlines():
+        w = line.split()
+        if not w or w[0][0] not in "cC":
+            continue
+        m = re.fullmatch(r"([0-9.]+(?:[eE][-+]?\d+)?)([afpn]?)", w[3]) if len(w) >= 4 else None
+        if not m:
+            raise RuntimeError(f"unread capacitor in dac_array: {line.strip()[:80]}")
+        value = float(m.group(1)) * UNIT.get(m.group(2), 1.0)
+        for net in w[1:3]:
+            if net in total:
+                total[net] += value
+    empty = [n for n, v in total.items() if v <= 0]
+    if empty:
+        raise RuntimeError(f"no wire capacitance on {', '.join(empty)} in dac_array's netlist")
+    return total
+
+
+def simulated_netlist_text():
+    """The cells as this run simulates them: $SIGNOFF_NETLIST under signoff (its .include lines
+    followed once), else the project's extraction (build/layout/dac_array.spice, `make layout`)."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if not path:
+        path = ROOT / "build" / "layout" / "dac_array.spice"
+    text = Path(path).read_text()
+    for inc in re.findall(r"^\.include\s+(\S+)", text, re.M | re.I):
+        p = Path(inc.strip("'\""))
+        if p.is_file():
+            text += "\n" + p.read_text()
+    return text
 
 
 def sinks(level):
     """Bench sinks of dac_array's unit sizes (bit k: one sink w=40u l=10u and one steering pair
     w=2.88u l=0.13u, each m = 2^k, on bias's VB), their steering drains on icb/isb, with ammeters to
-    the quad's pins and the bus estimate of cells/dac_array.py. Their gate lines DS/DSB carry the
-    array's wire estimates and are driven as in the top: by sample_ff's own line drivers (sff_sdrv,
+    the quad's pins and the drawn array's IC/IS wire. Their gate lines DS/DSB carry the drawn
+    array's wire (drawn_wires, from the netlist this run simulates) and are driven as in the top: by sample_ff's own line drivers (sff_sdrv,
     its sizes), held at bias's VSW by their PMOS (VPU at VSW, as between code changes) or pulled low.
     The lines' impedance matters: the quad's common source (IC, IS) carries a 5 GHz ripple that the
     steering switches couple into their gates; with ideal gate sources the carrier deck read the
     rotated states 1.3 degrees and the direct ones 0.5 degree before the whole circuit (code 89, tt,
     notes/failures.md). level(k, side) gives
     the source value (0 or vdd) of the driver input of bit k's line to IC (side 1) or IS (side 0)."""
-    drv, wires = line_drivers()
+    drv = line_drivers()
+    wire = drawn_wires(simulated_netlist_text())
     lines = []
     for k in range(8):
         m = 2 ** k
@@ -210,8 +251,9 @@ def sinks(level):
                   f"vda{k} da{k} 0 {level(k, 1)}", f"vdb{k} dba{k} 0 {level(k, 0)}",
                   f"xdd{k} da{k} ds{k} dsb{k} vsw vsw vdd 0 sff_sdrv {drv[f'DS{k}']}",
                   f"xdb{k} dba{k} dsb{k} ds{k} vsw vsw vdd 0 sff_sdrv {drv[f'DSB{k}']}"]
-    lines += [w.replace(" VSS ", " 0 ").replace(" DS", " ds").replace(" dsB", " dsb") for w in wires]
-    lines += ["vic icb ic 0", "vis isb is 0", "xwic ic 0 cparasitic c=183f", "xwis is 0 cparasitic c=183f"]
+    lines += [f"xw_{n.lower()} {n.lower()} 0 cparasitic c={wire[n] * 1e15:.1f}f" for n in WIRE_NETS[:16]]
+    lines += ["vic icb ic 0", "vis isb is 0", f"xwic ic 0 cparasitic c={wire['IC'] * 1e15:.1f}f",
+              f"xwis is 0 cparasitic c={wire['IS'] * 1e15:.1f}f"]
     return lines
 
 

@@ -61,16 +61,43 @@ def test_states_at_unequal_weights_fail():
 
 
 def test_line_drivers_are_sample_ffs_own_sizes():
-    drv, wires = M.line_drivers()
+    drv = M.line_drivers()
     assert sorted(drv) == sorted([f"DS{k}" for k in range(8)] + [f"DSB{k}" for k in range(8)])
-    assert drv["DS7"].startswith("wp=50u") and drv["DS0"].startswith("wp=5.7u")   # scaled with the line's load
-    assert len(wires) == 16
+    assert drv["DS7"].startswith("wp=80.6u") and drv["DS0"].startswith("wp=25.6u")   # the drawn lines' loads
+
+
+NETLIST = """* a cut-down extraction
+.subckt other A B
+C9 A B 5f
+.ends
+.subckt dac_array VB DS7 DS6 DS5 DS4 DS3 DS2 DS1 DS0 DSB7 DSB6 DSB5 DSB4 DSB3 DSB2 DSB1 DSB0 IC IS VSS
+X0 IC DS7 x VSS sg13_lv_nmos w=2.88u l=0.13u ng=2
+""" + "".join(f"C{i} {n} VSS {i + 1}f\n" for i, n in enumerate(M.WIRE_NETS)) + """C99 DS7 DSB7 0.5p
+C98 IC IS 2e-15
+.ends
+"""
+
+
+def test_drawn_wires_sum_each_nets_capacitors():
+    w = M.drawn_wires(NETLIST)
+    assert w["DS0"] == pytest.approx(1e-15)               # its own 1 fF, nothing from the other cell
+    assert w["DS7"] == pytest.approx(8e-15 + 0.5e-12)     # both ends of a coupling count
+    assert w["DSB7"] == pytest.approx(16e-15 + 0.5e-12)
+    assert w["IC"] == pytest.approx(17e-15 + 2e-15) and w["IS"] == pytest.approx(18e-15 + 2e-15)
+
+
+def test_drawn_wires_fail_on_garbled_or_missing_input():
+    with pytest.raises(RuntimeError):
+        M.drawn_wires(NETLIST.replace("dac_array", "dac_arrax"))
+    with pytest.raises(RuntimeError):
+        M.drawn_wires(NETLIST.replace("C99 DS7 DSB7 0.5p", "C99 DS7 DSB7 half"))
+    with pytest.raises(RuntimeError):
+        M.drawn_wires(NETLIST.replace("C0 DS0 VSS 1f", ""))                # DS0 with no wire
 
 
 def test_line_drivers_fail_on_a_changed_netlist(tmp_path, monkeypatch):
     (tmp_path / "cells").mkdir()
     (tmp_path / "cells" / "sample_ff.sp").write_text("* no drivers here\n")
-    (tmp_path / "cells" / "dac_array.sp").write_text((M.ROOT / "cells" / "dac_array.sp").read_text())
     monkeypatch.setattr(M, "ROOT", tmp_path)
     with pytest.raises(RuntimeError):
         M.line_drivers()
