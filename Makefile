@@ -14,6 +14,9 @@
 #   make crossings       each block's shortest bench once at six points outside CI's corners
 #   make noise-contrib   the noise bench at ss_hot, high range, by hand, with its ten largest contributors
 #   make lo-jitter       the LO chain's jitter per stage at ss_hot (tb/blocks/lo_gen_jitter_tb.sp, T13)
+#   make logic           the mapper's self-checking Icarus bench and reset test (signoff sim, about 2 CPU-s)
+#   make flow            the mapper through the stock OpenROAD flow, slack, routing and power (signoff sim)
+#   make sff-timing      sample_ff's setup, hold, tree delay and input load at tt, ss_hot, ff_cold (for flow/constraint.sdc)
 PYTHON ?= python3
 IVERILOG ?= iverilog
 SIGNOFF ?= signoff
@@ -24,7 +27,7 @@ RTL := rtl/phase_mapper.sv
 SEQ := tb/cosim/mapper_seq.sv
 COSIM := $(patsubst tb/cosim/%.svh,build/cosim/%.vvp,$(wildcard tb/cosim/*.svh))
 
-.PHONY: all build sim test pytest signoff tables r1 function-seeds mismatch-whole mismatch-draws carrier-seeds carrier-sens junction-verify crossings noise-contrib lo-jitter clean
+.PHONY: all build sim test pytest signoff logic flow sff-timing tables r1 function-seeds mismatch-whole mismatch-draws carrier-seeds carrier-sens junction-verify crossings noise-contrib lo-jitter clean
 all: build
 
 build: $(COSIM) build/model/lut_build.vvp
@@ -50,6 +53,19 @@ test: pytest signoff
 
 tables:
 	$(PYTHON) -m phasor.tables --jobs 4
+
+logic:
+	$(SIGNOFF) sim signoff/dill_phasor.toml logic --corner tt --out build/s_logic
+
+flow:
+	$(SIGNOFF) sim signoff/dill_phasor.toml flow --corner tt --out build/s_flow
+
+# sample_ff's figures typed into flow/constraint.sdc, one run a corner (about 2.7 CPU-min each)
+SFF_CORNERS := tt ss_hot ff_cold
+sff-timing:
+	@for c in $(SFF_CORNERS); do \
+	  $(PYTHON) -m phasor.kit tb/blocks/sff_timing_tb.sp --corner $$c --stdcells --cells \
+	    --out build/runs/sff_timing_$$c || exit 1; done
 
 # The noise bench by hand (build/runs/noise_r1_ss_hot; every signoff run of it also leaves its
 # contributors.txt in its own folder). About 2.4 CPU-min.
