@@ -45,10 +45,17 @@ module phase_mapper (
     end
   end
 
-  // Read and map.
+  // Read: the index's top half selects first and its bottom half last, so that the words of a
+  // modulated carrier, which move mostly their low bits, toggle only the last levels of the tree.
+  logic [9:0] row [16];
   logic [9:0] entry;
   logic [1:0] cq;
-  assign entry = table_q[word_q[7:0]];
+  for (genvar j = 0; j < 16; j++) begin : g_row
+    assign row[j] = table_q[{word_q[7:4], 4'(j)}];
+  end
+  assign entry = row[word_q[3:0]];
+
+  // Map.
   assign cq = word_q[9:8] - {1'b0, entry[8]};
 
   always_ff @(posedge sclk or negedge rstn) begin
