@@ -685,3 +685,43 @@ their folders not kept.
   quad's C_L halved (frozen -147.06): -146.54 direct, -145.47 rotated. The first
   rebuild's record above ("6.0 fs/rtHz") is 6.0 as/rtHz: 14.7 nV/rtHz over 2.45 mV/ps; its -143.5
   dBc/Hz (single-sideband, the same as the noise bench's measure for a phase noise) stands.
+
+## Logic: the mapper's bench, its flow and sample_ff's capture (review R8, case S2)
+
+- **The logic bench was tried on hand-made slips** (rtl/phase_mapper.sv of commit f2730c2 edited by
+  sed, compiled with tb/logic/phase_mapper_tb.sv, Icarus 13; copies in build/, not kept). Each was
+  caught: complement from the word's quadrant w[8] instead of the carrier quadrant (5,895 failures;
+  kept as the fault tests/faults/mapper_complement_word_quadrant.patch), complement in even carrier
+  quadrants (16,390), carrier quadrant w + QOFF instead of w - QOFF (5,895), SGI = cq[1] (12,291),
+  ROT from the QOFF bit (1,969), table written with LWE low (360: only the bench's LWE-low load
+  cycles), no table reset (4,090 failures, 11,297 unknown output bits), word register without reset
+  (11 unknown output bits: the first word after reset). The bench runs in about 1 CPU-s.
+- **sample_ff's timing bench, first cuts** (tb/blocks/sff_timing_tb.sp, tt). (1) bias's .nodeset of
+  the kick bench under KLU stopped the operating point with "doAnalyses: out of memory" (a .nodeset
+  on a node with no matrix element, which KLU can't add); without it the operating point converges
+  by gmin stepping at VB 0.269 V and VSW 0.711 V. (2) After `reset`, each run's vectors sit in a new
+  plot, so the bisection's bounds were lost: they are kept as shell variables. (3) `<` and `>` in a
+  control line are redirections: the comparisons wrote files and decided nothing; `lt` and `gt`.
+  (4) A 5 ns period and a 5 ps maximum step cost 428 CPU-s for twelve runs; a 3 ns period (the
+  master still open 1.5 ns before the edge) and 10 ps: 129-159 CPU-s a corner.
+- **sample_ff's capture, as typed into flow/constraint.sdc** (make sff-timing, cells of 7efe569,
+  schematic; bisection to 2.3 ps; setup: clock-to-Q pushed 10 %, hold: Q moves by 10 % of VDD):
+  setup at the SCLK pin 0.182 / 0.246 / 0.131 ns (tt / ss_hot / ff_cold), hold 0.032 / 0.047 /
+  0.022 ns, SCLK pin to ck 0.104 / 0.149 / 0.074 ns, so against ck setup 0.286 / 0.395 / 0.205 and
+  hold -0.073 / -0.102 / -0.052 ns; D input 24.0 / 22.8 / 24.8 fF (master gate and change
+  detector), ROT, SGI, SGQ 12.0 / 11.3 / 12.4 fF. One OpenROAD session times both corners, so the SDC
+  takes each bound at its worst corner (about 75 ps of pessimism in setup, 50 ps in hold, against
+  2.5 ns of half period).
+- **The first flow run wrote into $FLOW_HOME**: a relative WORK_HOME under `make -C $FLOW_HOME`
+  counts from there. Its folder was removed; flow/flow.py passes an absolute path.
+- **The mapper's power with its read tree as synthesised** (flow at commit f2730c2, after the tree,
+  typical Liberty, LCLK idle): 5.13 mW with random words, 4.86 mW with the words of an 8-PSK signal
+  (6.25 Msym/s, root-raised-cosine 0.35, 32 samples a symbol: bits 0-3 change in half the periods,
+  bit 7 in 7 %). Over the 4 mW budget, and with the analog core's 19.53 mW over the goal's 24. Cause:
+  the table read `table_q[word_q[7:0]]` becomes a tree whose first level (1,280 muxes and the buffer
+  tree of their select) is switched by index bit 0, which moves most. Fix: the read selects by the
+  index's top half first and its bottom half last (16 rows of 16, rtl/phase_mapper.sv), so the
+  fast bits switch only the last 15 muxes of each output bit: 2.73 mW at synthesis (same words,
+  OpenSTA on the netlist without wires); the logic bench passes unchanged. ABC_AREA = 1 was tried
+  for the cell count: 14,408 cells after synthesis (the mux trees broken into gates) against 7,587;
+  not kept.
