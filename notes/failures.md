@@ -725,3 +725,20 @@ their folders not kept.
   OpenSTA on the netlist without wires); the logic bench passes unchanged. ABC_AREA = 1 was tried
   for the cell count: 14,408 cells after synthesis (the mux trees broken into gates) against 7,587;
   not kept.
+- **The flow's first whole run: met, but far too long for CI** (signoff sim flow at commit d32c4fe,
+  build/s_flow; signoff's 60-minute time-out stopped flow/flow.py after the flow's last stage, and
+  its figures step was run again by hand on that run folder, with the same script). Routed with no
+  violation (detailed routing 0, antennas 0); worst setup slack 0.248 ns at slow (word_q[4] through
+  its select buffers and the read tree into d[5]), hold 0.125 ns at fast; the eleven outputs into
+  sample_ff: setup slack 0.86 ns at slow (d[0] arrives 1.27 ns after SCLK rises, required by 2.13),
+  hold 2.72 ns; power at typical 3.61 mW with the 8-PSK words (6.64 mW with random words); 9,390
+  cells (2,581 flip-flops) against the plan's 8,000. CPU by stage: synthesis 37 s, floorplan 27 s,
+  placement 203 s, clock tree 63 s, global routing 608 s (its pin access alone 7.7 CPU-min),
+  detailed routing 4,369 s (pin access again 7.7 CPU-min, then 3,257 violations after the first
+  pass, 16.0 CPU-min, and 14.3 CPU-min for the second), fill and report 94 s, figures 74 s: about
+  91 CPU-min, against 8 aimed at and CI's 20 for any one run. Tried: the platform's own tracks
+  (pin access ran pin by pin and was slower still; stopped), CORE_UTILIZATION 35 % (global routing
+  9.4 CPU-min, the first detailed pass 11.3 CPU-min with 2,719 violations; stopped). Cause: 9,390
+  instances of dense mux and flip-flop cells, whose Metal1 pins IHP's rules reach only by vias. Not
+  fixed: the table in gated latches (the plan's other choice, R8) would drop the 2,560 enable muxes
+  and about a quarter of the instances, and the write strobes need their own clock-gating checks.
