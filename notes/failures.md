@@ -742,3 +742,53 @@ their folders not kept.
   instances of dense mux and flip-flop cells, whose Metal1 pins IHP's rules reach only by vias. Not
   fixed: the table in gated latches (the plan's other choice, R8) would drop the 2,560 enable muxes
   and about a quarter of the instances, and the write strobes need their own clock-gating checks.
+
+## Logic: the flow's cost cut for CI (table in latches, padded placement)
+
+- **Where the flow's 91 CPU-min went** (run folder of commit 526c3b0, build/s_flow, its stage logs
+  read again): detailed routing 4,369 CPU-s, of which pin access 7.7 CPU-min, then iterations of
+  16.0, 14.3, 12.1 and 4.3 CPU-min (3,257, 775, 650, 24 violations, then 0), then antenna repair and a
+  second detailed routing (pin access again 8.4 CPU-min, two iterations of 4.2 and 4.1: 7, 2, 6, 0);
+  global routing 608 CPU-s, of which pin access 7.7 CPU-min and the routing itself 2 s (19.4 % of the
+  resources used, no overflow). Pin access ran three times at about 8 CPU-min each. Stack samples of
+  a running pin access (gdb, three samples, build/fA) sit each time in
+  FlexPA::genInstRowPattern -> getEdgeCost -> genPatternsGC: the access pattern of every pair of
+  abutting instances in a row is checked against the IHP cells' Metal1 pin polygons. Cause: cells
+  packed edge to edge (1,621 row groups of abutting cells at 55 % / 0.70); not the cell count.
+- **The table in latches** (rtl/phase_mapper.sv, commit e654284): entry i is ten latches with reset,
+  open while LCLK is low in a write of that entry (G = LCLK | ~(LWE & LADDR == i)) and closed on
+  LCLK rising, so a loader that changes LWE, LADDR and LDATA just after LCLK rises writes what a
+  flip-flop on LCLK rising with an enable would; the SDC infers clock-gating checks where LCLK meets
+  LWE and LADDR (set_clock_gating_check 0.1 ns). The read is a tree of 2:1 selects, index bit 7 at
+  the leaves and bit 0 at the root (the same order as before for power). Synthesis (ORFS synth,
+  build/f1): 4,472 cells (2,560 sg13g2_dlhrq_1, 720 mux4, 21 flip-flops) against 7,587. Two slips
+  on the way: (1) read_slang turns `if (!rstn) q <= 0; else if (en) q <= d;` in always_latch into a
+  latch without reset whose gate is en | ~rstn and whose D is ldata & rstn (2,560 sg13g2_dlhq_1):
+  right in simulation, a race at reset release in silicon (D moves through one gate, the gate
+  closes through the decode); yosys's own reader makes $adlatch and dfflibmap maps it to
+  sg13g2_dlhrq_1, so flow/config.mk drops SYNTH_HDL_FRONTEND = slang. (2) Icarus refuses a whole
+  unpacked array assigned in always_comb and a loop bound that is not constant: the tree copies the
+  table entry by entry and bounds its loop by 128. The logic bench passes (12,294 words, 0
+  failures, 0 reset unknowns); the fault patch, moved to its new line, is caught (5,895 failures);
+  the co-simulated mapper (tb/cosim, `make build`) gives the same output sequence as before for
+  function.svh and settle.svh (Icarus, mapper_seq's own load, 41 SCLK periods compared). Slips tried
+  by hand on the latch RTL: LWE dropped from the gate (360 failures), LADDR dropped (13,327), no
+  reset (4,090 and 11,297 unknowns), select bits reversed (12,608); a latch open while LCLK is high
+  is NOT caught (0 failures): both loaders hold LDATA through the whole LCLK period, so only the
+  SDC's latch and gating checks see the phase. Not made into a bench.
+- **Padding and density, flow runs by hand** (flow/flow.py, 2 threads, CPU from the stage logs):
+  fA, latches at 55 % / 0.70: pin access 9.6 CPU-min in global routing and 9.7 again in detailed
+  routing (1,621 and 1,627 row groups), stopped in its first routing pass. fB, 45 % / 0.60: pin access
+  8.7 CPU-min, stopped. fD, CELL_PAD_IN_SITES 1 at 55 % / 0.70: detailed placement after the clock
+  tree failed on two latches (DPL-0036); too dense with the padding. fC, CELL_PAD_IN_SITES 1 (global
+  and detailed placement) at 45 % / 0.65: every instance its own group (6,429), pin access 43 CPU-s
+  instead of 9.6 CPU-min; everything before detailed routing 411 CPU-s (placement 2.9 CPU-min, clock
+  tree 1.3, global routing 2.7); but the first routing pass took 27.2 CPU-min and left 6,483
+  violations, twice the flip-flop table's 3,257 (16.0 CPU-min): the maze search dominates (gdb
+  samples in FlexGridGraph::search), and the padded cells' access points, chosen each alone, no
+  longer agree with their neighbours'. Total wire after global routing 541 mm against 692 mm; its
+  biggest shares (half-perimeter, build/fC): latch gates after the clock tree 50 mm, LDATA 36 mm,
+  latch resets 25 mm, read selects 24 mm.
+- **Global routing's layer adjustment 0.5 instead of 0.3** (fE, otherwise as fC; MAPPER_GRT_ADJUSTMENT
+  in flow/fastroute.tcl): 548 mm of wire, the first pass at 60 % with 1,570 violations against fC's
+  2,508.
