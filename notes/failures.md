@@ -789,6 +789,20 @@ their folders not kept.
   longer agree with their neighbours'. Total wire after global routing 541 mm against 692 mm; its
   biggest shares (half-perimeter, build/fC): latch gates after the clock tree 50 mm, LDATA 36 mm,
   latch resets 25 mm, read selects 24 mm.
+  fC's later passes: 27.6 CPU-min (1,991 violations), 26.3 CPU-min (2,091); stopped in the fourth
+  pass at about 92 CPU-min in all, unrouted.
 - **Global routing's layer adjustment 0.5 instead of 0.3** (fE, otherwise as fC; MAPPER_GRT_ADJUSTMENT
-  in flow/fastroute.tcl): 548 mm of wire, the first pass at 60 % with 1,570 violations against fC's
-  2,508.
+  in flow/fastroute.tcl): stages before routing 376 CPU-s, 548 mm of wire; detailed routing passes of
+  21.7, 21.1 and 20.2 CPU-min leaving 4,337, 1,091 and 926 violations; stopped in the fourth pass at
+  about 71 CPU-min, unrouted. Fewer violations than fC, but each pass still costs more than the
+  whole 15 CPU-min aimed at.
+- **Not met: the flow at 10-15 CPU-min.** No attempt reached it, and no attempt on the latch table
+  has routed to the end, so the rows (violations, slack at slow and fast, power) are not confirmed
+  for rtl/phase_mapper.sv as it now stands; the last clean run is the flip-flop table's (commit
+  526c3b0, about 91 CPU-min). Cause, as far as measured: every detailed-routing pass costs 16-28
+  CPU-min on any of these layouts, because each searches the whole array's 30,000-odd pins again
+  (the table's rows of gates and columns of data and reads cross everywhere in a placement made by
+  the placer); the cell count is not the lever (4,472 cells cost as much as 9,390). Not tried for
+  want of time: the latch table without padding to the end (fA was stopped in its first pass), a
+  placement that draws the table as a regular array (each entry's ten latches in one row, each bit's
+  select tree under its column), and the global router's other engine (GLOBAL_ROUTE_ARGS -use_cugr).
