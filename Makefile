@@ -23,6 +23,9 @@
 #   make gradient        bit-weight error under a 1 mV threshold gradient, common-centroid against row-by-row
 #   make model-runs      the model bench at each corner (build/m_<corner>) and 4 mismatch samples at tt
 #   make plots           the model's datasheet plots (doc/model_*.png) from those runs
+#   make logic           the mapper's self-checking Icarus bench and reset test (signoff sim, about 2 CPU-s)
+#   make flow            the mapper through the stock OpenROAD flow, slack, routing and power (signoff sim)
+#   make sff-timing      sample_ff's setup, hold, tree delay and input load at tt, ss_hot, ff_cold (for flow/constraint.sdc)
 PYTHON ?= python3
 IVERILOG ?= iverilog
 KLAYOUT ?= klayout
@@ -35,7 +38,7 @@ RTL := rtl/phase_mapper.sv
 SEQ := tb/cosim/mapper_seq.sv
 COSIM := $(patsubst tb/cosim/%.svh,build/cosim/%.vvp,$(wildcard tb/cosim/*.svh))
 
-.PHONY: all build gds layout layout-png gradient sim test pytest signoff tables r1 drift function-seeds mismatch-whole mismatch-draws carrier-seeds carrier-sens junction-verify crossings noise-contrib lo-jitter clean model-runs plots
+.PHONY: all build gds layout layout-png gradient sim test pytest signoff tables r1 drift function-seeds mismatch-whole mismatch-draws carrier-seeds carrier-sens junction-verify crossings noise-contrib lo-jitter clean model-runs plots logic flow sff-timing
 all: build
 
 build: $(COSIM) build/model/lut_build.vvp build/model/phasor_model.vvp
@@ -83,6 +86,19 @@ gradient:
 
 tables:
 	$(PYTHON) -m phasor.tables --jobs 4
+
+logic:
+	$(SIGNOFF) sim signoff/dill_phasor.toml logic --corner tt --out build/s_logic
+
+flow:
+	$(SIGNOFF) sim signoff/dill_phasor.toml flow -D flow_runs=yes --corner tt --out build/s_flow
+
+# sample_ff's figures typed into flow/constraint.sdc, one run a corner (about 2.7 CPU-min each)
+SFF_CORNERS := tt ss_hot ff_cold
+sff-timing:
+	@for c in $(SFF_CORNERS); do \
+	  $(PYTHON) -m phasor.kit tb/blocks/sff_timing_tb.sp --corner $$c --stdcells --cells \
+	    --out build/runs/sff_timing_$$c || exit 1; done
 
 # The noise bench by hand (build/runs/noise_r1_ss_hot; every signoff run of it also leaves its
 # contributors.txt in its own folder). About 2.4 CPU-min.

@@ -972,3 +972,123 @@ says otherwise; the whole circuit's phases from build/model_tt2 (signoff, commit
   row ("clean-spec": the function bench at the four corners at once, and the rest) before the
   faults; stopped after about 4 minutes (its own process group). The fault above was checked by
   hand only; CI's faults check runs it.
+## Logic: the mapper's bench, its flow and sample_ff's capture (review R8, case S2)
+
+- **The logic bench was tried on hand-made slips** (rtl/phase_mapper.sv of commit f2730c2 edited by
+  sed, compiled with tb/logic/phase_mapper_tb.sv, Icarus 13; copies in build/, not kept). Each was
+  caught: complement from the word's quadrant w[8] instead of the carrier quadrant (5,895 failures;
+  kept as the fault tests/faults/mapper_complement_word_quadrant.patch), complement in even carrier
+  quadrants (16,390), carrier quadrant w + QOFF instead of w - QOFF (5,895), SGI = cq[1] (12,291),
+  ROT from the QOFF bit (1,969), table written with LWE low (360: only the bench's LWE-low load
+  cycles), no table reset (4,090 failures, 11,297 unknown output bits), word register without reset
+  (11 unknown output bits: the first word after reset). The bench runs in about 1 CPU-s.
+- **sample_ff's timing bench, first cuts** (tb/blocks/sff_timing_tb.sp, tt). (1) bias's .nodeset of
+  the kick bench under KLU stopped the operating point with "doAnalyses: out of memory" (a .nodeset
+  on a node with no matrix element, which KLU can't add); without it the operating point converges
+  by gmin stepping at VB 0.269 V and VSW 0.711 V. (2) After `reset`, each run's vectors sit in a new
+  plot, so the bisection's bounds were lost: they are kept as shell variables. (3) `<` and `>` in a
+  control line are redirections: the comparisons wrote files and decided nothing; `lt` and `gt`.
+  (4) A 5 ns period and a 5 ps maximum step cost 428 CPU-s for twelve runs; a 3 ns period (the
+  master still open 1.5 ns before the edge) and 10 ps: 129-159 CPU-s a corner.
+- **sample_ff's capture, as typed into flow/constraint.sdc** (make sff-timing, cells of 7efe569,
+  schematic; bisection to 2.3 ps; setup: clock-to-Q pushed 10 %, hold: Q moves by 10 % of VDD):
+  setup at the SCLK pin 0.182 / 0.246 / 0.131 ns (tt / ss_hot / ff_cold), hold 0.032 / 0.047 /
+  0.022 ns, SCLK pin to ck 0.104 / 0.149 / 0.074 ns, so against ck setup 0.286 / 0.395 / 0.205 and
+  hold -0.073 / -0.102 / -0.052 ns; D input 24.0 / 22.8 / 24.8 fF (master gate and change
+  detector), ROT, SGI, SGQ 12.0 / 11.3 / 12.4 fF. One OpenROAD session times both corners, so the SDC
+  takes each bound at its worst corner (about 75 ps of pessimism in setup, 50 ps in hold, against
+  2.5 ns of half period).
+- **The first flow run wrote into $FLOW_HOME**: a relative WORK_HOME under `make -C $FLOW_HOME`
+  counts from there. Its folder was removed; flow/flow.py passes an absolute path.
+- **The mapper's power with its read tree as synthesised** (flow at commit f2730c2, after the tree,
+  typical Liberty, LCLK idle): 5.13 mW with random words, 4.86 mW with the words of an 8-PSK signal
+  (6.25 Msym/s, root-raised-cosine 0.35, 32 samples a symbol: bits 0-3 change in half the periods,
+  bit 7 in 7 %). Over the 4 mW budget, and with the analog core's 19.53 mW over the goal's 24. Cause:
+  the table read `table_q[word_q[7:0]]` becomes a tree whose first level (1,280 muxes and the buffer
+  tree of their select) is switched by index bit 0, which moves most. Fix: the read selects by the
+  index's top half first and its bottom half last (16 rows of 16, rtl/phase_mapper.sv), so the
+  fast bits switch only the last 15 muxes of each output bit: 2.73 mW at synthesis (same words,
+  OpenSTA on the netlist without wires); the logic bench passes unchanged. ABC_AREA = 1 was tried
+  for the cell count: 14,408 cells after synthesis (the mux trees broken into gates) against 7,587;
+  not kept.
+- **The flow's first whole run: met, but far too long for CI** (signoff sim flow at commit d32c4fe,
+  build/s_flow; signoff's 60-minute time-out stopped flow/flow.py after the flow's last stage, and
+  its figures step was run again by hand on that run folder, with the same script). Routed with no
+  violation (detailed routing 0, antennas 0); worst setup slack 0.248 ns at slow (word_q[4] through
+  its select buffers and the read tree into d[5]), hold 0.125 ns at fast; the eleven outputs into
+  sample_ff: setup slack 0.86 ns at slow (d[0] arrives 1.27 ns after SCLK rises, required by 2.13),
+  hold 2.72 ns; power at typical 3.61 mW with the 8-PSK words (6.64 mW with random words); 9,390
+  cells (2,581 flip-flops) against the plan's 8,000. CPU by stage: synthesis 37 s, floorplan 27 s,
+  placement 203 s, clock tree 63 s, global routing 608 s (its pin access alone 7.7 CPU-min),
+  detailed routing 4,369 s (pin access again 7.7 CPU-min, then 3,257 violations after the first
+  pass, 16.0 CPU-min, and 14.3 CPU-min for the second), fill and report 94 s, figures 74 s: about
+  91 CPU-min, against 8 aimed at and CI's 20 for any one run. Tried: the platform's own tracks
+  (pin access ran pin by pin and was slower still; stopped), CORE_UTILIZATION 35 % (global routing
+  9.4 CPU-min, the first detailed pass 11.3 CPU-min with 2,719 violations; stopped). Cause: 9,390
+  instances of dense mux and flip-flop cells, whose Metal1 pins IHP's rules reach only by vias. Not
+  fixed: the table in gated latches (the plan's other choice, R8) would drop the 2,560 enable muxes
+  and about a quarter of the instances, and the write strobes need their own clock-gating checks.
+
+## Logic: the flow's cost cut for CI (table in latches, padded placement)
+
+- **Where the flow's 91 CPU-min went** (run folder of commit 526c3b0, build/s_flow, its stage logs
+  read again): detailed routing 4,369 CPU-s, of which pin access 7.7 CPU-min, then iterations of
+  16.0, 14.3, 12.1 and 4.3 CPU-min (3,257, 775, 650, 24 violations, then 0), then antenna repair and a
+  second detailed routing (pin access again 8.4 CPU-min, two iterations of 4.2 and 4.1: 7, 2, 6, 0);
+  global routing 608 CPU-s, of which pin access 7.7 CPU-min and the routing itself 2 s (19.4 % of the
+  resources used, no overflow). Pin access ran three times at about 8 CPU-min each. Stack samples of
+  a running pin access (gdb, three samples, build/fA) sit each time in
+  FlexPA::genInstRowPattern -> getEdgeCost -> genPatternsGC: the access pattern of every pair of
+  abutting instances in a row is checked against the IHP cells' Metal1 pin polygons. Cause: cells
+  packed edge to edge (1,621 row groups of abutting cells at 55 % / 0.70); not the cell count.
+- **The table in latches** (rtl/phase_mapper.sv, commit e654284): entry i is ten latches with reset,
+  open while LCLK is low in a write of that entry (G = LCLK | ~(LWE & LADDR == i)) and closed on
+  LCLK rising, so a loader that changes LWE, LADDR and LDATA just after LCLK rises writes what a
+  flip-flop on LCLK rising with an enable would; the SDC infers clock-gating checks where LCLK meets
+  LWE and LADDR (set_clock_gating_check 0.1 ns). The read is a tree of 2:1 selects, index bit 7 at
+  the leaves and bit 0 at the root (the same order as before for power). Synthesis (ORFS synth,
+  build/f1): 4,472 cells (2,560 sg13g2_dlhrq_1, 720 mux4, 21 flip-flops) against 7,587. Two slips
+  on the way: (1) read_slang turns `if (!rstn) q <= 0; else if (en) q <= d;` in always_latch into a
+  latch without reset whose gate is en | ~rstn and whose D is ldata & rstn (2,560 sg13g2_dlhq_1):
+  right in simulation, a race at reset release in silicon (D moves through one gate, the gate
+  closes through the decode); yosys's own reader makes $adlatch and dfflibmap maps it to
+  sg13g2_dlhrq_1, so flow/config.mk drops SYNTH_HDL_FRONTEND = slang. (2) Icarus refuses a whole
+  unpacked array assigned in always_comb and a loop bound that is not constant: the tree copies the
+  table entry by entry and bounds its loop by 128. The logic bench passes (12,294 words, 0
+  failures, 0 reset unknowns); the fault patch, moved to its new line, is caught (5,895 failures);
+  the co-simulated mapper (tb/cosim, `make build`) gives the same output sequence as before for
+  function.svh and settle.svh (Icarus, mapper_seq's own load, 41 SCLK periods compared). Slips tried
+  by hand on the latch RTL: LWE dropped from the gate (360 failures), LADDR dropped (13,327), no
+  reset (4,090 and 11,297 unknowns), select bits reversed (12,608); a latch open while LCLK is high
+  is NOT caught (0 failures): both loaders hold LDATA through the whole LCLK period, so only the
+  SDC's latch and gating checks see the phase. Not made into a bench.
+- **Padding and density, flow runs by hand** (flow/flow.py, 2 threads, CPU from the stage logs):
+  fA, latches at 55 % / 0.70: pin access 9.6 CPU-min in global routing and 9.7 again in detailed
+  routing (1,621 and 1,627 row groups), stopped in its first routing pass. fB, 45 % / 0.60: pin access
+  8.7 CPU-min, stopped. fD, CELL_PAD_IN_SITES 1 at 55 % / 0.70: detailed placement after the clock
+  tree failed on two latches (DPL-0036); too dense with the padding. fC, CELL_PAD_IN_SITES 1 (global
+  and detailed placement) at 45 % / 0.65: every instance its own group (6,429), pin access 43 CPU-s
+  instead of 9.6 CPU-min; everything before detailed routing 411 CPU-s (placement 2.9 CPU-min, clock
+  tree 1.3, global routing 2.7); but the first routing pass took 27.2 CPU-min and left 6,483
+  violations, twice the flip-flop table's 3,257 (16.0 CPU-min): the maze search dominates (gdb
+  samples in FlexGridGraph::search), and the padded cells' access points, chosen each alone, no
+  longer agree with their neighbours'. Total wire after global routing 541 mm against 692 mm; its
+  biggest shares (half-perimeter, build/fC): latch gates after the clock tree 50 mm, LDATA 36 mm,
+  latch resets 25 mm, read selects 24 mm.
+  fC's later passes: 27.6 CPU-min (1,991 violations), 26.3 CPU-min (2,091); stopped in the fourth
+  pass at about 92 CPU-min in all, unrouted.
+- **Global routing's layer adjustment 0.5 instead of 0.3** (fE, otherwise as fC; MAPPER_GRT_ADJUSTMENT
+  in flow/fastroute.tcl): stages before routing 376 CPU-s, 548 mm of wire; detailed routing passes of
+  21.7, 21.1 and 20.2 CPU-min leaving 4,337, 1,091 and 926 violations; stopped in the fourth pass at
+  about 71 CPU-min, unrouted. Fewer violations than fC, but each pass still costs more than the
+  whole 15 CPU-min aimed at.
+- **Not met: the flow at 10-15 CPU-min.** No attempt reached it, and no attempt on the latch table
+  has routed to the end, so the rows (violations, slack at slow and fast, power) are not confirmed
+  for rtl/phase_mapper.sv as it now stands; the last clean run is the flip-flop table's (commit
+  526c3b0, about 91 CPU-min). Cause, as far as measured: every detailed-routing pass costs 16-28
+  CPU-min on any of these layouts, because each searches the whole array's 30,000-odd pins again
+  (the table's rows of gates and columns of data and reads cross everywhere in a placement made by
+  the placer); the cell count is not the lever (4,472 cells cost as much as 9,390). Not tried for
+  want of time: the latch table without padding to the end (fA was stopped in its first pass), a
+  placement that draws the table as a regular array (each entry's ten latches in one row, each bit's
+  select tree under its column), and the global router's other engine (GLOBAL_ROUTE_ARGS -use_cugr).
