@@ -5,8 +5,7 @@ export DESIGN_NICKNAME = phase_mapper
 export PLATFORM        = ihp-sg13g2
 
 export VERILOG_FILES      = $(FLOW_DIR)/../rtl/phase_mapper.sv
-# yosys's own reader: it keeps the table latches' reset as a reset (read_slang folds it into D and
-# the gate, a race at reset release)
+export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 # the SDC again after the tree: ORFS unsets SDC_FILE by then
 export MAPPER_SDC         = $(FLOW_DIR)/constraint.sdc
@@ -17,9 +16,9 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.05
 
-# Floorplan: 2,560 latches of table (?=: a trial may set them in the environment)
-export CORE_UTILIZATION ?= 55
-export PLACE_DENSITY    ?= 0.70
+# Floorplan: about 2,600 flip-flops of table
+export CORE_UTILIZATION = 55
+export PLACE_DENSITY    = 0.70
 
 # ihp-sg13g2: fanout 8 binds the tree too
 export CTS_CLUSTER_SIZE = 8

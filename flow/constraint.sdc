@@ -52,17 +52,14 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 # phase word and reset from the system's SCLK logic: a budget, 20 % of the period
 set_input_delay -clock sclk -max 1.0 [get_ports {phase[*] rstn}]
 set_input_delay -clock sclk -min 0.2 [get_ports {phase[*] rstn}]
-# table load port, LCLK domain: launched on LCLK rising and steady through the period
+# table load port, LCLK domain
 set_input_delay -clock lclk -max 4.0 [get_ports {lwe laddr[*] ldata[*]}]
 set_input_delay -clock lclk -min 0.5 [get_ports {lwe laddr[*] ldata[*]}]
-# the table latches' gates, LCLK | ~(LWE & LADDR == i): LWE and LADDR steady while LCLK is low
-# (inferred checks on every gate where LCLK meets them, setup to LCLK falling, hold from rising)
-set_clock_gating_check -setup 0.1 -hold 0.1
 
 # ---- crossings ----
 # table (LCLK) into the output registers (SCLK): loaded while idle, read a period later at most
 set_max_delay $clk_period -from [get_clocks lclk] -to [get_clocks sclk] -ignore_clock_latency
 set_false_path -hold -from [get_clocks lclk] -to [get_clocks sclk]
-# reset release (SCLK domain) into the table latches (LWE low then)
+# reset release (SCLK domain) into the table flip-flops (LCLK idle then)
 set_max_delay $clk_period -from [get_clocks sclk] -to [get_clocks lclk] -ignore_clock_latency
 set_false_path -hold -from [get_clocks sclk] -to [get_clocks lclk]

@@ -11,15 +11,10 @@
 // valid a clock-to-output delay after SCLK rises; sample_ff captures them on SCLK falling,
 // 2.5 ns later. Latency: two SCLK periods from the word's pin to the outputs.
 //
-// Table storage is written only on load: each entry is ten latches, transparent while their gate
-// G_i = LCLK | ~(LWE & LADDR == i) is low, that is in the low phase of an LCLK period whose LWE
-// and LADDR select the entry; they close on LCLK rising. LWE, LADDR and LDATA change just after
-// LCLK rises and hold through the period, so entry i takes the LDATA present at the rising edge
-// that ends a period with LWE high and LADDR = i, as a flip-flop on LCLK rising with an enable
-// would. The gate is an OR with the clock: LWE and LADDR must be steady while LCLK is low (the
-// clock-gating checks in the SDC). LWE is low in operation, so every latch is closed and no table
-// bit moves at 200 MHz; the table is quasi-static for the SCLK domain, loaded while the modulator
-// is idle.
+// Table storage is written only on load: its flip-flops are clocked by LCLK, which pulses only
+// while the table is loaded (LWE high) and is held still in operation, so no table bit is
+// clocked at 200 MHz. The table is quasi-static for the SCLK domain: it is loaded while the
+// modulator is idle, before words are sent.
 //
 // Reset: RSTN, asynchronous, active low, clears the word register, the outputs and the table
 // (every entry {0,0,0}: direct carrier, quadrant 0, code 0), so that every output is known
@@ -41,28 +36,24 @@ module phase_mapper (
   logic [9:0] table_q [256];
   logic [9:0] word_q;
 
-  // Table: entry i's latches are open while LCLK is low in a write of entry i (LWE high,
-  // LADDR = i), and close on LCLK rising.
-  for (genvar i = 0; i < 256; i++) begin : g_entry
-    always_latch begin
-      if (!rstn) table_q[i] <= '0;
-      else if (!lclk && lwe && laddr == 8'(i)) table_q[i] <= ldata;
+  // Table: written on LCLK rising when LWE is high.
+  always_ff @(posedge lclk or negedge rstn) begin
+    if (!rstn) begin
+      for (int i = 0; i < 256; i++) table_q[i] <= '0;
+    end else if (lwe) begin
+      table_q[laddr] <= ldata;
     end
   end
 
-  // Read: a tree of 2:1 selects by the index's bits, its top bit first and bit 0 at the root, so
-  // that the words of a modulated carrier, which move mostly their low bits, toggle only the last
-  // levels of the tree. After the step on bit b, v[k] (k < 2^b) is the entry {word_q[7:b], k}.
+  // Read: the index's top half selects first and its bottom half last, so that the words of a
+  // modulated carrier, which move mostly their low bits, toggle only the last levels of the tree.
+  logic [9:0] row [16];
   logic [9:0] entry;
   logic [1:0] cq;
-  always_comb begin
-    logic [9:0] v [256];
-    for (int i = 0; i < 256; i++) v[i] = table_q[i];
-    for (int b = 7; b >= 0; b--)
-      for (int k = 0; k < 128; k++)
-        if (k < (1 << b)) v[k] = word_q[b] ? v[k + (1 << b)] : v[k];
-    entry = v[0];
+  for (genvar j = 0; j < 16; j++) begin : g_row
+    assign row[j] = table_q[{word_q[7:4], 4'(j)}];
   end
+  assign entry = row[word_q[3:0]];
 
   // Map.
   assign cq = word_q[9:8] - {1'b0, entry[8]};
