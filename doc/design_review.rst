@@ -6,7 +6,9 @@ the reason for none), and the test or run in this project that answers it, with 
 first review (R1-R11) was held on the plan before any circuit; the second (S1, S2) on the plan and
 the specification with nothing simulated; the third (T1-T10) on the first whole circuit as built,
 from its netlists, benches and the waveforms of a whole signoff run; the fourth (T11-T14) on the two
-directions for rebuilding the LO path, with a behavioural model and no circuit simulation.
+directions for rebuilding the LO path, with a behavioural model and no circuit simulation; the
+fifth (U1-U8) on the drawn DAC array, the real-number model and the mapper's logic and flow, as
+built, from their runs.
 
 Figures are from the schematic (no layout is drawn yet) unless a row says otherwise, and each names
 the run that made it. "CI run 4bbeb69" is the whole ``signoff run signoff/dill_phasor.toml`` in a
@@ -323,3 +325,82 @@ records.
        open (a wider direct pair is the next step); the clocked latches' tails -0.02 to -0.06 V under
        the 0.75 V clock, as in the first cut; the LO still swings 0.32 V at ss_cold and noise_high
        reads -147.45 dBc/Hz there
+   * - U1: the extracted array cost 2-4 times the schematic in every bench that holds it
+     - Magic's flat netlist: every finger its own device, the 552 all-VSS dummy fingers kept: 2,592
+       devices against 765; settle at tt 11.1 CPU-min against 5.3
+     - high
+     - the project's own extraction (layout/extracted.py, signoff's ``extracted`` key): each device's
+       fingers merged back into its ng device, areas summed, one-net dummies dropped, every capacitor
+       kept
+     - LVS and pex on it (signoff run signoff/dac_array.toml); a DC deck of merged, four-finger and
+       schematic units (tb/layout/finger_merge.sp, by hand, tt, 200 seeds)
+     - 765 devices, LVS matched, all 19.6 pF of Magic's capacitance kept; DC currents equal to 7
+       digits; sink sigma 0.300 / 0.295 / 0.282 % (the kit draws per instance by its w l); settle
+       5.6-5.9 CPU-min a corner (signoff sim settle, extracted)
+   * - U2: the first drawing put 1.01 pF on IC and IS (R9)
+     - bus as 16 Metal5 lines a side, fringe to substrate 0.22 pF, IS 0.07, x nodes 0.10 (the first
+       Metal4 drawing: 1.46 pF, 0.56 of it IC to IS)
+     - high
+     - row pairs: odd rows mirrored so that two rows share one IC and one IS line (8 lines a bus),
+       Metal4 spines off the VB columns
+     - row c_bus of signoff/dac_array.toml (bench dac_cap, extracted, four corners)
+     - C(IC) 0.771 / 0.769 / 0.764 / 0.771 pF, C(IS) 0.767 / 0.766 / 0.760 / 0.768 pF at tt / ss_hot /
+       ss_cold / ff_cold (at most 0.8; schematic estimate 0.71): met
+   * - U3: the drawn gate lines carry 1.6-4.5 times the load that sample_ff's drivers were sized for
+     - DS7 316 fF of wire (first drawing 629, DS7 beside DSB7), the shared row's bits 96-140 fF
+       against 30-44 estimated; settle_ns 2.274 / 2.275 ns at ss_hot / ss_cold with the extracted
+       array (limit 2.0), VSW sagging 20 mV at ss_cold
+     - DS and DSB of a bit never neighbours (drawing); every steering driver, the pulsed header and
+       VSW's capacitor (20 -> 40 pF) sized to the drawn loads (cells/sample_ff.sp)
+     - settle bench, extracted array, ss_hot and ss_cold (signoff sim, commit 4962397); sff_kick with
+       the drawn loads
+     - settle_ns 1.873 / 1.675 ns at ss_hot and 1.874 / 1.675 at ss_cold, edge_kick 0.056 and 0.026
+       deg; sff_kick 0.716 mV: met (the 1.6 ns target still missed: settling_target)
+   * - U4: a linear gradient across the array must not reach the bit weights
+     - 1 mV of threshold over the array's 234 um, each unit's drawn position
+     - medium
+     - common-centroid rows (each bit's centroid at the array's centre), the shared row
+       centro-symmetric
+     - ``make gradient`` (schematic units at tt, a source in series with each sink's gate)
+     - largest bit-weight error 0.020 LSB, against 1.51 LSB for the same units placed row by row
+   * - U5: the model missed the whole circuit by 2.1 deg (direct states +2.0, rotated -2.05)
+     - first model, tt: LO states read at one code and averaged over the quadrants, the fundamental
+       alone calibrated, ideal gate sources on the bench sinks
+     - high
+     - LO states per carrier, ROT and quadrant, affine in the weight (the quad pulls lo_gen's lines:
+       5 deg between quadrants at tt); calibration at each odd harmonic; bench sinks driven by
+       sample_ff's own line drivers with the drawn wire
+     - row model_agreement (signoff sim model -D model_runs=yes, extracted array, commit c4de9b4's
+       circuit)
+     - 0.097 / 0.198 / 0.269 / 0.245 deg at tt / ss_hot / ss_cold / ff_cold (limit 0.5): met by hand;
+       the bench is out of CI (U8)
+   * - U6: under mismatch the model's edge steps exceed 1 deg
+     - tt seeds 1-4: 0.680, 0.600, 1.425, 1.791 deg (row edge_step_model, limit 1.0)
+     - high
+     - none yet: lo_gen's carrier-state terms (T1, T11; carrier_* rows) are what the shared table
+       cannot absorb; the trims stated in the README (Carrier states) are the answer
+     - signoff sim model -D model_runs=yes --samples 4 at tt
+     - missed (signoff/pending)
+   * - U7: the mapper's table and its flow
+     - 2,581 flip-flops behind enable muxes and ten 256:1 read selects: 9,390 cells against the
+       plan's 8,000; the flow takes about 91 CPU-min, four detailed-routing passes of 4-16 CPU-min and
+       pin access three times at about 8
+     - medium
+     - read order by the index's top half first (4.86 -> 2.73 mW at synthesis for 8-PSK words); a
+       latch table (4,472 cells) and padding, density and routing-adjustment trials did not bring a
+       routing pass under 20 CPU-min (notes/failures.md, Logic)
+     - ``make flow`` (signoff sim flow -D flow_runs=yes, commit 526c3b0's mapper); tb/logic.py
+     - 0 route violations, setup slack 0.248 ns (slow), hold 0.125 ns (fast), the outputs into
+       sample_ff 0.86 / 2.72 ns, 3.61 mW at typical; logic bench 0 failures, 0 unknowns after reset:
+       the flow's rows stand in pending because CI cannot carry it (U8)
+   * - U8: CI cannot carry the model bench and the flow (R5, T9)
+     - model about 11.9 CPU-min a corner unseeded and 0.5 a sample (about 66 for the rows' runs); flow
+       about 91 CPU-min in one run; the rest of CI about 170
+     - high
+     - both benches kept out of CI by their configuration (model_runs, flow_runs = "no": they exit
+       with an error and their rows stand in signoff/pending with their figures by hand); make
+       model-runs and make flow run them
+     - the fresh-clone CI run (README, R5)
+     - open: ci_budget; the cuts named there (the model's decks leaner, the junction from the model's
+       table, a flow placement that routes in fewer passes)
+

@@ -98,7 +98,7 @@ def main(argv=None):
         ax.grid(alpha=0.3)
     axes[0][0].set_ylabel("phase (lag, deg), carrier quadrant 0")
     axes[0][0].legend(loc="lower left")
-    fig.suptitle(f"Static curves, model (parameters from schematic block simulations): {label}")
+    fig.suptitle(f"Static curves, model (parameters from block simulations): {label}")
     fig.tight_layout()
     fig.savefig(out / "model_curves.png", dpi=110)
     plt.close(fig)

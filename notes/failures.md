@@ -1092,3 +1092,12 @@ says otherwise; the whole circuit's phases from build/model_tt2 (signoff, commit
   want of time: the latch table without padding to the end (fA was stopped in its first pass), a
   placement that draws the table as a regular array (each entry's ten latches in one row, each bit's
   select tree under its column), and the global router's other engine (GLOBAL_ROUTE_ARGS -use_cugr).
+
+## Planted faults against the restyled files
+- **The model's circuit fault did not apply in CI** (CI run c4de9b4: "1 out of 1 hunk FAILED"): its
+  patch (tests/faults/lo_dly_inputs_swapped.patch) was made against cells/lo_gen.sp before the
+  style pass shortened its comments, and a patch's context lines are comments too. Fix: the patch
+  remade against the restyled file, with the sample_ff and mapper patches, which had been remade at
+  once; each patch is now checked with `git apply --check` after a change to the file it targets.
+  With it, the model's rotation read -130.43 and -130.23 deg on seeds 1 and 2 at tt (a patched copy,
+  signoff sim model -D model_runs=yes --samples 2), against 20-70.
