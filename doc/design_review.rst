@@ -106,7 +106,9 @@ records.
        carrier
      - tb/blocks/dac_cap_tb.sp (schematic with wire estimate); extracted C once drawn;
        ``model_agreement``
-     - 0.71 pF each at code 128, tt (schematic). Open: layout and model (signoff/pending)
+     - extracted (row c_bus of signoff/dac_array.toml, CI run c4de9b4): 0.764-0.771 pF over the four
+       corners, 0.771 / 0.767 pF at tt (schematic estimate 0.71), met; the model's agreement 0.097-0.269
+       deg at the four corners (by hand: its bench is out of CI, U8)
    * - R10: the noise bench's operating point had no defined code or latch state
      - at .op the co-simulated mapper was never clocked; latches can sit at mid-rail and read
        optimistic noise
@@ -265,8 +267,10 @@ records.
        19.8 CPU-min (junction, ff_cold), with both junction types, the settle bench at four corners
        and 8 ps as the benches' largest step (CI run 4bbeb69: 178.0, largest 15.9; the fresh clone of
        51b7668 between them: 177.6, its junction at ff_cold 21.2 and so over 20). Met, with a thin
-       margin where two fresh-clone runs of the same benches have differed by up to 11 % a bench;
-       signoff/pending ci_budget stays open
+       margin where two fresh-clone runs of the same benches have differed by up to 11 % a bench.
+       CI run c4de9b4 (extracted array, trtol 7 in the function and junction benches, logic, the
+       array's checks): 152.1 CPU-min, 25.4 min, largest run 15.5 (junction, ss_cold), with the model
+       bench and the flow kept out (U8); signoff/pending ci_budget stays open
    * - T10: the review table's place
      - the specification keeps it in doc/design_review.rst; the project had docs/review.md
      - low
