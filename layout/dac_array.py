@@ -1,37 +1,6 @@
 """Draw the dac_array layout of dill-phasor on SG13G2 with the kit's PCells (KLayout).
 
-    make layout     # KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz \
-                    #   -rd out=build/gds/dac_array.gds -r layout/dac_array.py
-    -rd patch=1     draws rows 7..9, columns 6..8 of the plan alone (the 3x3 patch the unit was
-                    checked on), with the same ports where they exist
-
-The placement (which bit each unit belongs to) is cells/dac_array.py's, imported here; this script
-adds the drawing: a unit pitch of PX x PY um, a ring of dummy units, the buses.
-
-Unit cell (13 x 48.8 um, sink below, gate tracks above it, steering pair at the top):
-  sink       sg13_lv_nmos w=40u l=10u ng=4 turned 90 degrees: four 10 x 10 um fingers stacked in y,
-             its S/D strips horizontal (S0 D1 S2 D3 S4, bottom up); gate fingers joined by a poly bar
-             on the left, contacted to a Metal1 line, Via1 to the VB column (Metal2, 0.4 um).
-  VSS        Metal2 column 3 um wide over the sink, Via1 on S0, S2, S4 and the substrate tap.
-  x          the sink's drain D1, D3 to the steering pair's sources: Metal2 column, Metal1 bar at the
-             unit's top edge.
-  xc, xd     sg13_lv_nmos w=2.88u l=0.13u ng=2 each, drain in the middle (one strip on IC / IS),
-             gates joined by poly below, Via1 and a Metal2 stub down to the unit's two Metal3 tracks.
-  gate lines eight Metal3 track slots between the sink and the steering pair (row M needs DS3..DS0,
-             DSB3..DSB0; the other rows use slots 0 and 4, so that DS and DSB are not neighbours);
-             each row's tracks run left to a Metal2 spine per net in a channel left of the ring (1.6 um
-             pitch), whose bottom ends are the ports (drivers below).
-  rows       odd rows are drawn mirrored, so that rows 2p and 2p + 1 face each other with their steering
-             pairs, their drains 2.94 um apart (the first drawing had every row alike: notes/failures.md).
-  IC, IS     one Metal5 line (0.3 um) each per pair of rows, one over either row's drains: a stacked via
-             from the drain under its own line, a Metal4 riser to the facing row's line; IC has the
-             lower line in even pairs, the upper in odd ones, so each bus has the same length, risers
-             and neighbours (8 lines each; 128 risers on IC, 127 on IS: row M has its dummy). A Metal4
-             spine each at x = 12 um in the two middle columns joins its lines and drops to a
-             TopMetal1 port under the straps.
-Dummy units (ring, and the one in row M) have the same devices with every terminal on VSS: the sink
-gate tied to S0 in Metal1, D1 and D3 on the VSS column, the steering pair shorted to x, x on S2.
-Straps: VB (Metal3) under the bottom ring row; VSS (Metal3 + Metal4) under it and over the top ring.
+Method: doc/benches.md, section layout/dac_array.py.
 """
 import importlib.util
 import os

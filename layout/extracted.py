@@ -1,24 +1,6 @@
 """dac_array's extracted netlist with each device's fingers merged back, as the schematic has it.
 
-    python3 layout/extracted.py [MAGIC_NETLIST [OUT]]
-        defaults: build/extracted/dac_array.spice (signoff extract signoff/dac_array.toml dac_array)
-                  build/layout/dac_array.spice    (signoff's `extracted` key points here)
-
-Magic extracts every gate finger as a device of its own (a sink's four 10 um fingers, a steering
-device's two 1.44 um ones) and keeps the dummy units, whose every terminal is on VSS. This script
-  - drops each device whose drain, gate, source and bulk are one net (netgen drops them too; the
-    junction and gate capacitance of such a device lies between a net and itself);
-  - merges the fingers that share gate, bulk, model, l, finger width and the pair of drain/source
-    nets into one device with ng = fingers and w = their sum. The junction areas and perimeters
-    follow their nets: each net's as/ad and ps/pd are summed over the fingers (Magic gives a shared
-    strip half to each finger), so the merged device's AS/AD/PS/PD are what its fingers had; as they
-    are given (not 0), the kit's model takes them as they are and adds no ng rule of its own;
-  - keeps every capacitor as Magic wrote it.
-The source is the net shared with the bulk if there is one (a sink: VSS), else the one that is not
-a port of the subcircuit (a steering device: x, with the drain on IC or IS); every device keeps
-Magic's pre_layout=0. The merged device is named after its first finger.
-Prints the count of devices in and out, the merged devices by size and the capacitors kept; exits
-non-zero on a line it can't read, a device that already has ng or m, or no .subckt line.
+Method: doc/benches.md, section layout/extracted.py.
 """
 import re
 import sys

@@ -1,67 +1,6 @@
-"""Carrier states of dill-phasor at the limiter output, the terms a shared table cannot absorb, and
-the junction steps they add (bench tb/blocks/carrier_tb.sp).
+"""Carrier states of dill-phasor at the limiter output and the terms a shared table cannot absorb.
 
-    python3 -m phasor.carrier bench [--dir RUN_FOLDER]    the bench's post (signoff; $SIGNOFF_DIR)
-    python3 -m phasor.carrier summary RUN_FOLDER...       mean and sigma of each figure over runs
-    python3 -m phasor.carrier at CORNER [POINT]           the sensitivity runs' --at arguments
-    python3 -m phasor.carrier sens FOLDER                 figures' change per 10 mV, 10 K, 1 % duty
-
-Conventions (architecture, "Conventions"; rtl/phase_mapper.sv). A phase is the lag, in degrees of
-the carrier, of OP-ON's rising differential crossings against the divider's direct I output
-(dip - din), phasor/measure.py. Carrier quadrant k sets (SGI, SGQ) = (0,0), (1,0), (1,1), (0,1); the
-table's code weight a goes to R^k(I) and 1 - a to R^k(Q), with R(I) = Q and R(Q) = -I: so the DAC's
-IC (cos) current carries a in even quadrants and 1 - a in odd ones (the mapper sends 255 - CODE).
-
-The bench. The DAC stand-in sends the whole full scale to IC (the I carrier alone, code 255) or to
-IS (the Q carrier alone, code 0). The carrier that carries no current still has its LO toggling
-its switch pair, and its feedthrough reaches the output: the phase of a carrier state moves by
-degrees with the select of the idle carrier. So each carrier state is measured twice, once with
-the idle carrier in each polarity: 16 windows, which are the two ends of the static curve in each
-of the four carrier quadrants, direct and rotated. In each window the control lines (ROTL, SGIL,
-SGQL and the sink's two steering gates) hold still; the post finds the boundaries on those lines
-and reads the last READ_PERIODS carrier periods that end GUARD before each boundary. A window gives
-no figure unless its read starts at least MIN_SETTLE after the window began and the mean phases of
-the first and the second half of its crossings differ by at most HALVES_DEG.
-
-Each window gives a phasor M = A exp(-j phi): phi the lag at the limiter output, A the fundamental
-of XP - XN (the limiter's input) over the read periods.
-
-Terms (all in degrees; "dir" direct, "rot" rotated carrier):
-- phase_<c><p>_<m>_deg: the eight carrier states (c = i, q; p = p(ositive), n(egative); m = dir, rot),
-  each the phasor mean of its two windows, so that the idle carrier's feedthrough (which flips
-  with its select) cancels; what stays is the carrier with its own feedthrough.
-- idle_shift_max_deg: the largest half-difference between a state's two windows (the idle
-  carrier's feedthrough, as seen in that state's phase).
-- theta_rot_<c><p>_deg, theta_rot_i_deg, theta_rot_q_deg, theta_rot_deg: rotated minus direct,
-  per state, per carrier (polarity mean) and overall.
-- quad_err_<m>_deg: Q minus I minus 90, each carrier taken as the circular mean of its two
-  polarities (one shifted by 180), so that the duty terms do not enter; iq_quad_err_deg is the
-  larger magnitude of the two.
-- duty_<c>_<m>_deg: a carrier's negative minus its positive polarity, minus 180 (its duty term).
-- rot_skew_deg: theta_rot of Q minus theta_rot of I (polarity means): the ROT-dependent delay
-  difference between the carriers; rot_pol_<c>_deg: theta_rot of a carrier's negative polarity
-  minus that of its positive one (equal to its rotated minus its direct duty term).
-- div_quad_err_deg: the divider's own Q (dqp - dqn) against I, minus 90, over the read periods.
-- jstep_<type>_q<k>_deg, jstep_<type>_deg: the junction step that the states' deviations add in
-  word quadrant k = 1, 2, 3 when the table is calibrated in quadrant 0, and the largest magnitude.
-  Type "rot" is the junction at word 192 (direct entries below, rotated above, the same carrier
-  quadrant); type "rotpol" the one at word 64 (rotated entries of carrier quadrant k - 1 below,
-  direct entries of quadrant k above: ROT and a carrier's polarity change).
-
-The junction step is a first-order estimate, made so. The output for table weight a in carrier
-quadrant k is taken as the phasor sum a M_I(k) + (1 - a) M_Q(k) of the two windows that are that
-quadrant's curve ends (same selects, so the feedthrough of both LOs is the quadrant's own and
-enters once): linear in a, fundamental only. In quadrant 0 the junction is placed midway between
-the upper curve's a = 1 end and the lower curve's a = 0 end (the middle of their overlap, as the
-LUT builder centres it between the curves' gaps), and each curve's weight that puts its sum at the
-junction is solved; those weights, the table's entries, are then used in quadrants 1-3, and the
-step is the phase of the upper sum minus that of the lower. Left out: the bend of the static curve
-from the harmonics and the limiter (R1), a current-dependent feedthrough, AM-to-PM of the limiter
-(its delay is common to both sides of a junction to first order), the DAC's own mismatch and the
-quantisation of the entries to codes. It is exact for the terms it models (tests/test_carrier.py).
-
-Any waveform that cannot be read, a window that has not settled, a missing state or an
-operating point found by ngspice's transient fallback gives no figure and a non-zero exit.
+Method: doc/benches.md, section phasor/carrier.py.
 """
 import argparse
 import math

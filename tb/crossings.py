@@ -1,31 +1,6 @@
-"""dill-phasor crossings outside CI: each block's shortest bench once at corners that CI's four do not
-cross (`make crossings`; one pass, two simulations at a time, about an hour of CPU).
+"""dill-phasor crossings outside CI: each block's shortest bench at corners that CI's do not cross.
 
-CI's corners tie the process, supply, temperature and passives together (tt; ss, 1.14 V, 85 C and
--40 C, passives wcs; ff, 1.26 V, -40 C, passives bcs). These points pull them apart:
-- ss_m40: ss MOS, 1.14 V, -40 C, typical rppd and capacitors (ss_cold's transistors, its passives typical)
-- ff_85_lv: ff MOS, 1.14 V, 85 C, typical passives (fast devices at the low supply and hot)
-- tt_pass_bcs, tt_pass_wcs: tt MOS, 1.2 V, 27 C, rppd and capacitors both at bcs, both at wcs
-- ss_hot_res_bcs: ss_hot (ss MOS, 1.14 V, 85 C, capacitors wcs) with rppd at bcs
-- ff_cold_res_wcs: ff_cold (ff MOS, 1.26 V, -40 C, capacitors bcs) with rppd at wcs
-Each is a header of the kit's corner files (cornerMOSlv.lib, cornerRES.lib, cornerCAP.lib) and the
-project's simulator options, as phasor/kit.py writes for a locked corner, put after the deck's title.
-
-Benches (the block benches as their own run lines run them, by hand, schematic; high range):
-- lo_gen: tb/blocks/lo_gen_tb.sp (lo_gen with the quad as load; reset count, LO duty, quadrature,
-  theta_rot, supply current)
-- quad_phase: tb/blocks/quad_phase_tb.sp (quad + limiter, binary stand-in DAC, 29 codes; the
-  project row phase_per_code's figure)
-- carrier: tb/blocks/carrier_tb.sp and its post phasor/carrier.py (bias, lo_gen, quad, limiter; the
-  eight carrier states)
-- dac: tb/blocks/dac_tb.sp (bias, sample_ff, dac_array at 200 MS/s of codes; full scale and bit
-  weights)
-- mismatch: tb/mismatch.sp and its post (bias + dac_array at DC, nominal devices: full scale and VSW)
-Each run's folder is build/crossings/<point>/<bench>; build/crossings/summary.md gathers the figures
-that doc/crossings.md tabulates. A run that fails or prints no figure is listed as such, and the
-script then exits non-zero.
-
-    python3 tb/crossings.py [--points P ...] [--benches B ...] [-j 2]
+Method: doc/benches.md, section tb/crossings.py.
 """
 import argparse
 import os

@@ -1,60 +1,6 @@
-"""dill-phasor junction bench (a signoff command bench): the largest phase step across both types of
-junction, with entries trimmed at the same junctions of quadrant 0 (R3, review T2).
+"""dill-phasor junction bench (a signoff command bench): the largest phase step across both junction types.
 
-Quadrant 0's table has two junctions. At J = 192 ("rot") only ROT changes: words 190, 191 use the
-direct carrier near its code-0 end, words 192 .. 194 the rotated carrier near its code-255 end. At
-J = 64 ("pol") ROT and the Q carrier's polarity both change: words 62, 63 use the rotated carrier of
-quadrant -1 (QOFF = 1: in quadrant 0 the mapper sends 255 - CODE with Q inverted), near CODE 0, and
-words 64 .. 66 the direct carrier near its code-255 end. Each junction lies midway between its two
-curves' ends (lut_build's definition), and its words J - 1 and J aim half a word below and above it,
-each word one step of 360/1024 degrees on. Four curves, each one state and one stretch of codes:
-dir_up and rot_up (junction rot), rot_lo and dir_lo (junction pol); a curve maps a table code to
-the phase of that entry in quadrant 0.
-
-1. Block transient (carrier path with bench sinks, about a fifth of the whole circuit's cost a
-   simulated ns): bias, lo_gen, quad and limiter as in the top, loaded by the PA-driver input; the
-   DAC is replaced by bench sinks electrically equal to dac_array's (bit k: one sink w=40u l=10u and
-   one steering pair w=2.88u l=0.13u, each m=2^k, on bias's VB; the IC and IS bus estimate of
-   cells/dac_array.py), whose steering gates are bench levels at the VSW that bias makes in the
-   same run; lo_gen's selects at CMOS levels from the kit's buffers. It reads eleven states
-   (BLOCK_STATES), three codes of each curve, direct code 128 shared, each over the last 1.8 ns of
-   its hold (5.5 ns for the first, while the carrier starts; 6 ns where one side carries no current
-   and drifts; 3.2 ns else). Each curve's phase is a quadratic in the code through its three points;
-   the codes of every word are predicted on the quadratics.
-2. Trim transient, the whole circuit with the mapper co-simulated: one word a curve, four in all, at
-   the code in the middle of the curve's predicted codes (the trim code). Each curve is calibrated
-   on it: the block's quadratic moved by a constant, the whole circuit's phase at the trim code less
-   the block's; the block's quadratic gives the slope. The junctions and the targets are placed
-   again on the calibrated curves. The calibration is trusted within TRIM_REACH codes of the trim
-   code (at tt the block's slope agrees with the whole circuit's there to 0.045 degree over the
-   reach, and the picks read on the whole circuit (--verify) within 0.037 degree of the calibrated
-   curve; at ss_hot the whole circuit drifts by more than that with time in the run, which no trim
-   in another transient calibrates: notes/failures.md). In place of the two-word bracket of a
-   single junction's trim, the bench gives no figure unless every target lies within the
-   calibrated phases of its curve's codes trim code +- TRIM_REACH (the trim reaches it).
-3. The LUT builder (model/lut_build.sv) places each junction midway between the calibrated ends and
-   picks the entries J-2 .. J+2 of both junctions from the calibrated curves over each reach (junction
-   rot with +half=upper; junction pol with both junctions' ends). The bench gives no figure unless
-   each entry lies on its junction's side and each pick lies within half a code's phase of its
-   target (pick_miss: half the step to the neighbouring code on the target's side).
-4. Step: a third transient, the whole circuit, loads those ten entries and steps the words 256+190 ..
-   256+194 (junction rot one quadrant on: words 446-450, the row's nominal words) and then 256+62 ..
-   256+65 (junction pol one quadrant on: words 318-321, two either side of J = 320); carrier
-   quadrant 1 at junction rot and 0 and 1 at junction pol. Word 446 is run once before them as a lead-in and not read (LEAD: the run's
-   first read falls while lo_gen still creeps at ss_hot). The jump from word 450 to word 318 is no
-   step; word 318 is read like any other word, over the 1.8 ns before the next edge, and a window
-   still moving gives no figure.
-Prints step_deg (the largest step between consecutive words within either group), step_rot_deg and
-step_pol_deg (each group's largest step), every measured phase, the predicted, trim and picked codes,
-and each transient's CPU time (cpu_*_s: user + system of its ngspice process).
-
-Whole-circuit transients: the table loads in picoseconds of Verilog time while the carrier clock is
-held (tb/cosim/mapper_seq.sv); the clock starts at 0.1 ns and RSTB rises at 0.7 ns; word k leaves
-sample_ff on SCLK's falling edge k and is read over the 1.8 ns before edge k + 1 (phasor/post.py);
-a run ends 1.8 ns into its last word's read.
-
-Run by signoff (command bench) with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR; by hand:
-python3 tb/junction.py --corner tt (writes build/runs/junction_tt). Exits non-zero on any failure.
+Method: doc/benches.md, section tb/junction.py.
 """
 import argparse
 import json

@@ -1,59 +1,6 @@
-"""dill-phasor model bench (a signoff command bench): the real-number model (model/phasor_model.sv)
-with its parameters from block simulations at the run's corner, the table for that corner, and the
-model's rows: agree_deg (model_agreement), edge_step_deg (edge_step_model), evm_pct (evm_stretch).
+"""dill-phasor model bench (a signoff command bench): the real-number model and its rows.
 
-Block simulations (each through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in $SIGNOFF_DIR; nothing cached
-or shared between runs):
-1. Bit currents, DC (tb/mismatch.sp, the mismatch bench's deck): bias + dac_array, every bit's
-   weight in mean units (phasor/post.py bit_currents, bit_weights).
-2. Carrier states (carrier_deck): bias, lo_gen, quad, limiter and the PA driver's input, the DAC
-   replaced by bench sinks of dac_array's unit sizes (m = 2^k) whose steering lines carry the
-   array's wire estimates and are driven by sample_ff's own line drivers (sinks); lo_gen's selects
-   from the kit's buffers. Every window shows lo_gen's LO lines as the quad loads and pulls them:
-   the lags of their rising and falling differential crossings against the divider's I output and
-   their 10-90 % edge (phasor/model_fit.py lo_state) give the model each LO state (carrier, ROT,
-   carrier quadrant, weight). Unseeded runs: all eight (ROT, SGI, SGQ) at codes 64 and 192, each
-   code a transient of its own (carrier_full, CARRIER_CODES); XP - XN's odd harmonics in the four
-   quadrants of a ROT and code separate the two carriers' responses (the model's calibration of
-   the quad deck on lo_gen's own LO, per harmonic), and the output against XP - XN's harmonics
-   joins the limiter's fit. Seeded runs: the lean deck (one sink and switch a side, code 128),
-   carrier quadrants 0 and 1 in each ROT (CARRIER_SEEDED), the LO states only.
-3. Quad + limiter (quad_deck): the bench sinks and their line drivers, the LO from bench pulses at lo_gen's measured levels
-   and edge through 50 ohm of rppd a line, a reference pulse at the I LO's timing. An .ac of the
-   frozen circuit (a differential test current at the quad's load nodes, 2.5 to 17.5 GHz) gives H
-   at the carrier's harmonics 1..7 (the two poles with the limiter's input), in every run. Unseeded
-   runs add one transient at each of codes 0, 64, 128, 192, 255 with the I LO in each polarity (10
-   runs, each from its own operating point): the two polarities separate each carrier's share
-   (model_fit separate), code 0 and 255 give each carrier's feedthrough, the others its gain against
-   its weight; with the carrier deck's windows they give the limiter's pole and AM-to-PM
-   (model_fit limiter_fit).
-4. Unseeded only: ONE whole-circuit transient (whole_deck: the top with the kit's buffers on every
-   digital input, words from bench sources, as tb/noise.py feeds them) at eight codes, one in each
-   segment at a = 89/255 or 166/255 (AGREE_STATES: the four at one code, then the four at the other),
-   each held WORD_PS (CODE_STEP_PS after the code step) and read over the READ_S ending GUARD_S
-   before the next capture (the last one's likewise), every window's halves within 0.1 degree
-   (phasor/measure.py phase); the settling after each change (phasor/measure.py settling, within 1
-   degree, from SCLK falling at sample_ff) gives the model's settling time constant.
-
-Then the model: its static curves (2 ROT x 4 carrier quadrants x 256 codes), the LUT builder
-(model/lut_build.sv) over carrier quadrant 0's curves for the whole table, and every word's phase
-through that table. Prints:
-- edge_step_deg: the largest step between consecutive words within eight words either side of the
-  four quadrant edges (words 0, 256, 512, 768) and of the eight junctions (the table's two, in each
-  quadrant), the model's words (phasor/model_fit.py worst_step). Seeded runs (mismatch samples) take
-  their own bit currents and LO states, and the neutral quad terms (the model's header says which).
-- agree_deg (unseeded): the largest difference between the whole circuit's eight phases and the
-  model's, after one common offset (model_fit agreement); block_fit_deg, the same against the
-  carrier deck the model was fitted to (a check of the fit, not a row).
-- evm_pct (unseeded): the model's EVM (model/phasor_model.sv), and its constellation (symbols.txt).
-- model_rotation_deg: the model's rotated carrier less its direct one at code 128, the mean over
-  the carrier quadrants (model_rotation_q<k>_deg each), in every run.
-- cpu_<deck>_s for each simulation (user + system of its process) and cpu_ngspice_s, their sum.
-Exits non-zero on any failed simulation or check of a simulation's waveform; when the LUT builder
-makes no table of the model's curves it says why and leaves edge_step_deg and evm_pct unprinted.
-
-Run by signoff (command bench, cell lists its blocks); by hand: python3 tb/model.py --corner tt
-(writes build/runs/model_tt).
+Method: doc/benches.md, section tb/model.py.
 """
 import argparse
 import math

@@ -1,35 +1,6 @@
-"""dill-phasor noise bench (a signoff command bench): the noise floor at 20 MHz offset at the limiter
-input, least-amplitude code (a = 0.5), as an estimate from .noise with the switches frozen (R10).
+"""dill-phasor noise bench (a signoff command bench): the noise floor at 20 MHz, switches frozen.
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so this is an
-estimate: the clocked circuit is frozen in the state it has at a zero crossing of the output
-(the I current into XP, the Q current into XN), its small-signal noise at 20 MHz is taken from
-.noise, and it is referred to the carrier measured in a transient of the same circuit running.
-
-1. One transient (8.4 ns), the blocks as in the top, with ammeters in IC and IS; the code 128
-   (a = 0.502: I(IC) - I(IS) is one unit) and the selects (direct carrier, SGI = SGQ = 0: carrier
-   quadrant 0) from DC sources through the kit's buffers, captured by one SCLK pulse (falling at
-   1 ns); the 5 GHz clock runs from 0.2 ns and RSTB rises at 0.5 ns.
-   Carrier A: the fundamental of V(XP) - V(XN), a Fourier sum over the six whole carrier periods
-   from 4.0 to 6.4 ns; the carrier must have stopped growing (the sums over the first and the last
-   three periods within 0.5 %), else no figure.
-   Freeze: RSTB falls at 6.4 ns; the clock runs five more periods, so the reset chain takes RSTB's
-   low level and the divider settles into reset, and stops at 7.4 ns with CKP high and CKN low, so
-   that the divider's master is transparent and its slave holds Q = 0 (with the slave transparent
-   instead, the reset branch and the master's I = 1 fight in it: 0.066 V apart at ss_hot,
-   unresolved); 1 ns of still clock follows. Every node's voltage at the end (8.4 ns) is read from
-   the run's binary raw file (all nodes are stored from 4.0 ns on).
-2. Noise: the same circuit with every source at that final, DC value; .nodeset puts every node at
-   the run's final voltage, so that the operating point's first Newton iteration starts at the
-   solution with every latch where the run left it (a run that needs gmin or source stepping,
-   which drops nodesets, gives no figure); .op, then .noise of V(XP, XN) at 20 MHz (.options sparse:
-   KLU breaks .noise). With SGI = SGQ = 0 the divider's reset state (LOIN and LOQN high, read in
-   a run by hand at tt) puts the I current on XP and the Q current on XN, the zero-crossing state. The state reached is checked, not assumed:
-   valid only if every node of sample_ff's flip-flops is within 10 % of a rail, every CML latch of
-   the divider and reset is resolved (|QP - QN| > 0.15 V), I(IC) - I(IS) is one unit within 25 %,
-   |V(XP) - V(XN)| < 10 mV and V(XP) < V(XN) (the larger current on XP). Otherwise no figure.
-Prints noise_dbc = 10 log10(S / (A^2/2)), S the one-sided density of V(XP) - V(XN) (V^2/Hz), and
-carrier_mv, s_nv_rthz and the checked quantities. range_hi sets the range.
+Method: doc/benches.md, section tb/noise.py.
 """
 import argparse
 import math

@@ -39,7 +39,7 @@ The phase mapper is `rtl/phase_mapper.sv`; the real-number model `model/phasor_m
 LUT builder `model/lut_build.sv`). The datasheet, with the results by corner, the plots and every
 open row: `doc/datasheet.md`. Port levels and loads: `doc/interfaces.md`. Findings of the plan's
 reviews and what answers them: `doc/design_review.rst`. Design failures met and their fixes:
-`notes/failures.md`.
+`notes/failures.md`. How the command benches and scripts measure: `doc/benches.md`.
 
 ## Sign-off
 
