@@ -10,7 +10,8 @@ directions for rebuilding the LO path, with a behavioural model and no circuit s
 fifth (U1-U8) on the drawn DAC array, the real-number model and the mapper's logic and flow, as
 built, from their runs.
 
-Figures are from the schematic (no layout is drawn yet) unless a row says otherwise, and each names
+Figures are from the schematic unless a row says otherwise (rows U1-U8 and the later runs of R9 and
+T9: the extracted DAC array; U5, U6: the model), and each names
 the run that made it. "CI run 4bbeb69" is the whole ``signoff run signoff/dill_phasor.toml`` in a
 fresh clone as ``.ci/run`` runs it (2026-12-21, commit 4bbeb69, verdict SIGNOFF OPEN), with the
 retimed lo_gen; "CI run 8683eed" the same, later that day, with the rebuilt sample_ff, the 2.2 mA
@@ -97,14 +98,17 @@ records.
      - table storage written only on load (rtl/phase_mapper.sv: flip-flops clocked by LCLK); the
        goal ip_power_mw adds the mapper's flow power
      - the flow's power figure (``logic_power``) and the goal ``ip_power_mw``
-     - open: the OpenROAD flow is not built yet (signoff/pending)
+     - ``make flow`` by hand (commit 526c3b0's mapper, flip-flop table on LCLK, read by the index's
+       top half first): 3.61 mW at typical, 200 MHz, an 8-PSK word stream (6.64 mW with random
+       words); ip_power 19.75 + 3.61 = 23.36 mW against 24. Met by hand; open in CI, which does not
+       run the flow (U8)
    * - R9: the array puts about 1 pF on IC and IS, so each carrier's gain and phase depend on its
        current
      - 255 steering drains plus bus; 2f_LO dips freeze the node at small currents
      - high
      - C(IC), C(IS) at most 0.8 pF each (bus on upper metal); the model fits g(I), phi(I) per
        carrier
-     - tb/blocks/dac_cap_tb.sp (schematic with wire estimate); extracted C once drawn;
+     - tb/blocks/dac_cap_tb.sp (schematic with wire estimate), then row c_bus on the extraction;
        ``model_agreement``
      - extracted (row c_bus of signoff/dac_array.toml, CI run c4de9b4): 0.764-0.771 pF over the four
        corners, 0.771 / 0.767 pF at tt (schematic estimate 0.71), met; the model's agreement 0.097-0.269
@@ -140,8 +144,12 @@ records.
      - medium
      - constrain all 11 outputs to sample_ff's falling SCLK edge with its setup, hold, clock
        arrival and input load
-     - rows ``flow_setup``, ``flow_hold``
-     - open: the flow is not built yet (signoff/pending)
+     - rows ``flow_setup``, ``flow_hold``; sample_ff's setup, hold, tree delay and input load from
+       tb/blocks/sff_timing_tb.sp (``make sff-timing``, schematic, tt, ss_hot, ff_cold) typed into
+       flow/constraint.sdc
+     - ``make flow`` by hand (commit 526c3b0's mapper): outputs into sample_ff 0.86 ns setup slack
+       (slow), 2.72 ns hold slack; worst slack of the whole mapper 0.248 / 0.125 ns. Met by hand;
+       open in CI, which does not run the flow (U8)
    * - T1: mismatch in lo_gen moves the carrier states by degrees; the shared table cannot absorb it
      - tb/blocks/lo_gen_tb.sp, 8 seeds at tt (first cut): theta_rot 44.0-51.7 deg, LO quadrature -1.2
        to +6.3 deg, LO duty 45.9-51.8 %, polarity shift 168-185 deg; function bench under seeds 1-4:

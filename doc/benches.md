@@ -110,7 +110,7 @@ or shared between runs):
    weight in mean units (phasor/post.py bit_currents, bit_weights).
 2. Carrier states (carrier_deck): bias, lo_gen, quad, limiter and the PA driver's input, the DAC
    replaced by bench sinks of dac_array's unit sizes (m = 2^k) whose steering lines carry the
-   array's wire estimates and are driven by sample_ff's own line drivers (sinks); lo_gen's selects
+   drawn array's wire (summed from the simulated netlist) and are driven by sample_ff's own line drivers (sinks); lo_gen's selects
    from the kit's buffers. Every window shows lo_gen's LO lines as the quad loads and pulls them:
    the lags of their rising and falling differential crossings against the divider's I output and
    their 10-90 % edge (phasor/model_fit.py lo_state) give the model each LO state (carrier, ROT,
