@@ -362,6 +362,7 @@ records.
      - DS7 316 fF of wire (first drawing 629, DS7 beside DSB7), the shared row's bits 96-140 fF
        against 30-44 estimated; settle_ns 2.274 / 2.275 ns at ss_hot / ss_cold with the extracted
        array (limit 2.0), VSW sagging 20 mV at ss_cold
+     - high
      - DS and DSB of a bit never neighbours (drawing); every steering driver, the pulsed header and
        VSW's capacitor (20 -> 40 pF) sized to the drawn loads (cells/sample_ff.sp)
      - settle bench, extracted array, ss_hot and ss_cold (signoff sim, commit 4962397); sff_kick with
