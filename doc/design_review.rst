@@ -252,17 +252,16 @@ records.
        sim, same commit); the quadrature error moves 1.40, 1.01, 1.28 and 1.63 deg (direct; rotated
        1.35, 1.04, 1.20, 1.59) per 1 % of the clock's duty at tt, ss_hot, ss_cold and ff_cold (the
        divider's own 1.74, 1.54, 1.65, 1.88; ``make carrier-sens``), so the 0.5 deg row holds for a clock
-       duty within about +-0.27 % of 50 % at the worst corner (ff_cold); the datasheet is not written
+       duty within about +-0.27 % of 50 % at the worst corner (ff_cold)
    * - T8: theta_rot drifts with supply and temperature after the table is built
      - about 0.4 deg per 10 mV and 0.03 deg per K (two inverter delays, first cut)
      - medium
      - the delay is a CML stage's RC pole (rppd into the rotated pair's gates), not inverter delays;
-       the drift is measured and is to be the table's validity window in the datasheet
+       the drift is measured
      - ``make carrier-sens`` about each corner (vdd +-10 mV, temp +-10 K)
-     - theta_rot moves -0.069, -0.101, -0.091 and -0.075 deg per +10 mV of VDD and +0.071, +0.151,
-       +0.008 and +0.024 deg per +10 K at tt, ss_hot, ss_cold and ff_cold (``make carrier-sens``; first
-       cut about 0.4 deg per 10 mV and 0.3 deg per 10 K); the datasheet, where this is to be the
-       table's validity window, is not written
+     - theta_rot moves up to 0.101 deg per 10 mV, 0.151 per 10 K (``make carrier-sens``). A table is
+       valid only at the supply and temperature where it was built: a held tt table fails edge_step at
+       the ROT-and-polarity junction
    * - T9: CI would not finish on a 2-core machine
      - 421 CPU-min (CI run eba827a), over 200 min of wall time on 2 cores
      - high

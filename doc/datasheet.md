@@ -64,7 +64,7 @@ swing at tt), IC/IS, XP/XN. `doc/interfaces.md` gives every port of every block.
 | input clock | 5 GHz, duty within ±0.27 % of 50 % for the 0.5° quadrature row at the worst corner (ff_cold) | the quadrature error moves 1.0 to 1.6° a 1 % of clock duty (`make carrier-sens`, schematic) |
 | sample clock SCLK | 200 MHz | words change on its rising edge; the core follows 0.5 period later |
 | phase word rate | up to 200 MS/s | settling within 1° in 2.0 ns after SCLK falls (the specification's row; values below) |
-| table | one per corner and range, per die | valid within the supply and temperature window below |
+| table | one per corner and range, per die | built at the supply and temperature of use (below) |
 
 ## Results by corner
 
@@ -191,20 +191,25 @@ ff_cold only.
 ## Validity of the table in supply and temperature
 
 The table is built per die, corner and range, and shared by the quadrants; theta_rot moves with the
-supply and the temperature after it is built (review T8), and a theta_rot change adds to the step
-at the junctions where ROT changes. `make carrier-sens` (schematic, each corner's own VDD and
-temperature ±10 mV and ±10 K):
+supply and the temperature after it is built (review T8). `make carrier-sens` (schematic, each
+corner's own VDD and temperature ±10 mV and ±10 K):
 
-| corner | theta_rot per +10 mV | per +10 K | edge_step margin (1.0° less the step) | table valid within |
-|---|---|---|---|---|
-| tt | −0.069° | +0.071° | 0.342° | ±50 mV or ±48 K |
-| ss_hot | −0.101° | +0.151° | 0.574° | ±57 mV or ±38 K |
-| ss_cold | −0.091° | +0.008° | 0.398° | ±44 mV, the whole temperature range |
-| ff_cold | −0.075° | +0.024° | 0.522° | ±70 mV, the whole temperature range |
+| corner | theta_rot per +10 mV | per +10 K | edge_step margin (1.0° less the step) |
+|---|---|---|---|
+| tt | −0.069° | +0.071° | 0.342° |
+| ss_hot | −0.101° | +0.151° | 0.574° |
+| ss_cold | −0.091° | +0.008° | 0.398° |
+| ff_cold | −0.075° | +0.024° | 0.522° |
 
-The window is each change alone, at first order: a theta_rot change adds its whole amount to the
-step where ROT alone changes. The sensitivities were measured on the schematic, the lo_gen of
-commit 4bbeb69 (`make carrier-sens`); the margins are the CI run's edge_step.
+The sensitivities were measured on the schematic, the lo_gen of commit 4bbeb69 (`make
+carrier-sens`); the margins are the CI run's edge_step, each with the table built at its own
+corner.
+
+theta_rot's drift gives no window in which a table stays valid: it acts at the junctions where ROT
+alone changes, and at the junction where ROT and the carrier's polarity change together the two
+sides drift apart faster. A table built at tt and held while the supply rises 50 mV or the
+temperature falls 48 K fails the edge_step row at that junction (words 319 to 320), as does one held
+at 1.26 V, −40 C or 85 C. The table must be built at the supply and temperature at which it is used.
 
 The clock's duty: the I/Q quadrature error moves 1.0-1.6° a 1 % of the 5 GHz clock's duty
 (direct carrier 1.40, 1.01, 1.28, 1.63° at tt, ss_hot, ss_cold, ff_cold), so the carrier_quadrature
