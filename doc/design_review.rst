@@ -259,7 +259,7 @@ records.
      - the delay is a CML stage's RC pole (rppd into the rotated pair's gates), not inverter delays;
        the drift is measured
      - ``make carrier-sens`` about each corner (vdd +-10 mV, temp +-10 K)
-     - theta_rot moves up to 0.101 deg per 10 mV, 0.151 per 10 K (``make carrier-sens``). A table is
+     - theta_rot moves up to 0.101 deg per 10 mV, 0.151 per 10 K (``make carrier-sens``, schematic). A table is
        valid only at the supply and temperature where it was built: a held tt table fails edge_step at
        the ROT-and-polarity junction
    * - T9: CI would not finish on a 2-core machine

@@ -202,8 +202,8 @@ corner's own VDD and temperature ±10 mV and ±10 K):
 | ff_cold | −0.075° | +0.024° | 0.522° |
 
 The sensitivities were measured on the schematic, the lo_gen of commit 4bbeb69 (`make
-carrier-sens`); the margins are the CI run's edge_step, each with the table built at its own
-corner.
+carrier-sens`); the margins are edge_step of CI run c4de9b4 (extracted array), each with the table
+built at its own corner.
 
 theta_rot's drift gives no window in which a table stays valid: it acts at the junctions where ROT
 alone changes, and at the junction where ROT and the carrier's polarity change together the two
