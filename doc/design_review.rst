@@ -345,7 +345,7 @@ records.
        kept
      - LVS and pex on it (signoff run signoff/dac_array.toml); a DC deck of merged, four-finger and
        schematic units (tb/layout/finger_merge.sp, by hand, tt, 200 seeds)
-     - 765 devices, LVS matched, all 19.6 pF of Magic's capacitance kept; DC currents equal to 7
+     - 765 devices, LVS matched, all of Magic's capacitance kept (18.8 pF); DC currents equal to 7
        digits; sink sigma 0.300 / 0.295 / 0.282 % (the kit draws per instance by its w l); settle
        5.6-5.9 CPU-min a corner (signoff sim settle, extracted)
    * - U2: the first drawing put 1.01 pF on IC and IS (R9)

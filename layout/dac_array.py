@@ -18,6 +18,8 @@ _spec.loader.exec_module(plan)
 PX, PY = plan.PITCH_X_UM, plan.PITCH_Y_UM     # unit pitch: the plan's numbers follow the drawing
 XS, YS = 1.0, 0.3                              # sink diffusion's lower-left corner in the unit
 SD = 10.38                                     # sink S/D strip pitch (PCell: l + contact row)
+SINK_H = 4 * SD + 0.30                         # sink diffusion's height (four fingers, five strips)
+TIE_X = XS + 10.4                              # sink tie's left edge: 0.22 um right of the fingers' poly
 YD = 42.75                                     # steering pair diffusion edge, before the mirror
 GY = 90.8                                      # the steering group's mirror: y -> GY - y (ys)
 XC, XD = 6.3, 9.0                              # xc, xd PCell origins
@@ -114,6 +116,18 @@ def unit(name, active, tracks=(0, 1), swap=False):
         for yc in (YD + 0.3, YD + 1.14):
             box("cont", xc - 0.08, ys(yc) - 0.08, xc + 0.08, ys(yc) + 0.08, u)
         via("v1", xc, ys(YD + 0.72), u)
+    # substrate tie along the sink's right side (LU.b: every part of N+ Activ within 20 um of a tie;
+    # the tap above leaves the sink's far end 46 um away, this one at most 10.4 um): 0.4 um of pSD
+    # Activ in the gap to the next unit's sink, left of the IC/IS spine's x (12 um), joined to the
+    # S strips' Metal1 (VSS)
+    box("act", TIE_X, YS, TIE_X + 0.4, YS + SINK_H, u)
+    box("psd", TIE_X - 0.03, YS - 0.03, TIE_X + 0.43, YS + SINK_H + 0.03, u)
+    box("m1", TIE_X + 0.05, YS, TIE_X + 0.35, YS + SINK_H, u)
+    for i in range(int(SINK_H) - 1):
+        yc = YS + 0.5 + i
+        box("cont", TIE_X + 0.12, yc - 0.08, TIE_X + 0.28, yc + 0.08, u)
+    for k in (0, 2, 4):
+        box("m1", XS + 9.85, strip_y(k) - 0.15, TIE_X + 0.1, strip_y(k) + 0.15, u)
     # x: the sink's drains (dummy: S2) up a Metal2 column to the steering sources' Metal1 bar
     box("m2", 4.9, strip_y(1) - 0.2, 5.3, ys(42.4) + 0.2, u)
     for k in ((1, 3) if active else (2,)):

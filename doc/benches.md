@@ -240,6 +240,10 @@ Unit cell (13 x 48.8 um, sink below, gate tracks above it, steering pair at the 
              its S/D strips horizontal (S0 D1 S2 D3 S4, bottom up); gate fingers joined by a poly bar
              on the left, contacted to a Metal1 line, Via1 to the VB column (Metal2, 0.4 um).
   VSS        Metal2 column 3 um wide over the sink, Via1 on S0, S2, S4 and the substrate tap.
+  tie        a second substrate tie along the sink's right side: pSD Activ 0.4 x 41.8 um, a contact
+             every 1 um, Metal1 to S0, S2 and S4; 0.22 um from the fingers' poly, in the gap to the
+             next unit's sink and left of the spines' x. With the tap by the steering pair, no part
+             of N+ Activ lies more than 10.4 um from a tie (the kit's LU.b: 20 um).
   x          the sink's drain D1, D3 to the steering pair's sources: Metal2 column, Metal1 bar at the
              unit's top edge.
   xc, xd     sg13_lv_nmos w=2.88u l=0.13u ng=2 each, drain in the middle (one strip on IC / IS),

@@ -156,8 +156,12 @@ left. 261 by 905 um, 0.236 mm2 with the ring.
 
 ![DAC unit array](dac_array.png)
 
+Each unit has two substrate ties on VSS: a tap by its steering pair and a strip along its sink's
+side, so that no part of N+ Activ lies more than 10.4 um from a tie (the kit's LU.b allows 20 um;
+the drawing's geometry, layout/dac_array.py).
+
 Checks (`signoff run signoff/dac_array.toml`, kind analog): DRC clean in the kit's KLayout deck,
-LVS matched (765 devices, 20 ports), capacitance-only extraction (19.6 pF of wiring). Every bench
+LVS matched (765 devices, 20 ports), capacitance-only extraction (18.8 pF of wiring). Every bench
 that holds dac_array simulates the project's own extraction (`layout/extracted.py`: Magic's flat
 netlist with each device's fingers merged back into its ng device, areas summed, the one-net
 dummies dropped, every capacitor kept; LVS-matched and holding all of Magic's capacitance).

@@ -734,6 +734,15 @@ their folders not kept.
   the Metal2 pad of the gate's Via1 (fix: the gate stub is its own pad); M3.c1 (Via2 with no Metal3 round it), from the
   patch's ring taking the plan's bits instead of dummies (fix: ring positions are always dummies).
   Clean since then, on the patch and the whole array.
+- **LU.b: the sinks' far ends were 46.3 um from a substrate tie (20 allowed).** Each unit had one
+  tap, by its steering pair; a sink's diffusion is 41.8 um tall, so its far end lay out of reach, in
+  all 324 units. The kit's KLayout deck, as the sign-off runs it, passed the drawing: its LU.b marks
+  only an N+ Activ polygon that no tie's 20 um reach touches, and each sink is touched at its near
+  end. Fix: a tie strip along each sink's right side (pSD Activ 0.4 um, a contact every um, Metal1 to
+  the S strips), in the gap to the next unit's sink and left of the spines' x. Largest distance from
+  N+ Activ to a tie now 10.4 um (the GDS's ties sized until every part of N+ Activ was reached: a
+  one-off KLayout script, not kept). Cost, extracted at tt: 0.53 pF more between VB and VSS, 1 fF
+  more on IC and on IS (C(IC) 0.772, C(IS) 0.768 pF; signoff sim signoff/dac_array.toml dac_cap).
 - **The extracted array costs 3.4 times the schematic's devices.** Magic extracts each finger as a
   device (the sink's four 10 um fingers, each steering device's two) and keeps the 69 ring dummies
   and the one in row M (all terminals on VSS; LVS drops them, so the schematic keeps none): 2,592
