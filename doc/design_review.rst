@@ -110,8 +110,8 @@ records.
        carrier
      - tb/blocks/dac_cap_tb.sp (schematic with wire estimate), then row c_bus on the extraction;
        ``model_agreement``
-     - extracted (row c_bus of signoff/dac_array.toml, CI run c4de9b4): 0.764-0.771 pF over the four
-       corners, 0.771 / 0.767 pF at tt (schematic estimate 0.71), met; the model's agreement 0.097-0.269
+     - extracted (row c_bus of signoff/dac_array.toml, CI run c1012e7): 0.765-0.772 pF over the four
+       corners, 0.772 / 0.768 pF at tt (schematic estimate 0.71), met; the model's agreement 0.097-0.269
        deg at the four corners (by hand: its bench is out of CI, U8)
    * - R10: the noise bench's operating point had no defined code or latch state
      - at .op the co-simulated mapper was never clocked; latches can sit at mid-rail and read
@@ -355,7 +355,7 @@ records.
      - row pairs: odd rows mirrored so that two rows share one IC and one IS line (8 lines a bus),
        Metal4 spines off the VB columns
      - row c_bus of signoff/dac_array.toml (bench dac_cap, extracted, four corners)
-     - C(IC) 0.771 / 0.769 / 0.764 / 0.771 pF, C(IS) 0.767 / 0.766 / 0.760 / 0.768 pF at tt / ss_hot /
+     - C(IC) 0.772 / 0.770 / 0.765 / 0.772 pF, C(IS) 0.768 / 0.766 / 0.761 / 0.769 pF at tt / ss_hot /
        ss_cold / ff_cold (at most 0.8; schematic estimate 0.71): met
    * - U3: the drawn gate lines carry 1.6-4.5 times the load that sample_ff's drivers were sized for
      - DS7 316 fF of wire (first drawing 629, DS7 beside DSB7), the shared row's bits 96-140 fF

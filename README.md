@@ -123,6 +123,9 @@ in a fresh clone, as `.ci/run` runs it (`git clone <repository> <folder> && cd <
 .ci/run` with an empty HOME, beside the specification's folder so that the lock is compared,
 2026-12-21, commit c4de9b4): signoff/dac_array.toml SIGNOFF PASS, signoff/dill_phasor.toml SIGNOFF
 OPEN (every failure in signoff/pending), exit 0; its table is build/signoff/dill_phasor/spec/table.md.
+"CI run c1012e7" is the same procedure on commit c1012e7 (2026-12-24), the drawing as now, with a
+substrate tie along each sink: the same verdicts, and every row of signoff/dill_phasor.toml's table
+as below (the least pre-rotation at ss_hot read 47.2449°); c_bus's figures are its own.
 "CI run 8683eed" is the last whole run on the schematic array (estimated wire loads), before the
 array was drawn; where a figure moved, the list below says why.
 
@@ -142,7 +145,7 @@ array was drawn; where a figure moved, the list below says why.
 | carrier_quadrature (project row, T7), iq_quad_err_deg | ≤ 0.5 | 0.065 | 0.024 | | | CI run (tt, ss_hot); ss_cold and ff_cold not run since CI run 4bbeb69's circuit (0.092, 0.060 there) | met |
 | carrier sigma rows (project rows, T1, T11), seeds 1–4 | ≤ 0.3 / 0.7 | see Carrier states | | | | CI run | the four duty terms, ROT skew and direct I/Q skew **missed** (pending) |
 | sff_kick (project row, T4), sff_kick_mv | ≤ 3 (ss_hot) | | 0.716 | | | CI run (block bench, the drawn line loads) | met; the planted fault fails it |
-| c_bus (signoff/dac_array.toml), C(IC), C(IS) | ≤ 0.8 pF | 0.771, 0.767 | 0.769, 0.766 | 0.764, 0.760 | 0.771, 0.768 | signoff run signoff/dac_array.toml by hand (the drawing as now); CI run: the larger 0.764-0.771 | met |
+| c_bus (signoff/dac_array.toml), C(IC), C(IS) | ≤ 0.8 pF | 0.772, 0.768 | 0.770, 0.766 | 0.765, 0.761 | 0.772, 0.769 | CI run c1012e7 (signoff/dac_array.toml, the drawing as now) | met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | | CI run (Icarus) | met; the planted fault fails logic_bench (5,895) |
 | model_agreement, agree_deg | ≤ 0.5 | 0.097 | 0.198 | 0.269 | 0.245 | **model**, by hand: `signoff sim model -D model_runs=yes`, commit c4de9b4's circuit | met by hand; not in CI (R5, pending) |
 | edge_step_model, edge_step_deg, 8 samples | ≤ 1.0 | seeds 1–4: 0.680, 0.600, 1.425, 1.791; nominal table 0.651 | | | nominal 0.613 | **model**, by hand, as above | **missed** under mismatch (pending); not in CI |
@@ -154,7 +157,7 @@ array was drawn; where a figure moved, the list below says why.
 What moved against CI run 8683eed, and why (notes/failures.md has each cause and fix):
 - **dac_array drawn** (review U1-U4): every bench that holds it simulates the project's own
   extraction (Magic's fingers merged back into the ng devices, every capacitor kept). C(IC) and
-  C(IS) read 0.771 and 0.767 pF at tt (the schematic's estimate 0.71): the row pairs share one IC
+  C(IS) read 0.772 and 0.768 pF at tt (the schematic's estimate 0.71): the row pairs share one IC
   and one IS line.
 - **sample_ff resized to the drawn gate lines** (U3): the drawn lines carry 1.6-4.5 times the load
   its drivers were sized for (DS7 435 fF with its gates; the shared row's small bits 138-146 fF), and
@@ -193,7 +196,7 @@ reads 0.475° (row phase_per_code).
 **R5, cost.** The CI run took **152.1 CPU-min** (user 151.1 and system 1.0 min of `.ci/run`: pytest,
 the drawing, its extraction and both configurations) and 25.4 min of wall time on 8 cores, against a
 budget of 180 CPU-min for the whole run and 20 for any one run; its largest run is the junction at
-ss_cold, 15.5 CPU-min. A second fresh-clone run, of commit 401045a (docs, pending text and the model fault's patch after c4de9b4), took 144.1 CPU-min and 22.9 min with the same figures and the same verdicts; the fault's patch now applies, and its row stays open while the model is out of CI. A third, of commit fd99bce (the scripts' docstrings moved to doc/benches.md), took 140.1 CPU-min and 22.1 min, again with the same table and verdicts. It holds every bench but two, which CI's budget cannot carry and which the
+ss_cold, 15.5 CPU-min. A second fresh-clone run, of commit 401045a (docs, pending text and the model fault's patch after c4de9b4), took 144.1 CPU-min and 22.9 min with the same figures and the same verdicts; the fault's patch now applies, and its row stays open while the model is out of CI. A third, of commit fd99bce (the scripts' docstrings moved to doc/benches.md), took 140.1 CPU-min and 22.1 min, again with the same table and verdicts. A fourth, of commit c1012e7 (each sink's substrate tie drawn), took 85.1 CPU-min (user 84.4, system 0.7) and 13.5 min on 8 cores, with the same table but c_bus (1 fF more) and the same verdicts. It holds every bench but two, which CI's budget cannot carry and which the
 configuration keeps out (`model_runs`, `flow_runs` = "no"; their rows stand in signoff/pending with
 their figures by hand): the model bench, about 11.9 CPU-min a corner unseeded (whole circuit 7.2,
 carrier decks 2.8, quad deck 1.2) and 0.5 a mismatch sample, about 66 CPU-min for its rows' 4
@@ -243,10 +246,10 @@ them):
 | bias | 0.29 | 0.3 | tb/blocks/dac_tb.sp (by hand, tt, high range, before the 2.2 mA full scale: 0.287) |
 | sample_ff | 0.29 | 0.5 | tb/blocks/dac_tb.sp, at 200 MS/s of codes (before the change-only pulse; not run again) |
 
-**R9**: C(IC) = 0.771 pF and C(IS) = 0.767 pF at code 128, tt, from the drawn array's extraction
-(signoff run signoff/dac_array.toml, row c_bus, at most 0.8 pF at every corner: 0.760-0.771 pF); the
-schematic with its wire estimate read 0.71 pF. Of IC's 338 fF of wiring: 112 fF to VSS, 108 to the
-units' x nodes, 61 to IS, 34 to the gate lines, 23 to VB.
+**R9**: C(IC) = 0.772 pF and C(IS) = 0.768 pF at code 128, tt, from the drawn array's extraction
+(CI run c1012e7, signoff/dac_array.toml, row c_bus, at most 0.8 pF at every corner: 0.761-0.772 pF);
+the schematic with its wire estimate read 0.71 pF. Of IC's 339 fF of wiring: 112 fF to VSS, 108 to the
+units' x nodes, 61 to IS, 33 to the gate lines, 23 to VB.
 
 **Noise contributors (T6, T13).** Every run of the noise bench writes contributors.txt in its run
 folder: ngspice's per-device output noise at 20 MHz in the frozen state (the `.noise` summary), each

@@ -69,7 +69,9 @@ swing at tt), IC/IS, XP/XN. `doc/interfaces.md` gives every port of every block.
 ## Results by corner
 
 "CI run": `.ci/run` in a fresh clone of commit c4de9b4, 2026-12-21 (README, Results and R5): transistor
-figures from the schematic blocks with the **extracted** DAC array. "By hand": the named
+figures from the schematic blocks with the **extracted** DAC array. CI run c1012e7 (2026-12-24, the
+drawing as now, a substrate tie along each sink) read the same in every row below that CI runs
+(the least pre-rotation at ss_hot 47.2449°); C(IC) and C(IS) are its own. "By hand": the named
 `signoff sim` run of the same circuit. **Model** figures come from the real-number model with its
 parameters from block simulations at the same corner.
 
@@ -84,7 +86,7 @@ parameters from block simulations at the same corner.
 | noise at 20 MHz, low range (estimate, switches frozen) | ≤ −139 dBc/Hz | −146.16 | −143.48 | −145.07 | −148.59 | extracted array, CI run |
 | unit-current mismatch sigma, 40 seeds | ≤ 0.5 % | 0.341 % high, 0.409 % low | | | | extracted array, CI run |
 | analog power, high range, 200 MS/s | ≤ 24 mW at tt | 19.75 mW | 14.63 mW | 14.24 mW | 26.24 mW | extracted array, CI run |
-| C(IC), C(IS) at code 128 (R9) | ≤ 0.8 pF | 0.771, 0.767 | 0.769, 0.766 | 0.764, 0.760 | 0.771, 0.768 | extracted array, signoff/dac_array.toml (by hand; CI run: 0.764-0.771) |
+| C(IC), C(IS) at code 128 (R9) | ≤ 0.8 pF | 0.772, 0.768 | 0.770, 0.766 | 0.765, 0.761 | 0.772, 0.769 | extracted array, signoff/dac_array.toml, CI run c1012e7 |
 | I/Q quadrature error (project) | ≤ 0.5° | 0.065° | 0.024° | | | schematic blocks, CI run |
 | model against the whole circuit, eight codes (agree_deg) | ≤ 0.5° | 0.097° | 0.198° | 0.269° | 0.245° | **model**, by hand (not in CI) |
 | model's largest step, all edges and junctions, under mismatch | ≤ 1.0° | 0.680, 0.600, 1.425, 1.791° (seeds 1–4) | | | | **model**, by hand (not in CI): **missed** |
