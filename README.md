@@ -196,7 +196,7 @@ reads 0.475° (row phase_per_code).
 **R5, cost.** The CI run took **152.1 CPU-min** (user 151.1 and system 1.0 min of `.ci/run`: pytest,
 the drawing, its extraction and both configurations) and 25.4 min of wall time on 8 cores, against a
 budget of 180 CPU-min for the whole run and 20 for any one run; its largest run is the junction at
-ss_cold, 15.5 CPU-min. A second fresh-clone run, of commit 401045a (docs, pending text and the model fault's patch after c4de9b4), took 144.1 CPU-min and 22.9 min with the same figures and the same verdicts; the fault's patch now applies, and its row stays open while the model is out of CI. A third, of commit fd99bce (the scripts' docstrings moved to doc/benches.md), took 140.1 CPU-min and 22.1 min, again with the same table and verdicts. A fourth, of commit c1012e7 (each sink's substrate tie drawn), took 85.1 CPU-min (user 84.4, system 0.7) and 13.5 min on 8 cores, with the same table but c_bus (1 fF more) and the same verdicts. It holds every bench but two, which CI's budget cannot carry and which the
+ss_cold, 15.5 CPU-min. A second fresh-clone run, of commit 401045a (docs, pending text and the model fault's patch after c4de9b4), took 144.1 CPU-min and 22.9 min with the same figures and the same verdicts; the fault's patch now applies, and its row stays open while the model is out of CI. A third, of commit fd99bce (the scripts' docstrings moved to doc/benches.md), took 140.1 CPU-min and 22.1 min, again with the same table and verdicts. A fourth, of commit c1012e7 (each sink's substrate tie drawn), took 85.1 CPU-min (user 84.4, system 0.7) and 13.5 min on 8 cores, with the same table but c_bus (1 fF more) and the same verdicts; each run was faster on that machine, not fewer (every row has its corners' figures): the function bench at tt took 4.7 min of wall time, the junction at tt 8.2 (the table below: 8.5 and 15.3 CPU-min). Its CPU was not sampled per bench, so the table below stays CI run c4de9b4's. It holds every bench but two, which CI's budget cannot carry and which the
 configuration keeps out (`model_runs`, `flow_runs` = "no"; their rows stand in signoff/pending with
 their figures by hand): the model bench, about 11.9 CPU-min a corner unseeded (whole circuit 7.2,
 carrier decks 2.8, quad deck 1.2) and 0.5 a mismatch sample, about 66 CPU-min for its rows' 4

@@ -159,8 +159,9 @@ left. 261 by 905 um, 0.236 mm2 with the ring.
 ![DAC unit array](dac_array.png)
 
 Each unit has two substrate ties on VSS: a tap by its steering pair and a strip along its sink's
-side, so that no part of N+ Activ lies more than 10.4 um from a tie (the kit's LU.b allows 20 um;
-the drawing's geometry, layout/dac_array.py).
+side, so that no part of N+ Activ lies more than 10.4 um from a tie (the kit's LU.b allows 20 um):
+the sink's far edge to its strip in layout/dac_array.py, and the same on the drawn GDS by a one-off
+KLayout measurement (the ties sized until every part of N+ Activ was reached; not in the repository).
 
 Checks (`signoff run signoff/dac_array.toml`, kind analog): DRC clean in the kit's KLayout deck,
 LVS matched (765 devices, 20 ports), capacitance-only extraction (18.8 pF of wiring). Every bench
